@@ -1,0 +1,43 @@
+# gibsize: one target per view.
+#   make setup     venv in .venv with gibsize and its test extra
+#   make test      the unit tests (the README's test command)
+#   make views     every cell's layout from source: Python writes Magic Tcl, Magic writes GDS
+#   make signoff   views, then `signoff run signoff/vco.toml` (the README's main job)
+#   make clean     removes build/
+
+PY      ?= .venv/bin/python
+PYTHON3 ?= python3
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS    = vco_ota vco_cmp
+GDS      = $(patsubst %,build/gds/%.gds,$(CELLS))
+
+.PHONY: setup test views signoff clean
+
+setup:
+	$(PYTHON3) -m venv .venv
+	.venv/bin/python -m pip install -q --upgrade pip
+	.venv/bin/python -m pip install -q -e '.[test]'
+
+test:
+	$(PY) -m pytest -q tests
+
+views: $(GDS)
+
+# One cell's layout: stop first, naming what is missing, when the kit or Magic is not there;
+# then Python writes the cell's Magic Tcl, and Magic (run in build/layout) writes
+# build/gds/CELL.gds and build/mag/CELL.mag from it.
+build/gds/%.gds: cells/%.spice $(wildcard gibsize/layout/*.py)
+	@if [ -z "$(PDK_ROOT)" ]; then echo "make views: PDK_ROOT is not set" >&2; exit 1; fi
+	@if [ ! -f "$(MAGICRC)" ]; then echo "make views: $(MAGICRC) not found (PDK_ROOT=$(PDK_ROOT))" >&2; exit 1; fi
+	@if ! command -v magic >/dev/null 2>&1; then echo "make views: magic not found on PATH" >&2; exit 1; fi
+	@mkdir -p build/layout build/gds build/mag
+	@rm -f $@
+	$(PY) -m gibsize.layout $* build/layout/$*.tcl
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl </dev/null
+	@if [ ! -s $@ ]; then echo "make views: Magic did not write $@" >&2; exit 1; fi
+
+signoff: views
+	signoff run signoff/vco.toml
+
+clean:
+	rm -rf build

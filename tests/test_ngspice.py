@@ -1,0 +1,118 @@
+"""Run-failure detection (gibsize.ngspice) against small RC decks in tests/cases.
+
+Tests marked `ngspice` run the real ngspice; when it is not on PATH they fail
+(the fixture asserts), they never skip.
+"""
+
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from gibsize.ngspice import FigureError, RunFailed, parse_figures, run_deck
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def ngspice():
+    assert shutil.which("ngspice"), "ngspice not found on PATH: these tests need it"
+
+
+# --- parse_figures: text only ------------------------------------------------
+
+
+def test_parse_figures_reads_name_equals_number():
+    text = "Circuit: * x\nf_khz = 101.5\nidd_ua = 4.25e+00\nDoing analysis at TEMP = 27.0 and TNOM = 27.0\n"
+    assert parse_figures(text, ["f_khz", "idd_ua"]) == {"f_khz": 101.5, "idd_ua": 4.25}
+
+
+def test_parse_figures_skips_ngspice_meas_reports():
+    # ngspice's own meas line carries at=/targ=/trig= fields; it is not the deck's figure.
+    text = "t_per               =  1.000000e-05 targ=  2.0e-05 trig=  1.0e-05\nt_per = 10.0\n"
+    assert parse_figures(text, ["t_per"]) == {"t_per": 10.0}
+
+
+@pytest.mark.parametrize("value", ["", "about-six-hundred", "nan", "inf", "1.0 2.0", "6.3e"])
+def test_parse_figures_garbled_requested_figure_fails(value):
+    with pytest.raises(FigureError, match="f_khz"):
+        parse_figures(f"f_khz = {value}\n", ["f_khz"])
+
+
+def test_parse_figures_garbled_unrequested_line_is_ignored():
+    assert parse_figures("note = text\nf_khz = 90\n", ["f_khz"]) == {"f_khz": 90.0}
+
+
+def test_parse_figures_missing_requested_figure_fails():
+    with pytest.raises(FigureError, match="duty_pct"):
+        parse_figures("f_khz = 90\n", ["f_khz", "duty_pct"])
+
+
+def test_parse_figures_requested_figure_printed_twice_differently_fails():
+    with pytest.raises(FigureError, match="twice"):
+        parse_figures("f_khz = 90\nf_khz = 91\n", ["f_khz"])
+
+
+# --- run_deck: real ngspice ---------------------------------------------------
+
+
+@pytest.mark.ngspice
+def test_good_deck_returns_its_figure(ngspice, tmp_path):
+    # Hand value in tests/cases/rc_good.sp: 1 - exp(-0.9995) = 631.94 mV.
+    figures = run_deck(CASES / "rc_good.sp", tmp_path, figures=["vout_1us_mv"])
+    assert math.isclose(figures["vout_1us_mv"], 1000 * (1 - math.exp(-0.9995)), rel_tol=1e-3)
+    assert (tmp_path / "ngspice.log").is_file()
+    assert (tmp_path / "rc_good.sp").is_file()
+
+
+@pytest.mark.ngspice
+def test_two_point_deck_with_failed_second_tran_fails(ngspice, tmp_path):
+    # R6: point 2's tran is invalid; ngspice exits 0 and the deck echoes point 1's number again.
+    with pytest.raises(RunFailed, match="failure"):
+        run_deck(CASES / "two_point_fail.sp", tmp_path, figures=["vout_1us_p1_mv", "vout_1us_p2_mv"])
+    # The danger is real: the log's figures alone look clean, and point 2 repeats point 1.
+    log = (tmp_path / "ngspice.log").read_text()
+    stale = parse_figures(log, ["vout_1us_p1_mv", "vout_1us_p2_mv"])
+    assert stale["vout_1us_p2_mv"] == stale["vout_1us_p1_mv"]
+    assert "aborted" in log
+
+
+@pytest.mark.ngspice
+def test_failed_meas_fails(ngspice, tmp_path):
+    with pytest.raises(RunFailed):
+        run_deck(CASES / "rc_meas_fail.sp", tmp_path, figures=["t_5v_us"])
+    assert "failed!" in (tmp_path / "ngspice.log").read_text()
+
+
+@pytest.mark.ngspice
+def test_garbled_figure_fails(ngspice, tmp_path):
+    with pytest.raises(RunFailed, match="not a number"):
+        run_deck(CASES / "rc_garbled.sp", tmp_path, figures=["vout_1us_mv"])
+
+
+@pytest.mark.ngspice
+def test_missing_figure_fails(ngspice, tmp_path):
+    with pytest.raises(RunFailed, match="not printed"):
+        run_deck(CASES / "rc_good.sp", tmp_path, figures=["vout_1us_mv", "f_khz"])
+
+
+@pytest.mark.ngspice
+def test_guard_kills_a_hung_run(ngspice, tmp_path):
+    with pytest.raises(RunFailed, match="guard"):
+        run_deck(CASES / "rc_hang.sp", tmp_path, figures=["vout_mv"], timeout_s=2)
+
+
+@pytest.mark.ngspice
+def test_nonzero_exit_fails(ngspice, tmp_path):
+    # An .include of a file that is not there: ngspice stops with a fatal error, exit status 1.
+    deck = tmp_path / "src" / "broken.sp"
+    deck.parent.mkdir()
+    deck.write_text("* broken\n.include no_such_file.spice\n.end\n")
+    with pytest.raises(RunFailed, match="exit status 1"):
+        run_deck(deck, tmp_path / "run", figures=["x"])
+
+
+def test_missing_ngspice_fails(tmp_path):
+    with pytest.raises(RunFailed, match="not found on PATH"):
+        run_deck(CASES / "rc_good.sp", tmp_path, figures=["vout_1us_mv"], ngspice="ngspice-nokit-absent")

@@ -1,0 +1,37 @@
+# gibsize
+
+gibsize is a Python sizing tool for analog blocks on SKY130. It reads a block's specification, sizes
+the block's devices with gm/ID lookup tables, an equation model and an optimiser (optuna or pymoo),
+proves the sizes with batch ngspice 45 over corners and mismatch, writes the block's layout as Magic
+Tcl, and hands the block to the sign-off command `signoff`.
+
+It is proved on one real block, a voltage-controlled relaxation oscillator (`vco`, ports
+`vdd vss vctrl fout`) that turns a biopotential amplifier's output into a frequency for a counter in
+logic, and is then to be reused, with no change to the tool, on a second block: a capacitively coupled
+biopotential amplifier at schematic level.
+
+## Commands
+
+| what | command |
+|---|---|
+| the main job: build every layout from source and sign off the VCO | `make setup signoff` |
+| the tests | `make setup test` |
+
+`make setup` makes a venv in `.venv` and installs gibsize with its test extra. `make views` builds
+each cell's GDS (`build/gds/CELL.gds`) from Python-written Magic Tcl; it needs `PDK_ROOT` (sky130A)
+and `magic` on PATH and stops naming whichever is missing.
+
+`signoff` is a tool the project needs on PATH; it is not part of this repository. Only its last line
+`SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything failing is listed in
+`signoff/pending`, the one list of what is not met or not built yet.
+
+## Repository
+
+| folder | holds |
+|---|---|
+| `cells/` | the SPICE netlist of each cell (`vco_ota`, `vco_cmp`, ...), kit devices only |
+| `benches/` | ngspice decks shared by gibsize and signoff, and their post scripts in Python |
+| `signoff/` | `vco.toml` (the project's), `vco.limits.toml` (locked specification), `pending` |
+| `gibsize/` | the tool: batch ngspice runs (`ngspice.py`), the layout writer (`layout/`), ... |
+| `tests/` | pytest; `tests/cases` holds inputs the project writes |
+| `docs/` | short notes; `review.md` names what covers each design-review finding |
