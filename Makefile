@@ -11,7 +11,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    = vco_ota vco_cmp
 GDS      = $(patsubst %,build/gds/%.gds,$(CELLS))
 
-.PHONY: setup test views signoff clean
+.PHONY: setup test lut views signoff clean
 
 setup:
 	$(PYTHON3) -m venv .venv
@@ -20,6 +20,9 @@ setup:
 
 test:
 	$(PY) -m pytest -q tests
+
+lut:
+	$(PY) -m gibsize.cli lut
 
 views: $(GDS)
 

@@ -1,7 +1,10 @@
-* vi -- the resistor-first V-to-I stage (vco_vi, fed by vco_bias) at VCTRL = 0.5 and 1.3 V and a supply
-* of 0.9 and 1.1 x {vdd} (design review, finding R3: no transistor input may have to follow VCTRL).
+* vi -- the resistor-first V-to-I stage (vco_vi, fed by vco_bias) at VCTRL = 0.5 and 1.3 V, a supply
+* of 0.9 and 1.1 x {vdd} and -40 and 85 degC (design review, finding R3: no transistor input may have to
+* follow VCTRL; the headroom is tightest at ss -40 degC 1.62 V and ff 85 degC 1.98 V).  The deck sets
+* the temperature itself (`set temp`), so one run per process corner covers both ends; it is the
+* project's own bench and feeds no row of the specification.
 * A copy of the OTA's tail (M_TAIL of vco_ota: nfet_01v8 W=2 L=8) at V_DS = 0.35 V reads the current
-* that the OTA would get.  Prints, over the four points, the largest offset of vx from vos (mV) and the
+* that the OTA would get.  Prints, over the eight points, the largest offset of vx from vos (mV) and the
 * largest error of the copied current against (VCTRL - V_os)/R_VI taken from the current that VCTRL
 * itself sinks (percent).
 Xbias vdd 0 vbp vbn vos vlo vmid vhi vco_bias
@@ -13,23 +16,26 @@ Vdd vdd 0 {vdd*vsc}
 Vctrl vctrl 0 dc 0.5
 .control
 set num_threads=1
-let offs = vector(4)
-let errs = vector(4)
+let offs = vector(8)
+let errs = vector(8)
 let k = 0
-foreach sc 0.9 1.1
+foreach tc -40 85
+ foreach sc 0.9 1.1
   foreach vc 0.5 1.3
     destroy all
     alterparam vsc = $sc
     reset
+    set temp = $tc
     alter vctrl dc = $vc
     op
     let off_mv = 1e3*(v(xvi.vx) - v(vos))
     let err_pct = 100*(i(vtcopy) - i(vctrl))/i(vctrl)
-    echo "point supply x $sc vctrl = $vc vx - vos = $&off_mv mV, I_vi = $&i(vctrl) A, copy error = $&err_pct %"
+    echo "point $tc degC supply x $sc vctrl = $vc vx - vos = $&off_mv mV, I_vi = $&i(vctrl) A, copy error = $&err_pct %"
     let const.offs[k] = abs(off_mv)
     let const.errs[k] = abs(err_pct)
     let const.k = const.k + 1
   end
+ end
 end
 setplot const
 let off_max = vecmax(offs)

@@ -1,0 +1,65 @@
+"""The gibsize command.
+
+    gibsize lut [--limits signoff/vco.limits.toml] [--out build/lut] [--runs build/runs/lut] [--jobs N]
+"""
+
+import argparse
+import csv
+import os
+import sys
+from pathlib import Path
+
+from gibsize.corners import CornerError
+from gibsize.lut import LutError, build_tables
+from gibsize.ngspice import RunFailed
+
+
+def cmd_lut(args):
+    """Sweep every table, write them and a record of the runs (runs.csv) into --out."""
+    records = build_tables(args.limits, args.out, args.runs, jobs=args.jobs)
+    out = Path(args.out)
+    with open(out / "runs.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["device", "corner", "temp_c", "cpu_s", "wall_s", "table"])
+        for r in records:
+            writer.writerow([r["device"], r["corner"], f"{r['temp']:g}", f"{r['cpu_s']:.2f}",
+                             f"{r['wall_s']:.2f}", r["path"]])
+    print(f"{'device':<10} {'corner':<6} {'temp_c':>6} {'cpu_s':>6}")
+    for r in records:
+        print(f"{r['device']:<10} {r['corner']:<6} {r['temp']:>6g} {r['cpu_s']:>6.2f}")
+    total = sum(r["cpu_s"] for r in records)
+    print(f"lut_runs = {len(records)}")
+    print(f"lut_cpu_s = {total:.2f}")
+    return 0
+
+
+def cores():
+    """The cores this process may run on (its CPU affinity), else the machine's count."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="gibsize", description="Sizing tool for analog blocks on SKY130.")
+    sub = parser.add_subparsers(dest="command", required=True)
+    lut = sub.add_parser("lut", help="sweep the gm/ID tables: each device, corner and temperature")
+    lut.add_argument("--limits", default="signoff/vco.limits.toml", help="the locked limits file (corners)")
+    lut.add_argument("--out", default="build/lut", help="folder of the tables (.npz)")
+    lut.add_argument("--runs", default="build/runs/lut", help="folder of the run folders")
+    lut.add_argument("--jobs", type=int, default=cores(),
+                     help="ngspice processes at once, one thread each (default: the cores)")
+    lut.set_defaults(func=cmd_lut)
+    args = parser.parse_args(argv)
+    if getattr(args, "jobs", 1) < 1:
+        parser.error("--jobs must be at least 1")
+    try:
+        return args.func(args)
+    except (CornerError, LutError, RunFailed) as err:
+        print(f"gibsize {args.command}: {err}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

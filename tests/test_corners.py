@@ -1,0 +1,191 @@
+"""Corner headers (gibsize.corners) against the hand value of one res_xhigh_po, and bad corners.
+
+Design review, finding R1: the kit's `.lib ss` and `.lib ff` load nominal R and C.
+gibsize writes each corner's header from the parameter files the locked corner
+names; here a sky130_fd_pr__res_xhigh_po_0p35 of L = 35 um must read the hand value
+at ss (+15 % on the sheet) and at ff (-15 %), and a header with nominal R at ss
+must miss it. Three ngspice runs in all (each an `op` of one resistor).
+"""
+
+import os
+import shutil
+import textwrap
+from pathlib import Path
+
+import pytest
+
+from gibsize.corners import CornerError, find_corner, header_lines, rc_values, read_corners, write_header
+from gibsize.ngspice import run_deck
+
+REPO = Path(__file__).resolve().parents[1]
+LIMITS = REPO / "signoff" / "vco.limits.toml"
+
+# Hand calculation, from the kit's continuous/models_resistors.spice (subckt
+# sky130_fd_pr__res_xhigh_po) for w = 0.35 um, l = 35 um:
+#   L_eff = l - 0.0592                         = 34.9408 um
+#   W_eff = w - 0.056 + 2*sw_polycd - 0.0672*(0.69 - w)
+#         = 0.35 - 0.056 - 0.022848            = 0.271152 um
+#     (sw_polycd is +-5.5e-9 at ss/ff, added to um: 1e-8 um, nothing; the last
+#      term is the kit's current-crowding correction for w < 0.69 um)
+#   R_body = R_sheet * L_eff / W_eff = R_sheet * 128.859 squares
+#     tt: 2000 ohm/sq -> 257.72 kohm
+#     ss: 2300 ohm/sq -> 296.38 kohm  (+15 %)
+#     ff: 1700 ohm/sq -> 219.06 kohm  (-15 %)
+# The two heads, 2 * 188.2/(W_eff + 1.41) * sw_poly_head_res = 224 ohm * (1, 1.125,
+# 0.875), are under 0.1 % of the body and are left out of the hand value; at 0.1 V
+# across 35 um the voltage coefficient is below 1e-4.
+W_UM, L_UM = 0.35, 35.0
+L_EFF = L_UM - 0.0592
+W_EFF = W_UM - 0.056 - 0.0672 * (0.69 - W_UM)
+SQUARES = L_EFF / W_EFF
+HAND_KOHM = {"tt": 2000 * SQUARES / 1e3, "ss": 2300 * SQUARES / 1e3, "ff": 1700 * SQUARES / 1e3}
+
+DECK = """\
+* one res_xhigh_po_0p35, L = 35 um, 0.1 V across it
+.include {header}
+.temp 27
+V_R a 0 0.1
+XR_T a 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=35 mult=1
+.control
+set num_threads=1
+op
+let r_kohm = -0.1/i(v_r)/1e3
+echo "r_kohm = $&r_kohm"
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def kit():
+    assert os.environ.get("PDK_ROOT"), "PDK_ROOT is not set: these tests need the kit"
+
+
+@pytest.fixture
+def ngspice(kit):
+    assert shutil.which("ngspice"), "ngspice not found on PATH: these tests need it"
+
+
+def resistor_kohm(corner, run_dir):
+    header = write_header(corner, run_dir / "corner.spice")
+    deck = run_dir / "res.sp"
+    deck.write_text(DECK.format(header=header.name))
+    return run_deck(deck, run_dir, ["r_kohm"])["r_kohm"]
+
+
+def off_by(value, hand):
+    return abs(value / hand - 1)
+
+
+def test_hand_value_is_plus_and_minus_15_percent_of_tt():
+    assert HAND_KOHM["ss"] / HAND_KOHM["tt"] == pytest.approx(1.15)
+    assert HAND_KOHM["ff"] / HAND_KOHM["tt"] == pytest.approx(0.85)
+    assert HAND_KOHM["ss"] == pytest.approx(296.38, abs=0.01)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name", ["ss", "ff"])
+def test_corner_header_gives_hand_resistance(ngspice, tmp_path, name):
+    corner = find_corner(read_corners(LIMITS), name)
+    r_kohm = resistor_kohm(corner, tmp_path)
+    assert off_by(r_kohm, HAND_KOHM[name]) < 0.01, (r_kohm, HAND_KOHM[name])
+
+
+@pytest.mark.ngspice
+def test_nominal_header_at_ss_misses_hand_resistance(ngspice, tmp_path):
+    """The kit's own `.lib ss` pairing (ss transistors, nominal R and C) fails the check above."""
+    corner = dict(find_corner(read_corners(LIMITS), "ss"), res="nom", cap="nom")
+    text = "\n".join(header_lines(corner))
+    assert "parameters_res_nom.spice" in text and "parameters_fet_ss.spice" in text
+    r_kohm = resistor_kohm(corner, tmp_path)
+    assert off_by(r_kohm, HAND_KOHM["tt"]) < 0.01, r_kohm  # it is the nominal resistor
+    assert not off_by(r_kohm, HAND_KOHM["ss"]) < 0.01  # so the +15 % assertion would not hold
+
+
+def test_rc_values_per_corner(kit):
+    corners = read_corners(LIMITS)
+    got = {name: rc_values(find_corner(corners, name)) for name in ("tt", "ss", "ff")}
+    assert got["tt"]["r_sheet_ohm_sq"] == pytest.approx(2000)
+    assert got["ss"]["r_sheet_ohm_sq"] == pytest.approx(2300)
+    assert got["ff"]["r_sheet_ohm_sq"] == pytest.approx(1700)
+    assert got["tt"]["c_area_f_um2"] == pytest.approx(2.0e-15)
+    assert got["ss"]["c_area_f_um2"] == pytest.approx(2.23e-15)
+    assert got["ff"]["c_area_f_um2"] == pytest.approx(1.77e-15)
+
+
+def test_header_follows_the_corner_files(kit):
+    text = "\n".join(header_lines(find_corner(read_corners(LIMITS), "ss")))
+    for part in (
+        ".param corner_factor=1",
+        "continuous/parameters_fet_ss.spice",
+        "continuous/parameters_res_high.spice",
+        "continuous/parameters_cap_high.spice",
+        "continuous/models_fet.spice",
+        "corners/ss.spice",
+        "rescap/res_high__cap_high.spice",
+    ):
+        assert part in text, part
+    assert "_nom.spice" not in text and "typical" not in text
+
+
+# --- corners gibsize cannot map ----------------------------------------------------------
+
+
+def limits(tmp_path, corner_lines, kit="sky130"):
+    path = tmp_path / "x.limits.toml"
+    head = f'kind = "analog"\nkit = "{kit}"\n\n[[corner]]\nname = "x"\n'  # corner keys from line 6
+    path.write_text(head + textwrap.dedent(corner_lines))
+    return path
+
+
+def test_unknown_res_value_names_file_key_and_line(tmp_path):
+    path = limits(tmp_path, 'process = "ss"\nvdd = 1.8\ntemp = 27\nres = "mid"\ncap = "high"\n')
+    with pytest.raises(CornerError) as err:
+        read_corners(path)
+    message = str(err.value)
+    assert f'{path}: corner "x", key res = "mid" (line 9)' in message
+
+
+def test_unknown_corner_key_names_it(tmp_path):
+    path = limits(tmp_path, 'process = "ss"\nvdd = 1.8\ntemp = 27\nresistance = "high"\n')
+    says = r'corner "x", key resistance = "high" \(line 9\): unknown corner key'
+    with pytest.raises(CornerError, match=says):
+        read_corners(path)
+
+
+def test_unknown_process_names_it(tmp_path):
+    path = limits(tmp_path, 'process = "xx"\nvdd = 1.8\ntemp = 27\n')
+    with pytest.raises(CornerError, match=r'key process = "xx" \(line 6\)'):
+        read_corners(path)
+
+
+def test_other_kit_is_refused_by_name(tmp_path):
+    path = limits(tmp_path, 'process = "tt"\nvdd = 1.8\ntemp = 27\n', kit="nokit")
+    says = r'line 2: kit = "nokit": gibsize maps the corners of the kit "sky130" only'
+    with pytest.raises(CornerError, match=says):
+        read_corners(path)
+
+
+def test_missing_kit_file_names_it(kit, tmp_path):
+    """A PDK_ROOT of links to the real kit with parameters_res_high.spice left out."""
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    fake = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
+    (fake / "continuous").mkdir(parents=True)
+    (fake / "sky130.lib.spice").symlink_to(kit / "sky130.lib.spice")
+    for part in ("corners", "rescap"):
+        (fake / part).symlink_to(kit / part)
+    for file in (kit / "continuous").iterdir():
+        if file.name != "parameters_res_high.spice":
+            (fake / "continuous" / file.name).symlink_to(file)
+    corner = find_corner(read_corners(LIMITS), "ss")
+    with pytest.raises(CornerError) as err:
+        header_lines(corner, pdk_root=tmp_path / "pdk")
+    message = str(err.value)
+    assert 'corner "ss", key res = "high" (line 35)' in message
+    assert "continuous/parameters_res_high.spice is missing" in message
+
+
+def test_pdk_root_unset_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(CornerError, match="PDK_ROOT is not set"):
+        header_lines(find_corner(read_corners(LIMITS), "tt"))
