@@ -232,10 +232,13 @@ def run_sweep(device, corner, temp, out_dir, run_root, grid=GRID, pdk_root=None)
 
 
 def _job(args):
+    if args[0] == PNP_NAME:
+        _device, corner, temp, out_dir, run_root, _grid = args
+        return run_pnp_sweep(corner, temp, out_dir, run_root)
     return run_sweep(*args)
 
 
-def build_tables(limits, out_dir, run_root, jobs=None, devices=tuple(DEVICES), temps=None,
+def build_tables(limits, out_dir, run_root, jobs=None, devices=tuple(DEVICES) + ("pnp_05v5",), temps=None,
                  grid=GRID, progress=sys.stderr):
     """Every table: each device at each corner of the limits file and each temperature it names.
 
@@ -422,3 +425,102 @@ def at_vgs(table, name, vgs, l_um, vds, vsb):
         values.append(_value(table, index, name, vgs))
         weights.append(weight)
     return _combine(values, weights, log=True)
+
+
+# --- the pnp's V_EB table (for the bias core's equations) -------------------------------------------
+#
+# One run per corner and temperature: the kit's pnp_05v5_W3p40L3p40 (base and collector at 0 V) with
+# its emitter swept 0.30 .. 0.95 V in 1 mV steps; stored build/lut/pnp_05v5_<corner>_<temp>.npz with
+# the axis veb (V) and ie (A, emitter current).  The look-up veb_at(table, ie) interpolates V_EB
+# linearly in log I_E.
+
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+PNP_NAME = "pnp_05v5"
+PNP_VEB = (0.30, 0.95, 0.001)
+
+
+def pnp_deck(corner_name, temp, header):
+    lo, hi, step = PNP_VEB
+    return "\n".join([
+        f"* pnp V_EB table: {PNP}, corner {corner_name}, {temp:g} degC",
+        "* base and collector at 0 V, emitter swept; i(V_E) is minus the emitter current",
+        f".include {header}",
+        f".temp {temp:g}",
+        "V_E e 0 0",
+        f"XQ1 0 0 e {PNP}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "destroy all",
+        f"dc V_E {lo:g} {hi:g} {step:g}",
+        "let ie = -i(V_E)",
+        "wrdata pnp.txt ie",
+        'echo "steps_done = 1"',
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def run_pnp_sweep(corner, temp, out_dir, run_root, pdk_root=None):
+    """Sweep the pnp at one corner and temperature; write its .npz; return the run's record."""
+    name = table_name(PNP_NAME, corner["name"], temp)
+    path = table_path(out_dir, PNP_NAME, corner["name"], temp)
+    path.unlink(missing_ok=True)
+    run_dir = Path(run_root) / name
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    kit.write_header(corner, run_dir / "corner.spice", pdk_root)
+    deck = run_dir / "sweep.sp"
+    deck.write_text(pnp_deck(corner["name"], temp, "corner.spice"))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    run_deck(deck, run_dir, ["steps_done"])
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    data_file = run_dir / "pnp.txt"
+    try:
+        data = np.loadtxt(data_file, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as err:
+        raise RunFailed(f"{deck}: no readable pnp.txt ({err})") from err
+    lo, hi, step = PNP_VEB
+    n = int(round((hi - lo) / step)) + 1
+    if data.shape != (n, 2) or not np.all(np.isfinite(data)):
+        raise RunFailed(f"{data_file}: shape {data.shape} or non-finite values, expected ({n}, 2)")
+    np.savez(path, device=np.array(PNP_NAME), corner=np.array(corner["name"]),
+             temp=np.array(float(temp)), veb=data[:, 0], ie=data[:, 1])
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return {"path": str(path), "cpu_s": cpu, "wall_s": wall, "device": PNP_NAME,
+            "corner": corner["name"], "temp": float(temp)}
+
+
+def load_pnp(path):
+    """A pnp table {veb, ie, path}; LutError naming the file when missing or garbled."""
+    path = Path(path)
+    if not path.is_file():
+        raise LutError(f"{path}: no such table; build the tables with `gibsize lut` (make lut)")
+    try:
+        with np.load(path, allow_pickle=False) as data:
+            table = {key: data[key] for key in data.files}
+    except Exception as err:
+        raise LutError(f"{path}: not a readable table ({err.__class__.__name__}: {err})") from err
+    for key in ("veb", "ie"):
+        if key not in table or table[key].ndim != 1 or not np.all(np.isfinite(table[key])):
+            raise LutError(f"{path}: garbled pnp table: {key} missing or not a finite 1-D array")
+    if table["veb"].shape != table["ie"].shape or np.any(np.diff(table["ie"]) <= 0):
+        raise LutError(f"{path}: garbled pnp table: ie does not rise with veb")
+    table["path"] = str(path)
+    return table
+
+
+def open_pnp(corner, temp, lut_dir="build/lut"):
+    return load_pnp(table_path(lut_dir, PNP_NAME, corner, temp))
+
+
+def veb_at(table, ie):
+    """V_EB (V) of the pnp at emitter current ie (A), linear in log I_E; LutError outside the table."""
+    ies = table["ie"]
+    if not ies[0] > 0 or not ies[0] <= ie <= ies[-1]:
+        raise LutError(f"{table['path']}: I_E = {ie:g} A outside the table ({ies[0]:g} .. {ies[-1]:g})")
+    return float(np.interp(math.log(ie), np.log(ies), table["veb"]))

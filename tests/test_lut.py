@@ -2,7 +2,7 @@
 
 The small table: corner tt at 27 degC, L = 0.5 and 1 um, V_DS = 0.1, 0.5, 0.9, 1.8 V,
 V_SB = 0 and 0.2 V, V_GS in the full table's 25 mV steps; built by build_tables (two
-runs, nfet and pfet, in parallel). One more run takes each device's operating point
+runs, nfet and pfet, and the pnp's V_EB table, in parallel). One more run takes each device's operating point
 at a V_GS between the grid's points; the look-up at that point's gm/ID must give its
 V_GS, I_D/W and gm within 1 %. A fourth run, with an L below the kit's smallest bin,
 must fail and leave no table. Four ngspice runs in all, each under a second.
@@ -57,6 +57,9 @@ V_GP gp 0 {p_vgs}
 V_DP dp 0 {p_vds}
 V_BP bp 0 {p_vbs}
 XMP dp gp 0 bp sky130_fd_pr__pfet_01v8 W=1 L={p_l}
+* the pnp at 100 nA of emitter current, base and collector at 0 V
+I_E 0 e 100n
+XQ 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
 .control
 set num_threads=1
 op
@@ -68,6 +71,9 @@ echo "n_id_ua = $&n_id_ua"
 echo "n_gm_us = $&n_gm_us"
 echo "p_id_ua = $&p_id_ua"
 echo "p_gm_us = $&p_gm_us"
+op
+let pnp_veb_mv = v(e)*1e3
+echo "pnp_veb_mv = $&pnp_veb_mv"
 .endc
 .end
 """
@@ -85,9 +91,12 @@ def tables(tmp_path_factory):
     assert [(r["device"], r["corner"], r["temp"]) for r in records] == [
         ("nfet_01v8", "tt", 27.0),
         ("pfet_01v8", "tt", 27.0),
+        ("pnp_05v5", "tt", 27.0),
     ]
-    assert progress.read_text().splitlines()[-1] == "lut: 2/2 runs"
-    return {device: lut.open_table(device, "tt", 27, root / "lut") for device in lut.DEVICES}
+    assert progress.read_text().splitlines()[-1] == "lut: 3/3 runs"
+    out = {device: lut.open_table(device, "tt", 27, root / "lut") for device in lut.DEVICES}
+    out["pnp_05v5"] = lut.open_pnp("tt", 27, root / "lut")
+    return out
 
 
 @pytest.fixture(scope="module")
@@ -99,8 +108,9 @@ def direct(tmp_path_factory):
     deck = run / "op.sp"
     deck.write_text(OP_DECK.format(n_l=n_l, n_vgs=n_vgs, n_vds=n_vds, n_vbs=-n_vsb,
                                    p_l=p_l, p_vgs=-p_vgs, p_vds=-p_vds, p_vbs=p_vsb))
-    f = run_deck(deck, run, ["n_id_ua", "n_gm_us", "p_id_ua", "p_gm_us"])
-    return {"nfet_01v8": (f["n_id_ua"], f["n_gm_us"]), "pfet_01v8": (f["p_id_ua"], f["p_gm_us"])}
+    f = run_deck(deck, run, ["n_id_ua", "n_gm_us", "p_id_ua", "p_gm_us", "pnp_veb_mv"])
+    return {"nfet_01v8": (f["n_id_ua"], f["n_gm_us"]), "pfet_01v8": (f["p_id_ua"], f["p_gm_us"]),
+            "pnp_05v5": f["pnp_veb_mv"]}
 
 
 def limits_file(folder, kit="sky130"):
@@ -129,6 +139,24 @@ def test_lookup_matches_direct_operating_point(tables, direct, device):
     assert lut.vgs_for(table, gm_id, l_um, vds, vsb) == pytest.approx(vgs, rel=0.01)
     assert lut.lookup(table, "id_w", gm_id, l_um, vds, vsb) * 1e6 == pytest.approx(id_ua, rel=0.01)
     assert lut.lookup(table, "gm_w", gm_id, l_um, vds, vsb) * 1e6 == pytest.approx(gm_us, rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_pnp_veb_matches_direct_operating_point(tables, direct):
+    """V_EB at 100 nA (between the table's 1 mV points) within 1 mV of the direct op."""
+    assert lut.veb_at(tables["pnp_05v5"], 100e-9) * 1e3 == pytest.approx(direct["pnp_05v5"], abs=1.0)
+
+
+def test_pnp_table_missing_or_garbled_fails(tmp_path):
+    path = lut.table_path(tmp_path, "pnp_05v5", "tt", 27)
+    with pytest.raises(lut.LutError, match=rf"{path}: no such table"):
+        lut.load_pnp(path)
+    np.savez(path, veb=np.array([0.5, 0.6]), ie=np.array([2e-9, 1e-9]))
+    with pytest.raises(lut.LutError, match="ie does not rise"):
+        lut.load_pnp(path)
+    np.savez(path, veb=np.array([0.5, np.nan]), ie=np.array([1e-9, 2e-9]))
+    with pytest.raises(lut.LutError, match="veb missing or not a finite"):
+        lut.load_pnp(path)
 
 
 @pytest.mark.ngspice
