@@ -1,6 +1,7 @@
 # gibsize: one target per view.
 #   make setup     venv in .venv with gibsize and its test extra
 #   make test      the unit tests (the README's test command)
+#   make check-model  the equation model against the tune bench's .tran at tt, ss, ff (27 degC)
 #   make views     every cell's layout from source: Python writes Magic Tcl, Magic writes GDS
 #   make signoff   views, then `signoff run signoff/vco.toml` (the README's main job)
 #   make clean     removes build/
@@ -11,7 +12,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    = vco_ota vco_cmp
 GDS      = $(patsubst %,build/gds/%.gds,$(CELLS))
 
-.PHONY: setup test lut views signoff clean
+.PHONY: setup test lut check-model views signoff clean
 
 setup:
 	$(PYTHON3) -m venv .venv
@@ -23,6 +24,11 @@ test:
 
 lut:
 	$(PY) -m gibsize.cli lut
+
+# The equation model (designs/vco/model.py) against the transistor-level tune bench at tt, ss and
+# ff, 27 degC, one ngspice process a corner in build/checkmodel/<corner>/; every error within 15 %.
+check-model:
+	$(PY) -m gibsize.checkmodel
 
 views: $(GDS)
 

@@ -2,6 +2,10 @@
 * signoff runs this deck once per sample (fixed seeds, typical corner); the sample keeps its mismatch
 * across the three points.  Short form as in tune.sp.  Prints freq_khz (at 0.9 V), and duty_min_pct and
 * duty_max_pct over the three points.
+* The first Newton pass from all-zero drives the kit's res_xhigh_po body expression out of range
+* ('Error: ..., 2 out of range for ^', seen at ff 85 degC); ngspice then recovers by gmin stepping,
+* but an Error line voids the run.  noopiter starts the operating point at gmin stepping.
+.option noopiter
 Xdut vdd 0 vctrl fout vco
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 dc 0.5

@@ -4,6 +4,10 @@
 * rising edge of fout, only when the oscillation then goes on: the periods between rising edges 3..6
 * must agree within 3 % with the last one (a core that wakes for two edges and dies prints nothing and
 * the row fails: second review of the plan, case 4).
+* The first Newton pass from all-zero drives the kit's res_xhigh_po body expression out of range
+* ('Error: ..., 2 out of range for ^', seen at ff 85 degC); ngspice then recovers by gmin stepping,
+* but an Error line voids the run.  noopiter starts the operating point at gmin stepping.
+.option noopiter
 Xdut vdd 0 vctrl fout vco
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vctrl vctrl 0 dc 0.5

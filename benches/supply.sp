@@ -2,6 +2,10 @@
 * Short form as in tune.sp: .ic at the lower threshold (without uic), one settling period, two
 * measured periods; `destroy all` before each of the 9 points (design review, finding R6).
 * Prints shift_pct, the largest |f(V) - f(vdd)| / f(vdd) in percent over the three VCTRL points.
+* The first Newton pass from all-zero drives the kit's res_xhigh_po body expression out of range
+* ('Error: ..., 2 out of range for ^', seen at ff 85 degC); ngspice then recovers by gmin stepping,
+* but an Error line voids the run.  noopiter starts the operating point at gmin stepping.
+.option noopiter
 Xdut vdd 0 vctrl fout vco
 * the supply is {vdd} times vsc, which alterparam sets to 1.0, 0.9 and 1.1
 .param vsc=1

@@ -5,6 +5,10 @@
 * (design review, finding R6).  Writes tune.dat (vctrl_v f_khz duty_pct idd_ua) for post_tune.py and
 * prints f_vmin_khz, f_vmax_khz and idd_max_ua; post_tune.py prints linearity_pct, duty_min_pct and
 * duty_max_pct.
+* The first Newton pass from all-zero drives the kit's res_xhigh_po body expression out of range
+* ('Error: ..., 2 out of range for ^', seen at ff 85 degC); ngspice then recovers by gmin stepping,
+* but an Error line voids the run.  noopiter starts the operating point at gmin stepping.
+.option noopiter
 Xdut vdd 0 vctrl fout vco
 Vdd vdd 0 {vdd}
 Vctrl vctrl 0 dc 0.5

@@ -7,6 +7,10 @@
 * that the OTA would get.  Prints, over the eight points, the largest offset of vx from vos (mV) and the
 * largest error of the copied current against (VCTRL - V_os)/R_VI taken from the current that VCTRL
 * itself sinks (percent).
+* The first Newton pass from all-zero drives the kit's res_xhigh_po body expression out of range
+* ('Error: ..., 2 out of range for ^', seen at ff 85 degC); ngspice then recovers by gmin stepping,
+* but an Error line voids the run.  noopiter starts the operating point at gmin stepping.
+.option noopiter
 Xbias vdd 0 vbp vbn vos vlo vmid vhi vco_bias
 Xvi vdd 0 vctrl vos vbp vgn vco_vi
 XM_TCOPY tcopy vgn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 m=1

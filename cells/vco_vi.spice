@@ -27,12 +27,11 @@ XR_VI vctrl vx vss sky130_fd_pr__res_xhigh_po_0p35 L=248
 * the sink that V_os holds at vx; its gate is copied into the OTA tail
 XM_SINK vx vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1
 * error amplifier: pfet pair, nfet mirror load, output vgn
-XM_EATAIL ea vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
+XM_EATAIL ea vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 m=1
 XM_EAP d1 vx ea vdd sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
 XM_EAN vgn vos ea vdd sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
 XM_EAL1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 XM_EAL2 vgn d1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
-* Miller capacitor across the second stage, with its nulling resistor
-XC_C vgn cz sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
-XR_Z cz vx vss sky130_fd_pr__res_xhigh_po_0p35 L=147
+* Miller capacitor across the second stage
+XC_C vgn vx sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 .ends vco_vi
