@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from gibsize.layout import cells, route
-from gibsize.layout.netlist import NetlistError, device, read_subckt
+from gibsize.netlist import NetlistError, device, read_subckt
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "layout_small.spice"

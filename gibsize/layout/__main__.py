@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from .cells import tcl
-from .netlist import NetlistError
+from gibsize.netlist import NetlistError
 
 REPO = Path(__file__).resolve().parents[2]
 

@@ -8,7 +8,7 @@ m units of W x L each (LVS merges parallel units), and no plan may name a device
 from pathlib import Path
 
 from . import devices, route
-from .netlist import NetlistError, device, read_subckt
+from gibsize.netlist import NetlistError, device, read_subckt
 
 ROW_RING = {"nfet": ("p", "vss"), "res": ("p", "vss"), "pfet": ("n", "vdd")}
 

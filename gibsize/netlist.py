@@ -1,17 +1,25 @@
 """Read one .subckt of a cell's SPICE file: its ports and, for each kit device, the model,
 the terminal nets and W, L, m (lengths in um, as the kit's subcircuits take them).
 
-Every error names the file and the line, so that a garbled netlist never gives a layout."""
+Used by the layout writer and by the equation model. Every error names the file and the line, so
+that a garbled netlist never gives a layout or a prediction."""
 
 import re
 from pathlib import Path
 
-# terminals of the kit devices that the layout draws, in SPICE order
+# terminals of the kit devices the project uses, in SPICE order
 TERMINALS = {
     "sky130_fd_pr__nfet_01v8": ("d", "g", "s", "b"),
+    "sky130_fd_pr__nfet_01v8_lvt": ("d", "g", "s", "b"),
     "sky130_fd_pr__pfet_01v8": ("d", "g", "s", "b"),
     "sky130_fd_pr__res_xhigh_po_0p35": ("p", "n", "b"),
+    "sky130_fd_pr__res_xhigh_po_0p69": ("p", "n", "b"),
+    "sky130_fd_pr__res_xhigh_po_1p41": ("p", "n", "b"),
+    "sky130_fd_pr__cap_mim_m3_1": ("c0", "c1"),
+    "sky130_fd_pr__pnp_05v5_W3p40L3p40": ("c", "b", "e"),
 }
+# the fixed-geometry pnp has neither W nor L
+NO_SIZE = ("sky130_fd_pr__pnp_05v5_W3p40L3p40",)
 
 # SPICE suffix -> factor to um; a plain number is already um (the kit's scale)
 _TO_UM = {"": 1.0, "u": 1.0, "n": 1e-3}
@@ -47,11 +55,12 @@ def _lines(path):
     return out
 
 
-def read_subckt(path, cell):
-    """Return {'name', 'ports', 'devices', 'file', 'line'} for .subckt CELL in PATH.
+def read_subckt(path, cell, subcells=()):
+    """Return {'name', 'ports', 'devices', 'instances', 'file', 'line'} for .subckt CELL in PATH.
 
     devices maps a device's role name without the X (M_INP, R_HYS1) to
-    {'model', 'nets': {terminal: net}, 'w', 'l', 'm', 'line'}."""
+    {'model', 'nets': {terminal: net}, 'w', 'l', 'm', 'line'}; instances maps an instance of one of
+    the project's own cells named in subcells (Xbias ... vco_bias) to {'cell', 'nets', 'line'}."""
     path = str(path)
     inside = None
     result = None
@@ -64,7 +73,8 @@ def read_subckt(path, cell):
                 raise NetlistError(f"{where}: .subckt without a name")
             if words[1] == cell:
                 inside = True
-                result = {"name": cell, "ports": words[2:], "devices": {}, "file": path, "line": number}
+                result = {"name": cell, "ports": words[2:], "devices": {}, "instances": {},
+                          "file": path, "line": number}
             continue
         if head == ".ends":
             if inside:
@@ -73,7 +83,7 @@ def read_subckt(path, cell):
         if not inside:
             continue
         if head[0] != "x":
-            raise NetlistError(f"{where}: only kit subcircuits (X...) can be laid out, not '{words[0]}'")
+            raise NetlistError(f"{where}: only kit subcircuits (X...) are read, not '{words[0]}'")
         params = {}
         plain = []
         for word in words[1:]:
@@ -87,8 +97,11 @@ def read_subckt(path, cell):
         if not plain:
             raise NetlistError(f"{where}: no model on the line")
         model = plain[-1]
+        if model in subcells and not params:
+            result["instances"][words[0][1:]] = {"cell": model, "nets": plain[:-1], "line": number}
+            continue
         if model not in TERMINALS:
-            raise NetlistError(f"{where}: model '{model}' is not one the layout draws "
+            raise NetlistError(f"{where}: model '{model}' is not a kit device the project knows "
                                f"({', '.join(sorted(TERMINALS))})")
         terms = TERMINALS[model]
         nets = plain[:-1]
@@ -98,14 +111,18 @@ def read_subckt(path, cell):
         role = words[0][1:]
         if role in result["devices"]:
             raise NetlistError(f"{where}: {words[0]} appears twice")
-        if "l" not in params:
+        if model in NO_SIZE:
+            width, length = 0.0, 0.0
+        elif "l" not in params:
             raise NetlistError(f"{where}: {words[0]} has no L")
-        if model.startswith("sky130_fd_pr__res_xhigh_po_"):
+        elif model.startswith("sky130_fd_pr__res_xhigh_po_"):
             width = int(model[-4:-3]) + int(model[-2:]) / 100.0  # 0p35 -> 0.35
         elif "w" in params:
             width = _um(params["w"], where)
         else:
             raise NetlistError(f"{where}: {words[0]} has no W")
+        if model not in NO_SIZE:
+            length = _um(params["l"], where)
         mult = params.get("m", params.get("mult", "1"))
         try:
             m = int(mult)
@@ -119,7 +136,7 @@ def read_subckt(path, cell):
             "model": model,
             "nets": dict(zip(terms, nets)),
             "w": width,
-            "l": _um(params["l"], where),
+            "l": length,
             "m": m,
             "line": number,
         }

@@ -1,0 +1,273 @@
+"""Equation model of the oscillator `vco`: frequency, slope df/dVCTRL and supply current.
+
+The designer's model (architecture, section 3): plain functions of the sizes (read from cells/*.spice),
+the corner (R_sheet and C_area from the kit's parameter files, gibsize.corners.rc_values), the
+temperature and VCTRL, using the gm/ID tables and the pnp's V_EB table of gibsize.lut
+(build/lut, `make lut`).  The period equation is the one of the project's note *Period equation of the
+relaxation oscillator* (docs), steered regime:
+
+    f0 = I_T / (2 * C * W)            I_T: OTA tail = V-to-I current, W: threshold window
+    f  = 1 / (1/f0 + 2 * (t_dr + t_df))                    comparator delays, four a period
+
+Bias core (vco_bias): a Banba reference, I_B = V_EB1/R_1 + I_Q with I_Q = (V_EB(I_Q) - V_EB(I_Q/N))/R_0
+through Q_1 (1x) and Q_2 (Nx); the ladder carries k_L * I_B (the pfet copy ratio, from the gm/ID table
+at M_PA's V_SG).  Window: the hysteresis divider R_D = R_HYS1 + R_HYS2 bridges the ladder segment
+between vmid and vsw (vhi with q high, vlo with q low), so
+
+    x_hi = I_L * (R_L2 + R_L3 + R_L4) + I_L * (R_L1 || R_D) * R_HYS1 / R_D
+    x_lo = I_L * (R_L3 + R_L4)        + I_L * (R_L2 || R_D) * R_HYS2 / R_D        W = x_hi - x_lo
+
+V-to-I (vco_vi): I_VI = (VCTRL - V_os)/R_VI, V_os = I_L * R_L4, copied into the OTA tail by the ratio of
+M_TAIL to M_SINK (W*m/L).  Comparator delay (vco_cmp): the input ramps at s = I_T/C past the threshold;
+the first stage's output node (C_o1) is driven by gm*s*t (linear regime) until it has moved dV_o1 to
+the inverter's threshold: t_d = sqrt(2*C_o1*dV_o1/(gm*s)), or, once gm*s*t reaches the tail current,
+slew-limited.  Supply current: the core's copies, the error amplifier's and comparator's tails, the
+OTA's I_T (2*I_T half the time), and C*VDD*f of the switching nodes.  VCTRL's own current (I_VI) flows
+from the VCTRL source, not from vdd.
+"""
+
+import math
+from pathlib import Path
+
+from gibsize import corners as kit
+from gibsize import lut
+from gibsize.netlist import read_subckt
+
+K_OVER_Q = 8.617333e-5  # V/K
+LUT_DIR = "build/lut"
+
+# res_xhigh_po body (kit model card, models_resistors.spice): leff = L - 0.0592 um,
+# weff = W - 0.056 um, less 0.0672 * (0.69 - W) of current crowding below W = 0.69 um;
+# each head 188.2 ohm*um / (weff - crowding + 1.41 um)
+R_DL, R_DW, R_CROWD, R_HEAD = 0.0592, 0.056, 0.0672, 188.2
+
+# capacitance estimates not in the tables (per um of drawn W): drain junction and wiring of a
+# small node, and the switching nodes' total (q, qb, qb2, fout less its 50 fF load, counted apart)
+C_JUNCTION_F_PER_UM = 1.0e-15
+C_SWITCHING_F = 20e-15
+C_LOAD_F = 50e-15  # the counter's flip-flop and its wire (bench condition)
+
+
+# --- sizes ------------------------------------------------------------------------------------------
+
+CELLS = ("vco_bias", "vco_vi", "vco_ota", "vco_cmp", "vco")
+
+
+def sizes_from_cells(cells="cells"):
+    """{cell: {role: device}} of every cell, read from cells/CELL.spice (gibsize.netlist)."""
+    return {cell: read_subckt(Path(cells) / f"{cell}.spice", cell, CELLS)["devices"] for cell in CELLS}
+
+
+def _dev(sizes, cell, role):
+    try:
+        return sizes[cell][role]
+    except KeyError:
+        raise KeyError(f"the model needs device X{role} of cell {cell}") from None
+
+
+def _wl(d):
+    return d["w"] * d["m"] / d["l"]
+
+
+# --- the corner's passives -----------------------------------------------------------------------------
+
+def resistance(sizes, cell, role, corner):
+    """A res_xhigh_po's resistance at the corner (ohm), body and both heads, no voltage coefficient."""
+    d = _dev(sizes, cell, role)
+    rsh = kit.rc_values(corner)["r_sheet_ohm_sq"]
+    crowd = R_CROWD * max(0.69 - d["w"], 0.0)
+    weff = d["w"] - R_DW - crowd
+    body = rsh * (d["l"] - R_DL) / weff
+    heads = 2 * R_HEAD / (d["w"] - R_DW - crowd + 1.41)
+    return (body + heads) / d["m"]
+
+
+def mim(sizes, cell, role, corner):
+    d = _dev(sizes, cell, role)
+    rc = kit.rc_values(corner)
+    return rc["c_area_f_um2"] * (d["w"] + rc["mim_dw_um"]) * (d["l"] + rc["mim_dw_um"]) * d["m"]
+
+
+def timing_capacitance(sizes, corner):
+    """C_T of the top cell (F)."""
+    return mim(sizes, "vco", "C_T", corner)
+
+
+# --- tables ----------------------------------------------------------------------------------------------
+
+def _tables(corner, temp_c, lut_dir=LUT_DIR):
+    key = (corner["name"], float(temp_c), str(lut_dir))
+    if key not in _TABLES:
+        _TABLES[key] = {
+            "nfet": lut.open_table("nfet_01v8", corner["name"], temp_c, lut_dir),
+            "pfet": lut.open_table("pfet_01v8", corner["name"], temp_c, lut_dir),
+            "pnp": lut.open_pnp(corner["name"], temp_c, lut_dir),
+        }
+    return _TABLES[key]
+
+
+_TABLES = {}
+
+
+def _id_at(table, d, vgs, vds):
+    """Drain current (A) of a device at V_GS (magnitude) and V_DS, from its table."""
+    l_um = min(max(d["l"], float(table["l_um"][0])), float(table["l_um"][-1]))
+    return lut.at_vgs(table, "id_w", vgs, l_um, vds, 0.0) * d["w"] * d["m"] * (l_um / d["l"])
+
+
+def _vgs_for_current(table, d, current, vds):
+    """V_GS (magnitude) at which a device carries current at V_DS (bisection on the table)."""
+    lo, hi = float(table["vgs"][1]), float(table["vgs"][-1])
+    for _ in range(60):
+        mid = 0.5 * (lo + hi)
+        if _id_at(table, d, mid, vds) < current:
+            lo = mid
+        else:
+            hi = mid
+    return 0.5 * (lo + hi)
+
+
+# --- the blocks ------------------------------------------------------------------------------------------
+
+def bias_point(sizes, corner, temp_c, lut_dir=LUT_DIR):
+    """The bias core's currents (A) and ladder voltages (V) at the corner and temperature."""
+    t = _tables(corner, temp_c, lut_dir)
+    u_t = K_OVER_Q * (temp_c + 273.15)
+    n = _dev(sizes, "vco_bias", "Q_2")["m"] / _dev(sizes, "vco_bias", "Q_1")["m"]
+    r_0 = resistance(sizes, "vco_bias", "R_0", corner)
+    r_1 = resistance(sizes, "vco_bias", "R_1A", corner)
+    i_q = u_t * math.log(n) / r_0
+    for _ in range(50):  # fixed point: I_Q = (V_EB(I_Q) - V_EB(I_Q/N)) / R_0
+        i_q = (lut.veb_at(t["pnp"], i_q) - lut.veb_at(t["pnp"], i_q / n)) / r_0
+    v_eb1 = lut.veb_at(t["pnp"], i_q)
+    i_b = v_eb1 / r_1 + i_q
+
+    # pfet copies on vbp: V_SG of M_PA at I_B (V_SD ~ 0.23 V), the other sources' currents at that V_SG
+    m_pa = _dev(sizes, "vco_bias", "M_PA")
+    vsg = _vgs_for_current(t["pfet"], m_pa, i_b, 0.23)
+
+    def copy(cell, role, vsd=0.23):
+        return _id_at(t["pfet"], _dev(sizes, cell, role), vsg, vsd)
+
+    i_l = copy("vco_bias", "M_PL")
+    i_n = copy("vco_bias", "M_PN")
+    # nfet copies on vbn: V_GS of the diode M_ND at I_N
+    m_nd = _dev(sizes, "vco_bias", "M_ND")
+    vgs_n = _vgs_for_current(t["nfet"], m_nd, i_n, 0.6)
+
+    def sink(cell, role, vds):
+        return _id_at(t["nfet"], _dev(sizes, cell, role), vgs_n, vds)
+
+    i_cascode = sink("vco_bias", "M_NCB", 0.3)
+    # the core OTA's resistor tail: (V_EB1 - V_GS of the lvt pair, ~0.4 V at 50 nA) / R_T
+    i_ota_core = max(v_eb1 - 0.4, 0.0) / resistance(sizes, "vco_bias", "R_T", corner)
+
+    r_l = [resistance(sizes, "vco_bias", f"R_L{k}", corner) for k in (1, 2, 3, 4)]
+    return {
+        "u_t": u_t, "i_q": i_q, "v_eb1": v_eb1, "i_b": i_b, "i_l": i_l, "i_n": i_n, "vsg_p": vsg,
+        "vgs_n": vgs_n, "i_cascode": i_cascode, "i_ota_core": i_ota_core, "r_l": r_l,
+        "v_os": i_l * r_l[3],
+        "i_core": 2 * i_b + i_l + i_n + i_cascode + i_ota_core,
+        "copy": copy, "sink": sink,
+    }
+
+
+def window(sizes, corner, bias):
+    """The comparator's threshold window W (V): the divider bridging the ladder in each state."""
+    r1, r2, r3, r4 = bias["r_l"]
+    r_h1 = resistance(sizes, "vco_cmp", "R_HYS1", corner)
+    r_h2 = resistance(sizes, "vco_cmp", "R_HYS2", corner)
+    r_d = r_h1 + r_h2
+    i_l = bias["i_l"]
+    x_hi = i_l * (r2 + r3 + r4) + i_l * (r1 * r_d / (r1 + r_d)) * r_h1 / r_d
+    x_lo = i_l * (r3 + r4) + i_l * (r2 * r_d / (r2 + r_d)) * r_h2 / r_d
+    return x_hi - x_lo
+
+
+def comparator_delay(sizes, corner, temp_c, bias, slope_v_s, vdd, lut_dir=LUT_DIR):
+    """One comparator decision's delay (s) for an input ramp of slope_v_s (V/s)."""
+    t = _tables(corner, temp_c, lut_dir)
+    i_tail = bias["sink"]("vco_cmp", "M_CTAIL", 0.2)
+    pair = _dev(sizes, "vco_cmp", "M_INN")
+    # gm of one side at half the tail current, from the table at that current (V_DS ~ 0.5 V)
+    vgs = _vgs_for_current(t["nfet"], pair, i_tail / 2, 0.5)
+    l_um = min(max(pair["l"], float(t["nfet"]["l_um"][0])), float(t["nfet"]["l_um"][-1]))
+    gm_id = lut.at_vgs(t["nfet"], "gm_w", vgs, l_um, 0.5, 0.0) / lut.at_vgs(t["nfet"], "id_w", vgs, l_um, 0.5, 0.0)
+    gm = gm_id * i_tail / 2
+    # first-stage output node: the inverter's gates, the drains of M_INN and M_LDN
+    c_o1 = 0.0
+    for role, table in (("M_I1P", t["pfet"]), ("M_I1N", t["nfet"])):
+        d = _dev(sizes, "vco_cmp", role)
+        c_o1 += lut.at_vgs(table, "cgg_w", vdd / 2, max(d["l"], 0.15), vdd / 2, 0.0) * d["w"] * d["m"]
+    for role in ("M_INN", "M_LDN"):
+        d = _dev(sizes, "vco_cmp", role)
+        c_o1 += C_JUNCTION_F_PER_UM * d["w"] * d["m"]
+    dv = 0.4 * vdd  # from a rail (or the tail node) to the inverter's threshold, on average
+    t_lin = math.sqrt(2 * c_o1 * dv / (gm * slope_v_s))
+    t_sat = i_tail / (gm * slope_v_s)
+    if t_lin <= t_sat:
+        return t_lin
+    # slew-limited after t_sat: the charge left at the full tail current
+    q_left = c_o1 * dv - gm * slope_v_s * t_sat ** 2 / 2
+    return t_sat + q_left / i_tail
+
+
+def vcap_parasitic(sizes, corner, temp_c, bias, lut_dir=LUT_DIR):
+    """Capacitance (F) on vcap besides C_T: the comparator's input gate, the OTA's output drains."""
+    t = _tables(corner, temp_c, lut_dir)
+    d = _dev(sizes, "vco_cmp", "M_INN")
+    i_side = bias["sink"]("vco_cmp", "M_CTAIL", 0.2) / 2
+    vgs = _vgs_for_current(t["nfet"], d, i_side, 0.5)
+    l_um = min(max(d["l"], float(t["nfet"]["l_um"][0])), float(t["nfet"]["l_um"][-1]))
+    c_gate = lut.at_vgs(t["nfet"], "cgg_w", vgs, l_um, 0.5, 0.0) * d["w"] * d["m"]
+    c_drains = sum(C_JUNCTION_F_PER_UM * _dev(sizes, "vco_ota", r)["w"] * _dev(sizes, "vco_ota", r)["m"]
+                   for r in ("M_INN", "M_LD2"))
+    return c_gate + c_drains
+
+
+def predict(sizes, corner, temp_c, vctrl, lut_dir=LUT_DIR):
+    """{f_hz, slope_hz_per_v, idd_a} at the corner (a [[corner]] dict), temperature and VCTRL."""
+    out = _predict(sizes, corner, temp_c, vctrl, lut_dir)
+    dv = 1e-3
+    up = _predict(sizes, corner, temp_c, vctrl + dv, lut_dir)["f_hz"]
+    down = _predict(sizes, corner, temp_c, vctrl - dv, lut_dir)["f_hz"]
+    out["slope_hz_per_v"] = (up - down) / (2 * dv)
+    return out
+
+
+def _predict(sizes, corner, temp_c, vctrl, lut_dir):
+    vdd = float(corner["vdd"])
+    bias = bias_point(sizes, corner, temp_c, lut_dir)
+    c_t = timing_capacitance(sizes, corner)
+    c = c_t + vcap_parasitic(sizes, corner, temp_c, bias, lut_dir)
+    w = window(sizes, corner, bias)
+    r_vi = resistance(sizes, "vco_vi", "R_VI", corner)
+    i_vi = max(vctrl - bias["v_os"], 0.0) / r_vi
+    ratio = _wl(_dev(sizes, "vco_ota", "M_TAIL")) / _wl(_dev(sizes, "vco_vi", "M_SINK"))
+    i_t = i_vi * ratio
+    if i_t <= 0:
+        return {"f_hz": 0.0, "idd_a": bias["i_core"], "i_t_a": 0.0, "window_v": w, "v_os": bias["v_os"]}
+    f0 = i_t / (2 * c * w)
+    t_d = comparator_delay(sizes, corner, temp_c, bias, i_t / c, vdd, lut_dir)
+    f = 1.0 / (1.0 / f0 + 4 * t_d)
+
+    i_ea = bias["copy"]("vco_vi", "M_EATAIL", 0.25)
+    i_cmp = bias["sink"]("vco_cmp", "M_CTAIL", 0.2)
+    dynamic = (C_SWITCHING_F + C_LOAD_F) * vdd * f
+    idd = bias["i_core"] + i_ea + i_cmp + i_t + dynamic
+    return {"f_hz": f, "idd_a": idd, "i_t_a": i_t, "window_v": w, "v_os": bias["v_os"],
+            "t_d_s": t_d, "f0_hz": f0}
+
+
+if __name__ == "__main__":  # a table of the model at the three corners, 27 degC
+    import sys
+
+    corners = {c["name"]: c for c in kit.read_corners("signoff/vco.limits.toml")}
+    sizes = sizes_from_cells("cells")
+    for name in ("tt", "ss", "ff"):
+        for v in (0.5, 0.9, 1.3):
+            p = predict(sizes, corners[name], 27, v)
+            print(f"{name} vctrl={v:.1f} f_khz={p['f_hz'] / 1e3:.2f} f0_khz={p['f0_hz'] / 1e3:.2f} "
+                  f"t_d_ns={p['t_d_s'] * 1e9:.1f} window_v={p['window_v']:.4f} v_os={p['v_os']:.4f} "
+                  f"idd_ua={p['idd_a'] * 1e6:.3f} slope_khz_v={p['slope_hz_per_v'] / 1e3:.1f}")
+    sys.exit(0)
