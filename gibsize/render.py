@@ -1,0 +1,216 @@
+"""Render a design's netlist template (designs/NAME/NAME.spice.j2, jinja2) into one SPICE file a cell.
+
+The template holds every cell of the design.  A cell is its header comment (the `*` lines right above
+`.subckt NAME`, no blank line between) through `.ends NAME`; any other non-blank text of the rendered
+template is refused, so that nothing is dropped on the way to cells/.  The template's first jinja
+comment carries a `defaults:` table, one line a variable, `NAME = VALUE  what it sizes`: the hand sizes,
+used for every variable the spec does not search.  Rendering needs a value for every variable of the
+template and refuses any other name; every error is a RenderError naming the template (and its line
+where there is one).  Jinja comments render as blank lines, so a line of the rendered text is the same
+line of a template that uses only {{ }} (block tags would shift them: "rendered line" says which)."""
+
+import re
+from pathlib import Path
+
+import jinja2
+import jinja2.meta
+
+
+class RenderError(Exception):
+    """A template or a set of values that cannot give the cells; the message names the template."""
+
+
+_DEFAULT = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)(?:\s+(.*))?$")
+
+
+def _number(text):
+    return int(text) if re.fullmatch(r"[-+]?[0-9]+", text) else float(text)
+
+
+def _finalize(value):
+    """How a value prints in the netlist: an int as it is, a float with 6 significant digits."""
+    if isinstance(value, bool):
+        raise RenderError(f"a template value is {value}, not a number")
+    if isinstance(value, float):
+        return format(value, ".6g")
+    if hasattr(value, "item") and not isinstance(value, (str, bytes)):  # numpy scalars
+        return _finalize(value.item())
+    return value
+
+
+def _env():
+    return jinja2.Environment(undefined=jinja2.StrictUndefined, keep_trailing_newline=True,
+                              finalize=_finalize, autoescape=False)
+
+
+def _source(template_path):
+    path = Path(template_path)
+    try:
+        return path.read_text()
+    except OSError as err:
+        raise RenderError(f"{path}: cannot read the template ({err.strerror})") from err
+
+
+def _parse(template_path):
+    """(source text, jinja2 AST); a syntax error names the template's line."""
+    text = _source(template_path)
+    try:
+        return text, _env().parse(text)
+    except jinja2.TemplateSyntaxError as err:
+        raise RenderError(f"{template_path}:{err.lineno}: template syntax: {err.message}") from err
+
+
+def variables(template_path):
+    """The names of the template's variables, sorted."""
+    _, ast = _parse(template_path)
+    return sorted(jinja2.meta.find_undeclared_variables(ast))
+
+
+def defaults_table(template_path):
+    """{name: {'value', 'about', 'line'}} from the `defaults:` table of the template's first comment.
+
+    The table must name every variable of the template, and nothing else."""
+    text, ast = _parse(template_path)
+    start = text.find("{#")
+    if start < 0:
+        raise RenderError(f"{template_path}:1: no jinja comment with a defaults: table")
+    end = text.find("#}", start)
+    if end < 0:
+        raise RenderError(f"{template_path}:{text[:start].count(chr(10)) + 1}: the comment is not closed")
+    first = text[:start].count("\n") + 1
+    table = None
+    for k, line in enumerate(text[start:end].splitlines()):
+        number = first + k
+        if table is None:
+            if line.strip() == "defaults:":
+                table = {}
+            continue
+        if line.strip() in ("", "-"):
+            continue
+        match = _DEFAULT.match(line)
+        if not match:
+            raise RenderError(f"{template_path}:{number}: a defaults line reads NAME = NUMBER, then what it "
+                              f"sizes; not {line.strip()!r}")
+        name = match.group(1)
+        if name in table:
+            raise RenderError(f"{template_path}:{number}: default of {name} given twice "
+                              f"(first at line {table[name]['line']})")
+        table[name] = {"value": _number(match.group(2)), "about": (match.group(3) or "").strip(),
+                       "line": number}
+    if table is None:
+        raise RenderError(f"{template_path}:{first}: the first jinja comment has no 'defaults:' line")
+    used = set(jinja2.meta.find_undeclared_variables(ast))
+    missing = sorted(used - set(table))
+    if missing:
+        raise RenderError(f"{template_path}:{first}: the defaults table gives no value for "
+                          f"{', '.join(missing)}, which the template uses")
+    unused = sorted(set(table) - used)
+    if unused:
+        name = unused[0]
+        raise RenderError(f"{template_path}:{table[name]['line']}: default {', '.join(unused)}: "
+                          "no such variable in the template")
+    return table
+
+
+def defaults(template_path):
+    """{name: default value} of every variable of the template."""
+    return {name: row["value"] for name, row in defaults_table(template_path).items()}
+
+
+def render_text(template_path, values):
+    """The rendered template; values must name every variable of the template and nothing else."""
+    text, ast = _parse(template_path)
+    used = set(jinja2.meta.find_undeclared_variables(ast))
+    unknown = sorted(set(values) - used)
+    if unknown:
+        raise RenderError(f"{template_path}: unknown variable {', '.join(unknown)} "
+                          f"(the template's: {', '.join(sorted(used))})")
+    missing = sorted(used - set(values))
+    if missing:
+        raise RenderError(f"{template_path}: no value for {', '.join(missing)}")
+    # comments become as many blank lines, so that a line of the rendered text is the template's line
+    # (for a template of {{ }} only, as designs/vco/vco.spice.j2 is)
+    text = re.sub(r"\{#.*?#\}\n?", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
+    try:
+        return _env().from_string(text).render(**values)
+    except jinja2.UndefinedError as err:
+        raise RenderError(f"{template_path}: {err.message}") from err
+    except jinja2.TemplateError as err:
+        raise RenderError(f"{template_path}: {err}") from err
+
+
+def split_cells(text, where):
+    """[(name, text)] of the cells of a rendered template, in order.
+
+    A cell is the comment lines right above `.subckt NAME` through `.ends NAME`.  where names the
+    template in messages; a line outside every cell, a cell without `.ends NAME`, a nested or repeated
+    .subckt is a RenderError."""
+    lines = text.splitlines()
+    cells = []
+    names = set()
+    k = 0
+    loose = []  # comment lines not yet attached to a cell: (line number, text)
+    while k < len(lines):
+        line = lines[k]
+        words = line.split()
+        if not words:
+            if loose:
+                raise RenderError(f"{where}: rendered line {loose[0][0]}: comment outside every cell "
+                                  "(a cell's header sits right above its .subckt, no blank line)")
+            k += 1
+            continue
+        if words[0].startswith("*"):
+            loose.append((k + 1, line))
+            k += 1
+            continue
+        if words[0].lower() != ".subckt" or len(words) < 2:
+            raise RenderError(f"{where}: rendered line {k + 1}: {line.strip()!r} is outside every cell")
+        name = words[1]
+        if name in names:
+            raise RenderError(f"{where}: rendered line {k + 1}: .subckt {name} appears twice")
+        names.add(name)
+        body = [comment for _, comment in loose]
+        loose = []
+        start = k
+        k += 1
+        while k < len(lines):
+            inner = lines[k].split()
+            body_line = lines[k]
+            k += 1
+            if inner and inner[0].lower() == ".subckt":
+                raise RenderError(f"{where}: rendered line {k}: .subckt inside .subckt {name}")
+            if inner and inner[0].lower() == ".ends":
+                if inner[1:] != [name]:
+                    raise RenderError(f"{where}: rendered line {k}: {body_line.strip()!r} "
+                                      f"closes .subckt {name} (line {start + 1}); write '.ends {name}'")
+                cells.append((name, "\n".join(body + lines[start:k]) + "\n"))
+                break
+        else:
+            raise RenderError(f"{where}: rendered line {start + 1}: .subckt {name} has no '.ends {name}'")
+    if loose:
+        raise RenderError(f"{where}: rendered line {loose[0][0]}: comment after the last cell")
+    if not cells:
+        raise RenderError(f"{where}: no .subckt in the rendered template")
+    return cells
+
+
+def note_line(spec_path, template_path, commit):
+    """The first line of every generated cell file."""
+    return (f"* generated by gibsize size from {spec_path} at commit {commit} -- do not edit; "
+            f"edit the template {template_path}")
+
+
+def render(template_path, values, out_dir, note):
+    """Write out_dir/CELL.spice for each cell of the rendered template, each starting with note
+    (a SPICE comment line, e.g. note_line(...)); return the written paths in template order."""
+    if not note.startswith("*") or "\n" in note.strip():
+        raise RenderError(f"the note must be one SPICE comment line starting with '*', not {note!r}")
+    cells = split_cells(render_text(template_path, values), template_path)
+    out = Path(out_dir)
+    out.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for name, text in cells:
+        path = out / f"{name}.spice"
+        path.write_text(note.strip() + "\n" + text)
+        paths.append(path)
+    return paths

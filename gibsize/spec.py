@@ -1,0 +1,441 @@
+"""Read a design's sizing spec (designs/NAME/spec.yaml) and the locked limits file it names.
+
+The spec says what sizing may change and how it obtains each row of the limits file; it never repeats
+a limit.  load() checks every key against the known set and returns a plain dict; any fault in the spec,
+in the limits file's corners, in the template or in the rows' mapping stops with one SpecError whose
+message names the file, the key and the line (architecture, section 8).  Paths in the spec are relative
+to the repository root (the directory gibsize runs from, or root=).
+
+A row of the limits file is obtained in one of three ways (rows:):
+    {bench: NAME}             benches/NAME.sp on the schematic; the row's figure must be NAME.<figure>
+    {estimate: device_area}   the device-area sum times area_allowance, for an <cell>.area_um2 row
+    {not_run: "reason"}       stretch rows only: printed as not run, with the reason
+Every row needs one: a binding row with none cannot be judged, a stretch row with none cannot be printed.
+"""
+
+import re
+import tempfile
+import tomllib
+from pathlib import Path
+
+import yaml
+
+from gibsize import render
+from gibsize.corners import KIT, CornerError, read_corners, spec_temps
+from gibsize.netlist import TERMINALS, NetlistError, read_subckt
+
+KNOWN = ("design", "kit", "limits", "template", "cells", "model", "engine", "objective", "seed", "counts",
+         "variables", "rows", "readings", "area_allowance")
+REQUIRED = ("design", "kit", "limits", "template", "cells", "engine", "seed", "counts", "variables", "rows")
+ENGINES = ("optuna", "pymoo")
+OBJECTIVES = ("worst_margin",)
+COUNTS = ("model_trials", "candidates", "mismatch_samples")
+MISMATCH_SAMPLES = (20, 60)
+VARIABLE_KEYS = ("low", "high", "type", "unit", "about", "default")
+TYPES = ("float", "int")
+ROW_WAYS = ("bench", "estimate", "not_run")
+ESTIMATES = ("device_area",)
+READINGS = ("kit", "silicon")
+
+
+class SpecError(Exception):
+    """A spec gibsize cannot size from; the message names the file, the key and the line."""
+
+
+# --- YAML with the line of every key ---------------------------------------------------------------
+
+
+def _walk(node, path, lines, where):
+    """Fill lines[(key, ...)] = 1-based line of each mapping key or list item (keys as text); a key
+    given twice is an error."""
+    if isinstance(node, yaml.MappingNode):
+        seen = {}
+        for key_node, value_node in node.value:
+            key = key_node.value
+            line = key_node.start_mark.line + 1
+            if key in seen:
+                dotted = ".".join(path + (str(key),))
+                raise SpecError(f'{where}:{line}: key "{dotted}" given twice (first at line {seen[key]})')
+            seen[key] = line
+            lines[path + (str(key),)] = line
+            _walk(value_node, path + (str(key),), lines, where)
+    elif isinstance(node, yaml.SequenceNode):
+        for k, item in enumerate(node.value):
+            lines[path + (str(k),)] = item.start_mark.line + 1
+            _walk(item, path + (str(k),), lines, where)
+
+
+def _read_yaml(path):
+    """(data, lines) of a YAML file; a parse error names the file and the line."""
+    try:
+        text = Path(path).read_text()
+    except OSError as err:
+        raise SpecError(f"{path}: cannot read the spec ({err.strerror})") from err
+    try:
+        node = yaml.compose(text, Loader=yaml.SafeLoader)
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as err:
+        mark = getattr(err, "problem_mark", None) or getattr(err, "context_mark", None)
+        line = f":{mark.line + 1}" if mark is not None else ""
+        problem = getattr(err, "problem", None) or str(err)
+        context, at = getattr(err, "context", None), getattr(err, "context_mark", None)
+        if context and at is not None and at is not mark:
+            problem += f" ({context} at line {at.line + 1})"
+        raise SpecError(f"{path}{line}: not valid YAML: {problem}") from err
+    if not isinstance(node, yaml.MappingNode) or not isinstance(data, dict):
+        raise SpecError(f"{path}:1: a spec is a mapping of keys (design:, kit:, ...), not {type(data).__name__}")
+    lines = {}
+    _walk(node, (), lines, path)
+    return data, lines
+
+
+# --- checks --------------------------------------------------------------------------------------------
+
+
+class _Spec:
+    """The file being read, its data and key lines; fail() raises with file and line."""
+
+    def __init__(self, path, root):
+        self.path = str(path)
+        self.root = Path(root) if root is not None else Path.cwd()
+        self.data, self.lines = _read_yaml(path)
+
+    def line(self, *keys):
+        keys = tuple(str(key) for key in keys)
+        for n in range(len(keys), 0, -1):
+            if keys[:n] in self.lines:
+                return self.lines[keys[:n]]
+        return 1
+
+    def fail(self, keys, message):
+        raise SpecError(f"{self.path}:{self.line(*keys)}: {message}")
+
+    def known(self, mapping, keys, known, what):
+        for key in mapping:
+            if key not in known:
+                self.fail(keys + (key,), f'unknown key "{key}"{what} (known: {", ".join(known)})')
+
+    def file(self, key, kind):
+        value = self.data[key]
+        if not isinstance(value, str) or not value:
+            self.fail((key,), f"{key}: the path of the {kind}, not {value!r}")
+        full = self.root / value
+        if not full.is_file():
+            self.fail((key,), f"{key}: {value}: no such file (the {kind}; paths are from {self.root})")
+        return value, full
+
+
+def _is_int(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _limits_rows(spec, limits, full):
+    try:
+        data = tomllib.loads(full.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        spec.fail(("limits",), f"limits: {limits}: cannot read it as TOML: {err}")
+    raw = data.get("spec")
+    if not isinstance(raw, list) or not raw:
+        spec.fail(("limits",), f"limits: {limits} has no [[spec]] row")
+    rows = {}
+    for k, row in enumerate(raw):
+        name, figure = row.get("name"), row.get("figure")
+        if not isinstance(name, str) or not isinstance(figure, str) or figure.count(".") != 1:
+            spec.fail(("limits",), f"limits: {limits}: [[spec]] row {k + 1} needs a name and a figure "
+                                   "BENCH.NAME")
+        if name in rows:
+            spec.fail(("limits",), f'limits: {limits}: row "{name}" appears twice')
+        rows[name] = dict(row)
+    return rows
+
+
+def _check_devices(spec, template, full, rendered, cells):
+    """Every device of every rendered cell is a kit device or one of the template's own cells."""
+    source = full.read_text().splitlines()
+    names = [name for name, _ in cells]
+    where = f"(template of {spec.path}:{spec.line('template')})"
+    for cell, text in cells:
+        begin = next((k for k, line in enumerate(source) if line.split()[:2] == [".subckt", cell]), 0)
+
+        def template_line(first):
+            for k in range(begin, len(source)):
+                words = source[k].split()
+                if words and words[0] == first:
+                    return k + 1
+                if words[:2] == [".ends", cell]:
+                    break
+            return begin + 1
+
+        for line in text.splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*") or words[0].lower() in (".subckt", ".ends"):
+                continue
+            if words[0].startswith("+"):
+                continue
+            if words[0][0].lower() != "x":
+                raise SpecError(f"{template}:{template_line(words[0])}: cell {cell}, {words[0]}: only kit "
+                                f"devices (X lines) belong in a cell, no ideal element {where}")
+            plain = [w for w in words[1:] if "=" not in w]
+            model = plain[-1] if plain else ""
+            if model not in TERMINALS and model not in names:
+                raise SpecError(f'{template}:{template_line(words[0])}: unknown device "{model}" '
+                                f"({words[0]} of cell {cell}); kit devices: {', '.join(sorted(TERMINALS))} "
+                                f"{where}")
+    # sizes, nets and terminals by the project's netlist reader, on the whole rendered text (whose lines
+    # are the template's lines: gibsize.render keeps them)
+    with tempfile.TemporaryDirectory() as tmp:
+        path = Path(tmp) / "rendered.spice"
+        path.write_text(rendered)
+        for cell in names:
+            try:
+                read_subckt(path, cell, names)
+            except NetlistError as err:
+                message = str(err).replace(f"{path}:", f"{template}:")
+                raise SpecError(f"{message} (cell {cell} rendered with the defaults; {where[1:-1]})") from err
+
+
+def load(path, root=None):
+    """The spec of designs/NAME/spec.yaml as a plain dict (see the module's doc); SpecError on a fault."""
+    spec = _Spec(path, root)
+    data = spec.data
+    spec.known(data, (), KNOWN, "")
+    for key in REQUIRED:
+        if key not in data:
+            raise SpecError(f"{spec.path}: key {key} is missing (required: {', '.join(REQUIRED)})")
+
+    # kit first: nothing else is read for a kit that is not on this machine
+    if data["kit"] != KIT:
+        spec.fail(("kit",), f'kit "{data["kit"]}" is not on this machine; gibsize sizes for the kit '
+                            f'"{KIT}" only')
+    design = data["design"]
+    if not isinstance(design, str) or not re.fullmatch(r"[A-Za-z_]\w*", design):
+        spec.fail(("design",), f"design: a block name, not {design!r}")
+
+    # the limits file: corners and rows
+    limits, limits_full = spec.file("limits", "limits file")
+    try:
+        corners = read_corners(limits_full)
+    except CornerError as err:
+        spec.fail(("limits",), f"limits: {err}")
+    limit_rows = _limits_rows(spec, limits, limits_full)
+
+    # the template, its defaults and its cells
+    template, template_full = spec.file("template", "netlist template")
+    try:
+        table = render.defaults_table(template_full)
+        values = {name: row["value"] for name, row in table.items()}
+        rendered = render.render_text(template_full, values)
+        cells = render.split_cells(rendered, template)
+    except render.RenderError as err:
+        message = str(err).replace(str(template_full), template)
+        spec.fail(("template",), f"template: {message}")
+    cell_names = [name for name, _ in cells]
+    listed = data["cells"]
+    if not isinstance(listed, list) or not all(isinstance(c, str) for c in listed) or not listed:
+        spec.fail(("cells",), "cells: a list of the template's cells")
+    for k, cell in enumerate(listed):
+        if cell not in cell_names:
+            spec.fail(("cells", k), f'cell "{cell}": the template {template} has no .subckt {cell} '
+                                    f"(it has {', '.join(cell_names)})")
+    for cell in cell_names:
+        if cell not in listed:
+            spec.fail(("cells",), f'cells: the template {template} also writes "{cell}"; list every cell')
+    if design not in listed:
+        spec.fail(("design",), f'design "{design}" is not one of the cells ({", ".join(listed)})')
+    for name, row in limit_rows.items():
+        if "cell" in row and row["cell"] not in listed:
+            spec.fail(("limits",), f'limits: row "{name}" of {limits} is for cell "{row["cell"]}", '
+                                   "which the template does not write")
+    _check_devices(spec, template, template_full, rendered, cells)
+
+    model = None
+    if "model" in data:
+        model, _ = spec.file("model", "equation model")
+
+    engine = data["engine"]
+    if engine not in ENGINES:
+        spec.fail(("engine",), f'engine "{engine}": gibsize drives {" or ".join(ENGINES)}')
+    objective = data.get("objective", OBJECTIVES[0])
+    if objective not in OBJECTIVES:
+        spec.fail(("objective",), f'objective "{objective}": gibsize knows {", ".join(OBJECTIVES)}')
+    seed = data["seed"]
+    if not _is_int(seed) or seed < 0:
+        spec.fail(("seed",), f"seed: a whole number >= 0, not {seed!r}")
+
+    # counts
+    counts = data["counts"]
+    if not isinstance(counts, dict):
+        spec.fail(("counts",), f"counts: a mapping of {', '.join(COUNTS)}")
+    spec.known(counts, ("counts",), COUNTS, " in counts")
+    for key in COUNTS:
+        if key not in counts:
+            spec.fail(("counts",), f"counts: {key} is missing")
+        if not _is_int(counts[key]) or counts[key] < 1:
+            spec.fail(("counts", key), f"counts: {key} = {counts[key]!r}: a positive whole number")
+    low, high = MISMATCH_SAMPLES
+    if not low <= counts["mismatch_samples"] <= high:
+        spec.fail(("counts", "mismatch_samples"),
+                  f"counts: mismatch_samples = {counts['mismatch_samples']}: {low} .. {high}")
+    if counts["candidates"] > counts["model_trials"]:
+        spec.fail(("counts", "candidates"), f"counts: candidates = {counts['candidates']} is more than "
+                                            f"model_trials = {counts['model_trials']}")
+    for name, row in limit_rows.items():
+        if _is_int(row.get("samples")) and row["samples"] > counts["mismatch_samples"]:
+            spec.fail(("counts", "mismatch_samples"),
+                      f'counts: mismatch_samples = {counts["mismatch_samples"]}, but row "{name}" of '
+                      f'{limits} is judged over {row["samples"]} samples')
+
+    # variables: a subset of the template's, with bounds around the default
+    raw_vars = data["variables"]
+    if not isinstance(raw_vars, dict) or not raw_vars:
+        spec.fail(("variables",), "variables: a mapping NAME: {low, high, type, unit, about}")
+    variables = {}
+    for name, entry in raw_vars.items():
+        keys = ("variables", name)
+        if name not in table:
+            spec.fail(keys, f'unknown variable "{name}" (the template\'s: {", ".join(sorted(table))})')
+        if not isinstance(entry, dict):
+            spec.fail(keys, f"variable {name}: a mapping {{low, high, type, unit, about}}")
+        spec.known(entry, keys, VARIABLE_KEYS, f" in variable {name}")
+        kind = entry.get("type", "float")
+        if kind not in TYPES:
+            spec.fail(keys + ("type",), f'variable {name}: type "{kind}": {" or ".join(TYPES)}')
+        check, noun = (_is_int, "an int") if kind == "int" else (_is_number, "a number")
+        for key in ("low", "high"):
+            if key not in entry:
+                spec.fail(keys, f"variable {name}: {key} is missing")
+            if not check(entry[key]):
+                spec.fail(keys + (key,), f"variable {name}: {key} = {entry[key]!r} is not {noun}")
+        if not entry["low"] < entry["high"]:
+            spec.fail(keys + ("high",),
+                      f"variable {name}: low = {entry['low']} is not below high = {entry['high']}")
+        default = entry.get("default", table[name]["value"])
+        source = "" if "default" in entry else f" (the template's, {template}:{table[name]['line']})"
+        if not check(default):
+            spec.fail(keys + ("default",), f"variable {name}: default {default!r}{source} is not of type {kind}")
+        if not entry["low"] <= default <= entry["high"]:
+            spec.fail(keys + ("default",) if "default" in entry else keys,
+                      f"variable {name}: default {default}{source} is outside {entry['low']} .. {entry['high']}")
+        unit, about = entry.get("unit", ""), entry.get("about", "")
+        if not isinstance(unit, str) or not isinstance(about, str):
+            spec.fail(keys, f"variable {name}: unit and about are text")
+        variables[name] = {"low": entry["low"], "high": entry["high"], "type": kind, "unit": unit,
+                           "about": about, "default": default}
+
+    # readings and the area allowance
+    readings = data.get("readings", ["kit"])
+    if not isinstance(readings, list) or not readings or len(set(map(str, readings))) != len(readings):
+        spec.fail(("readings",), f"readings: a list of distinct readings out of {', '.join(READINGS)}")
+    for k, reading in enumerate(readings):
+        if reading not in READINGS:
+            spec.fail(("readings", k), f'reading "{reading}": gibsize knows {", ".join(READINGS)}')
+    allowance = data.get("area_allowance")
+    if allowance is not None and (not _is_number(allowance) or allowance < 1):
+        spec.fail(("area_allowance",), f"area_allowance = {allowance!r}: layout area over device-area sum, >= 1")
+
+    # rows: every row of the limits file, each obtained by a bench or an estimate, or printed not run
+    raw_rows = data["rows"]
+    if not isinstance(raw_rows, dict):
+        spec.fail(("rows",), "rows: a mapping ROW: {bench: NAME} | {estimate: device_area} | {not_run: REASON}")
+    for name in raw_rows:
+        if name not in limit_rows:
+            spec.fail(("rows", name), f'row "{name}" is not in {limits} (its rows: {", ".join(limit_rows)})')
+    rows = {}
+    for name, row in limit_rows.items():
+        stretch = row.get("stretch") is True
+        if name not in raw_rows:
+            if stretch:
+                spec.fail(("rows",), f'row "{name}" of {limits} has no way to be printed (rows:); a stretch '
+                                     "row needs {bench: NAME} or {not_run: REASON}")
+            spec.fail(("rows",), f'row "{name}" of {limits} has no way to be obtained (rows:)')
+        entry = raw_rows[name]
+        keys = ("rows", name)
+        if not isinstance(entry, dict) or len(entry) != 1:
+            spec.fail(keys, f'row "{name}": exactly one of {", ".join(ROW_WAYS)}, not {entry!r}')
+        spec.known(entry, keys, ROW_WAYS, f' in row "{name}"')
+        (way, value), = entry.items()
+        figure = row["figure"]
+        out = {"obtain": way, "figure": figure, "stretch": stretch, "limits": row}
+        if way == "bench":
+            prefix = figure.split(".")[0]
+            if value != prefix:
+                spec.fail(keys + (way,), f'row "{name}": bench "{value}" does not print {figure} '
+                                         f'(the figure names the bench "{prefix}")')
+            deck = spec.root / "benches" / f"{value}.sp"
+            if not deck.is_file():
+                spec.fail(keys + (way,), f'row "{name}": bench "{value}": no benches/{value}.sp')
+            post = spec.root / "benches" / f"post_{value}.py"
+            text = deck.read_text() + (post.read_text() if post.is_file() else "")
+            if figure.split(".")[1] not in text:
+                spec.fail(keys + (way,), f'row "{name}": benches/{value}.sp (or its post script) never '
+                                         f"names {figure.split('.')[1]}")
+            out["bench"] = value
+        elif way == "estimate":
+            if value not in ESTIMATES:
+                spec.fail(keys + (way,), f'row "{name}": estimate "{value}": gibsize knows {", ".join(ESTIMATES)}')
+            if not figure.endswith(".area_um2"):
+                spec.fail(keys + (way,), f'row "{name}": the device-area estimate gives an area, not {figure}')
+            if allowance is None:
+                spec.fail(keys + (way,), f'row "{name}": the device-area estimate needs area_allowance')
+            out["estimate"] = value
+        else:
+            if not stretch:
+                spec.fail(keys + (way,), f'row "{name}" of {limits} is binding: it needs a bench or an '
+                                         "estimate, not not_run")
+            if not isinstance(value, str) or not value.strip():
+                spec.fail(keys + (way,), f'row "{name}": not_run needs the reason, printed with the row')
+            out["reason"] = value.strip()
+        rows[name] = out
+
+    full_defaults = {name: row["value"] for name, row in table.items()}
+    full_defaults.update({name: v["default"] for name, v in variables.items()})
+    return {
+        "path": spec.path,
+        "root": str(spec.root),
+        "design": design,
+        "kit": KIT,
+        "limits": limits,
+        "template": template,
+        "cells": list(listed),
+        "model": model,
+        "engine": engine,
+        "objective": objective,
+        "seed": seed,
+        "counts": {key: counts[key] for key in COUNTS},
+        "variables": variables,
+        "defaults": full_defaults,
+        "fixed": {name: value for name, value in full_defaults.items() if name not in variables},
+        "rows": rows,
+        "readings": list(readings),
+        "area_allowance": allowance,
+        "corners": corners,
+        "temps": spec_temps(limits_full),
+    }
+
+
+def sizes(spec, chosen=None):
+    """Values for every template variable: the defaults with chosen {name: value} put in.
+
+    A chosen name that the spec does not search, a value outside its bounds or an int variable given a
+    fraction is a SpecError."""
+    values = dict(spec["defaults"])
+    for name, value in (chosen or {}).items():
+        if name not in spec["variables"]:
+            raise SpecError(f"{spec['path']}: {name} is not a variable of the spec "
+                            f"({', '.join(spec['variables'])})")
+        var = spec["variables"][name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) and not hasattr(value, "item"):
+            raise SpecError(f"{spec['path']}: {name} = {value!r} is not a number")
+        value = value.item() if hasattr(value, "item") else value
+        if var["type"] == "int":
+            if value != int(value):
+                raise SpecError(f"{spec['path']}: {name} = {value} is an int variable")
+            value = int(value)
+        if not var["low"] <= value <= var["high"]:
+            raise SpecError(f"{spec['path']}: {name} = {value} is outside {var['low']} .. {var['high']}")
+        values[name] = value
+    return values
