@@ -118,7 +118,7 @@ def _id_at(table, d, vgs, vds):
 def _vgs_for_current(table, d, current, vds):
     """V_GS (magnitude) at which a device carries current at V_DS (bisection on the table)."""
     lo, hi = float(table["vgs"][1]), float(table["vgs"][-1])
-    for _ in range(60):
+    for _ in range(32):  # 1.8 V / 2**32: far below the tables' own accuracy
         mid = 0.5 * (lo + hi)
         if _id_at(table, d, mid, vds) < current:
             lo = mid
@@ -129,8 +129,24 @@ def _vgs_for_current(table, d, current, vds):
 
 # --- the blocks ------------------------------------------------------------------------------------------
 
+def _memo(name, sizes, cells, corner, temp_c, lut_dir, compute):
+    """compute() once per (name, the named cells' devices, corner, temperature, table folder)."""
+    key = (name, repr([sorted(sizes[c].items()) for c in cells]), corner["name"], float(temp_c), str(lut_dir))
+    if key not in _MEMO:
+        _MEMO[key] = compute()
+    return _MEMO[key]
+
+
+_MEMO = {}
+
+
 def bias_point(sizes, corner, temp_c, lut_dir=LUT_DIR):
     """The bias core's currents (A) and ladder voltages (V) at the corner and temperature."""
+    return _memo("bias", sizes, ("vco_bias",), corner, temp_c, lut_dir,
+                 lambda: _bias_point(sizes, corner, temp_c, lut_dir))
+
+
+def _bias_point(sizes, corner, temp_c, lut_dir):
     t = _tables(corner, temp_c, lut_dir)
     u_t = K_OVER_Q * (temp_c + 273.15)
     n = _dev(sizes, "vco_bias", "Q_2")["m"] / _dev(sizes, "vco_bias", "Q_1")["m"]
@@ -146,19 +162,13 @@ def bias_point(sizes, corner, temp_c, lut_dir=LUT_DIR):
     m_pa = _dev(sizes, "vco_bias", "M_PA")
     vsg = _vgs_for_current(t["pfet"], m_pa, i_b, 0.23)
 
-    def copy(cell, role, vsd=0.23):
-        return _id_at(t["pfet"], _dev(sizes, cell, role), vsg, vsd)
-
-    i_l = copy("vco_bias", "M_PL")
-    i_n = copy("vco_bias", "M_PN")
+    i_l = _id_at(t["pfet"], _dev(sizes, "vco_bias", "M_PL"), vsg, 0.23)
+    i_n = _id_at(t["pfet"], _dev(sizes, "vco_bias", "M_PN"), vsg, 0.23)
     # nfet copies on vbn: V_GS of the diode M_ND at I_N
     m_nd = _dev(sizes, "vco_bias", "M_ND")
     vgs_n = _vgs_for_current(t["nfet"], m_nd, i_n, 0.6)
 
-    def sink(cell, role, vds):
-        return _id_at(t["nfet"], _dev(sizes, cell, role), vgs_n, vds)
-
-    i_cascode = sink("vco_bias", "M_NCB", 0.3)
+    i_cascode = _id_at(t["nfet"], _dev(sizes, "vco_bias", "M_NCB"), vgs_n, 0.3)
     # the core OTA's resistor tail: (V_EB1 - V_GS of the lvt pair, ~0.4 V at 50 nA) / R_T
     i_ota_core = max(v_eb1 - 0.4, 0.0) / resistance(sizes, "vco_bias", "R_T", corner)
 
@@ -168,8 +178,17 @@ def bias_point(sizes, corner, temp_c, lut_dir=LUT_DIR):
         "vgs_n": vgs_n, "i_cascode": i_cascode, "i_ota_core": i_ota_core, "r_l": r_l,
         "v_os": i_l * r_l[3],
         "i_core": 2 * i_b + i_l + i_n + i_cascode + i_ota_core,
-        "copy": copy, "sink": sink,
     }
+
+
+def pfet_copy(sizes, cell, role, bias, corner, temp_c, lut_dir=LUT_DIR, vsd=0.25):
+    """Current (A) of a pfet source on vbp (its gate at the core's V_SG)."""
+    return _id_at(_tables(corner, temp_c, lut_dir)["pfet"], _dev(sizes, cell, role), bias["vsg_p"], vsd)
+
+
+def nfet_sink(sizes, cell, role, bias, corner, temp_c, lut_dir=LUT_DIR, vds=0.2):
+    """Current (A) of an nfet sink on vbn (its gate at the vbn diode's V_GS)."""
+    return _id_at(_tables(corner, temp_c, lut_dir)["nfet"], _dev(sizes, cell, role), bias["vgs_n"], vds)
 
 
 def window(sizes, corner, bias):
@@ -186,8 +205,22 @@ def window(sizes, corner, bias):
 
 def comparator_delay(sizes, corner, temp_c, bias, slope_v_s, vdd, lut_dir=LUT_DIR):
     """One comparator decision's delay (s) for an input ramp of slope_v_s (V/s)."""
+    i_tail, gm, c_o1 = _memo("cmp", sizes, ("vco_bias", "vco_cmp"), corner, temp_c, lut_dir,
+                             lambda: _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir))
+    dv = 0.4 * vdd  # from a rail (or the tail node) to the inverter's threshold, on average
+    t_lin = math.sqrt(2 * c_o1 * dv / (gm * slope_v_s))
+    t_sat = i_tail / (gm * slope_v_s)
+    if t_lin <= t_sat:
+        return t_lin
+    # slew-limited after t_sat: the charge left at the full tail current
+    q_left = c_o1 * dv - gm * slope_v_s * t_sat ** 2 / 2
+    return t_sat + q_left / i_tail
+
+
+def _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir):
+    """(tail current A, gm of one side S, first-stage output capacitance F) of the comparator."""
     t = _tables(corner, temp_c, lut_dir)
-    i_tail = bias["sink"]("vco_cmp", "M_CTAIL", 0.2)
+    i_tail = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
     pair = _dev(sizes, "vco_cmp", "M_INN")
     # gm of one side at half the tail current, from the table at that current (V_DS ~ 0.5 V)
     vgs = _vgs_for_current(t["nfet"], pair, i_tail / 2, 0.5)
@@ -202,21 +235,19 @@ def comparator_delay(sizes, corner, temp_c, bias, slope_v_s, vdd, lut_dir=LUT_DI
     for role in ("M_INN", "M_LDN"):
         d = _dev(sizes, "vco_cmp", role)
         c_o1 += C_JUNCTION_F_PER_UM * d["w"] * d["m"]
-    dv = 0.4 * vdd  # from a rail (or the tail node) to the inverter's threshold, on average
-    t_lin = math.sqrt(2 * c_o1 * dv / (gm * slope_v_s))
-    t_sat = i_tail / (gm * slope_v_s)
-    if t_lin <= t_sat:
-        return t_lin
-    # slew-limited after t_sat: the charge left at the full tail current
-    q_left = c_o1 * dv - gm * slope_v_s * t_sat ** 2 / 2
-    return t_sat + q_left / i_tail
+    return i_tail, gm, c_o1
 
 
 def vcap_parasitic(sizes, corner, temp_c, bias, lut_dir=LUT_DIR):
     """Capacitance (F) on vcap besides C_T: the comparator's input gate, the OTA's output drains."""
+    return _memo("vcap", sizes, ("vco_bias", "vco_cmp", "vco_ota"), corner, temp_c, lut_dir,
+                 lambda: _vcap_parasitic(sizes, corner, temp_c, bias, lut_dir))
+
+
+def _vcap_parasitic(sizes, corner, temp_c, bias, lut_dir):
     t = _tables(corner, temp_c, lut_dir)
     d = _dev(sizes, "vco_cmp", "M_INN")
-    i_side = bias["sink"]("vco_cmp", "M_CTAIL", 0.2) / 2
+    i_side = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir) / 2
     vgs = _vgs_for_current(t["nfet"], d, i_side, 0.5)
     l_um = min(max(d["l"], float(t["nfet"]["l_um"][0])), float(t["nfet"]["l_um"][-1]))
     c_gate = lut.at_vgs(t["nfet"], "cgg_w", vgs, l_um, 0.5, 0.0) * d["w"] * d["m"]
@@ -251,8 +282,8 @@ def _predict(sizes, corner, temp_c, vctrl, lut_dir):
     t_d = comparator_delay(sizes, corner, temp_c, bias, i_t / c, vdd, lut_dir)
     f = 1.0 / (1.0 / f0 + 4 * t_d)
 
-    i_ea = bias["copy"]("vco_vi", "M_EATAIL", 0.25)
-    i_cmp = bias["sink"]("vco_cmp", "M_CTAIL", 0.2)
+    i_ea = pfet_copy(sizes, "vco_vi", "M_EATAIL", bias, corner, temp_c, lut_dir)
+    i_cmp = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
     dynamic = (C_SWITCHING_F + C_LOAD_F) * vdd * f
     idd = bias["i_core"] + i_ea + i_cmp + i_t + dynamic
     return {"f_hz": f, "idd_a": idd, "i_t_a": i_t, "window_v": w, "v_os": bias["v_os"],
