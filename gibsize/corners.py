@@ -18,6 +18,34 @@ The last two are the files that include rescap/sky130_fd_pr__model__res.model.sp
 which defines the sized resistors (sky130_fd_pr__res_xhigh_po_0p35 ...) on top of
 the scalable continuous/models_resistors.spice; R and C are "typical" there for
 nom. A corner that cannot be mapped stops with the file, key and line.
+
+Two resistor readings (design review, finding R12; architecture §2, the
+res_xhigh_po constraint). ngspice 45 drops a model's tc1/tc2 on a resistor
+whose value is an expression of voltages, and the kit's res_xhigh_po body
+(`rbody t1 t2 resbody r = {rbody*(...v(t1,t2)...)}` in subckt
+sky130_fd_pr__res_xhigh_po of continuous/models_resistors.spice) is one, so
+every simulation sees that resistor flat in temperature:
+
+    reading="kit"      the header as above, the kit's files untouched (the
+                       reading signoff's own headers give);
+    reading="silicon"  the same header, but continuous/models_resistors.spice
+                       is replaced by a copy written at run time next to the
+                       header (never into the repository or the kit), in which
+                       the xhigh_po body's r expression is multiplied by
+                       1 + tc1*(temper - tnom) + tc2*(temper - tnom)**2 with
+                       the card's own tc1, tc2 and tnom, and the body card's
+                       tc1/tc2 are set to 0 so that the slope counts once in an
+                       ngspice that would honour them. The heads (reshead, a
+                       plain resistor whose card's tc ngspice applies) are left
+                       as they are.
+
+`temper` in such an expression follows the analysis temperature: run here
+with ngspice 45 on a 1 kohm expression resistor (r = {1000*(1 - 2.47e-3*(temper
+- 25) + 2.7e-6*(temper - 25)**2)*(1 + 1e-9*abs(v(a)))}) it read 1171.96,
+995.07 and 861.52 ohm at -40, 27 and 85 degC, the hand values, whether the
+temperature came from `.temp`, from `option temp=` between two `op` in one
+process, or from `dc temp -40 85 125`; `reset` returns to the deck's `.temp`.
+tests/test_corners.py checks a kit 0p35 x 35 um xhigh_po in both readings.
 """
 
 import os
@@ -33,6 +61,11 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("nom", "high", "low")  # res and cap, as signoff's limits file writes them
 RESCAP_WORD = {"nom": "typical", "high": "high", "low": "low"}  # names in rescap/
 CORNER_KEYS = ("name", "process", "vdd", "temp", "res", "cap", "params")
+
+READINGS = ("kit", "silicon")  # resistor readings (design review, finding R12)
+RESISTORS = "continuous/models_resistors.spice"  # the kit file the silicon reading replaces
+SILICON_RESISTORS = "models_resistors.silicon.spice"  # its copy, written next to the header
+XHIGH_PO = "sky130_fd_pr__res_xhigh_po"
 
 
 class CornerError(Exception):
@@ -199,13 +232,20 @@ def _include_target(line):
     return words[1].strip().strip('"').strip("'")
 
 
-def header_lines(corner, pdk_root=None):
+def header_lines(corner, pdk_root=None, reading="kit", resistors=None):
     """The corner's model header as a list of ngspice lines (no temperature, no supply).
 
     The kit's `.lib <process>` section is followed line by line; its includes
     are kept or replaced by the corner's res and cap files, and any line it
     holds that gibsize does not know stops with the kit file and line.
+
+    reading="silicon" includes, in place of the kit's models_resistors.spice,
+    the file `resistors` (default: SILICON_RESISTORS, the bare name
+    write_header gives the copy next to the header); header_lines writes
+    nothing, write_header writes both.
     """
+    if reading not in READINGS:
+        raise CornerError(f"unknown resistor reading {reading!r}; gibsize has {', '.join(READINGS)}")
     lib = kit_lib(pdk_root)
     base = lib.parent
     process, res, cap = corner["process"], corner["res"], corner["cap"]
@@ -252,21 +292,121 @@ def header_lines(corner, pdk_root=None):
                 f'{where}, key {kind} = "{value}" (line {line_no}): the kit file {path} is missing'
             )
         found.add(what)
+        if reading == "silicon" and part == RESISTORS:
+            silicon_resistors(path)  # stops here on anything unexpected in the kit file
+            found.add("silicon")
+            path = resistors if resistors is not None else SILICON_RESISTORS
+            out.append(f"* resistor reading silicon: {RESISTORS} replaced by a copy with the")
+            out.append(f"* {XHIGH_PO} body's tc1/tc2 restored through temper (design review, R12)")
         out.append(f'.include "{path}"')
     for needed in ("fet", "res", "cap", "models", "corners", "rescap"):
         if needed not in found:
             raise CornerError(f"{lib}: section .lib {process} includes no {needed} file")
+    if reading == "silicon" and "silicon" not in found:
+        raise CornerError(f"{lib}: section .lib {process} does not include {RESISTORS}")
     for key, value in corner.get("params", {}).items():
         out.append(f".param {key} = {value}")
     return out
 
 
-def write_header(corner, path, pdk_root=None):
-    """Write the corner's header to path (for `.include`) and return the path."""
+def write_header(corner, path, pdk_root=None, reading="kit"):
+    """Write the corner's header to path (for `.include`) and return the path.
+
+    reading="silicon" also writes the silicon copy of the kit's
+    models_resistors.spice next to it (path's folder, SILICON_RESISTORS) and
+    includes that copy by its absolute path.
+    """
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(header_lines(corner, pdk_root)) + "\n")
+    if reading == "silicon":
+        copy = (path.parent / SILICON_RESISTORS).resolve()
+        lines = header_lines(corner, pdk_root, reading, resistors=copy)
+        copy.write_text(silicon_resistors(kit_lib(pdk_root).parent / RESISTORS))
+    else:
+        lines = header_lines(corner, pdk_root, reading)
+    path.write_text("\n".join(lines) + "\n")
     return path
+
+
+_BODY = re.compile(r"^(r\S*\s+\S+\s+\S+\s+resbody\s+r\s*=\s*\{)(.*)$", re.I)
+_BODY_CARD = re.compile(
+    r"^\.model\s+resbody\s+r\s+tc1\s*=\s*(\{[^{}]*\}|[-+0-9.eE]+)\s+"
+    r"tc2\s*=\s*(\{[^{}]*\}|[-+0-9.eE]+)\s+tnom\s*=\s*([-+0-9.eE]+)\s*$",
+    re.I,
+)
+
+
+def silicon_resistors(kit_file):
+    """Text of the silicon reading's copy of the kit's models_resistors.spice.
+
+    In subckt sky130_fd_pr__res_xhigh_po, the one element on model resbody
+    (`rbody t1 t2 resbody r = {...}`) gets its expression multiplied by
+    (1 + (tc1)*(temper - tnom) + (tc2)*(temper - tnom)**2), with tc1, tc2 and
+    tnom taken from the one `.model resbody r tc1 = .. tc2 = .. tnom = ..`
+    card, whose tc1 and tc2 are then set to 0. Anything else in the file is
+    copied as it is. The subckt, the element or the card not found, or found
+    twice, or a card it cannot read, stops with a CornerError naming the kit
+    file and line.
+    """
+    kit_file = Path(kit_file)
+    try:
+        lines = kit_file.read_text().splitlines()
+    except OSError as err:
+        raise CornerError(f"{kit_file}: cannot read the kit file ({err.strerror})") from err
+
+    starts = [k for k, line in enumerate(lines) if re.match(rf"\.subckt\s+{XHIGH_PO}\s", line.strip(), re.I)]
+    if len(starts) != 1:
+        at = ", ".join(f"line {k + 1}" for k in starts)
+        raise CornerError(
+            f"{kit_file}: subckt {XHIGH_PO} found {len(starts)} times{' (' + at + ')' if at else ''}; "
+            "gibsize restores the body's slope in exactly one"
+        )
+    start = starts[0]
+    ends = [k for k in range(start + 1, len(lines)) if lines[k].strip().lower().startswith(".ends")]
+    end = ends[0] if ends else None
+    if end is None:
+        raise CornerError(f"{kit_file}: line {start + 1}: subckt {XHIGH_PO} has no .ends")
+
+    def one(what, test):
+        hits = [k for k in range(start + 1, end) if test(lines[k].strip())]
+        if len(hits) != 1:
+            at = ", ".join(f"line {k + 1}" for k in hits) or f"lines {start + 1}-{end + 1}"
+            raise CornerError(
+                f"{kit_file}: {at}: {what} found {len(hits)} times in subckt {XHIGH_PO}; "
+                "gibsize expects it once"
+            )
+        return hits[0]
+
+    body = one("the body on model resbody (`rbody t1 t2 resbody r = {...}`)",
+               lambda s: bool(re.match(r"r\S*\s+\S+\s+\S+\s+resbody\b", s, re.I)))
+    card = one("the card `.model resbody r ...`", lambda s: bool(re.match(r"\.model\s+resbody\s", s, re.I)))
+    body_match = _BODY.match(lines[body].strip())
+    if not body_match:
+        raise CornerError(f"{kit_file}: line {body + 1}: cannot read the body {lines[body].strip()!r}")
+    card_match = _BODY_CARD.match(lines[card].strip())
+    if not card_match:
+        raise CornerError(
+            f"{kit_file}: line {card + 1}: cannot read tc1, tc2, tnom from {lines[card].strip()!r}"
+        )
+    tc1, tc2, tnom = (card_match.group(k).strip("{}").strip() for k in (1, 2, 3))
+
+    slope = f"(1 + ({tc1})*(temper - {tnom}) + ({tc2})*(temper - {tnom})**2)"
+    out = list(lines)
+    out[card] = (
+        f"* gibsize silicon reading: tc1 = {{{tc1}}} tc2 = {tc2} moved into rbody's expression above\n"
+        f".model resbody r tc1 = 0 tc2 = 0 tnom = {tnom}"
+    )
+    out[body] = (
+        f"* gibsize silicon reading: the card's tc1/tc2 (kit line {card + 1}) restored through temper\n"
+        f"{body_match.group(1)}{slope}*{body_match.group(2)}"
+    )
+    head = [
+        f"* gibsize silicon reading of {kit_file}, written at run time; not the kit's file.",
+        f"* Changed: kit line {body + 1} (the {XHIGH_PO} body, multiplied by {slope})",
+        f"* and kit line {card + 1} (its card's tc1/tc2 set to 0: ngspice 45 ignores them on an",
+        "* expression resistor; design review, finding R12). Everything else as in the kit.",
+    ]
+    return "\n".join(head + out) + "\n"
 
 
 # --- R and C of the corner, for the equation model -------------------------------

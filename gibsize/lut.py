@@ -53,7 +53,7 @@ DEVICES = {
 GRID = {
     "l_um": (0.15, 0.3, 0.5, 1.0, 2.0, 4.0, 8.0),
     "vds": (0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.4, 1.8),
-    "vsb": (0.0, 0.2, 0.4),
+    "vsb": (0.0, 0.2, 0.4, 0.7, 1.0),
     "vgs_max": 1.8,
     "vgs_step": 0.025,
 }
@@ -488,6 +488,7 @@ def run_pnp_sweep(corner, temp, out_dir, run_root, pdk_root=None):
     n = int(round((hi - lo) / step)) + 1
     if data.shape != (n, 2) or not np.all(np.isfinite(data)):
         raise RunFailed(f"{data_file}: shape {data.shape} or non-finite values, expected ({n}, 2)")
+    path.parent.mkdir(parents=True, exist_ok=True)
     np.savez(path, device=np.array(PNP_NAME), corner=np.array(corner["name"]),
              temp=np.array(float(temp)), veb=data[:, 0], ie=data[:, 1])
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)

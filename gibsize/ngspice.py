@@ -14,6 +14,50 @@ its .control block). A run fails, whatever ngspice's exit status, when:
 - a requested figure is missing, or is not a finite number.
 
 Figures are lines `name = number`, the unit in the name (f_khz, idd_ua).
+
+Many runs: run_many(jobs, workers) runs decks in parallel with spicelib's
+SimRunner (spicelib 1.6.4 is the version in the project's venv) and its
+NGspiceSimulator, one ngspice process per run folder, one thread each, and
+judges every run by the rules above (judge()). spicelib can run decks whose
+figures are .control `echo` lines: run here, its `ngspice -b -o NAME.log`
+log holds the echo lines, ngspice's meas reports and its Error/aborted/
+failed! lines, as run_deck's log does (tests/cases rc_good, two_point_fail,
+rc_meas_fail, rc_hang and a missing include, all judged alike). What had to
+be set, each through a documented part of spicelib (see _spicelib_ngspice):
+
+- spicelib adds `-D ngbehavior=kiltpsa` (KiCad/LTspice/PSpice reading) by
+  default; it is switched off, so a deck is read as `ngspice -b` reads it;
+- SimRunner has one working directory for all runs; the simulator class runs
+  each deck in its own folder (the decks write tune.dat and other files);
+- the executable is `env OMP_NUM_THREADS=1 ngspice` (create_from);
+- a deck that writes no .raw is an error to spicelib's RunTask (it logs it);
+  gibsize ignores spicelib's verdict and judges the logs itself, and the
+  `spicelib` logger gets a NullHandler when it has none;
+- SimRunner.run copies the deck to NAME_<n>.sp (its run number) in the run
+  folder and runs that copy; on a non-zero exit it renames NAME_<n>.log to
+  NAME_<n>.fail. The time-out is subprocess.run's (it kills ngspice).
+
+Load and reset times, measured once here (05:15-05:19 UTC, 25 Dec 2026,
+ngspice 45, an 8-core machine shared with other sessions at load 2-4; three
+runs each, each timed with `/usr/bin/time -f "%e s" ngspice -b DECK`):
+
+| deck: one nfet_01v8 W={wn} L=1 (V_GS 0.9 V, V_DS 1.8 V) and one res_xhigh_po_0p35 L=35 | wall |
+|---|---|
+| `.include corner.spice` (gibsize.corners.write_header, corner tt), one `op` | 0.17-0.30 s |
+| `.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt`, one `op` | 3.8-5.6 s |
+| the header, `op` + 20 x (`alterparam wn=..`, `reset`, `op`) | 0.38-0.43 s: 5 ms a step |
+| the .lib, `op` + 20 x (`alterparam wn=..`, `reset`, `op`) | 4.5-4.9 s: 35 ms a step |
+
+Both ways print the same drain currents (18.5906 uA at W = 1 ... 85.5537 uA
+at W = 6), so the header loads the same models. With the whole oscillator
+(cells/vco*.spice of the checkout, Vdd {vdd} = 1.8 V, VCTRL 0.9 V, option
+noopiter): one `op` 0.75-0.80 s with the header and 4.3-4.7 s with the .lib;
+10 x (`alterparam vdd=..`, `reset`) then one `op`: 2.06-2.20 s (header) and
+5.4-5.7 s (.lib), so a reset costs 0.10-0.14 s there, and each further `op`
+of the oscillator about 0.35 s. So the kit notes' 5.8 s load is the cost
+of `.lib` (3.8-5.6 s here), not of the models (0.2-0.3 s through the
+header); their 1.1 s for alterparam + reset was not seen (5-35 ms with two
+devices, 0.10-0.14 s with the whole oscillator).
 """
 
 import math
@@ -133,7 +177,17 @@ def run_deck(deck_path, run_dir, figures=(), timeout_s=GUARD_S, ngspice="ngspice
             proc.wait()
             raise RunFailed(f"{deck}: killed by the {timeout_s:g} s guard; log {log_path}")
 
-    text = log_path.read_text(errors="replace")
+    return judge(deck, log_path, status, figures)
+
+
+def judge(deck, log_path, status, figures=(), text=None):
+    """Figures {name: float} of a finished run, or RunFailed: the rules of this module's docstring.
+
+    status is ngspice's exit status; text, when given, is the whole log to
+    search (default: the file log_path).
+    """
+    if text is None:
+        text = Path(log_path).read_text(errors="replace")
     if status != 0:
         raise RunFailed(f"{deck}: ngspice exit status {status}; log {log_path}")
     bad = log_failures(text)
@@ -146,3 +200,149 @@ def run_deck(deck_path, run_dir, figures=(), timeout_s=GUARD_S, ngspice="ngspice
     if not found:
         raise RunFailed(f"{deck}: printed no figure; log {log_path}")
     return found
+
+
+# --- many runs in parallel, through spicelib's SimRunner ------------------------------
+
+
+def _spicelib_ngspice(exe):
+    """spicelib's NGspiceSimulator, adjusted to run a deck as `ngspice -b DECK` in the deck's folder.
+
+    Three changes, each to a documented part of spicelib: no compatibility
+    mode (spicelib passes `-D ngbehavior=kiltpsa` by default, which makes
+    ngspice read the deck as KiCad/LTspice/PSpice would; the kit's models and
+    signoff's runs are read without it); the executable given through
+    create_from as `env OMP_NUM_THREADS=1 ngspice` (one thread a run, like
+    run_deck; the decks also `set num_threads=1`); and the working directory
+    is the deck's own folder, the run folder, since spicelib's SimRunner has one
+    cwd for all its runs and the decks write data files (tune.dat) there.
+    """
+    import logging
+    import shlex
+
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    # spicelib logs every run whose deck writes no .raw as an error; the decks
+    # here print their figures instead, and gibsize judges each run itself.
+    spicelib_log = logging.getLogger("spicelib")
+    if not spicelib_log.handlers:
+        spicelib_log.addHandler(logging.NullHandler())
+
+    class RunFolderNGspice(NGspiceSimulator):
+        _compatibility_mode = None
+
+        @classmethod
+        def run(cls, netlist_file, cmd_line_switches=None, timeout=None, stdout=None, stderr=None, cwd=None,
+                exe_log=False):
+            folder = Path(netlist_file).parent
+            return super().run(
+                netlist_file, cmd_line_switches, timeout, stdout, stderr, cwd=folder, exe_log=exe_log
+            )
+
+    env = shutil.which("env") or "/usr/bin/env"
+    return RunFolderNGspice.create_from(f"{shlex.quote(env)} OMP_NUM_THREADS=1 {shlex.quote(exe)}")
+
+
+def _judge_task(task, figures, timeout_s):
+    """Figures of a finished spicelib RunTask, or RunFailed: run_deck's rules on spicelib's files."""
+    deck = Path(task.netlist_file)
+    log_path = Path(task.log_file) if task.log_file is not None else deck.with_suffix(".log")
+    if task.exception_text is not None:  # spicelib caught an exception around subprocess.run
+        if "TimeoutExpired" in task.exception_text:
+            raise RunFailed(f"{deck}: killed by the {timeout_s:g} s guard; log {log_path}")
+        raise RunFailed(f"{deck}: spicelib could not run ngspice ({task.exception_text}); log {log_path}")
+    exe_log = deck.with_suffix(".exe.log")  # ngspice's console (stdout and stderr)
+    parts = []
+    for path in (exe_log, log_path):
+        try:
+            parts.append(path.read_text(errors="replace"))
+        except OSError as err:
+            if task.retcode == 0:
+                raise RunFailed(f"{deck}: cannot read {path} ({err.strerror})") from err
+    return judge(deck, log_path, task.retcode, figures, text="\n".join(parts))
+
+
+def run_many(jobs, workers, timeout_s=GUARD_S, ngspice="ngspice", progress=None):
+    """Run many decks in parallel; per job its figures {name: float} or its failure message (a str).
+
+    jobs: a list of (deck_path, run_dir, figures). Each deck is copied into its
+    run folder under its own name, as run_deck does; spicelib's SimRunner then
+    copies it to NAME_<n>.sp in the same folder (its run number n) and runs
+    `ngspice -b -o NAME_<n>.log -r NAME_<n>.raw NAME_<n>.sp` there, console to
+    NAME_<n>.exe.log (renamed .fail by spicelib on a non-zero exit). At most
+    `workers` runs at a time, one ngspice process per run folder (two jobs
+    naming the same folder is a ValueError), one thread each. Each run is
+    judged by run_deck's rules on both logs (the module docstring); a run
+    that fails, or cannot start, is reported by its message, never as a
+    number. After each finished run a line `runs: k/N` goes to progress
+    (default sys.stderr).
+    """
+    import sys
+    import time
+
+    progress = sys.stderr if progress is None else progress
+    jobs = [(Path(deck), Path(run_dir), tuple(figures)) for deck, run_dir, figures in jobs]
+    if int(workers) < 1:
+        raise ValueError(f"workers = {workers}: at least one")
+    seen = {}
+    for deck, run_dir, _ in jobs:
+        folder = run_dir.resolve()
+        if folder in seen:
+            raise ValueError(
+                f"run folder {run_dir} named by two jobs ({seen[folder]}, {deck}): one run a folder"
+            )
+        seen[folder] = deck
+
+    results = [None] * len(jobs)
+    done = 0
+
+    def report(k, result):
+        nonlocal done
+        results[k] = result
+        done += 1
+        print(f"runs: {done}/{len(jobs)}", file=progress, flush=True)
+
+    exe = shutil.which(ngspice)
+    if exe is None:
+        for k, (deck, _, _) in enumerate(jobs):
+            report(k, f"{deck}: {ngspice} not found on PATH")
+        return results
+
+    from spicelib.sim.sim_runner import SimRunner
+
+    runner = SimRunner(simulator=_spicelib_ngspice(exe), parallel_sims=int(workers), timeout=timeout_s)
+    running = []
+
+    def collect():
+        for item in list(running):
+            k, task = item
+            if task.is_alive() or task.start_time is None:
+                continue
+            running.remove(item)
+            try:
+                report(k, _judge_task(task, jobs[k][2], timeout_s))
+            except RunFailed as err:
+                report(k, str(err))
+
+    for k, (deck_path, run_dir, _) in enumerate(jobs):
+        try:
+            run_dir.mkdir(parents=True, exist_ok=True)
+            deck = run_dir / deck_path.name
+            if deck_path.resolve() != deck.resolve():
+                shutil.copyfile(deck_path, deck)
+        except OSError as err:
+            report(k, f"{deck_path}: cannot copy into {run_dir} ({err.strerror or err})")
+            continue
+        while runner.active_threads() >= int(workers):
+            collect()
+            time.sleep(0.05)
+        task = runner.run(deck, timeout=timeout_s, exe_log=True)
+        if task is None:
+            report(k, f"{deck}: spicelib did not start the run")
+        else:
+            running.append((k, task))
+        collect()
+    while running:
+        collect()
+        time.sleep(0.05)
+    return results

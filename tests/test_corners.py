@@ -189,3 +189,165 @@ def test_pdk_root_unset_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(CornerError, match="PDK_ROOT is not set"):
         header_lines(find_corner(read_corners(LIMITS), "tt"))
+
+
+# --- the two resistor readings (design review, finding R12) -----------------------------
+
+# The silicon reading's hand calculation is in the docstring of
+# test_silicon_reading_restores_the_cards_slope.
+TC1_TT = -1.47e-3 - 5e-7 * 2000
+TC2 = 2.7e-6
+
+
+def slope(temp_c):
+    d = temp_c - 25
+    return 1 + TC1_TT * d + TC2 * d * d
+
+
+READING_DECK = """\
+* one res_xhigh_po_0p35, L = 35 um, 0.1 V across it: .temp 85, then 27 and -40 in the same process
+.include {header}
+.temp 85
+V_R a 0 0.1
+XR_T a 0 0 sky130_fd_pr__res_xhigh_po_0p35 L=35 mult=1
+.control
+set num_threads=1
+op
+let r85_kohm = -0.1/i(v_r)/1e3
+echo "r85_kohm = $&r85_kohm"
+option temp=27
+op
+let r27_kohm = -0.1/i(v_r)/1e3
+echo "r27_kohm = $&r27_kohm"
+option temp=-40
+op
+let rm40_kohm = -0.1/i(v_r)/1e3
+echo "rm40_kohm = $&rm40_kohm"
+.endc
+.end
+"""
+
+
+def resistor_by_temp(reading, run_dir):
+    corner = find_corner(read_corners(LIMITS), "tt")
+    header = write_header(corner, run_dir / "corner.spice", reading=reading)
+    deck = run_dir / "res.sp"
+    deck.write_text(READING_DECK.format(header=header.name))
+    return run_deck(deck, run_dir, ["r27_kohm", "r85_kohm", "rm40_kohm"])
+
+
+def test_hand_slope_of_the_card():
+    assert TC1_TT == pytest.approx(-2.47e-3)
+    assert slope(85) / slope(27) == pytest.approx(0.86579, abs=1e-5)
+    assert slope(-40) / slope(27) == pytest.approx(1.17776, abs=1e-5)
+
+
+@pytest.mark.ngspice
+def test_silicon_reading_restores_the_cards_slope(ngspice, tmp_path):
+    """R12's test: the silicon reading moves a 0p35 x 35 um xhigh_po by the card's tc1/tc2.
+
+    Hand calculation for the silicon reading, from the kit's card in subckt
+    sky130_fd_pr__res_xhigh_po (continuous/models_resistors.spice):
+      .model resbody r tc1 = {-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs} tc2 = 2.7e-6 tnom = 25
+      tt: rs = 2000 ohm/sq -> tc1 = -1.47e-3 - 5e-7*2000 = -2.47e-3 /K, tc2 = 2.7e-6 /K^2
+      R(T) = R_25 * (1 + tc1*(T - 25) + tc2*(T - 25)^2), so with R_27 from the run:
+      R_85  = R_27 * (1 + tc1*60 + tc2*3600) / (1 + tc1*2 + tc2*4)
+            = R_27 * (1 - 0.1482 + 0.00972) / (1 - 0.00494 + 0.0000108)
+            = R_27 * 0.86152 / 0.995071                               = R_27 * 0.86579
+      R_-40 = R_27 * (1 + tc1*(-65) + tc2*4225) / (1 + tc1*2 + tc2*4)
+            = R_27 * (1 + 0.16055 + 0.011408) / 0.995071
+            = R_27 * 1.171958 / 0.995071                              = R_27 * 1.17776
+    The heads (reshead, tc1 = -4.3e-4, tc2 = -1.3e-5, applied by ngspice) are 224 ohm
+    of 257.9 kohm; their -7 % at 85 degC moves the whole by 6e-5, far inside 0.5 %.
+
+    The run sets .temp 85 for the first op and `option temp` for the others, so
+    `temper` in the body's expression follows both ways of setting it.
+    """
+    r = resistor_by_temp("silicon", tmp_path)
+    assert off_by(r["r85_kohm"], r["r27_kohm"] * slope(85) / slope(27)) < 0.005, r
+    assert off_by(r["rm40_kohm"], r["r27_kohm"] * slope(-40) / slope(27)) < 0.005, r
+    assert off_by(r["r27_kohm"], HAND_KOHM["tt"] * slope(27)) < 0.01, r
+    # written next to the header, not into the kit
+    assert (tmp_path / "models_resistors.silicon.spice").is_file()
+
+
+@pytest.mark.ngspice
+def test_kit_reading_is_flat_in_temperature(ngspice, tmp_path):
+    """The R12 fact: with the kit's own files the same resistor does not move with temperature."""
+    r = resistor_by_temp("kit", tmp_path)
+    assert off_by(r["r85_kohm"], r["r27_kohm"]) < 0.001, r
+    assert off_by(r["rm40_kohm"], r["r27_kohm"]) < 0.001, r
+    assert not (tmp_path / "models_resistors.silicon.spice").exists()
+
+
+def test_kit_reading_is_todays_header(kit):
+    corner = find_corner(read_corners(LIMITS), "ss")
+    assert header_lines(corner, reading="kit") == header_lines(corner)
+
+
+def test_silicon_header_replaces_only_the_resistor_models(kit, tmp_path):
+    corner = find_corner(read_corners(LIMITS), "ss")
+    kit_lines = [line for line in header_lines(corner) if not line.startswith("*")]
+    header = write_header(corner, tmp_path / "h" / "corner.spice", reading="silicon")
+    copy = tmp_path / "h" / "models_resistors.silicon.spice"
+    silicon = [line for line in header.read_text().splitlines() if not line.startswith("*")]
+    kit_only = [line for line in kit_lines if line not in silicon]
+    silicon_only = [line for line in silicon if line not in kit_lines]
+    assert len(kit_only) == 1 and kit_only[0].endswith('continuous/models_resistors.spice"')
+    assert silicon_only == [f'.include "{copy.resolve()}"']
+    text = copy.read_text()
+    factor = "(1 + (-1.47e-3-5e-7*sw_sky130_fd_pr__res_xhigh_po_rs)*(temper - 25) + (2.7e-6)*(temper - 25)**2)"
+    assert "rbody t1 t2 resbody r = {" + factor + "*rbody*" in text
+    assert ".model resbody r tc1 = 0 tc2 = 0 tnom = 25" in text
+    assert ".model reshead r tc1 = -4.3e-4 tc2 = -1.3e-5 tnom = 25" in text  # the heads as they are
+
+
+def test_unknown_reading_fails(kit):
+    with pytest.raises(CornerError, match="unknown resistor reading 'hot'"):
+        header_lines(find_corner(read_corners(LIMITS), "tt"), reading="hot")
+
+
+def fake_kit(tmp_path, edit):
+    """A PDK_ROOT of links to the real kit with models_resistors.spice replaced by edit(text)."""
+    kit = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined"
+    fake = tmp_path / "pdk" / "sky130A" / "libs.tech" / "combined"
+    (fake / "continuous").mkdir(parents=True)
+    (fake / "sky130.lib.spice").symlink_to(kit / "sky130.lib.spice")
+    for part in ("corners", "rescap"):
+        (fake / part).symlink_to(kit / part)
+    for file in (kit / "continuous").iterdir():
+        if file.name != "models_resistors.spice":
+            (fake / "continuous" / file.name).symlink_to(file)
+    models = fake / "continuous" / "models_resistors.spice"
+    models.write_text(edit((kit / "continuous" / "models_resistors.spice").read_text()))
+    return tmp_path / "pdk", models
+
+
+def test_body_line_missing_names_file_and_lines(kit, tmp_path):
+    root, models = fake_kit(tmp_path, lambda t: t.replace("rbody t1 t2 resbody", "rbody t1 t2 resbodyx"))
+    with pytest.raises(CornerError) as err:
+        write_header(find_corner(read_corners(LIMITS), "tt"), tmp_path / "h" / "c.spice", root, "silicon")
+    message = str(err.value)
+    assert str(models) in message and "lines 161-199" in message and "found 0 times" in message
+    assert not (tmp_path / "h" / "models_resistors.silicon.spice").exists()
+
+
+def test_body_line_twice_names_both_lines(kit, tmp_path):
+    def twice(text):
+        line = next(x for x in text.splitlines() if x.startswith("rbody t1 t2 resbody"))
+        second = line.replace("rbody t1", "rbody2 t1")
+        return text.replace(line, line.replace("{rbody*", "{rbody}\n" + second, 1), 1)
+
+    root, models = fake_kit(tmp_path, twice)
+    with pytest.raises(CornerError) as err:
+        header_lines(find_corner(read_corners(LIMITS), "tt"), root, reading="silicon")
+    assert f"{models}: line 191, line 192: the body on model resbody" in str(err.value)
+    assert "found 2 times" in str(err.value)
+    # the kit reading does not read the file's inside
+    assert header_lines(find_corner(read_corners(LIMITS), "tt"), root, reading="kit")
+
+
+def test_unreadable_card_names_file_and_line(kit, tmp_path):
+    root, models = fake_kit(tmp_path, lambda t: t.replace("tc2 = 2.7e-6 tnom = 25", "tc2 = 2.7e-6"))
+    with pytest.raises(CornerError, match=rf"{models}: line 195: cannot read tc1, tc2, tnom"):
+        header_lines(find_corner(read_corners(LIMITS), "tt"), root, reading="silicon")

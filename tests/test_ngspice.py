@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from gibsize.ngspice import FigureError, RunFailed, parse_figures, run_deck
+from gibsize.ngspice import FigureError, RunFailed, parse_figures, run_deck, run_many
 
 CASES = Path(__file__).parent / "cases"
 
@@ -116,3 +116,57 @@ def test_nonzero_exit_fails(ngspice, tmp_path):
 def test_missing_ngspice_fails(tmp_path):
     with pytest.raises(RunFailed, match="not found on PATH"):
         run_deck(CASES / "rc_good.sp", tmp_path, figures=["vout_1us_mv"], ngspice="ngspice-nokit-absent")
+
+
+# --- run_many: decks in parallel through spicelib's SimRunner ----------------------------
+
+RC_20K = (CASES / "rc_good.sp").read_text().replace("R_1 in out 10k", "R_1 in out 20k").replace(
+    "vout_1us_mv", "vout_20k_1us_mv"
+)
+
+
+@pytest.mark.ngspice
+def test_run_many_reports_figures_and_failures(ngspice, tmp_path, capsys):
+    """Three decks, two at a time: two good ones give their figures, the failing one its message.
+
+    Hand values: rc_good (10 k, 100 p, tau 1 us) 1 - exp(-0.9995) = 631.94 mV; the
+    same with 20 k (tau 2 us, the 1 ns edge 0.5 ns late) 1 - exp(-0.49975) = 393.32 mV.
+    two_point_fail's second tran is invalid and echoes a stale, clean number (R6).
+    """
+    deck_20k = tmp_path / "src" / "rc_20k.sp"
+    deck_20k.parent.mkdir()
+    deck_20k.write_text(RC_20K)
+    jobs = [
+        (CASES / "rc_good.sp", tmp_path / "run" / "a", ["vout_1us_mv"]),
+        (CASES / "two_point_fail.sp", tmp_path / "run" / "b", ["vout_1us_p1_mv", "vout_1us_p2_mv"]),
+        (deck_20k, tmp_path / "run" / "c", ["vout_20k_1us_mv"]),
+    ]
+    good, failed, good_20k = run_many(jobs, workers=2)
+    assert math.isclose(good["vout_1us_mv"], 1000 * (1 - math.exp(-0.9995)), rel_tol=1e-3)
+    assert math.isclose(good_20k["vout_20k_1us_mv"], 1000 * (1 - math.exp(-0.49975)), rel_tol=1e-3)
+    assert isinstance(failed, str)
+    assert "log holds a failure" in failed and "TSTOP is invalid" in failed
+    assert str(tmp_path / "run" / "b") in failed  # names the run folder's log
+    assert (tmp_path / "run" / "a" / "rc_good.sp").is_file()  # the deck, in its own run folder
+    lines = capsys.readouterr().err.splitlines()
+    assert [line for line in lines if line.startswith("runs: ")] == ["runs: 1/3", "runs: 2/3", "runs: 3/3"]
+
+
+@pytest.mark.ngspice
+def test_run_many_guard_kills_a_hung_run(ngspice, tmp_path):
+    (result,) = run_many([(CASES / "rc_hang.sp", tmp_path, ["vout_mv"])], workers=1, timeout_s=2)
+    assert isinstance(result, str) and "killed by the 2 s guard" in result
+
+
+def test_run_many_one_run_a_folder(tmp_path):
+    jobs = [(CASES / "rc_good.sp", tmp_path, ["vout_1us_mv"]), (CASES / "rc_hang.sp", tmp_path, ["vout_mv"])]
+    with pytest.raises(ValueError, match="named by two jobs"):
+        run_many(jobs, workers=2)
+    assert not list(tmp_path.iterdir())  # nothing ran
+
+
+def test_run_many_missing_ngspice_fails_every_job(tmp_path):
+    jobs = [(CASES / "rc_good.sp", tmp_path / "a", ["vout_1us_mv"]),
+            (CASES / "rc_good.sp", tmp_path / "b", ["x"])]
+    results = run_many(jobs, workers=2, ngspice="ngspice-nokit-absent")
+    assert all(isinstance(r, str) and "not found on PATH" in r for r in results)

@@ -109,10 +109,11 @@ def _tables(corner, temp_c, lut_dir=LUT_DIR):
 _TABLES = {}
 
 
-def _id_at(table, d, vgs, vds):
-    """Drain current (A) of a device at V_GS (magnitude) and V_DS, from its table."""
+def _id_at(table, d, vgs, vds, vsb=0.0):
+    """Drain current (A) of a device at V_GS (magnitude), V_DS and V_SB, from its table."""
     l_um = min(max(d["l"], float(table["l_um"][0])), float(table["l_um"][-1]))
-    return lut.at_vgs(table, "id_w", vgs, l_um, vds, 0.0) * d["w"] * d["m"] * (l_um / d["l"])
+    vsb = min(vsb, float(table["vsb"][-1]))
+    return lut.at_vgs(table, "id_w", vgs, l_um, vds, vsb) * d["w"] * d["m"] * (l_um / d["l"])
 
 
 def _vgs_for_current(table, d, current, vds):
@@ -191,16 +192,40 @@ def nfet_sink(sizes, cell, role, bias, corner, temp_c, lut_dir=LUT_DIR, vds=0.2)
     return _id_at(_tables(corner, temp_c, lut_dir)["nfet"], _dev(sizes, cell, role), bias["vgs_n"], vds)
 
 
-def window(sizes, corner, bias):
-    """The comparator's threshold window W (V): the divider bridging the ladder in each state."""
+def window(sizes, corner, bias, r_sw_hi=0.0, r_sw_lo=0.0):
+    """The comparator's threshold window W (V): the divider bridging the ladder in each state.
+
+    r_sw_hi, r_sw_lo: on-resistance of the transmission gate that puts vsw at vhi (q high) or vlo
+    (q low), in series with R_HYS2.
+    """
     r1, r2, r3, r4 = bias["r_l"]
     r_h1 = resistance(sizes, "vco_cmp", "R_HYS1", corner)
     r_h2 = resistance(sizes, "vco_cmp", "R_HYS2", corner)
-    r_d = r_h1 + r_h2
     i_l = bias["i_l"]
+    r_d = r_h1 + r_h2 + r_sw_hi
     x_hi = i_l * (r2 + r3 + r4) + i_l * (r1 * r_d / (r1 + r_d)) * r_h1 / r_d
-    x_lo = i_l * (r3 + r4) + i_l * (r2 * r_d / (r2 + r_d)) * r_h2 / r_d
+    r_d = r_h1 + r_h2 + r_sw_lo
+    x_lo = i_l * (r3 + r4) + i_l * (r2 * r_d / (r2 + r_d)) * (r_h2 + r_sw_lo) / r_d
     return x_hi - x_lo
+
+
+def gate_resistance(sizes, corner, temp_c, bias, vdd, lut_dir=LUT_DIR):
+    """(R_on of the gate passing vhi, of the gate passing vlo) in ohm: nfet and pfet in parallel, each
+    at V_DS = 50 mV (the tables' smallest), gates at VDD and 0 V, sources at the ladder's taps, with
+    the body effect (V_SB up to the tables' largest, 1 V)."""
+    t = _tables(corner, temp_c, lut_dir)
+    r_l = bias["r_l"]
+    v_hi = bias["i_l"] * sum(r_l)
+    v_lo = bias["i_l"] * (r_l[2] + r_l[3])
+    out = []
+    for n_role, p_role, v in (("M_SWHN", "M_SWHP", v_hi), ("M_SWLN", "M_SWLP", v_lo)):
+        g = 0.0
+        # nfet: gate at VDD, source at the tap, body at vss; pfet: gate at 0, source at the tap, body at VDD
+        for role, table, vgs, vsb in ((n_role, t["nfet"], vdd - v, v), (p_role, t["pfet"], v, vdd - v)):
+            vgs = min(max(vgs, float(table["vgs"][0])), float(table["vgs"][-1]))
+            g += _id_at(table, _dev(sizes, "vco_cmp", role), vgs, 0.05, vsb) / 0.05
+        out.append(1.0 / g)
+    return tuple(out)
 
 
 def comparator_delay(sizes, corner, temp_c, bias, slope_v_s, vdd, lut_dir=LUT_DIR):
@@ -271,7 +296,8 @@ def _predict(sizes, corner, temp_c, vctrl, lut_dir):
     bias = bias_point(sizes, corner, temp_c, lut_dir)
     c_t = timing_capacitance(sizes, corner)
     c = c_t + vcap_parasitic(sizes, corner, temp_c, bias, lut_dir)
-    w = window(sizes, corner, bias)
+    r_sw_hi, r_sw_lo = gate_resistance(sizes, corner, temp_c, bias, vdd, lut_dir)
+    w = window(sizes, corner, bias, r_sw_hi, r_sw_lo)
     r_vi = resistance(sizes, "vco_vi", "R_VI", corner)
     i_vi = max(vctrl - bias["v_os"], 0.0) / r_vi
     ratio = _wl(_dev(sizes, "vco_ota", "M_TAIL")) / _wl(_dev(sizes, "vco_vi", "M_SINK"))
