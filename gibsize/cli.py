@@ -1,6 +1,7 @@
 """The gibsize command.
 
     gibsize lut [--limits signoff/vco.limits.toml] [--out build/lut] [--runs build/runs/lut] [--jobs N]
+    gibsize size designs/vco/spec.yaml [--engine optuna|pymoo] [--jobs N] [--write]
 """
 
 import argparse
@@ -33,6 +34,30 @@ def cmd_lut(args):
     return 0
 
 
+def cmd_size(args):
+    """Size the design of a spec; with --write, the chosen cells go to cells/ and the report to reports/."""
+    from gibsize import optimize, render
+    from gibsize.spec import SpecError, load
+
+    try:
+        spec = load(args.spec)
+    except SpecError as err:
+        print(f"gibsize size: {err}", file=sys.stderr)
+        return 1
+    out = optimize.size(spec, engine=args.engine, workers=args.jobs)
+    command = f"gibsize size {args.spec}" + (f" --engine {args.engine}" if args.engine else "")
+    target = Path("reports" if args.write else "build/size") / f"size-{spec['design']}.md"
+    optimize.report(spec, out, target, command)
+    print(f"size: report {target}")
+    v = out["verdict"]
+    print(f"size_binding_margin_pct = {v['binding_margin'] * 100:.3f}")
+    if args.write:
+        note = render.note_line(args.spec, spec["template"], out["commit"])
+        paths = render.render(spec["template"], out["best"]["values"], "cells", note)
+        print("size: wrote " + " ".join(str(p) for p in paths))
+    return 0 if v["binding_pass"] else 3
+
+
 def cores():
     """The cores this process may run on (its CPU affinity), else the machine's count."""
     try:
@@ -51,6 +76,13 @@ def main(argv=None):
     lut.add_argument("--jobs", type=int, default=cores(),
                      help="ngspice processes at once, one thread each (default: the cores)")
     lut.set_defaults(func=cmd_lut)
+    size = sub.add_parser("size", help="size a design from its spec: model, transistor level, mismatch")
+    size.add_argument("spec", help="the design's spec.yaml")
+    size.add_argument("--engine", choices=("optuna", "pymoo"), help="default: the spec's engine")
+    size.add_argument("--jobs", type=int, default=cores(), help="ngspice processes at once (default: the cores)")
+    size.add_argument("--write", action="store_true",
+                      help="write the chosen cells to cells/ and the report to reports/ (else build/size/)")
+    size.set_defaults(func=cmd_size)
     args = parser.parse_args(argv)
     if getattr(args, "jobs", 1) < 1:
         parser.error("--jobs must be at least 1")

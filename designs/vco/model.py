@@ -72,12 +72,20 @@ def _wl(d):
 # --- the corner's passives -----------------------------------------------------------------------------
 
 def resistance(sizes, cell, role, corner):
-    """A res_xhigh_po's resistance at the corner (ohm), body and both heads, no voltage coefficient."""
+    """A res_xhigh_po's resistance at the corner (ohm), body and both heads, no voltage coefficient.
+
+    corner may carry reading = "silicon" and temp_c: the body then follows the card's slope,
+    1 + tc1*(T - 25) + tc2*(T - 25)^2 with tc1 = -1.47e-3 - 5e-7*R_sheet, tc2 = 2.7e-6 (the kit's
+    .model resbody, which ngspice drops: design review, finding R12); "kit" (the default) is flat, as
+    every simulation sees it."""
     d = _dev(sizes, cell, role)
     rsh = kit.rc_values(corner)["r_sheet_ohm_sq"]
     crowd = R_CROWD * max(0.69 - d["w"], 0.0)
     weff = d["w"] - R_DW - crowd
     body = rsh * (d["l"] - R_DL) / weff
+    if corner.get("reading", "kit") == "silicon":
+        dt = corner["temp_c"] - 25.0
+        body *= 1 + (-1.47e-3 - 5e-7 * rsh) * dt + 2.7e-6 * dt * dt
     heads = 2 * R_HEAD / (d["w"] - R_DW - crowd + 1.41)
     return (body + heads) / d["m"]
 
@@ -132,7 +140,8 @@ def _vgs_for_current(table, d, current, vds):
 
 def _memo(name, sizes, cells, corner, temp_c, lut_dir, compute):
     """compute() once per (name, the named cells' devices, corner, temperature, table folder)."""
-    key = (name, repr([sorted(sizes[c].items()) for c in cells]), corner["name"], float(temp_c), str(lut_dir))
+    key = (name, repr([sorted(sizes[c].items()) for c in cells]), corner["name"], corner.get("reading", "kit"),
+           float(temp_c), str(lut_dir))
     if key not in _MEMO:
         _MEMO[key] = compute()
     return _MEMO[key]
@@ -229,21 +238,30 @@ def gate_resistance(sizes, corner, temp_c, bias, vdd, lut_dir=LUT_DIR):
 
 
 def comparator_delay(sizes, corner, temp_c, bias, slope_v_s, vdd, lut_dir=LUT_DIR):
-    """One comparator decision's delay (s) for an input ramp of slope_v_s (V/s)."""
-    i_tail, gm, c_o1 = _memo("cmp", sizes, ("vco_bias", "vco_cmp"), corner, temp_c, lut_dir,
-                             lambda: _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir))
-    dv = 0.4 * vdd  # from a rail (or the tail node) to the inverter's threshold, on average
-    t_lin = math.sqrt(2 * c_o1 * dv / (gm * slope_v_s))
+    """One comparator decision's delay (s) for an input ramp of slope_v_s (V/s).
+
+    First stage (5T, output o1): the input ramps past the threshold, the differential current gm*s*t
+    charges o1 (linear regime) until o1 reaches the balance point, one V_SG below VDD, where the
+    second stage (M_CSP, the mirror's twin on the sink M_CSN) trips: t_1 = sqrt(2*C_o1*dV_1/(gm*s)),
+    or slew-limited once gm*s*t reaches the tail current.  dV_1: o1 rests at VDD on one side (dV_1 =
+    V_SG) and near the tail node on the other (dV_1 = VDD - V_SG - 0.25 V); the mean is taken.  Second
+    stage: o2 swings half the supply at I_CSN into C_o2: t_2 = C_o2 * VDD/2 / I_CSN.
+    """
+    i_tail, gm, c_o1, vsg, i_cs, c_o2 = _memo(
+        "cmp", sizes, ("vco_bias", "vco_cmp"), corner, temp_c, lut_dir,
+        lambda: _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir))
+    dv1 = 0.5 * (vsg + max(vdd - vsg - 0.25, 0.05))
+    t_lin = math.sqrt(2 * c_o1 * dv1 / (gm * slope_v_s))
     t_sat = i_tail / (gm * slope_v_s)
     if t_lin <= t_sat:
-        return t_lin
-    # slew-limited after t_sat: the charge left at the full tail current
-    q_left = c_o1 * dv - gm * slope_v_s * t_sat ** 2 / 2
-    return t_sat + q_left / i_tail
+        t_1 = t_lin
+    else:  # slew-limited after t_sat: the charge left at the full tail current
+        t_1 = t_sat + (c_o1 * dv1 - gm * slope_v_s * t_sat ** 2 / 2) / i_tail
+    return t_1 + c_o2 * (vdd / 2) / i_cs
 
 
 def _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir):
-    """(tail current A, gm of one side S, first-stage output capacitance F) of the comparator."""
+    """(tail current A, gm of one side S, C of o1 F, V_SG of the mirror V, I of M_CSN A, C of o2 F)."""
     t = _tables(corner, temp_c, lut_dir)
     i_tail = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
     pair = _dev(sizes, "vco_cmp", "M_INN")
@@ -252,15 +270,21 @@ def _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir):
     l_um = min(max(pair["l"], float(t["nfet"]["l_um"][0])), float(t["nfet"]["l_um"][-1]))
     gm_id = lut.at_vgs(t["nfet"], "gm_w", vgs, l_um, 0.5, 0.0) / lut.at_vgs(t["nfet"], "id_w", vgs, l_um, 0.5, 0.0)
     gm = gm_id * i_tail / 2
-    # first-stage output node: the inverter's gates, the drains of M_INN and M_LDN
-    c_o1 = 0.0
-    for role, table in (("M_I1P", t["pfet"]), ("M_I1N", t["nfet"])):
-        d = _dev(sizes, "vco_cmp", role)
-        c_o1 += lut.at_vgs(table, "cgg_w", vdd / 2, max(d["l"], 0.15), vdd / 2, 0.0) * d["w"] * d["m"]
+    vsg = _vgs_for_current(t["pfet"], _dev(sizes, "vco_cmp", "M_LDN"), i_tail / 2, 0.8)
+    csp = _dev(sizes, "vco_cmp", "M_CSP")
+    c_o1 = lut.at_vgs(t["pfet"], "cgg_w", vsg, max(csp["l"], 0.15), 0.8, 0.0) * csp["w"] * csp["m"]
     for role in ("M_INN", "M_LDN"):
         d = _dev(sizes, "vco_cmp", role)
         c_o1 += C_JUNCTION_F_PER_UM * d["w"] * d["m"]
-    return i_tail, gm, c_o1
+    i_cs = nfet_sink(sizes, "vco_cmp", "M_CSN", bias, corner, temp_c, lut_dir)
+    c_o2 = 0.0
+    for role, table in (("M_I2P", t["pfet"]), ("M_I2N", t["nfet"])):
+        d = _dev(sizes, "vco_cmp", role)
+        c_o2 += lut.at_vgs(table, "cgg_w", vdd / 2, max(d["l"], 0.15), vdd / 2, 0.0) * d["w"] * d["m"]
+    for role in ("M_CSP", "M_CSN"):
+        d = _dev(sizes, "vco_cmp", role)
+        c_o2 += C_JUNCTION_F_PER_UM * d["w"] * d["m"]
+    return i_tail, gm, c_o1, vsg, i_cs, c_o2
 
 
 def vcap_parasitic(sizes, corner, temp_c, bias, lut_dir=LUT_DIR):
@@ -281,14 +305,20 @@ def _vcap_parasitic(sizes, corner, temp_c, bias, lut_dir):
     return c_gate + c_drains
 
 
-def predict(sizes, corner, temp_c, vctrl, lut_dir=LUT_DIR):
-    """{f_hz, slope_hz_per_v, idd_a} at the corner (a [[corner]] dict), temperature and VCTRL."""
-    out = _predict(sizes, corner, temp_c, vctrl, lut_dir)
+def predict(sizes, corner, temp_c, vctrl, lut_dir=LUT_DIR, reading="kit"):
+    """{f_hz, slope_hz_per_v, idd_a} at the corner (a [[corner]] dict), temperature and VCTRL, in
+    the resistor reading "kit" (flat, as simulated) or "silicon" (the card's slope restored)."""
+    out = predict_fast(sizes, corner, temp_c, vctrl, lut_dir, reading)
     dv = 1e-3
-    up = _predict(sizes, corner, temp_c, vctrl + dv, lut_dir)["f_hz"]
-    down = _predict(sizes, corner, temp_c, vctrl - dv, lut_dir)["f_hz"]
+    up = predict_fast(sizes, corner, temp_c, vctrl + dv, lut_dir, reading)["f_hz"]
+    down = predict_fast(sizes, corner, temp_c, vctrl - dv, lut_dir, reading)["f_hz"]
     out["slope_hz_per_v"] = (up - down) / (2 * dv)
     return out
+
+
+def predict_fast(sizes, corner, temp_c, vctrl, lut_dir=LUT_DIR, reading="kit"):
+    """predict without the slope (one evaluation): {f_hz, idd_a, and the inner figures}."""
+    return _predict(sizes, dict(corner, reading=reading, temp_c=float(temp_c)), temp_c, vctrl, lut_dir)
 
 
 def _predict(sizes, corner, temp_c, vctrl, lut_dir):
@@ -310,6 +340,8 @@ def _predict(sizes, corner, temp_c, vctrl, lut_dir):
 
     i_ea = pfet_copy(sizes, "vco_vi", "M_EATAIL", bias, corner, temp_c, lut_dir)
     i_cmp = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
+    # the second stage's sink draws from vdd while o1 is low (M_CSP on): half of each period
+    i_cmp += 0.5 * nfet_sink(sizes, "vco_cmp", "M_CSN", bias, corner, temp_c, lut_dir)
     dynamic = (C_SWITCHING_F + C_LOAD_F) * vdd * f
     idd = bias["i_core"] + i_ea + i_cmp + i_t + dynamic
     return {"f_hz": f, "idd_a": idd, "i_t_a": i_t, "window_v": w, "v_os": bias["v_os"],

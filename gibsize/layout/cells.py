@@ -110,12 +110,14 @@ def plan_vco_ota(sub):
 
 def plan_vco_cmp(sub):
     """Hysteresis resistors at the bottom; then the nfets (pair between the two tail units,
-    inverters, transmission gates) in a p+ ring; then the pfets in an n+ ring."""
+    second-stage sink, inverters, transmission gates) in a p+ ring; then the pfets (mirror,
+    its twin the common-source pfet, inverters, transmission gates) in an n+ ring."""
     ctail = mos_units(sub, "M_CTAIL")
     half = len(ctail) // 2
     nrow = (ctail[:half] + mos_units(sub, "M_INP") + mos_units(sub, "M_INN") + ctail[half:]
-            + [u for r in ("M_I1N", "M_I2N", "M_SWHN", "M_SWLN") for u in mos_units(sub, r)])
-    prow = [u for r in ("M_LDP", "M_LDN", "M_I1P", "M_I2P", "M_SWHP", "M_SWLP") for u in mos_units(sub, r)]
+            + [u for r in ("M_CSN", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN") for u in mos_units(sub, r)])
+    prow = [u for r in ("M_LDP", "M_LDN", "M_CSP", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP")
+            for u in mos_units(sub, r)]
     return [
         row("hys", res_units(sub, "R_HYS1") + res_units(sub, "R_HYS2")),
         row("ncore", nrow),

@@ -1,0 +1,425 @@
+"""Sizing: `gibsize size SPEC [--engine optuna|pymoo]` (architecture, section 3, Optimiser).
+
+    stage 1  the design's equation model over the spec's variables: optuna (TPE, study in SQLite,
+             resumable) or pymoo (NSGA-II), the same variables, seed and count of trials; each trial is
+             judged by gibsize.worstcase on the rows the model can give (tune's frequencies, supply
+             current and linearity at every corner, temperature and resistor reading; the area estimate)
+    stage 2  the best `candidates` distinct points of stage 1, rendered from the template and run at
+             transistor level with the project's benches (tune, supply, startup) at every corner and
+             temperature of the locked limits file, in every resistor reading of the spec
+    stage 3  the best of stage 2 under `mismatch_samples` fixed-seed mismatch samples (mismatch bench,
+             typical corner, seeds 1 .. n)
+
+Candidates rank by gibsize.worstcase.verdict's rank_key: the binding margin first, then the worst
+normalised stretch margin (second review of the plan, case 1).  Each stage ranks on the rows that
+it obtains; the final table judges every row.  Every budget is a count (trials, candidates, samples);
+each ngspice run has its own folder and one thread.
+"""
+
+import importlib.util
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from gibsize import corners as kit
+from gibsize import render, worstcase
+from gibsize.ngspice import run_many
+from gibsize.spec import sizes as spec_sizes
+
+RUN_ROOT = Path("build/size")
+PNP_AREA_UM2 = 6.7 * 6.7  # the kit's fixed pnp_05v5_W3p40L3p40 cell (kit notes: 44.89 um2)
+VCTRL = (0.5, 0.7, 0.9, 1.1, 1.3)
+BENCH_FIGURES = {
+    "tune": ("f_vmin_khz", "f_vmax_khz", "idd_max_ua"),
+    "supply": ("shift_pct",),
+    "startup": ("t_start_us",),
+    "mismatch": ("freq_khz", "duty_min_pct", "duty_max_pct"),
+}
+POST = {"tune": Path("benches/post_tune.py")}
+
+
+# --- the pieces ----------------------------------------------------------------------------------------
+
+def load_model(path):
+    spec = importlib.util.spec_from_file_location("gibsize_design_model", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def commit():
+    try:
+        out = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                               text=True, check=True).stdout.strip()
+        return out.stdout.strip() + ("+changes" if dirty else "")
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
+def render_candidate(spec, values, folder, note="* gibsize size candidate"):
+    folder = Path(folder)
+    render.render(spec["template"], values, folder, note)
+    return folder
+
+
+def device_area_um2(sizes):
+    """Sum of drawn device areas (um2) of every cell (each instanced once in the top)."""
+    total = 0.0
+    for devices in sizes.values():
+        for d in devices.values():
+            if "pnp" in d["model"]:
+                total += PNP_AREA_UM2 * d["m"]
+            else:
+                total += d["w"] * d["l"] * d["m"]
+    return total
+
+
+def rows_by_source(spec, rows):
+    """{row name: 'tune' | 'supply' | 'startup' | 'mismatch' | 'area' | 'not_run'} from the spec."""
+    out = {}
+    for row in rows:
+        way = spec["rows"][row["name"]]
+        out[row["name"]] = way.get("bench") or ("area" if way.get("estimate") else "not_run")
+    return out
+
+
+def subset(rows, sources, wanted):
+    return [r for r in rows if sources[r["name"]] in wanted]
+
+
+MODEL_FIGURES = ("tune.f_vmin_khz", "tune.f_vmax_khz", "tune.idd_max_ua", "tune.linearity_pct")
+
+
+def model_rows(spec, rows, sources):
+    """The rows stage 1 ranks on: those whose figure the equation model gives, and the area."""
+    return [r for r in rows if r["figure"] in MODEL_FIGURES or sources[r["name"]] == "area"]
+
+
+# --- stage 1: the equation model -------------------------------------------------------------------------
+
+def model_records(spec, model, sizes, design):
+    """Records of the tune figures the model gives, at every corner, temperature and reading."""
+    records = []
+    for corner in spec["corners"]:
+        for temp in spec["temps"]:
+            for reading in spec["readings"]:
+                f = [model.predict_fast(sizes, corner, temp, v, reading=reading) for v in VCTRL]
+                khz = [p["f_hz"] / 1e3 for p in f]
+                lin = linearity_pct(VCTRL, khz)
+                point = {"corner": corner["name"], "temp": temp, "sample": None, "reading": reading}
+                records += [
+                    dict(point, figure="tune.f_vmin_khz", value=khz[0]),
+                    dict(point, figure="tune.f_vmax_khz", value=khz[-1]),
+                    dict(point, figure="tune.idd_max_ua", value=max(p["idd_a"] for p in f) * 1e6),
+                    dict(point, figure="tune.linearity_pct", value=lin),
+                ]
+    records.append({"figure": f"{design}.area_um2", "corner": None, "temp": None, "sample": None,
+                    "reading": "kit", "value": device_area_um2(sizes) * spec["area_allowance"]})
+    return records
+
+
+def linearity_pct(x, f):
+    """Largest deviation from the least-squares line, in percent of f(last) - f(first)."""
+    n = len(x)
+    mx, mf = sum(x) / n, sum(f) / n
+    sxx = sum((a - mx) ** 2 for a in x)
+    slope = sum((a - mx) * (b - mf) for a, b in zip(x, f)) / sxx
+    dev = max(abs(b - (mf + slope * (a - mx))) for a, b in zip(x, f))
+    span = f[-1] - f[0]
+    return 100.0 * dev / span if span > 0 else math.inf
+
+
+def evaluate_model(spec, model, rows, values, folder):
+    """(verdict, results) of one point on the equation model; the verdict carries its area too."""
+    render_candidate(spec, values, folder)
+    sizes = model.sizes_from_cells(folder)
+    records = model_records(spec, model, sizes, spec["design"])
+    results = worstcase.aggregate(rows, records, spec["readings"])
+    v = worstcase.verdict(results)
+    v["area_um2"] = device_area_um2(sizes) * spec["area_allowance"]
+    return v, results
+
+
+def stage1(spec, model, rows, engine, trials, seed, study_path, progress=sys.stderr):
+    """All stage-1 points as (values, verdict), best first."""
+    names = list(spec["variables"])
+    folder = RUN_ROOT / "stage1"
+    seen = []
+
+    def score(values):
+        try:
+            v, _ = evaluate_model(spec, model, rows, values, folder)
+        except Exception as err:  # a point the model cannot evaluate ranks last, and says why
+            print(f"size: stage 1: point not evaluated ({err.__class__.__name__}: {err})", file=progress)
+            return None
+        seen.append((values, v))
+        if len(seen) % 20 == 0 or len(seen) == trials:
+            print(f"size: stage 1: {len(seen)}/{trials} model points", file=progress, flush=True)
+        return v
+
+    if engine == "optuna":
+        import optuna
+
+        optuna.logging.set_verbosity(optuna.logging.WARNING)
+        study = optuna.create_study(
+            study_name=f"{spec['design']}-stage1-seed{seed}", storage=f"sqlite:///{study_path}",
+            load_if_exists=True, direction="maximize", sampler=optuna.samplers.TPESampler(seed=seed))
+        done = [t for t in study.trials if t.state == optuna.trial.TrialState.COMPLETE]
+        for t in done:  # a resumed study: its finished trials count, and are ranked with the new ones
+            values = spec_sizes(spec, {n: t.params[n] for n in names})
+            v = dict(t.user_attrs["verdict"])
+            v["rank_key"] = tuple(v["rank_key"])
+            seen.append((values, v))
+
+        def objective(trial):
+            chosen = {}
+            for n in names:
+                var = spec["variables"][n]
+                if var["type"] == "int":
+                    chosen[n] = trial.suggest_int(n, int(var["low"]), int(var["high"]))
+                else:
+                    chosen[n] = trial.suggest_float(n, var["low"], var["high"])
+            v = score(spec_sizes(spec, chosen))
+            if v is None:
+                return -1e9
+            trial.set_user_attr("verdict", _plain(v))
+            return _finite(v["binding_margin"])
+
+        remaining = trials - len(done)
+        if remaining > 0:
+            study.optimize(objective, n_trials=remaining)
+    elif engine == "pymoo":
+        import numpy as np
+        from pymoo.algorithms.moo.nsga2 import NSGA2
+        from pymoo.core.problem import ElementwiseProblem
+        from pymoo.optimize import minimize
+        from pymoo.termination import get_termination
+
+        lows = np.array([spec["variables"][n]["low"] for n in names], dtype=float)
+        highs = np.array([spec["variables"][n]["high"] for n in names], dtype=float)
+
+        class Problem(ElementwiseProblem):
+            def __init__(self):
+                super().__init__(n_var=len(names), n_obj=2, n_ieq_constr=1, xl=lows, xu=highs)
+
+            def _evaluate(self, x, out, *args, **kwargs):
+                chosen = {}
+                for n, value in zip(names, x):
+                    chosen[n] = int(round(value)) if spec["variables"][n]["type"] == "int" else float(value)
+                v = score(spec_sizes(spec, chosen))
+                margin = -1e9 if v is None else _finite(v["binding_margin"])
+                area = 1e12 if v is None else v["area_um2"]
+                out["F"] = [-margin, area]      # largest worst-case margin, smallest area
+                out["G"] = [-margin]            # constraint: every model-obtained binding row met
+
+        pop = max(8, min(40, trials // 5))
+        minimize(Problem(), NSGA2(pop_size=pop), get_termination("n_eval", trials), seed=seed, verbose=False)
+    else:
+        raise ValueError(f"engine {engine!r}: optuna or pymoo")
+    seen.sort(key=lambda item: item[1]["rank_key"], reverse=True)
+    return seen
+
+
+def _finite(x):
+    return x if math.isfinite(x) else (-1e9 if x < 0 else 1e9)
+
+
+def _plain(v):
+    return {k: (list(x) if isinstance(x, tuple) else x) for k, x in v.items()}
+
+
+# --- stage 2 and 3: transistor level ---------------------------------------------------------------
+
+def deck_text(spec, header, temp, vdd, cells_dir, bench, extra=()):
+    lines = [f"* gibsize size: bench {bench}", f".include {header}", *extra, f".temp {temp:g}",
+             f".param vdd={vdd:g}"]
+    lines += [f".include {Path(cells_dir).resolve() / (cell + '.spice')}" for cell in spec["cells"]]
+    lines.append(Path(f"benches/{bench}.sp").read_text())
+    return "\n".join(lines) + "\n"
+
+
+def transistor_jobs(spec, cand, cells_dir, benches, readings, samples=0):
+    """(jobs for run_many, the record point of each job)."""
+    jobs, points = [], []
+    base = RUN_ROOT / cand
+    for bench in benches:
+        if bench == "mismatch":
+            corner = next(c for c in spec["corners"] if c["name"] == "tt")
+            for s in range(samples):
+                run = base / f"mismatch_s{s}"
+                run.mkdir(parents=True, exist_ok=True)
+                kit.write_header(corner, run / "corner.spice", reading="kit")
+                text = (run / "corner.spice").read_text().replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+                (run / "corner.spice").write_text(text)
+                (run / "run_mismatch.sp").write_text(
+                    deck_text(spec, "corner.spice", corner["temp"], corner["vdd"], cells_dir, bench,
+                              extra=(f".option seed={s + 1}",)))
+                jobs.append((run / "run_mismatch.sp", run / "out", BENCH_FIGURES[bench]))
+                points.append({"bench": bench, "corner": "tt", "temp": corner["temp"], "sample": s,
+                               "reading": "kit"})
+            continue
+        for corner in spec["corners"]:
+            for temp in spec["temps"]:
+                for reading in readings:
+                    run = base / f"{bench}_{corner['name']}_{temp:g}_{reading}"
+                    run.mkdir(parents=True, exist_ok=True)
+                    kit.write_header(corner, run / "corner.spice", reading=reading)
+                    (run / f"run_{bench}.sp").write_text(
+                        deck_text(spec, (run / "corner.spice").resolve(), temp, corner["vdd"], cells_dir, bench))
+                    jobs.append((run / f"run_{bench}.sp", run / "out", BENCH_FIGURES[bench]))
+                    points.append({"bench": bench, "corner": corner["name"], "temp": temp, "sample": None,
+                                   "reading": reading})
+    return jobs, points
+
+
+def post_tune(run_dir):
+    """linearity_pct, duty_min_pct, duty_max_pct from a tune run's tune.dat (benches/post_tune.py)."""
+    dat = next(Path(run_dir).rglob("tune.dat"), None)
+    if dat is None:
+        return "no tune.dat"
+    out = subprocess.run([sys.executable, str(POST["tune"]), str(dat)], capture_output=True, text=True)
+    if out.returncode != 0:
+        return f"post_tune: {out.stderr.strip() or out.stdout.strip()}"
+    figures = {}
+    for line in out.stdout.splitlines():
+        name, _, value = line.partition("=")
+        figures[name.strip()] = float(value)
+    return figures
+
+
+def transistor_records(spec, cand, cells_dir, benches, readings, samples, workers, progress=sys.stderr):
+    jobs, points = transistor_jobs(spec, cand, cells_dir, benches, readings, samples)
+    results = run_many(jobs, workers, progress=progress)
+    records, failures = [], []
+    for (deck, run_dir, _), point, result in zip(jobs, points, results):
+        figures = result
+        if isinstance(result, dict) and point["bench"] == "tune":
+            more = post_tune(run_dir)
+            figures = dict(result, **more) if isinstance(more, dict) else more
+        base = {k: point[k] for k in ("corner", "temp", "sample", "reading")}
+        names = BENCH_FIGURES[point["bench"]] + (("linearity_pct", "duty_min_pct", "duty_max_pct")
+                                                 if point["bench"] == "tune" else ())
+        for name in names:
+            value = figures.get(name) if isinstance(figures, dict) else None
+            records.append(dict(base, figure=f"{point['bench']}.{name}", value=value))
+        if not isinstance(figures, dict):
+            failures.append(f"{deck}: {figures}")
+    return records, failures
+
+
+# --- the whole run ---------------------------------------------------------------------------------------
+
+def size(spec, engine=None, workers=None, progress=sys.stderr):
+    """Run the three stages; return a summary dict (the report's material)."""
+    engine = engine or spec["engine"]
+    workers = workers or len(os.sched_getaffinity(0))
+    counts = spec["counts"]
+    model = load_model(spec["model"])
+    rows = worstcase.rows_from_limits(spec["limits"])
+    sources = rows_by_source(spec, rows)
+    RUN_ROOT.mkdir(parents=True, exist_ok=True)
+    t0 = time.monotonic()
+    study = RUN_ROOT / f"study-{engine}.db"
+    points = stage1(spec, model, model_rows(spec, rows, sources), engine, counts["model_trials"],
+                    spec["seed"], study, progress)
+    t1 = time.monotonic()
+    cpu0 = _child_cpu()
+    picked, keys = [], set()
+    for values, v in points:
+        key = tuple(round(float(values[n]), 3) for n in spec["variables"])
+        if key not in keys:
+            keys.add(key)
+            picked.append((values, v))
+        if len(picked) == counts["candidates"]:
+            break
+
+    stage2_rows = subset(rows, sources, {"tune", "supply", "startup", "area"})
+    stage2 = []
+    for k, (values, v1) in enumerate(picked):
+        cand = f"cand{k}"
+        cells_dir = render_candidate(spec, values, RUN_ROOT / cand / "cells")
+        print(f"size: stage 2: candidate {k + 1}/{len(picked)} (model margin "
+              f"{v1['binding_margin']:+.3f})", file=progress, flush=True)
+        records, failures = transistor_records(spec, cand, cells_dir, ("tune", "supply", "startup"),
+                                               spec["readings"], 0, workers, progress)
+        records += [r for r in model_records_area(spec, model, cells_dir)]
+        results = worstcase.aggregate(stage2_rows, records, spec["readings"])
+        stage2.append({"cand": cand, "values": values, "model": v1, "records": records,
+                       "verdict": worstcase.verdict(results), "results": results, "failures": failures})
+    stage2.sort(key=lambda c: c["verdict"]["rank_key"], reverse=True)
+    t2 = time.monotonic()
+    cpu1 = _child_cpu()
+
+    best = stage2[0]
+    mc_records, mc_failures = transistor_records(spec, best["cand"], RUN_ROOT / best["cand"] / "cells",
+                                                 ("mismatch",), ("kit",), counts["mismatch_samples"],
+                                                 workers, progress)
+    # the locked rows with samples = n take samples 0 .. n-1; more samples are reported, not judged
+    judged = min((r["samples"] for r in rows if r.get("samples")), default=0)
+    all_records = best["records"] + [r for r in mc_records if r["sample"] is None or r["sample"] < judged]
+    final = worstcase.aggregate(rows, all_records, spec["readings"])
+    t3 = time.monotonic()
+    cpu2 = _child_cpu()
+    return {"cpu": (cpu1 - cpu0, cpu2 - cpu1),"engine": engine, "workers": workers, "points": points, "stage2": stage2, "best": best,
+            "final": final, "verdict": worstcase.verdict(final), "failures": best["failures"] + mc_failures,
+            "seconds": (t1 - t0, t2 - t1, t3 - t2), "commit": commit(), "counts": counts}
+
+
+def _child_cpu():
+    import resource
+
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
+def model_records_area(spec, model, cells_dir):
+    sizes = model.sizes_from_cells(cells_dir)
+    return [{"figure": f"{spec['design']}.area_um2", "corner": None, "temp": None, "sample": None,
+             "reading": "kit", "value": device_area_um2(sizes) * spec["area_allowance"]}]
+
+
+# --- the report --------------------------------------------------------------------------------------------
+
+def report(spec, out, path, command):
+    """reports/size-<design>.md: the chosen sizes, the worst value and margin of every row and where,
+    the runs and core-minutes of each stage."""
+    best, v = out["best"], out["verdict"]
+    lines = [
+        f"# Sizing report: {spec['design']}",
+        "",
+        f"Generated by `{command}` at commit {out['commit']} (engine {out['engine']}, seed {spec['seed']}, "
+        f"{out['workers']} workers); every figure below is from that run.",
+        "",
+        f"Verdict on the schematic: binding rows {'all met' if v['binding_pass'] else 'NOT all met'}; "
+        f"worst binding margin {v['binding_margin'] * 100:+.2f} %"
+        + (f" (failing: {', '.join(v['failed'])})" if v["failed"] else "") + ".",
+        "",
+        "## Chosen sizes",
+        "",
+        "| variable | value | range | unit |",
+        "|---|---|---|---|",
+    ]
+    for n, var in spec["variables"].items():
+        lines.append(f"| {n} | {best['values'][n]:g} | {var['low']:g} .. {var['high']:g} | {var['unit']} |")
+    lines += ["", "## Every row: worst value, margin and where (transistor level, final)", ""]
+    lines += worstcase.format_table(out["final"]).splitlines()
+    lines += ["", "## Stage 2 candidates (transistor level, rows of tune, supply, startup and area)", "",
+              "| candidate | model margin | transistor-level binding margin | failing rows |", "|---|---|---|---|"]
+    for c in out["stage2"]:
+        lines.append(f"| {c['cand']} | {c['model']['binding_margin'] * 100:+.2f} % | "
+                     f"{c['verdict']['binding_margin'] * 100:+.2f} % | {', '.join(c['verdict']['failed']) or '-'} |")
+    s1, s2, s3 = out["seconds"]
+    c2 = len(out["stage2"]) * len(spec["corners"]) * len(spec["temps"]) * len(spec["readings"]) * 3
+    lines += ["", "## Runs and time", "", "| stage | runs | wall s | core-minutes (ngspice children) |", "|---|---|---|---|",
+              f"| 1 model | {len(out['points'])} model points | {s1:.0f} | 0 (no ngspice) |",
+              f"| 2 transistor level | {c2} ngspice runs | {s2:.0f} | {out['cpu'][0] / 60:.1f} |",
+              f"| 3 mismatch | {spec['counts']['mismatch_samples']} ngspice runs | {s3:.0f} | {out['cpu'][1] / 60:.1f} |"]
+    if out["failures"]:
+        lines += ["", "## Runs that failed (their figures count as not measured)", ""]
+        lines += [f"- {f}" for f in out["failures"]]
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines) + "\n")

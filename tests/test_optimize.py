@@ -1,0 +1,73 @@
+"""gibsize.optimize: its hand-checkable parts and stage 1 on a stand-in model (tests/cases/optimize_model.py).
+
+Stage 1 on the stand-in: f(0.5 V) = 30 kHz * s and f(1.3 V) = 190 kHz * s with s = (248/r_vi_l) * (4/c_t_m),
+so f_at_vctrl_min (<= 60) needs s <= 2 and f_at_vctrl_max (>= 140) needs s >= 0.737; the largest
+worst-case margin lies where both margins are equal: 1 - 30 s/60 = 190 s/140 - 1 -> s = 1.081, margin
++45.9 %.  No ngspice runs here; the template is the design's own.
+"""
+import math
+from pathlib import Path
+
+import pytest
+
+from gibsize import optimize, worstcase
+from gibsize.spec import load
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def setup(tmp_path_factory):
+    import os
+    os.chdir(ROOT)
+    spec = load(ROOT / "designs/vco/spec.yaml")
+    model = optimize.load_model(ROOT / "tests/cases/optimize_model.py")
+    rows = worstcase.rows_from_limits(spec["limits"])
+    r1 = optimize.model_rows(spec, rows, optimize.rows_by_source(spec, rows))
+    optimize.RUN_ROOT = tmp_path_factory.mktemp("size")
+    return spec, model, r1
+
+
+def test_linearity_by_hand():
+    # a line plus a bump of +1 at the middle of five points: the LS line is f + 0.2 at every point,
+    # so the deviations are -0.2 ... +0.8 at the middle; span f(last) - f(first) = 80 -> 1.0 %
+    x = [0.5, 0.7, 0.9, 1.1, 1.3]
+    f = [100 * v for v in x]
+    f[2] += 1.0
+    assert optimize.linearity_pct(x, f) == pytest.approx(0.8 / 80 * 100)
+
+
+def test_device_area_by_hand():
+    sizes = {"a": {"M": {"model": "sky130_fd_pr__nfet_01v8", "w": 2.0, "l": 8.0, "m": 3},
+                   "Q": {"model": "sky130_fd_pr__pnp_05v5_W3p40L3p40", "w": 0.0, "l": 0.0, "m": 2}}}
+    assert optimize.device_area_um2(sizes) == pytest.approx(48.0 + 2 * 44.89)
+
+
+def test_model_rows_are_the_ones_the_model_gives(setup):
+    _spec, _model, r1 = setup
+    assert [r["name"] for r in r1] == ["supply_current", "f_at_vctrl_min", "f_at_vctrl_max", "linearity", "area"]
+
+
+def test_stage1_optuna_resumes_without_losing_a_trial(setup, tmp_path):
+    spec, model, r1 = setup
+    study = tmp_path / "study.db"
+    first = optimize.stage1(spec, model, r1, "optuna", 4, 7, study, progress=open("/dev/null", "w"))
+    assert len(first) == 4
+    again = optimize.stage1(spec, model, r1, "optuna", 9, 7, study, progress=open("/dev/null", "w"))
+    assert len(again) == 9
+    firsts = {tuple(sorted(v.items())) for v, _ in first}
+    assert firsts <= {tuple(sorted(v.items())) for v, _ in again}
+
+
+def test_stage1_ranks_best_first_and_both_engines_run(setup, tmp_path):
+    spec, model, r1 = setup
+    null = open("/dev/null", "w")
+    for engine in ("optuna", "pymoo"):
+        pts = optimize.stage1(spec, model, r1, engine, 16, 3, tmp_path / f"{engine}.db", progress=null)
+        keys = [v["rank_key"] for _, v in pts]
+        assert keys == sorted(keys, reverse=True)
+        best_values, best = pts[0]
+        s = (248.0 / best_values["r_vi_l"]) * (4.0 / best_values["c_t_m"])
+        hand = min(1 - 30 * s / 60, 190 * s / 140 - 1)  # the two frequency rows, by hand
+        assert best["binding_margin"] == pytest.approx(hand, abs=1e-4)  # cells hold 6 digits
+        assert math.isfinite(best["binding_margin"]) and best["binding_margin"] <= 0.459 + 1e-3
