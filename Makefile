@@ -1,7 +1,9 @@
 # gibsize: one target per view.
 #   make setup     venv in .venv with gibsize and its test extra
 #   make test      the unit tests (the README's test command)
+#   make lut       the gm/ID tables and the pnp's V_EB tables (build/lut), every corner and temperature
 #   make check-model  the equation model against the tune bench's .tran at tt, ss, ff (27 degC)
+#   make size      size the oscillator from designs/vco/spec.yaml: writes cells/ and reports/ (not in CI)
 #   make views     every cell's layout from source: Python writes Magic Tcl, Magic writes GDS
 #   make signoff   views, then `signoff run signoff/vco.toml` (the README's main job)
 #   make clean     removes build/
@@ -12,7 +14,7 @@ MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS    = vco_ota vco_cmp
 GDS      = $(patsubst %,build/gds/%.gds,$(CELLS))
 
-.PHONY: setup test lut check-model views signoff clean
+.PHONY: setup test size lut check-model views signoff clean
 
 setup:
 	$(PYTHON3) -m venv .venv
@@ -27,6 +29,9 @@ lut:
 
 # The equation model (designs/vco/model.py) against the transistor-level tune bench at tt, ss and
 # ff, 27 degC, one ngspice process a corner in build/checkmodel/<corner>/; every error within 15 %.
+size: lut
+	$(PY) -m gibsize.cli size designs/vco/spec.yaml --write
+
 check-model:
 	$(PY) -m gibsize.checkmodel
 

@@ -271,16 +271,22 @@ def build_tables(limits, out_dir, run_root, jobs=None, devices=tuple(DEVICES) + 
 # --- the look-up ----------------------------------------------------------------
 
 
-def load_table(path):
-    """A table as a dict of arrays (plus 'path'); LutError naming the file when missing or garbled."""
+def _read_npz(path):
+    """The arrays of a stored table; LutError naming the file when it is missing or unreadable."""
     path = Path(path)
     if not path.is_file():
         raise LutError(f"{path}: no such table; build the tables with `gibsize lut` (make lut)")
     try:
         with np.load(path, allow_pickle=False) as data:
-            table = {key: data[key] for key in data.files}
+            return {key: data[key] for key in data.files}
     except Exception as err:  # a truncated or foreign file: zipfile, pickle or value errors
         raise LutError(f"{path}: not a readable table ({err.__class__.__name__}: {err})") from err
+
+
+def load_table(path):
+    """A table as a dict of arrays (plus 'path'); LutError naming the file when missing or garbled."""
+    path = Path(path)
+    table = _read_npz(path)
     missing = [key for key in META + AXES + QUANTITIES if key not in table]
     if missing:
         raise LutError(f"{path}: garbled table: missing key(s) {', '.join(missing)}")
@@ -499,13 +505,7 @@ def run_pnp_sweep(corner, temp, out_dir, run_root, pdk_root=None):
 def load_pnp(path):
     """A pnp table {veb, ie, path}; LutError naming the file when missing or garbled."""
     path = Path(path)
-    if not path.is_file():
-        raise LutError(f"{path}: no such table; build the tables with `gibsize lut` (make lut)")
-    try:
-        with np.load(path, allow_pickle=False) as data:
-            table = {key: data[key] for key in data.files}
-    except Exception as err:
-        raise LutError(f"{path}: not a readable table ({err.__class__.__name__}: {err})") from err
+    table = _read_npz(path)
     for key in ("veb", "ie"):
         if key not in table or table[key].ndim != 1 or not np.all(np.isfinite(table[key])):
             raise LutError(f"{path}: garbled pnp table: {key} missing or not a finite 1-D array")

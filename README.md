@@ -14,8 +14,12 @@ biopotential amplifier at schematic level.
 
 | what | command |
 |---|---|
-| the main job: build every layout from source and sign off the VCO | `make setup signoff` |
+| the main job: size the oscillator from its spec (`designs/vco/spec.yaml`), writing `cells/` and `reports/size-vco.md` | `make setup size` |
 | the tests | `make setup test` |
+
+Other targets: `make lut` (the gm/ID and pnp tables in `build/lut`), `make check-model` (the equation
+model against transistor-level `.tran` at tt, ss and ff), `make views` (every layout from source),
+`make signoff` (views, then `signoff run signoff/vco.toml`, which CI runs too).
 
 `make setup` makes a venv in `.venv` and installs gibsize with its test extra. `make views` builds
 each cell's GDS (`build/gds/CELL.gds`) from Python-written Magic Tcl; it needs `PDK_ROOT` (sky130A)
@@ -32,6 +36,8 @@ and `magic` on PATH and stops naming whichever is missing.
 | `cells/` | the SPICE netlist of each cell (`vco_ota`, `vco_cmp`, ...), kit devices only |
 | `benches/` | ngspice decks shared by gibsize and signoff, and their post scripts in Python |
 | `signoff/` | `vco.toml` (the project's), `vco.limits.toml` (locked specification), `pending` |
-| `gibsize/` | the tool: batch ngspice runs (`ngspice.py`), the layout writer (`layout/`), ... |
+| `gibsize/` | the tool: spec reader, corner headers, gm/ID tables, batch ngspice runs, worst case, optimiser, layout writer (`layout/`) |
+| `designs/vco/` | the oscillator's sizing spec, netlist template and equation model |
+| `reports/` | the sizing report, written by `make size` |
 | `tests/` | pytest; `tests/cases` holds inputs the project writes |
 | `docs/` | short notes; `review.md` names what covers each design-review finding |

@@ -36,13 +36,21 @@ ss header simulates 296.6 kΩ against the hand value 2300 Ω/□ · 34.94 µm / 
 | L | 0.15, 0.3, 0.5, 1, 2, 4, 8 µm |
 | V_GS | 0 … 1.8 V in 25 mV steps (73 points) |
 | V_DS | 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.4, 1.8 V |
-| V_SB | 0, 0.2, 0.4 V |
+| V_SB | 0, 0.2, 0.4, 0.7, 1.0 V (to 1 V since commit 3b99b21, for the transmission gates' body effect in the equation model) |
 
 For the pfet the voltages are magnitudes (V_SG, V_SD, V_BS). The deck holds one device per L on the same
 four nodes, so one DC sweep of V_GS gives every L; V_DS and V_SB are stepped with `alter`, each of the 30
-steps starting with `destroy all` (the design review, finding R6) and writing its own data file. A log
+steps (50 since V_SB reaches 1 V) starting with `destroy all` (the design review, finding R6) and writing its own data file. A log
 with Error, aborted or failed! fails the run, and a data file with the wrong columns, rows or V_GS axis
 fails it too.
+
+## The pnp's V_EB table
+
+The same command sweeps the kit's sky130_fd_pr__pnp_05v5_W3p40L3p40 once per corner and temperature (9
+more runs): base and collector at 0 V, the emitter swept 0.30 … 0.95 V in 1 mV steps; stored as
+build/lut/pnp_05v5_CORNER_TEMP.npz (veb, ie). `gibsize.lut.veb_at(table, ie)` interpolates V_EB in
+log I_E; tests/test_lut.py checks it at 100 nA against a direct operating point within 1 mV. The
+equation model takes the bias core's V_EB from it.
 
 ## Quantities
 
@@ -88,15 +96,15 @@ Accuracy:
 
 ## Table sweep time
 
-Command: `taskset -c 0,1 make lut` (two runs at once), 2026-12-25; commit: see git log of this file.
-Figures from build/lut/runs.csv: CPU seconds (user + system) of each ngspice run, one core each.
+Command: `.venv/bin/python -m gibsize.cli lut --jobs 3` (three runs at once) on the grid of commit
+3b99b21 (V_SB to 1 V, with the pnp tables), 2026-12-25. Figures from build/lut/runs.csv: CPU seconds
+(user + system) of each ngspice run, one core each.
 
-| corner | nfet −40 °C | pfet −40 °C | nfet 27 °C | pfet 27 °C | nfet 85 °C | pfet 85 °C | core-seconds per corner |
-|---|---|---|---|---|---|---|---|
-| tt | 0.49 | 0.60 | 0.43 | 0.55 | 0.45 | 0.47 | 2.99 |
-| ss | 0.45 | 0.45 | 0.62 | 0.70 | 0.70 | 0.71 | 3.63 |
-| ff | 0.54 | 0.68 | 0.44 | 0.77 | 0.63 | 0.48 | 3.54 |
+| corner | nfet −40 °C | pfet −40 °C | pnp −40 °C | nfet 27 °C | pfet 27 °C | pnp 27 °C | nfet 85 °C | pfet 85 °C | pnp 85 °C | core-seconds per corner |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.56 | 0.56 | 0.19 | 0.63 | 0.57 | 0.17 | 0.84 | 0.84 | 0.17 | 4.53 |
+| ss | 0.67 | 0.60 | 0.25 | 0.60 | 0.59 | 0.18 | 0.59 | 0.56 | 0.16 | 4.20 |
+| ff | 0.55 | 0.55 | 0.16 | 0.57 | 0.56 | 0.18 | 0.55 | 0.55 | 0.17 | 3.84 |
 
-All 18 runs: 10.2 core-seconds, 6.9 s wall for `make lut` in all (Python included). A run loads its
-models in about 0.2 s: the header includes the kit's files one by one, where a deck with
+All 27 runs: 12.6 core-seconds. A run loads its models in about 0.2 s: the header includes the kit's files one by one, where a deck with
 `.lib …/combined/sky130.lib.spice tt` took 3.6 s to run the same two-device `op` on this machine.
