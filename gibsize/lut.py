@@ -44,10 +44,21 @@ from scipy.optimize import brentq
 from gibsize import corners as kit
 from gibsize.ngspice import RunFailed, run_deck
 
-DEVICES = {
-    "nfet_01v8": {"subckt": "sky130_fd_pr__nfet_01v8", "sign": 1.0},
-    "pfet_01v8": {"subckt": "sky130_fd_pr__pfet_01v8", "sign": -1.0},
-}
+# The kit's mosfets are binned in W as well as L, and a narrow device is not a slice of a wide one
+# (pfet_01v8, L = 8 um, one bias in weak inversion at tt: 122, 158 and 216 nA for W = 1, 2 and 3.5 um),
+# so each device is swept at several W; "nfet_01v8" is the W = 1 um table, "nfet_01v8_w2" the 2 um one.
+W_GRID = (0.5, 1.0, 2.0, 4.0, 8.0)
+DEVICES = {}
+for _name, _subckt, _sign in (("nfet_01v8", "sky130_fd_pr__nfet_01v8", 1.0),
+                              ("pfet_01v8", "sky130_fd_pr__pfet_01v8", -1.0)):
+    for _w in W_GRID:
+        DEVICES[_name if _w == 1.0 else f"{_name}_w{_w:g}"] = {"subckt": _subckt, "sign": _sign, "w_um": _w,
+                                                               "base": _name}
+
+
+def device_at(base, w_um):
+    """The table name of device base ('nfet_01v8') swept at width w_um (a W_GRID value)."""
+    return base if w_um == 1.0 else f"{base}_w{w_um:g}"
 
 # The table's grid: W = 1 um; L from 0.15 to 8 um; V_GS 0 .. 1.8 V in 25 mV steps.
 GRID = {
@@ -57,7 +68,6 @@ GRID = {
     "vgs_max": 1.8,
     "vgs_step": 0.025,
 }
-W_UM = 1.0
 
 # BSIM4 operating-point values read from the instance inside the kit's subckt.
 RAW = ("id", "gm", "gds", "gmbs", "vth", "vdsat", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo")
@@ -92,13 +102,13 @@ def _vector(index, subckt, raw):
 
 def sweep_deck(device, corner_name, temp, header, grid=GRID):
     """The ngspice deck of one table sweep, as text; header is the corner header's file name."""
-    subckt, sign = DEVICES[device]["subckt"], DEVICES[device]["sign"]
+    subckt, sign, w_um = DEVICES[device]["subckt"], DEVICES[device]["sign"], DEVICES[device]["w_um"]
     ls = grid["l_um"]
     vectors = [_vector(i, subckt, raw) for i in range(len(ls)) for raw in RAW]
     vmax, vstep = grid["vgs_max"], grid["vgs_step"]
     lines = [
         f"* gm/ID table sweep: {subckt}, corner {corner_name}, {temp:g} degC",
-        f"* one device per L (W = {W_UM:g} um), V_GS swept 0 .. {vmax:g} V in {vstep * 1e3:g} mV,",
+        f"* one device per L (W = {w_um:g} um), V_GS swept 0 .. {vmax:g} V in {vstep * 1e3:g} mV,",
         "* V_DS and V_SB stepped; source at 0, "
         + ("voltages negative for the pfet" if sign < 0 else "body below the source"),
         f".include {header}",
@@ -108,7 +118,7 @@ def sweep_deck(device, corner_name, temp, header, grid=GRID):
         "V_BS b 0 0",
     ]
     for i, l_um in enumerate(ls):
-        lines.append(f"XM{i + 1} d g 0 b {subckt} W={W_UM:g} L={l_um:g}")
+        lines.append(f"XM{i + 1} d g 0 b {subckt} W={w_um:g} L={l_um:g}")
     lines += [
         ".control",
         "set num_threads=1",
@@ -155,7 +165,7 @@ def _read_step(path, vectors, vgs, sign):
 
 def collect(run_dir, device, grid=GRID):
     """The table's arrays {quantity: (L, V_SB, V_DS, V_GS)} from a sweep's data files."""
-    subckt, sign = DEVICES[device]["subckt"], DEVICES[device]["sign"]
+    subckt, sign, w_um = DEVICES[device]["subckt"], DEVICES[device]["sign"], DEVICES[device]["w_um"]
     ls, vsbs, vdss, vgs = grid["l_um"], grid["vsb"], grid["vds"], vgs_axis(grid)
     vectors = [_vector(i, subckt, raw) for i in range(len(ls)) for raw in RAW]
     shape = (len(ls), len(vsbs), len(vdss), len(vgs))
@@ -169,13 +179,13 @@ def collect(run_dir, device, grid=GRID):
                 for k, name in enumerate(RAW):
                     raw[name][i, b, d, :] = data[:, i * len(RAW) + k]
     return {
-        "id_w": np.abs(raw["id"]) / W_UM,
-        "gm_w": raw["gm"] / W_UM,
-        "gds_w": raw["gds"] / W_UM,
-        "gmb_w": raw["gmbs"] / W_UM,
-        "cgg_w": (raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"]) / W_UM,
-        "cgs_w": (-raw["cgs"] + raw["cgso"]) / W_UM,
-        "cgd_w": (-raw["cgd"] + raw["cgdo"]) / W_UM,
+        "id_w": np.abs(raw["id"]) / w_um,
+        "gm_w": raw["gm"] / w_um,
+        "gds_w": raw["gds"] / w_um,
+        "gmb_w": raw["gmbs"] / w_um,
+        "cgg_w": (raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"]) / w_um,
+        "cgs_w": (-raw["cgs"] + raw["cgso"]) / w_um,
+        "cgd_w": (-raw["cgd"] + raw["cgdo"]) / w_um,
         "vth": np.abs(raw["vth"]),
         "vdsat": np.abs(raw["vdsat"]),
     }
@@ -219,7 +229,7 @@ def run_sweep(device, corner, temp, out_dir, run_root, grid=GRID, pdk_root=None)
         corner=np.array(corner["name"]),
         process=np.array(corner["process"]),
         temp=np.array(float(temp)),
-        w_um=np.array(W_UM),
+        w_um=np.array(DEVICES[device]["w_um"]),
         l_um=np.array(grid["l_um"], dtype=float),
         vsb=np.array(grid["vsb"], dtype=float),
         vds=np.array(grid["vds"], dtype=float),

@@ -10,6 +10,16 @@
     stage 3  the best of stage 2 under `mismatch_samples` fixed-seed mismatch samples (mismatch bench,
              typical corner, seeds 1 .. n)
 
+Stage 2 is a short loop: each candidate is the best stage-1 point not yet run under the model whose
+frequency figures are multiplied by the median .tran / model ratio of the candidates run before it
+(the model's systematic error near these sizes: +5 .. +10 % in f on the hand-sized cells, make
+check-model), so that the next candidate is placed by what the transistor level said.
+
+One ngspice process a (candidate, bench, corner, temperature, reading), not one process whose sizes
+change by alterparam and reset: loading the kit's models through gibsize's include header costs 0.75 ..
+0.80 s for the whole oscillator and a reset 0.10 .. 0.14 s (gibsize.ngspice's module notes), against
+30 .. 140 s for one run of the tune, supply or startup bench, so the reload is about 1 % of a run.
+
 Candidates rank by gibsize.worstcase.verdict's rank_key: the binding margin first, then the worst
 normalised stretch margin (second review of the plan, case 1).  Each stage ranks on the rows that
 it obtains; the final table judges every row.  Every budget is a count (trials, candidates, samples);
@@ -134,13 +144,15 @@ def linearity_pct(x, f):
 
 
 def evaluate_model(spec, model, rows, values, folder):
-    """(verdict, results) of one point on the equation model; the verdict carries its area too."""
+    """(verdict, results) of one point on the equation model; the verdict carries its area and the
+    model's records too (for the calibration of stage 2)."""
     render_candidate(spec, values, folder)
     sizes = model.sizes_from_cells(folder)
     records = model_records(spec, model, sizes, spec["design"])
     results = worstcase.aggregate(rows, records, spec["readings"])
     v = worstcase.verdict(results)
     v["area_um2"] = device_area_um2(sizes) * spec["area_allowance"]
+    v["records"] = records
     return v, results
 
 
@@ -173,6 +185,7 @@ def stage1(spec, model, rows, engine, trials, seed, study_path, progress=sys.std
             values = spec_sizes(spec, {n: t.params[n] for n in names})
             v = dict(t.user_attrs["verdict"])
             v["rank_key"] = tuple(v["rank_key"])
+            v["records"] = t.user_attrs.get("records", [])
             seen.append((values, v))
 
         def objective(trial):
@@ -186,7 +199,8 @@ def stage1(spec, model, rows, engine, trials, seed, study_path, progress=sys.std
             v = score(spec_sizes(spec, chosen))
             if v is None:
                 return -1e9
-            trial.set_user_attr("verdict", _plain(v))
+            trial.set_user_attr("verdict", _plain({k: x for k, x in v.items() if k != "records"}))
+            trial.set_user_attr("records", v["records"])
             return _finite(v["binding_margin"])
 
         remaining = trials - len(done)
@@ -224,12 +238,52 @@ def stage1(spec, model, rows, engine, trials, seed, study_path, progress=sys.std
     return seen
 
 
+def _key(spec, values):
+    return tuple(round(float(values[n]), 3) for n in spec["variables"])
+
+
 def _finite(x):
     return x if math.isfinite(x) else (-1e9 if x < 0 else 1e9)
 
 
 def _plain(v):
     return {k: (list(x) if isinstance(x, tuple) else x) for k, x in v.items()}
+
+
+# --- calibration of the model by the transistor-level runs (stage 2) ------------------------------------
+
+CALIBRATED = ("tune.f_vmin_khz", "tune.f_vmax_khz")
+
+
+def calibration(pairs):
+    """{figure: median of .tran / model} for the frequency figures, over every point (corner, temp,
+    reading) of every (model records, transistor-level records) pair of a candidate; the model's
+    systematic error near these sizes.  A figure with no point gets 1.0."""
+    def key(r):
+        return (r["figure"], r["corner"], r["temp"], r["reading"])
+    ratios = {figure: [] for figure in CALIBRATED}
+    for model_recs, tran_recs in pairs:
+        model = {key(r): r["value"] for r in model_recs if r["figure"] in CALIBRATED}
+        for r in tran_recs:
+            m = model.get(key(r))
+            if r["figure"] in CALIBRATED and isinstance(r["value"], float) and math.isfinite(r["value"]) \
+                    and m and m > 0:
+                ratios[r["figure"]].append(r["value"] / m)
+    return {f: (sorted(v)[len(v) // 2] if v else 1.0) for f, v in ratios.items()}
+
+
+def calibrated(records, factors):
+    return [dict(r, value=r["value"] * factors[r["figure"]]) if r["figure"] in factors else r for r in records]
+
+
+def rerank(points, rows, factors, readings):
+    """Stage-1 points re-judged with the calibrated model, best first: [(values, verdict)]."""
+    out = []
+    for values, v in points:
+        results = worstcase.aggregate(rows, calibrated(v["records"], factors), readings)
+        out.append((values, dict(worstcase.verdict(results), records=v["records"])))
+    out.sort(key=lambda item: item[1]["rank_key"], reverse=True)
+    return out
 
 
 # --- stage 2 and 3: transistor level ---------------------------------------------------------------
@@ -256,7 +310,7 @@ def transistor_jobs(spec, cand, cells_dir, benches, readings, samples=0):
                 text = (run / "corner.spice").read_text().replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
                 (run / "corner.spice").write_text(text)
                 (run / "run_mismatch.sp").write_text(
-                    deck_text(spec, "corner.spice", corner["temp"], corner["vdd"], cells_dir, bench,
+                    deck_text(spec, (run / "corner.spice").resolve(), corner["temp"], corner["vdd"], cells_dir, bench,
                               extra=(f".option seed={s + 1}",)))
                 jobs.append((run / "run_mismatch.sp", run / "out", BENCH_FIGURES[bench]))
                 points.append({"bench": bench, "corner": "tt", "temp": corner["temp"], "sample": s,
@@ -328,28 +382,30 @@ def size(spec, engine=None, workers=None, progress=sys.stderr):
                     spec["seed"], study, progress)
     t1 = time.monotonic()
     cpu0 = _child_cpu()
-    picked, keys = [], set()
-    for values, v in points:
-        key = tuple(round(float(values[n]), 3) for n in spec["variables"])
-        if key not in keys:
-            keys.add(key)
-            picked.append((values, v))
-        if len(picked) == counts["candidates"]:
-            break
-
+    stage1_rows = model_rows(spec, rows, sources)
     stage2_rows = subset(rows, sources, {"tune", "supply", "startup", "area"})
-    stage2 = []
-    for k, (values, v1) in enumerate(picked):
+    stage2, tried, factors = [], set(), {f: 1.0 for f in CALIBRATED}
+    ranked = points
+    for k in range(counts["candidates"]):
+        # the best point not yet run, under the model calibrated by every transistor-level run so far
+        values, v1 = next(((val, v) for val, v in ranked if _key(spec, val) not in tried), (None, None))
+        if values is None:
+            break
+        tried.add(_key(spec, values))
         cand = f"cand{k}"
         cells_dir = render_candidate(spec, values, RUN_ROOT / cand / "cells")
-        print(f"size: stage 2: candidate {k + 1}/{len(picked)} (model margin "
-              f"{v1['binding_margin']:+.3f})", file=progress, flush=True)
+        print(f"size: stage 2: candidate {k + 1}/{counts['candidates']} (calibrated model margin "
+              f"{v1['binding_margin']:+.3f}; factors " + ", ".join(f"{f} x{c:.3f}" for f, c in factors.items())
+              + ")", file=progress, flush=True)
         records, failures = transistor_records(spec, cand, cells_dir, ("tune", "supply", "startup"),
                                                spec["readings"], 0, workers, progress)
-        records += [r for r in model_records_area(spec, model, cells_dir)]
+        records += model_records_area(spec, model, cells_dir)
         results = worstcase.aggregate(stage2_rows, records, spec["readings"])
-        stage2.append({"cand": cand, "values": values, "model": v1, "records": records,
-                       "verdict": worstcase.verdict(results), "results": results, "failures": failures})
+        stage2.append({"cand": cand, "values": values, "model": v1, "factors": dict(factors),
+                       "records": records, "verdict": worstcase.verdict(results), "results": results,
+                       "failures": failures})
+        factors = calibration([(c["model"]["records"], c["records"]) for c in stage2])
+        ranked = rerank(points, stage1_rows, factors, spec["readings"])
     stage2.sort(key=lambda c: c["verdict"]["rank_key"], reverse=True)
     t2 = time.monotonic()
     cpu1 = _child_cpu()
@@ -408,9 +464,14 @@ def report(spec, out, path, command):
     lines += ["", "## Every row: worst value, margin and where (transistor level, final)", ""]
     lines += worstcase.format_table(out["final"]).splitlines()
     lines += ["", "## Stage 2 candidates (transistor level, rows of tune, supply, startup and area)", "",
-              "| candidate | model margin | transistor-level binding margin | failing rows |", "|---|---|---|---|"]
+              "Each candidate is the best stage-1 point not yet run, judged by the model with its frequency "
+              "figures multiplied by the median .tran / model ratio of every candidate run before it.", "",
+              "| candidate | model calibration (f at 0.5 V, f at 1.3 V) | model margin | transistor-level binding margin | failing rows |",
+              "|---|---|---|---|---|"]
     for c in out["stage2"]:
-        lines.append(f"| {c['cand']} | {c['model']['binding_margin'] * 100:+.2f} % | "
+        f = c["factors"]
+        lines.append(f"| {c['cand']} | x{f['tune.f_vmin_khz']:.3f}, x{f['tune.f_vmax_khz']:.3f} | "
+                     f"{c['model']['binding_margin'] * 100:+.2f} % | "
                      f"{c['verdict']['binding_margin'] * 100:+.2f} % | {', '.join(c['verdict']['failed']) or '-'} |")
     s1, s2, s3 = out["seconds"]
     c2 = len(out["stage2"]) * len(spec["corners"]) * len(spec["temps"]) * len(spec["readings"]) * 3

@@ -87,14 +87,15 @@ def tables(tmp_path_factory):
     limits = limits_file(root)
     progress = root / "progress.txt"
     with open(progress, "w") as handle:
-        records = lut.build_tables(limits, root / "lut", root / "runs", jobs=2, grid=SMALL, progress=handle)
+        records = lut.build_tables(limits, root / "lut", root / "runs", jobs=2, grid=SMALL, progress=handle,
+                                   devices=("nfet_01v8", "pfet_01v8", "pnp_05v5"))
     assert [(r["device"], r["corner"], r["temp"]) for r in records] == [
         ("nfet_01v8", "tt", 27.0),
         ("pfet_01v8", "tt", 27.0),
         ("pnp_05v5", "tt", 27.0),
     ]
     assert progress.read_text().splitlines()[-1] == "lut: 3/3 runs"
-    out = {device: lut.open_table(device, "tt", 27, root / "lut") for device in lut.DEVICES}
+    out = {device: lut.open_table(device, "tt", 27, root / "lut") for device in ("nfet_01v8", "pfet_01v8")}
     out["pnp_05v5"] = lut.open_pnp("tt", 27, root / "lut")
     return out
 

@@ -71,3 +71,19 @@ def test_stage1_ranks_best_first_and_both_engines_run(setup, tmp_path):
         hand = min(1 - 30 * s / 60, 190 * s / 140 - 1)  # the two frequency rows, by hand
         assert best["binding_margin"] == pytest.approx(hand, abs=1e-4)  # cells hold 6 digits
         assert math.isfinite(best["binding_margin"]) and best["binding_margin"] <= 0.459 + 1e-3
+
+
+def test_calibration_is_the_median_ratio_per_figure():
+    """Three points of f_vmax with .tran/model = 0.90, 0.95, 0.97 -> 0.95; f_vmin with one point
+    at 1.10; a point the model lacks, or a failed run (None), is not counted."""
+    def rec(fig, corner, value):
+        return {"figure": fig, "corner": corner, "temp": 27, "reading": "kit", "sample": None, "value": value}
+    model = [rec("tune.f_vmax_khz", c, 100.0) for c in ("tt", "ss", "ff")] + [rec("tune.f_vmin_khz", "tt", 50.0)]
+    tran = [rec("tune.f_vmax_khz", "tt", 97.0), rec("tune.f_vmax_khz", "ss", 90.0),
+            rec("tune.f_vmax_khz", "ff", 95.0), rec("tune.f_vmin_khz", "tt", 55.0),
+            rec("tune.f_vmin_khz", "ss", 10.0), rec("tune.f_vmax_khz", "xx", None)]
+    f = optimize.calibration([(model, tran)])
+    assert f == {"tune.f_vmin_khz": pytest.approx(1.10), "tune.f_vmax_khz": pytest.approx(0.95)}
+    assert optimize.calibration([]) == {"tune.f_vmin_khz": 1.0, "tune.f_vmax_khz": 1.0}
+    scaled = optimize.calibrated(model, f)
+    assert scaled[0]["value"] == pytest.approx(95.0) and scaled[-1]["value"] == pytest.approx(55.0)

@@ -7,7 +7,8 @@ temperature and VCTRL, using the gm/ID tables and the pnp's V_EB table of gibsiz
 relaxation oscillator* (docs), steered regime:
 
     f0 = I_T / (2 * C * W)            I_T: OTA tail = V-to-I current, W: threshold window
-    f  = 1 / (1/f0 + 2 * (t_dr + t_df))                    comparator delays, four a period
+    f  = 1 / (1/f0 + 2 * (t_dr + t_df) + t_m)              comparator delays, four a period;
+                                                           t_m: the OTA mirror's turn-off and turn-on
 
 Bias core (vco_bias): a Banba reference, I_B = V_EB1/R_1 + I_Q with I_Q = (V_EB(I_Q) - V_EB(I_Q/N))/R_0
 through Q_1 (1x) and Q_2 (Nx); the ladder carries k_L * I_B (the pfet copy ratio, from the gm/ID table
@@ -104,29 +105,57 @@ def timing_capacitance(sizes, corner):
 # --- tables ----------------------------------------------------------------------------------------------
 
 def _tables(corner, temp_c, lut_dir=LUT_DIR):
+    """{"nfet": {W: table}, "pfet": {W: table}, "pnp": table} at the corner and temperature: the
+    mosfets at every W of the tables' grid (the kit's models are binned in W too)."""
     key = (corner["name"], float(temp_c), str(lut_dir))
     if key not in _TABLES:
         _TABLES[key] = {
-            "nfet": lut.open_table("nfet_01v8", corner["name"], temp_c, lut_dir),
-            "pfet": lut.open_table("pfet_01v8", corner["name"], temp_c, lut_dir),
-            "pnp": lut.open_pnp(corner["name"], temp_c, lut_dir),
+            kind: {w: lut.open_table(lut.device_at(f"{kind}_01v8", w), corner["name"], temp_c, lut_dir)
+                   for w in lut.W_GRID}
+            for kind in ("nfet", "pfet")
         }
+        _TABLES[key]["pnp"] = lut.open_pnp(corner["name"], temp_c, lut_dir)
     return _TABLES[key]
 
 
 _TABLES = {}
 
 
-def _id_at(table, d, vgs, vds, vsb=0.0):
-    """Drain current (A) of a device at V_GS (magnitude), V_DS and V_SB, from its table."""
-    l_um = min(max(d["l"], float(table["l_um"][0])), float(table["l_um"][-1]))
-    vsb = min(vsb, float(table["vsb"][-1]))
-    return lut.at_vgs(table, "id_w", vgs, l_um, vds, vsb) * d["w"] * d["m"] * (l_um / d["l"])
+def _w_pair(tables, w):
+    """[(table, weight)] of the two grid widths around w, linear in log W (clamped to the grid)."""
+    grid = sorted(tables)
+    w = min(max(w, grid[0]), grid[-1])
+    for lo, hi in zip(grid, grid[1:]):
+        if lo <= w <= hi:
+            t = math.log(w / lo) / math.log(hi / lo)
+            return [(tables[lo], 1.0 - t), (tables[hi], t)]
+    return [(tables[grid[0]], 1.0)]
+
+
+def _at(tables, name, vgs, d, vds, vsb=0.0):
+    """A per-um quantity at V_GS, V_DS, V_SB for a device of width d['w'] and length d['l'] (clamped to
+    the tables' L), interpolated between the two grid widths around d['w'], in log y where positive."""
+    values, weights = [], []
+    for table, weight in _w_pair(tables, d["w"]):
+        l_um = min(max(d["l"], float(table["l_um"][0])), float(table["l_um"][-1]))
+        values.append(lut.at_vgs(table, name, vgs, l_um, vds, min(vsb, float(table["vsb"][-1]))))
+        weights.append(weight)
+    if all(v > 0 for v in values):
+        return math.exp(sum(w * math.log(v) for v, w in zip(values, weights)))
+    return sum(w * v for v, w in zip(values, weights))
+
+
+def _id_at(tables, d, vgs, vds, vsb=0.0):
+    """Drain current (A) of a device at V_GS (magnitude), V_DS and V_SB, from its tables; an L above
+    the tables' longest (8 um) is scaled as 1/L from it."""
+    l_top = float(next(iter(tables.values()))["l_um"][-1])
+    return _at(tables, "id_w", vgs, d, vds, vsb) * d["w"] * d["m"] * (min(d["l"], l_top) / d["l"])
 
 
 def _vgs_for_current(table, d, current, vds):
     """V_GS (magnitude) at which a device carries current at V_DS (bisection on the table)."""
-    lo, hi = float(table["vgs"][1]), float(table["vgs"][-1])
+    any_table = next(iter(table.values()))
+    lo, hi = float(any_table["vgs"][1]), float(any_table["vgs"][-1])
     for _ in range(32):  # 1.8 V / 2**32: far below the tables' own accuracy
         mid = 0.5 * (lo + hi)
         if _id_at(table, d, mid, vds) < current:
@@ -231,7 +260,7 @@ def gate_resistance(sizes, corner, temp_c, bias, vdd, lut_dir=LUT_DIR):
         g = 0.0
         # nfet: gate at VDD, source at the tap, body at vss; pfet: gate at 0, source at the tap, body at VDD
         for role, table, vgs, vsb in ((n_role, t["nfet"], vdd - v, v), (p_role, t["pfet"], v, vdd - v)):
-            vgs = min(max(vgs, float(table["vgs"][0])), float(table["vgs"][-1]))
+            vgs = min(max(vgs, 0.0), 1.8)
             g += _id_at(table, _dev(sizes, "vco_cmp", role), vgs, 0.05, vsb) / 0.05
         out.append(1.0 / g)
     return tuple(out)
@@ -267,12 +296,11 @@ def _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir):
     pair = _dev(sizes, "vco_cmp", "M_INN")
     # gm of one side at half the tail current, from the table at that current (V_DS ~ 0.5 V)
     vgs = _vgs_for_current(t["nfet"], pair, i_tail / 2, 0.5)
-    l_um = min(max(pair["l"], float(t["nfet"]["l_um"][0])), float(t["nfet"]["l_um"][-1]))
-    gm_id = lut.at_vgs(t["nfet"], "gm_w", vgs, l_um, 0.5, 0.0) / lut.at_vgs(t["nfet"], "id_w", vgs, l_um, 0.5, 0.0)
+    gm_id = _at(t["nfet"], "gm_w", vgs, pair, 0.5) / _at(t["nfet"], "id_w", vgs, pair, 0.5)
     gm = gm_id * i_tail / 2
     vsg = _vgs_for_current(t["pfet"], _dev(sizes, "vco_cmp", "M_LDN"), i_tail / 2, 0.8)
     csp = _dev(sizes, "vco_cmp", "M_CSP")
-    c_o1 = lut.at_vgs(t["pfet"], "cgg_w", vsg, max(csp["l"], 0.15), 0.8, 0.0) * csp["w"] * csp["m"]
+    c_o1 = _at(t["pfet"], "cgg_w", vsg, csp, 0.8) * csp["w"] * csp["m"]
     for role in ("M_INN", "M_LDN"):
         d = _dev(sizes, "vco_cmp", role)
         c_o1 += C_JUNCTION_F_PER_UM * d["w"] * d["m"]
@@ -280,7 +308,7 @@ def _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir):
     c_o2 = 0.0
     for role, table in (("M_I2P", t["pfet"]), ("M_I2N", t["nfet"])):
         d = _dev(sizes, "vco_cmp", role)
-        c_o2 += lut.at_vgs(table, "cgg_w", vdd / 2, max(d["l"], 0.15), vdd / 2, 0.0) * d["w"] * d["m"]
+        c_o2 += _at(table, "cgg_w", vdd / 2, d, vdd / 2) * d["w"] * d["m"]
     for role in ("M_CSP", "M_CSN"):
         d = _dev(sizes, "vco_cmp", role)
         c_o2 += C_JUNCTION_F_PER_UM * d["w"] * d["m"]
@@ -298,11 +326,31 @@ def _vcap_parasitic(sizes, corner, temp_c, bias, lut_dir):
     d = _dev(sizes, "vco_cmp", "M_INN")
     i_side = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir) / 2
     vgs = _vgs_for_current(t["nfet"], d, i_side, 0.5)
-    l_um = min(max(d["l"], float(t["nfet"]["l_um"][0])), float(t["nfet"]["l_um"][-1]))
-    c_gate = lut.at_vgs(t["nfet"], "cgg_w", vgs, l_um, 0.5, 0.0) * d["w"] * d["m"]
+    c_gate = _at(t["nfet"], "cgg_w", vgs, d, 0.5) * d["w"] * d["m"]
     c_drains = sum(C_JUNCTION_F_PER_UM * _dev(sizes, "vco_ota", r)["w"] * _dev(sizes, "vco_ota", r)["m"]
                    for r in ("M_INN", "M_LD2"))
     return c_gate + c_drains
+
+
+def mirror_time(sizes, corner, temp_c, i_t, charge_per_half, lut_dir=LUT_DIR):
+    """Time (s) a period loses to the OTA's pfet mirror turning off and on (vco_ota: M_LD1/M_LD2).
+
+    While M_INP is off, the diode node d1 (capacitance C_d1: both mirror gates and M_INP's drain)
+    drifts up by the diode's own falling current, C_d1 * dD/dt = I_T * exp(-D/(n U_T)), so over the
+    off half (T/2 = C*W/I_T) it rises D = n U_T * ln(1 + C*W/(C_d1 * n U_T)); M_LD2 copies that current
+    into the capacitor against the sink (charge C_d1 * D), and when M_INP turns on the charge C_d1 * D
+    must first leave d1 before M_LD2 sources I_T again (C_d1 * D more): 2 * C_d1 * D / I_T a period.
+    n U_T = I_D/gm of the mirror at I_T (tables).
+    """
+    t = _tables(corner, temp_c, lut_dir)
+    ld = _dev(sizes, "vco_ota", "M_LD1")
+    vsg = _vgs_for_current(t["pfet"], ld, i_t, 0.8)
+    c_d1 = 2 * _at(t["pfet"], "cgg_w", vsg, ld, 0.8) * ld["w"] * ld["m"]
+    inp = _dev(sizes, "vco_ota", "M_INP")
+    c_d1 += C_JUNCTION_F_PER_UM * inp["w"] * inp["m"]
+    n_ut = _at(t["pfet"], "id_w", vsg, ld, 0.8) / _at(t["pfet"], "gm_w", vsg, ld, 0.8)
+    drift = n_ut * math.log(1 + charge_per_half / (c_d1 * n_ut))
+    return 2 * c_d1 * drift / i_t
 
 
 def predict(sizes, corner, temp_c, vctrl, lut_dir=LUT_DIR, reading="kit"):
@@ -336,7 +384,8 @@ def _predict(sizes, corner, temp_c, vctrl, lut_dir):
         return {"f_hz": 0.0, "idd_a": bias["i_core"], "i_t_a": 0.0, "window_v": w, "v_os": bias["v_os"]}
     f0 = i_t / (2 * c * w)
     t_d = comparator_delay(sizes, corner, temp_c, bias, i_t / c, vdd, lut_dir)
-    f = 1.0 / (1.0 / f0 + 4 * t_d)
+    t_m = mirror_time(sizes, corner, temp_c, i_t, c * w, lut_dir)
+    f = 1.0 / (1.0 / f0 + 4 * t_d + t_m)
 
     i_ea = pfet_copy(sizes, "vco_vi", "M_EATAIL", bias, corner, temp_c, lut_dir)
     i_cmp = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
@@ -345,7 +394,7 @@ def _predict(sizes, corner, temp_c, vctrl, lut_dir):
     dynamic = (C_SWITCHING_F + C_LOAD_F) * vdd * f
     idd = bias["i_core"] + i_ea + i_cmp + i_t + dynamic
     return {"f_hz": f, "idd_a": idd, "i_t_a": i_t, "window_v": w, "v_os": bias["v_os"],
-            "t_d_s": t_d, "f0_hz": f0}
+            "t_d_s": t_d, "t_m_s": t_m, "f0_hz": f0}
 
 
 if __name__ == "__main__":  # a table of the model at the three corners, 27 degC

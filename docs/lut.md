@@ -1,8 +1,8 @@
 # gm/ID tables
 
 `make lut` (or `gibsize lut [--limits signoff/vco.limits.toml] [--out build/lut] [--runs build/runs/lut]
-[--jobs N]`) sweeps sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 once per corner of the locked
-limits file and per temperature it names (tt, ss, ff × −40, 27, 85 °C: 18 runs). Each run is one ngspice
+[--jobs N]`) sweeps sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at five widths once per corner of the locked
+limits file and per temperature it names (tt, ss, ff × −40, 27, 85 °C: 90 runs, and 9 of the pnp). Each run is one ngspice
 process with one thread, in its own folder build/runs/lut/DEVICE_CORNER_TEMP/; `--jobs` runs go at once
 (default: the cores the process may use, so `taskset -c 0,1 make lut` runs two). Progress goes to stderr as
 `lut: 7/18 runs`. The tables are build/lut/DEVICE_CORNER_TEMP.npz (build/ is never committed), with
@@ -32,7 +32,7 @@ ss header simulates 296.6 kΩ against the hand value 2300 Ω/□ · 34.94 µm / 
 
 | axis | values |
 |---|---|
-| W | 1 µm (every quantity is stored per µm of W) |
+| W | 0.5, 1, 2, 4, 8 µm, one table each (`nfet_01v8` is W = 1 µm, `nfet_01v8_w2` W = 2 µm, …); every quantity is stored per µm of W. The kit's mosfets are binned in W: one pfet_01v8 at L = 8 µm and one weak-inversion bias (tt 27 °C) carries 122, 158 and 216 nA at W = 1, 2 and 3.5 µm, not 1 : 2 : 3.5, so a W = 1 µm table scaled by W put the bias core's vbn current 29 % high; the equation model interpolates between the two widths around a device's W, in log W |
 | L | 0.15, 0.3, 0.5, 1, 2, 4, 8 µm |
 | V_GS | 0 … 1.8 V in 25 mV steps (73 points) |
 | V_DS | 0.05, 0.1, 0.2, 0.3, 0.45, 0.6, 0.8, 1.0, 1.4, 1.8 V |
@@ -106,5 +106,5 @@ Command: `.venv/bin/python -m gibsize.cli lut --jobs 3` (three runs at once) on 
 | ss | 0.67 | 0.60 | 0.25 | 0.60 | 0.59 | 0.18 | 0.59 | 0.56 | 0.16 | 4.20 |
 | ff | 0.55 | 0.55 | 0.16 | 0.57 | 0.56 | 0.18 | 0.55 | 0.55 | 0.17 | 3.84 |
 
-All 27 runs: 12.6 core-seconds. A run loads its models in about 0.2 s: the header includes the kit's files one by one, where a deck with
+All 27 runs: 12.6 core-seconds. With the five widths (commit after 8e39bea): 99 runs, 65.6 core-seconds (`gibsize lut --jobs 8`, lut_cpu_s). A run loads its models in about 0.2 s: the header includes the kit's files one by one, where a deck with
 `.lib …/combined/sky130.lib.spice tt` took 3.6 s to run the same two-device `op` on this machine.
