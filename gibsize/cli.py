@@ -5,6 +5,7 @@
 """
 
 import argparse
+import math
 import csv
 import os
 import sys
@@ -44,6 +45,8 @@ def cmd_size(args):
     except SpecError as err:
         print(f"gibsize size: {err}", file=sys.stderr)
         return 1
+    if args.stage1_only:
+        return stage1_only(spec, args)
     out = optimize.size(spec, engine=args.engine, workers=args.jobs)
     command = f"gibsize size {args.spec}" + (f" --engine {args.engine}" if args.engine else "")
     target = Path("reports" if args.write else "build/size") / f"size-{spec['design']}.md"
@@ -56,6 +59,26 @@ def cmd_size(args):
         paths = render.render(spec["template"], out["best"]["values"], "cells", note)
         print("size: wrote " + " ".join(str(p) for p in paths))
     return 0 if v["binding_pass"] else 3
+
+
+def stage1_only(spec, args):
+    """Stage 1 alone (the equation model, no ngspice): its best points, for comparing the engines."""
+    from gibsize import optimize, worstcase
+
+    engine = args.engine or spec["engine"]
+    model = optimize.load_model(spec["model"])
+    rows = worstcase.rows_from_limits(spec["limits"])
+    rows = optimize.model_rows(spec, rows, optimize.rows_by_source(spec, rows))
+    study = Path("build/size") / f"stage1-only-{engine}.db"
+    study.parent.mkdir(parents=True, exist_ok=True)
+    study.unlink(missing_ok=True)
+    points = optimize.stage1(spec, model, rows, engine, spec["counts"]["model_trials"], spec["seed"], study)
+    finite = [v["binding_margin"] for _, v in points if math.isfinite(v["binding_margin"])]
+    print(f"stage1_engine = {engine}")
+    print(f"stage1_points = {len(points)}")
+    print(f"stage1_best_margin_pct = {points[0][1]['binding_margin'] * 100:.3f}")
+    print(f"stage1_points_meeting_rows = {sum(1 for m in finite if m >= 0)}")
+    return 0
 
 
 def cores():
@@ -80,6 +103,8 @@ def main(argv=None):
     size.add_argument("spec", help="the design's spec.yaml")
     size.add_argument("--engine", choices=("optuna", "pymoo"), help="default: the spec's engine")
     size.add_argument("--jobs", type=int, default=cores(), help="ngspice processes at once (default: the cores)")
+    size.add_argument("--stage1-only", action="store_true",
+                      help="run stage 1 (the equation model) alone and print its best margin")
     size.add_argument("--write", action="store_true",
                       help="write the chosen cells to cells/ and the report to reports/ (else build/size/)")
     size.set_defaults(func=cmd_size)

@@ -3,8 +3,8 @@
 The oscillator's frequency and duty, derived step by step for both regimes of the OTA, set against the
 reference paper, corrected for the comparator's delays (*Design review of the plan*, finding R5), and tested against
 ngspice benches with ideal elements. What was run: the eight benches in §7, through the command named
-there. What was not run here: the comparison against the transistor-level `vco` at tt (issue 3, item 3,
-second half), which the lead does.
+there. The comparison against the transistor-level `vco` at tt is §8 (through the equation model, which
+is this note's equation with the cell's own C, W, I_T and delays).
 
 Symbols (SI units in the equations; the benches print kHz, % and mV):
 
@@ -192,5 +192,4 @@ within 1 %; the delay cases more than 4 % from the two-delay form; `period_duty_
 and 3 % from the additive form; `period_between` more than 20 % below the small-signal gm's prediction;
 and, for `period_linear` and `period_delay`, that a quarter of the step moves f by less than 0.2 %.
 
-Not covered here: the transistor-level `vco` against this equation (the lead's part of issue 3, item 3);
-the effects listed at the end of §5.
+Not covered by these benches: the effects listed at the end of §5; the transistor-level `vco` is §8.
