@@ -1,60 +1,77 @@
 * supply -- frequency shift of vco for a supply of 0.9, 1.0 and 1.1 x {vdd} at VCTRL = 0.5, 0.9, 1.3 V
-* One tran per VCTRL point: the oscillator starts at {vdd} from its operating point (the timing
-* capacitor at the lower threshold by .ic, without uic), then the supply moves in 2 us ramps to
-* 0.9 x {vdd} and to 1.1 x {vdd}, each held for a segment of 4.5 periods of a frequency below the
-* slowest corner's; in each segment the period is measured over two periods, after one period and
-* 10 us of settling.  The supply moves within one transient, as on a chip, instead of a new operating
-* point at each supply: an operating point solved afresh at 0.9 x {vdd} after alterparam and reset
-* converged, at ss -40 degC on sized cells, to a state with nodes at kilovolts (seen in gibsize size's
-* runs), which a smooth move of the supply cannot reach.  `destroy all` before each point (design
-* review, finding R6).  Prints shift_pct, the largest |f(V) - f(vdd)| / f(vdd) in percent.
-* The first Newton pass from all-zero drives the kit's res_xhigh_po body expression out of range
-* ('Error: ..., 2 out of range for ^', seen at ff 85 degC); ngspice then recovers by gmin stepping,
-* but an Error line voids the run.  noopiter starts the operating point at gmin stepping.
+* One transient, as tune.sp: the supply ramps from 0 V to {vdd} in 10 us (150 us allowed for start-up),
+* then nine segments, VCTRL = 0.5, 0.9, 1.3 V each at a supply of 1.0, 0.9 and 1.1 x {vdd}; the
+* supply and VCTRL move in 2 us ramps between segments, as on a chip.  Each segment lasts 4.5 periods
+* of f = 150 kHz/V * (VCTRL - 0.38 V) plus 20 us; two periods are measured after 20 us of settling.
+* (An operating point solved afresh at 0.9 x {vdd} after alterparam and reset converged, at ss -40 degC
+* on sized cells, to a state with nodes at kilovolts; a moving supply cannot reach it.)
+* Prints shift_pct, the largest |f(V) - f(vdd)| / f(vdd) in percent over the three VCTRL points.
+* noopiter: see tune.sp.
 .option noopiter
 Xdut vdd 0 vctrl fout vco
-* segment length tseg (set per VCTRL point by alterparam); ramps of 2 us between the segments
-.param tseg=100u
-Vdd vdd 0 pwl(0 {vdd} {tseg} {vdd} {tseg+2u} {0.9*vdd} {2*tseg+2u} {0.9*vdd} {2*tseg+4u} {1.1*vdd})
-Vctrl vctrl 0 dc 0.5
+.param tsu=150u
+.param da={4.5/(150e3*(0.5-0.38)) + 20u} db={4.5/(150e3*(0.9-0.38)) + 20u} dc={4.5/(150e3*(1.3-0.38)) + 20u}
+* segment ends e1 .. e9 (each segment then 2 us of ramp to the next)
+.param e1={tsu+da} e2={e1+2u+da} e3={e2+2u+da}
+.param e4={e3+2u+db} e5={e4+2u+db} e6={e5+2u+db}
+.param e7={e6+2u+dc} e8={e7+2u+dc} e9={e8+2u+dc}
+Vdd vdd 0 pwl(0 0 10u {vdd} {e1} {vdd} {e1+2u} {0.9*vdd} {e2} {0.9*vdd} {e2+2u} {1.1*vdd}
++ {e3} {1.1*vdd} {e3+2u} {vdd} {e4} {vdd} {e4+2u} {0.9*vdd} {e5} {0.9*vdd} {e5+2u} {1.1*vdd}
++ {e6} {1.1*vdd} {e6+2u} {vdd} {e7} {vdd} {e7+2u} {0.9*vdd} {e8} {0.9*vdd} {e8+2u} {1.1*vdd} {e9} {1.1*vdd})
+Vctrl vctrl 0 pwl(0 0.5 {e3} 0.5 {e3+2u} 0.9 {e6} 0.9 {e6+2u} 1.3 {e9} 1.3)
 Cload fout 0 50f
-.ic v(xdut.vcap)=0.68
 .control
 set num_threads=1
+* the same segment times as the .param lines above
+let segs = vector(9)
+let starts = vector(9)
+let t = 150e-6
+let k = 0
+while k < 9
+  if k < 3
+    let vcv = 0.5
+  else
+    if k < 6
+      let vcv = 0.9
+    else
+      let vcv = 1.3
+    end
+  end
+  let seg = 4.5/(150e3*(vcv - 0.38)) + 20e-6
+  if k = 0
+    let starts[k] = 0
+  else
+    let starts[k] = t + 2e-6
+    let t = t + 2e-6
+  end
+  let t = t + seg
+  let k = k + 1
+end
+let tstop = t
+destroy all
+tran 5n $&tstop
+set tplot = $curplot
+meas tran vnom find v(vdd) at=20u
+let vth = vnom/2
+setplot const
 let fs = vector(9)
 let k = 0
-foreach vc 0.5 0.9 1.3
-  destroy all
-  let fest = 150e3*($vc - 0.38)
-  let tseg = 4.5/fest + 10e-6
-  alterparam tseg = $&tseg
-  reset
-  alter vctrl dc = $vc
-  let tstop = 3*tseg + 4e-6
-  tran 5n $&tstop
-  meas tran vnom find v(vdd) at=1n
-  let vth = vnom/2
-  * segment starts: 0, tseg + 2 us, 2 tseg + 4 us; settling: 10 us and one period (the first rise after it)
-  let s0 = 10e-6
-  let s1 = tseg + 12e-6
-  let s2 = 2*tseg + 14e-6
-  meas tran a1 when v(fout)=$&vth rise=1 td=$&s0
-  meas tran a3 when v(fout)=$&vth rise=3 td=$&s0
-  meas tran b1 when v(fout)=$&vth rise=1 td=$&s1
-  meas tran b3 when v(fout)=$&vth rise=3 td=$&s1
-  meas tran c1 when v(fout)=$&vth rise=1 td=$&s2
-  meas tran c3 when v(fout)=$&vth rise=3 td=$&s2
-  let f_nom = 2/(a3 - a1)/1e3
-  let f_low = 2/(b3 - b1)/1e3
-  let f_high = 2/(c3 - c1)/1e3
-  echo "point vctrl = $vc f_khz at 1.0, 0.9, 1.1 x vdd = $&f_nom $&f_low $&f_high"
-  let const.fs[k] = f_nom
-  let const.fs[k+1] = f_low
-  let const.fs[k+2] = f_high
-  let const.k = const.k + 3
+while k < 9
+  setplot $tplot
+  let w0 = const.starts[const.k] + 20e-6
+  if const.k = 0
+    let w0 = w0 + 150e-6
+  end
+  meas tran tr1 when v(fout)=$&vth rise=1 td=$&w0
+  meas tran tr3 when v(fout)=$&vth rise=3 td=$&w0
+  let f_khz = 2/(tr3 - tr1)/1e3
+  echo "segment $&const.k f_khz = $&f_khz"
+  let const.fs[const.k] = f_khz
+  let const.k = const.k + 1
+  setplot const
 end
 setplot const
-* fs holds, for each VCTRL, f at 1.0, 0.9 and 1.1 x vdd
+* fs holds, for VCTRL = 0.5, 0.9 and 1.3 V, f at 1.0, 0.9 and 1.1 x vdd
 let sh = vector(6)
 let sh[0] = abs(fs[1] - fs[0])/fs[0]
 let sh[1] = abs(fs[2] - fs[0])/fs[0]

@@ -191,6 +191,19 @@ def collect(run_dir, device, grid=GRID):
     }
 
 
+def _fresh_run(device, corner, temp, out_dir, run_root, pdk_root):
+    """(table path, run folder) of one sweep: the older table removed (a failed run must not leave
+    one behind), the run folder made anew with the corner's header in it."""
+    path = table_path(out_dir, device, corner["name"], temp)
+    path.unlink(missing_ok=True)
+    run_dir = Path(run_root) / table_name(device, corner["name"], temp)
+    if run_dir.exists():
+        shutil.rmtree(run_dir)
+    run_dir.mkdir(parents=True)
+    kit.write_header(corner, run_dir / "corner.spice", pdk_root)
+    return path, run_dir
+
+
 def run_sweep(device, corner, temp, out_dir, run_root, grid=GRID, pdk_root=None):
     """Sweep one device at one corner and temperature; write its .npz; return what was done.
 
@@ -198,14 +211,7 @@ def run_sweep(device, corner, temp, out_dir, run_root, grid=GRID, pdk_root=None)
     wall_s}: cpu_s is the ngspice process's user + system time (this process's
     reaped children, so one run at a time per Python process).
     """
-    name = table_name(device, corner["name"], temp)
-    path = table_path(out_dir, device, corner["name"], temp)
-    path.unlink(missing_ok=True)  # a failed run must not leave an older table behind
-    run_dir = Path(run_root) / name
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    kit.write_header(corner, run_dir / "corner.spice", pdk_root)
+    path, run_dir = _fresh_run(device, corner, temp, out_dir, run_root, pdk_root)
     deck = run_dir / "sweep.sp"
     deck.write_text(sweep_deck(device, corner["name"], temp, "corner.spice", grid))
     steps = len(grid["vsb"]) * len(grid["vds"])
@@ -480,14 +486,7 @@ def pnp_deck(corner_name, temp, header):
 
 def run_pnp_sweep(corner, temp, out_dir, run_root, pdk_root=None):
     """Sweep the pnp at one corner and temperature; write its .npz; return the run's record."""
-    name = table_name(PNP_NAME, corner["name"], temp)
-    path = table_path(out_dir, PNP_NAME, corner["name"], temp)
-    path.unlink(missing_ok=True)
-    run_dir = Path(run_root) / name
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
-    run_dir.mkdir(parents=True)
-    kit.write_header(corner, run_dir / "corner.spice", pdk_root)
+    path, run_dir = _fresh_run(PNP_NAME, corner, temp, out_dir, run_root, pdk_root)
     deck = run_dir / "sweep.sp"
     deck.write_text(pnp_deck(corner["name"], temp, "corner.spice"))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -5,6 +5,8 @@ These test the generator's own code; DRC and LVS of what Magic draws from it are
 
 from pathlib import Path
 
+import re
+
 import pytest
 
 from gibsize.layout import cells, route
@@ -70,13 +72,13 @@ def test_abba_centroids_on_the_same_x():
 
 def ota_rows(tmp_path, pair_m, load_m):
     """The vco_ota plan, placed, on a copy of the cell with the pair's and the load's m changed."""
-    text = (Path(__file__).parents[1] / "cells" / "vco_ota.spice").read_text()
+    text = (Path(__file__).parents[1] / "tests" / "cases" / "spec_hand_cells.spice").read_text()
     lines = []
     for line in text.splitlines():
         if line.startswith(("XM_INP", "XM_INN")):
-            line = line.replace("m=2", f"m={pair_m}")
+            line = re.sub(r"m=\d+", f"m={pair_m}", line)
         if line.startswith(("XM_LD1", "XM_LD2")):
-            line = line.replace("m=2", f"m={load_m}")
+            line = re.sub(r"m=\d+", f"m={load_m}", line)
         lines.append(line)
     path = tmp_path / "vco_ota.spice"
     path.write_text("\n".join(lines) + "\n")
@@ -100,7 +102,8 @@ def test_placed_pair_and_mirror_share_a_centroid(tmp_path, m):
 
 
 def test_tcl_labels_ports_in_order_and_draws_every_unit():
-    text = cells.tcl("vco_ota", Path(__file__).parents[1] / "cells" / "vco_ota.spice")
+    # the hand-sized cells (tests/cases/spec_hand_cells.spice), not cells/, which gibsize size rewrites
+    text = cells.tcl("vco_ota", Path(__file__).parents[1] / "tests" / "cases" / "spec_hand_cells.spice")
     ports = [line.split()[1] for line in text.splitlines() if line.startswith("label ")]
     assert ports == ["vdd", "vss", "vgn", "inp", "inn", "out"]
     names = [line.split()[1] for line in text.splitlines() if line.startswith("identify ")]

@@ -140,9 +140,11 @@ def check_plan(sub, rows):
             if body != r["ring_net"]:
                 raise NetlistError(f"{sub['file']}:{sub['devices'][u['role']]['line']}: X{u['role']} body "
                                    f"{body}, but row {r['name']}'s ring is {r['ring_net']}")
+    # a unit split into two fingers of W/2 is snapped to the grid, so the drawn width may differ from
+    # the netlist's by a grid step: allowed within the 1 % to which signoff's lvs compares sizes
     for role, dev in sub["devices"].items():
         want = 1 if devices.KIND[dev["model"]] == "res" else dev["m"]
-        if abs(placed.get(role, 0) - want) > 1e-6:
+        if abs(placed.get(role, 0) - want) > 0.01 * want:
             raise NetlistError(f"{sub['file']}:{dev['line']}: X{role} is placed {placed.get(role, 0):g} times "
                                f"by the {sub['name']} plan, not {want}")
 
