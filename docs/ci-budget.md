@@ -19,21 +19,25 @@ From signoff's run folders, `python -m gibsize.budget build/signoff/vco` (each r
 process with one thread; its wall time is counted as its core time, an upper bound on a loaded
 machine). CI prints the same table after every sign-off.
 
-| bench | runs | core-minutes | plan's budget (section 7) | CI run |
+| bench | runs | core-minutes, 67e0c25 (hand-sized cells, .ic short form) | core-minutes, 99d0e9c (sized cells, supply-ramp start) | plan's budget (section 7) |
 |---|---|---|---|---|
-| tune (5 points) | 9 | 9.7 | ≤ 10 | `CI=true bash .ci/run` on a clean clone of 67e0c25 |
-| supply (3 VCTRL × 3 supplies) | 9 | 20.3 | ≤ 18: over by 2.3 | same |
-| startup (500 µs) | 9 | 4.5 | ≤ 7 | same |
-| mismatch (3 points) | 30 | 18.4 | ≤ 22 | same |
-| faults (model_half_c: `make check-model`, 3 tran runs) | 1 | 1.7 wall minutes (signoff's faults check, 101 s) | ≤ 12 | same |
+| tune (5 points) | 9 | 9.7 | 10.5 | ≤ 10: over by 0.5 at 99d0e9c |
+| supply (3 VCTRL × 3 supplies) | 9 | 20.3 | 19.4 | ≤ 18: over by 1.4 |
+| startup (500 µs) | 9 | 4.5 | 3.8 | ≤ 7 |
+| mismatch (3 points) | 30 | 18.4 | 26.8 | ≤ 22: over by 4.8 |
+| faults (model_half_c: `make check-model`, 3 tran runs) | 1 | 101 s wall of signoff's faults check | 148 s wall | ≤ 12 |
 
-Sum of the benches: 52.8 core-minutes. The supply bench is over its own line: its points run 4.5 periods
-of a frequency below the slowest corner's (150 kHz/V × (VCTRL − 0.38 V)), which at VCTRL = 0.5 V is
-250 µs where the slowest corner needs about 160 µs; the short form is the place to shorten it (plan,
-section 7), not the rows or corners. Not done yet.
+Both columns: `python -m gibsize.budget build/signoff/vco` after `CI=true bash .ci/run` on a clean clone
+of the commit named. Sum of the benches: 52.8 and 60.6 core-minutes, inside the whole budget of 100.
+Since 99d0e9c each bench runs as one transient that starts from a supply ramp (150 µs allowed for
+start-up) and moves VCTRL (and the supply) in segments; its segments last 4.5 periods of a frequency
+below the slowest corner's, 150 kHz/V × (VCTRL − 0.38 V), plus 20 µs, which at VCTRL = 0.5 V is 270 µs
+where the slowest corner needs about 130 µs. That estimate is the place to shorten the tune, supply
+and mismatch benches (plan, section 7), not the rows, corners or samples. Not done yet.
 
 ## The whole CI
 
 | what | figure | command | commit |
 |---|---|---|---|
 | wall time of `.ci/run`, 8 cores | 577 s (install 2, setup 34, tests 20, views 1, lut 4, signoff 515) | `CI=true bash .ci/run` on a clean clone | 67e0c25 |
+| wall time of `.ci/run`, 8 cores | 741 s (install 2, setup 26, tests 88, views 1, lut 9, signoff 615) | same | 99d0e9c |

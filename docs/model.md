@@ -21,5 +21,38 @@ supply current 17 % high); and the mirror's turn-off and turn-on (t_m) cost 10 �
 once the sized mirror grew to 4 × (3.4/7.1 µm) — without t_m the model was 10 … 17 % high in f on
 those cells (`make check-model` on the first sized cells: FAIL, worst 19.9 %).
 
-The figures below (model error per corner and quantity; model time per point) are in the section
-*Check against .tran*, filled from the run that the section names.
+## Check against .tran
+
+`make check-model` (gibsize/checkmodel.py) runs the tune bench at tt, ss and ff, 27 °C, on the cells and
+compares; each error must lie within 15 %. Run on the sized cells of commit 99d0e9c (the same cells,
+model and benches were in the working tree when it ran):
+
+| corner | quantity | model | .tran | error |
+|---|---|---|---|---|
+| tt | f at 0.5 V | 40.59 kHz | 39.15 kHz | +3.68 % |
+| tt | f at 0.9 V | 137.9 kHz | 129.3 kHz | +6.69 % |
+| tt | f at 1.3 V | 226.9 kHz | 209.9 kHz | +8.09 % |
+| tt | slope 0.5 .. 1.3 V | 232.9 kHz/V | 213.5 kHz/V | +9.10 % |
+| tt | idd at 1.3 V | 2.228 uA | 2.107 uA | +5.72 % |
+| ss | f at 0.5 V | 31.79 kHz | 30.86 kHz | +3.00 % |
+| ss | f at 0.9 V | 108.7 kHz | 102.5 kHz | +6.06 % |
+| ss | f at 1.3 V | 179.5 kHz | 166.8 kHz | +7.60 % |
+| ss | slope 0.5 .. 1.3 V | 184.7 kHz/V | 170 kHz/V | +8.65 % |
+| ss | idd at 1.3 V | 1.936 uA | 1.8 uA | +7.53 % |
+| ff | f at 0.5 V | 53.31 kHz | 50.99 kHz | +4.56 % |
+| ff | f at 0.9 V | 179.8 kHz | 167.3 kHz | +7.46 % |
+| ff | f at 1.3 V | 294.6 kHz | 270 kHz | +9.09 % |
+| ff | slope 0.5 .. 1.3 V | 301.6 kHz/V | 273.8 kHz/V | +10.14 % |
+| ff | idd at 1.3 V | 2.626 uA | 2.527 uA | +3.91 % |
+
+Last line: `check-model: worst error 10.1 % (ff, slope 0.5 .. 1.3 V); limit 15 %: PASS`. The model is 3 … 10 % high in frequency, most at 1.3 V: the comparator's delay
+is underestimated (the goal of 3 % is not reached). The fault model_half_c (tests/faults/model_half_c.patch,
+C/2 in the model) makes the same check fail (signoff's faults check, CI).
+
+## Time per point
+
+One `predict` (frequency, and the slope from two more evaluations) took 9.6 ms after the tables were
+loaded (52 ms for the first), timed in Python over 200 calls on the hand-sized cells of 3b99b21 with the
+machine shared; one tune run (five VCTRL points) of ngspice takes about 68 s (tt 27 °C, the sized
+cells, `ngspice -b` of a deck of the tt header, the cells and benches/tune.sp, 07:50 UTC): about 14 s
+a point, some 1400 times the model's point with its slope.

@@ -193,3 +193,21 @@ and 3 % from the additive form; `period_between` more than 20 % below the small-
 and, for `period_linear` and `period_delay`, that a quarter of the step moves f by less than 0.2 %.
 
 Not covered by these benches: the effects listed at the end of §5; the transistor-level `vco` is §8.
+
+## 8. Against the transistor-level oscillator at tt
+
+The sized cells of commit 99d0e9c at tt, 27 °C. The equation's parts come from the equation model
+(designs/vco/model.py: I_T from R_VI and V_os, W from the ladder and the divider, C from C_T and the
+node's parasitics); f₀ = I_T/(2·C·W) is §2's steered regime, 4·t_d the comparator's delays of §4, and
+t_m the OTA mirror's turn-off and turn-on per period, a term §2 leaves out (the model's notes). The
+.tran column is the tune bench of `make check-model` at that commit.
+
+| VCTRL (V) | I_T (nA) | W (mV) | f₀ (kHz) | 4·t_d (ns) | t_m (µs) | 1/(1/f₀ + 4·t_d + t_m) (kHz) | .tran (kHz) |
+|---|---|---|---|---|---|---|---|
+| 0.5 | 51.9 | 302.0 | 53.0 | 1272 | 4.51 | 40.6 | 39.15 |
+| 0.9 | 190.0 | 302.0 | 194.1 | 695 | 1.40 | 137.9 | 129.3 |
+| 1.3 | 328.1 | 302.0 | 335.2 | 544 | 0.88 | 226.9 | 209.9 |
+
+The ideal period equation alone (f₀) is 35 … 60 % above the transistor-level oscillator here: the
+mirror's t_m (about 20 % of each period) and the comparator's delays (up to 12 % at 1.3 V) are the
+difference; with both, the model lies 4 … 8 % above .tran.

@@ -18,14 +18,23 @@ commit.
 The margins are the model's, over the rows it gives (frequency range, supply current, linearity, area)
 in both resistor readings; they are not transistor-level figures.
 
-## What the transistor level changed
+## The committed run
 
-The model ranks stage 1; stage 2 corrects it. In the sizing run of commit 912c408 the best model point
-(+5.7 % on the model) missed f_at_vctrl_max in the silicon reading at transistor level (ss −40 °C), and
-the median .tran/model ratio of its frequencies was ×0.963 at 0.5 V and ×0.918 at 1.3 V; the second
-candidate, placed by the model calibrated with that ratio, met every tune, startup and area row in
-both readings (reports of that run: kept outside the repository, summarised in the section of the
-sizing report that lists the candidates).
+reports/size-vco.md and cells/*.spice come from `gibsize size designs/vco/spec.yaml --jobs 8 --write` at
+commit 9a1a7e4; its report says "9a1a7e4+changes" because the benches were being edited while it ran,
+but every ngspice run of it had been written before those edits, with the benches of 9a1a7e4. It chose
+candidate cand1: every tune, supply, startup and area row met in both resistor readings at transistor
+level (worst margin +2.5 %, f_at_vctrl_max at ss −40 °C in the silicon reading). Its verdict is still
+"not all met", because one of the 30 mismatch samples (seed 24) failed to run: the bench's operating
+point converged to a state drawing 1.9 mA, from which the oscillator never started, while the same
+sample started from a supply ramp runs at 34.3 kHz. The benches were then changed to start from a
+supply ramp (commit 99d0e9c); the sign-off of those cells with those benches is in CI (docs/vco.md).
+
+The model ranks stage 1; stage 2 corrects it. In that run the best model point (+5.7 % on the model)
+missed f_at_vctrl_min and f_at_vctrl_max by failed runs of the same kind (its tune bench at ff 85 °C:
+tests/test_op_spurious.py keeps the case), and the median .tran/model ratio of its frequencies was
+×0.963 at 0.5 V and ×0.918 at 1.3 V; the second candidate, placed by the model calibrated with that
+ratio, is cand1.
 
 ## Not done
 

@@ -26,3 +26,30 @@ Layouts: vco_ota and vco_cmp are drawn from Python as Magic Tcl (`make views`) a
 (Magic and KLayout) and lvs; the bias core, the V-to-I, C_T, the buffer and the top are not laid out
 yet, so every row is judged on the schematic (signoff's ROW/schematic items) and the rows themselves
 stay open in signoff/pending.
+
+## Where each row stands
+
+`signoff run signoff/vco.toml` in `CI=true bash .ci/run` on a clean clone of commit 99d0e9c (SIGNOFF
+OPEN, exit 0): every binding row is met on the schematic at the nine corner-temperatures (kit reading,
+as signoff simulates); the rows themselves stay open because the whole oscillator has no layout yet.
+
+| row | limit | worst on the schematic | where |
+|---|---|---|---|
+| supply_current | ≤ 10 µA | 2.62 µA | ff 85 °C |
+| f_at_vctrl_min | ≤ 60 kHz | 51.8 kHz | ff −40 °C |
+| f_at_vctrl_max | ≥ 140 kHz | 164.5 kHz | ss 85 °C |
+| linearity | ≤ 2 % | 1.78 % | ff −40 °C |
+| duty_min | ≥ 45 % | 48.46 % | ss −40 °C |
+| duty_max | ≤ 55 % | 49.29 % | ss 85 °C |
+| supply_shift | ≤ 3 % | 2.32 % | ss −40 °C |
+| duty_mc_min (30 samples, tt) | ≥ 45 % | 48.00 % | sample 20 |
+| duty_mc_max (30 samples, tt) | ≤ 55 % | 50.38 % | sample 30 |
+| startup | ≤ 200 µs | 52.8 µs | ss −40 °C |
+| area | ≤ 40 000 µm² | not measured: no layout of the whole oscillator | — |
+| mc_sigma (stretch) | ≤ 0.03 | 0.0336: not met | tt, 30 samples |
+| temp_drift (stretch) | ≤ 100 ppm/°C | not measured: no drift bench | — |
+| period_jitter (stretch) | ≤ 1000 ppm | not measured: no jitter bench | — |
+
+In the silicon reading (the resistors' card slope restored, which signoff does not simulate) the
+sizing run of reports/size-vco.md found the frequency rows tighter: f_at_vctrl_max 143.5 kHz at ss
+−40 °C and f_at_vctrl_min 57.6 kHz at ff 85 °C, both met (with the benches of commit 9a1a7e4).
