@@ -376,13 +376,14 @@ def size(spec, engine=None, workers=None, progress=sys.stderr):
     rows = worstcase.rows_from_limits(spec["limits"])
     sources = rows_by_source(spec, rows)
     RUN_ROOT.mkdir(parents=True, exist_ok=True)
+    # the commit of the sources this run reads, taken before it reads any (its cells and report name it)
+    source_commit = commit()
     t0 = time.monotonic()
     study = RUN_ROOT / f"study-{engine}.db"
-    points = stage1(spec, model, model_rows(spec, rows, sources), engine, counts["model_trials"],
-                    spec["seed"], study, progress)
+    stage1_rows = model_rows(spec, rows, sources)
+    points = stage1(spec, model, stage1_rows, engine, counts["model_trials"], spec["seed"], study, progress)
     t1 = time.monotonic()
     cpu0 = _child_cpu()
-    stage1_rows = model_rows(spec, rows, sources)
     stage2_rows = subset(rows, sources, {"tune", "supply", "startup", "area"})
     stage2, tried, factors = [], set(), {f: 1.0 for f in CALIBRATED}
     ranked = points
@@ -420,9 +421,10 @@ def size(spec, engine=None, workers=None, progress=sys.stderr):
     final = worstcase.aggregate(rows, all_records, spec["readings"])
     t3 = time.monotonic()
     cpu2 = _child_cpu()
-    return {"cpu": (cpu1 - cpu0, cpu2 - cpu1),"engine": engine, "workers": workers, "points": points, "stage2": stage2, "best": best,
+    return {"engine": engine, "workers": workers, "points": points, "stage2": stage2, "best": best,
             "final": final, "verdict": worstcase.verdict(final), "failures": best["failures"] + mc_failures,
-            "seconds": (t1 - t0, t2 - t1, t3 - t2), "commit": commit(), "counts": counts}
+            "seconds": (t1 - t0, t2 - t1, t3 - t2), "cpu": (cpu1 - cpu0, cpu2 - cpu1),
+            "commit": source_commit, "counts": counts}
 
 
 def _child_cpu():
