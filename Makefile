@@ -24,15 +24,21 @@ setup:
 test:
 	$(PY) -m pytest -q tests
 
-lut:
+# The tables are remade when the sweep or the corners change; the stamp is written last.
+LUT_DONE = build/lut/tables.done
+
+lut: $(LUT_DONE)
+
+$(LUT_DONE): gibsize/lut.py gibsize/corners.py signoff/vco.limits.toml
 	$(PY) -m gibsize.cli lut
+	touch $@
+
+size: $(LUT_DONE)
+	$(PY) -m gibsize.cli size designs/vco/spec.yaml --write
 
 # The equation model (designs/vco/model.py) against the transistor-level tune bench at tt, ss and
 # ff, 27 degC, one ngspice process a corner in build/checkmodel/<corner>/; every error within 15 %.
-size: lut
-	$(PY) -m gibsize.cli size designs/vco/spec.yaml --write
-
-check-model:
+check-model: $(LUT_DONE)
 	$(PY) -m gibsize.checkmodel
 
 views: $(GDS)

@@ -1,4 +1,4 @@
-"""Corners: the locked [[corner]] list, and each corner's ngspice model header.
+"""Corners: the locked [[corner]] list, the project's own, and each corner's ngspice model header.
 
 The kit's sky130.lib.spice has no section that pairs the ss transistors with
 high R and C: its .lib ss and .lib ff load parameters_res_nom and
@@ -72,7 +72,7 @@ class CornerError(Exception):
     """A corner gibsize cannot map to the kit's files; the message names file, key and line."""
 
 
-# --- the limits file ----------------------------------------------------------
+# --- the limits file and the signoff configuration ---------------------------
 
 
 def _key_lines(text):
@@ -98,39 +98,18 @@ def _key_lines(text):
     return lines
 
 
-def read_corners(limits_path):
-    """The locked corners of a limits TOML, as a list of dicts.
-
-    Each dict holds name, process, vdd, temp, res and cap (res and cap are
-    "nom" where the corner does not name them), params (a dict, maybe empty),
-    and where = "FILE: corner "NAME"" plus lines {key: line} for messages.
-    The file's kit must be sky130; any key or value gibsize cannot map stops
-    with a CornerError naming the file, the key and its line.
-    """
-    path = Path(limits_path)
+def _read_toml(path, what):
     try:
         text = path.read_text()
     except OSError as err:
-        raise CornerError(f"{path}: cannot read the limits file ({err.strerror})") from err
+        raise CornerError(f"{path}: cannot read the {what} ({err.strerror})") from err
     try:
-        data = tomllib.loads(text)
+        return text, tomllib.loads(text)
     except tomllib.TOMLDecodeError as err:
         raise CornerError(f"{path}: not valid TOML: {err}") from err
-    lines = _key_lines(text)
 
-    kit = data.get("kit")
-    if kit != KIT:
-        line = lines.get((None, "kit"))
-        at = f"line {line}: " if line else ""
-        raise CornerError(
-            f'{path}: {at}kit = "{kit}": gibsize maps the corners of the kit "{KIT}" only'
-            if kit is not None
-            else f'{path}: no kit key; gibsize maps the corners of the kit "{KIT}" only'
-        )
 
-    raw = data.get("corner")
-    if not isinstance(raw, list) or not raw:
-        raise CornerError(f"{path}: no [[corner]] table")
+def _corner_entries(path, raw, lines):
     corners = []
     for k, entry in enumerate(raw):
         block = lines.get((k, "[[corner]]"))
@@ -160,6 +139,8 @@ def read_corners(limits_path):
         params = entry.get("params", {})
         if not isinstance(params, dict):
             fail("params", "not a table of .param values")
+        if name in [c["name"] for c in corners]:
+            fail("name", "a second corner of that name")
         corners.append(
             {
                 "name": entry["name"],
@@ -176,12 +157,61 @@ def read_corners(limits_path):
     return corners
 
 
+def read_corners(limits_path):
+    """The locked corners of a limits TOML, as a list of dicts.
+
+    Each dict holds name, process, vdd, temp, res and cap (res and cap are
+    "nom" where the corner does not name them), params (a dict, maybe empty),
+    and where = "FILE: corner "NAME"" plus lines {key: line} for messages.
+    The file's kit must be sky130; any key or value gibsize cannot map stops
+    with a CornerError naming the file, the key and its line.
+    """
+    path = Path(limits_path)
+    text, data = _read_toml(path, "limits file")
+    lines = _key_lines(text)
+
+    kit = data.get("kit")
+    if kit != KIT:
+        line = lines.get((None, "kit"))
+        at = f"line {line}: " if line else ""
+        raise CornerError(
+            f'{path}: {at}kit = "{kit}": gibsize maps the corners of the kit "{KIT}" only'
+            if kit is not None
+            else f'{path}: no kit key; gibsize maps the corners of the kit "{KIT}" only'
+        )
+
+    raw = data.get("corner")
+    if not isinstance(raw, list) or not raw:
+        raise CornerError(f"{path}: no [[corner]] table")
+    return _corner_entries(path, raw, lines)
+
+
+def read_own_corners(config_path, locked):
+    """The [[corner]] entries a signoff configuration adds to the locked ones, as read_corners gives them.
+
+    Only the configuration's own text is read (its include is the limits file, read by read_corners).
+    It may add none; a name that a locked corner already has stops with a CornerError.
+    """
+    path = Path(config_path)
+    text, data = _read_toml(path, "signoff configuration")
+    raw = data.get("corner", [])
+    if not isinstance(raw, list):
+        raise CornerError(f"{path}: corner is not a list of [[corner]] tables")
+    corners = _corner_entries(path, raw, _key_lines(text))
+    taken = [c["name"] for c in locked]
+    for corner in corners:
+        if corner["name"] in taken:
+            raise CornerError(f'{corner["where"]}, key name (line {corner["lines"]["name"]}): the locked '
+                              f"corners already have that name ({', '.join(taken)})")
+    return corners
+
+
 def find_corner(corners, name):
     """The corner called name; CornerError naming the ones there are."""
     for corner in corners:
         if corner["name"] == name:
             return corner
-    raise CornerError(f"no corner {name!r}; the limits file has {', '.join(c['name'] for c in corners)}")
+    raise CornerError(f"no corner {name!r}; there are {', '.join(c['name'] for c in corners)}")
 
 
 def spec_temps(limits_path):

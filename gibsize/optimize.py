@@ -6,7 +6,8 @@
              current and linearity at every corner, temperature and resistor reading; the area estimate)
     stage 2  the best `candidates` distinct points of stage 1, rendered from the template and run at
              transistor level with the project's benches (tune, supply, startup) at every corner and
-             temperature of the locked limits file, in every resistor reading of the spec
+             temperature of the locked limits file and of the signoff configuration's own corners (the
+             crossings), in every resistor reading of the spec
     stage 3  the best of stage 2 under `mismatch_samples` fixed-seed mismatch samples (mismatch bench,
              typical corner, seeds 1 .. n)
 
@@ -37,17 +38,12 @@ from pathlib import Path
 from gibsize import corners as kit
 from gibsize import render, worstcase
 from gibsize.ngspice import run_many
+from gibsize.spec import BENCH_FIGURES, POST_FIGURES, STAGE2_BENCHES
 from gibsize.spec import sizes as spec_sizes
 
 RUN_ROOT = Path("build/size")
 PNP_AREA_UM2 = 6.7 * 6.7  # the kit's fixed pnp_05v5_W3p40L3p40 cell (kit notes: 44.89 um2)
 VCTRL = (0.5, 0.7, 0.9, 1.1, 1.3)
-BENCH_FIGURES = {
-    "tune": ("f_vmin_khz", "f_vmax_khz", "idd_max_ua"),
-    "supply": ("shift_pct",),
-    "startup": ("t_start_us",),
-    "mismatch": ("freq_khz", "duty_min_pct", "duty_max_pct"),
-}
 POST = {"tune": Path("benches/post_tune.py")}
 
 
@@ -105,8 +101,19 @@ MODEL_FIGURES = ("tune.f_vmin_khz", "tune.f_vmax_khz", "tune.idd_max_ua", "tune.
 
 
 def model_rows(spec, rows, sources):
-    """The rows stage 1 ranks on: those whose figure the equation model gives, and the area."""
-    return [r for r in rows if r["figure"] in MODEL_FIGURES or sources[r["name"]] == "area"]
+    """The rows stage 1 ranks on: those whose figure the equation model gives, and the area.
+
+    The model's tables exist for the locked corners only, so own rows stay out and the others are
+    judged at the locked corners."""
+    locked = [c["name"] for c in spec["corners"]]
+    return [dict(r, corners=[c for c in r["corners"] if c in locked]) for r in rows
+            if not r.get("own") and (r["figure"] in MODEL_FIGURES or sources[r["name"]] == "area")]
+
+
+def spec_rows(spec):
+    """The locked rows (at the signoff configuration's own corners too), then its own rows."""
+    own_corners = [c["name"] for c in spec["own_corners"]]
+    return worstcase.rows_from_limits(spec["limits"], own_corners) + spec["own_rows"]
 
 
 # --- stage 1: the equation model -------------------------------------------------------------------------
@@ -316,17 +323,16 @@ def transistor_jobs(spec, cand, cells_dir, benches, readings, samples=0):
                 points.append({"bench": bench, "corner": "tt", "temp": corner["temp"], "sample": s,
                                "reading": "kit"})
             continue
-        for corner in spec["corners"]:
-            for temp in spec["temps"]:
-                for reading in readings:
-                    run = base / f"{bench}_{corner['name']}_{temp:g}_{reading}"
-                    run.mkdir(parents=True, exist_ok=True)
-                    kit.write_header(corner, run / "corner.spice", reading=reading)
-                    (run / f"run_{bench}.sp").write_text(
-                        deck_text(spec, (run / "corner.spice").resolve(), temp, corner["vdd"], cells_dir, bench))
-                    jobs.append((run / f"run_{bench}.sp", run / "out", BENCH_FIGURES[bench]))
-                    points.append({"bench": bench, "corner": corner["name"], "temp": temp, "sample": None,
-                                   "reading": reading})
+        for corner, temp in spec["corner_temps"]:
+            for reading in readings:
+                run = base / f"{bench}_{corner['name']}_{temp:g}_{reading}"
+                run.mkdir(parents=True, exist_ok=True)
+                kit.write_header(corner, run / "corner.spice", reading=reading)
+                (run / f"run_{bench}.sp").write_text(
+                    deck_text(spec, (run / "corner.spice").resolve(), temp, corner["vdd"], cells_dir, bench))
+                jobs.append((run / f"run_{bench}.sp", run / "out", BENCH_FIGURES[bench]))
+                points.append({"bench": bench, "corner": corner["name"], "temp": temp, "sample": None,
+                               "reading": reading})
     return jobs, points
 
 
@@ -355,8 +361,7 @@ def transistor_records(spec, cand, cells_dir, benches, readings, samples, worker
             more = post_tune(run_dir)
             figures = dict(result, **more) if isinstance(more, dict) else more
         base = {k: point[k] for k in ("corner", "temp", "sample", "reading")}
-        names = BENCH_FIGURES[point["bench"]] + (("linearity_pct", "duty_min_pct", "duty_max_pct")
-                                                 if point["bench"] == "tune" else ())
+        names = BENCH_FIGURES[point["bench"]] + POST_FIGURES.get(point["bench"], ())
         for name in names:
             value = figures.get(name) if isinstance(figures, dict) else None
             records.append(dict(base, figure=f"{point['bench']}.{name}", value=value))
@@ -373,7 +378,7 @@ def size(spec, engine=None, workers=None, progress=sys.stderr):
     workers = workers or len(os.sched_getaffinity(0))
     counts = spec["counts"]
     model = load_model(spec["model"])
-    rows = worstcase.rows_from_limits(spec["limits"])
+    rows = spec_rows(spec)
     sources = rows_by_source(spec, rows)
     RUN_ROOT.mkdir(parents=True, exist_ok=True)
     # the commit of the sources this run reads, taken before it reads any (its cells and report name it)
@@ -398,7 +403,7 @@ def size(spec, engine=None, workers=None, progress=sys.stderr):
         print(f"size: stage 2: candidate {k + 1}/{counts['candidates']} (calibrated model margin "
               f"{v1['binding_margin']:+.3f}; factors " + ", ".join(f"{f} x{c:.3f}" for f, c in factors.items())
               + ")", file=progress, flush=True)
-        records, failures = transistor_records(spec, cand, cells_dir, ("tune", "supply", "startup"),
+        records, failures = transistor_records(spec, cand, cells_dir, STAGE2_BENCHES,
                                                spec["readings"], 0, workers, progress)
         records += model_records_area(spec, model, cells_dir)
         results = worstcase.aggregate(stage2_rows, records, spec["readings"])
@@ -456,6 +461,11 @@ def report(spec, out, path, command):
         f"worst binding margin {v['binding_margin'] * 100:+.2f} %"
         + (f" (failing: {', '.join(v['failed'])})" if v["failed"] else "") + ".",
         "",
+    ]
+    if spec.get("signoff_only_rows"):
+        lines += ["Judged by `signoff run` only, not in this run: "
+                  + ", ".join(f"{r['name']} ({r['figure']})" for r in spec["signoff_only_rows"]) + ".", ""]
+    lines += [
         "## Chosen sizes",
         "",
         "| variable | value | range | unit |",
@@ -476,7 +486,7 @@ def report(spec, out, path, command):
                      f"{c['model']['binding_margin'] * 100:+.2f} % | "
                      f"{c['verdict']['binding_margin'] * 100:+.2f} % | {', '.join(c['verdict']['failed']) or '-'} |")
     s1, s2, s3 = out["seconds"]
-    c2 = len(out["stage2"]) * len(spec["corners"]) * len(spec["temps"]) * len(spec["readings"]) * 3
+    c2 = len(out["stage2"]) * len(spec["corner_temps"]) * len(spec["readings"]) * len(STAGE2_BENCHES)
     lines += ["", "## Runs and time", "", "| stage | runs | wall s | core-minutes (ngspice children) |", "|---|---|---|---|",
               f"| 1 model | {len(out['points'])} model points | {s1:.0f} | 0 (no ngspice) |",
               f"| 2 transistor level | {c2} ngspice runs | {s2:.0f} | {out['cpu'][0] / 60:.1f} |",

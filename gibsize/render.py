@@ -7,7 +7,9 @@ comment carries a `defaults:` table, one line a variable, `NAME = VALUE  what it
 used for every variable the spec does not search.  Rendering needs a value for every variable of the
 template and refuses any other name; every error is a RenderError naming the template (and its line
 where there is one).  Jinja comments render as blank lines, so a line of the rendered text is the same
-line of a template that uses only {{ }} (block tags would shift them: "rendered line" says which)."""
+line of a template that uses only {{ }} (block tags would shift them: "rendered line" says which).
+Every mosfet instance is given the ad, as, pd and ps of one layout unit of its W, so the template
+leaves them out."""
 
 import re
 from pathlib import Path
@@ -15,11 +17,15 @@ from pathlib import Path
 import jinja2
 import jinja2.meta
 
+from gibsize.layout import devices
+
 
 class RenderError(Exception):
     """A template or a set of values that cannot give the cells; the message names the template."""
 
 
+_LENGTH = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)u?", re.I)
+JUNCTION = ("ad", "as", "pd", "ps")
 _DEFAULT = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)(?:\s+(.*))?$")
 
 
@@ -118,7 +124,8 @@ def defaults(template_path):
 
 
 def render_text(template_path, values):
-    """The rendered template; values must name every variable of the template and nothing else."""
+    """The rendered template, every mosfet with its junctions (add_junctions); values must name every
+    variable of the template and nothing else."""
     text, ast = _parse(template_path)
     used = set(jinja2.meta.find_undeclared_variables(ast))
     unknown = sorted(set(values) - used)
@@ -132,11 +139,67 @@ def render_text(template_path, values):
     # (for a template of {{ }} only, as designs/vco/vco.spice.j2 is)
     text = re.sub(r"\{#.*?#\}\n?", lambda m: "\n" * m.group(0).count("\n"), text, flags=re.S)
     try:
-        return _env().from_string(text).render(**values)
+        rendered = _env().from_string(text).render(**values)
     except jinja2.UndefinedError as err:
         raise RenderError(f"{template_path}: {err.message}") from err
     except jinja2.TemplateError as err:
         raise RenderError(f"{template_path}: {err}") from err
+    return add_junctions(rendered, template_path)
+
+
+def _length(text, name, what):
+    match = _LENGTH.fullmatch(text)
+    if not match:
+        raise RenderError(f"{what}: {name}={text!r} is not a length in um")
+    return float(match.group(1))
+
+
+def add_junctions(text, where):
+    """TEXT with ad, as, pd and ps appended to every mosfet instance, for one unit of its W and L
+    as the layout draws it (devices.junction); m is left to multiply them.
+
+    A mosfet that already gives any of them, or lacks W or L, is a RenderError."""
+    lines = text.split("\n")
+    k = 0
+    while k < len(lines):
+        last = k
+        while last + 1 < len(lines) and lines[last + 1].lstrip().startswith("+"):
+            last += 1
+        group = range(k, last + 1)
+        k = last + 1
+        words = [w.lstrip("+") for n in group for w in lines[n].split("$ ")[0].split()]
+        words = [w for w in words if w]
+        if not words or words[0][0].lower() != "x":
+            continue
+        plain = [w for w in words[1:] if "=" not in w]
+        model = plain[-1] if plain else ""
+        if model not in devices.MOSFETS:
+            continue
+        what = f"{where}: rendered line {group[0] + 1}: {words[0]} ({model})"
+        params = {}
+        for word in words[1:]:
+            if "=" in word:
+                key, _, value = word.partition("=")
+                params[key.lower()] = value
+        given = [key for key in JUNCTION if key in params]
+        if given:
+            raise RenderError(f"{what} already gives {', '.join(given)}; the renderer writes ad, as, pd "
+                              "and ps from W, so leave them out of the template")
+        for name in ("w", "l"):
+            if name not in params:
+                raise RenderError(f"{what} has no {name.upper()}")
+        if params.get("nf", "1") != "1":
+            raise RenderError(f"{what}: nf={params['nf']}; the layout draws one finger a unit, use m")
+        width = _length(params["w"], "W", what)
+        length = _length(params["l"], "L", what)
+        try:
+            sizes = devices.junction(model, width, length)
+        except ValueError as err:
+            raise RenderError(f"{what}: {err}") from err
+        code, mark, comment = lines[last].partition("$ ")
+        added = " ".join(f"{key}={sizes[key]:.6g}" for key in JUNCTION)
+        lines[last] = f"{code.rstrip()} {added}" + (f" {mark}{comment}" if mark else "")
+    return "\n".join(lines)
 
 
 def split_cells(text, where):

@@ -11,6 +11,14 @@ A row of the limits file is obtained in one of three ways (rows:):
     {estimate: device_area}   the device-area sum times area_allowance, for an <cell>.area_um2 row
     {not_run: "reason"}       stretch rows only: printed as not run, with the reason
 Every row needs one: a binding row with none cannot be judged, a stretch row with none cannot be printed.
+
+With signoff: (the project's signoff configuration, which includes the limits file), the [[corner]] and
+[[spec]] entries that the configuration itself adds are read too: its own corners (the crossings) and
+its own rows.  Stage 2 runs at every corner, locked or own, because signoff holds a locked row with no
+corners key at the corners a configuration adds.  An own row is obtained by the stage-2 bench its
+figure names and counts in the worst-case margin like a locked row.  An own row of one of OWN_BENCHES
+(the transition bench) is left to signoff and named in the report as such; any other own row whose
+figure no stage-2 bench prints is refused.
 """
 
 import re
@@ -21,11 +29,12 @@ from pathlib import Path
 import yaml
 
 from gibsize import render
-from gibsize.corners import KIT, CornerError, read_corners, spec_temps
+from gibsize.corners import KIT, CornerError, read_corners, read_own_corners, spec_temps
 from gibsize.netlist import TERMINALS, NetlistError, read_subckt
+from gibsize.worstcase import LimitsError, rows_from_config
 
-KNOWN = ("design", "kit", "limits", "template", "cells", "model", "engine", "objective", "seed", "counts",
-         "variables", "rows", "readings", "area_allowance")
+KNOWN = ("design", "kit", "limits", "signoff", "template", "cells", "model", "engine", "objective", "seed",
+         "counts", "variables", "rows", "readings", "area_allowance")
 REQUIRED = ("design", "kit", "limits", "template", "cells", "engine", "seed", "counts", "variables", "rows")
 ENGINES = ("optuna", "pymoo")
 OBJECTIVES = ("worst_margin",)
@@ -36,6 +45,18 @@ TYPES = ("float", "int")
 ROW_WAYS = ("bench", "estimate", "not_run")
 ESTIMATES = ("device_area",)
 READINGS = ("kit", "silicon")
+
+# what each bench prints, and its post script (benches/post_<bench>.py)
+BENCH_FIGURES = {
+    "tune": ("f_vmin_khz", "f_vmax_khz", "idd_max_ua"),
+    "supply": ("shift_pct",),
+    "startup": ("t_start_us",),
+    "mismatch": ("freq_khz", "duty_min_pct", "duty_max_pct"),
+}
+POST_FIGURES = {"tune": ("linearity_pct", "duty_min_pct", "duty_max_pct")}
+STAGE2_BENCHES = ("tune", "supply", "startup")
+# benches that signoff runs for an own row and sizing leaves out (its figures have wide margins)
+OWN_BENCHES = ("transition",)
 
 
 class SpecError(Exception):
@@ -153,6 +174,70 @@ def _limits_rows(spec, limits, full):
     return rows
 
 
+def _bench_names(spec, keys, name, bench, figure):
+    """Fail unless benches/BENCH.sp (or its post script) names the figure's NAME."""
+    deck = spec.root / "benches" / f"{bench}.sp"
+    if not deck.is_file():
+        spec.fail(keys, f'row "{name}": bench "{bench}": no benches/{bench}.sp')
+    post = spec.root / "benches" / f"post_{bench}.py"
+    text = deck.read_text() + (post.read_text() if post.is_file() else "")
+    if figure.split(".")[1] not in text:
+        spec.fail(keys, f'row "{name}": benches/{bench}.sp (or its post script) never names {figure.split(".")[1]}')
+
+
+def _own(spec, limits, limits_full, corners, limit_rows, cells):
+    """(own corners, own rows, the configuration's path) of the signoff configuration the spec names."""
+    config, full = spec.file("signoff", "signoff configuration")
+    keys = ("signoff",)
+    try:
+        data = tomllib.loads(full.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as err:
+        spec.fail(keys, f"signoff: {config}: cannot read it as TOML: {err}")
+    included = data.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not any(
+            isinstance(path, str) and (spec.root / path).resolve() == limits_full.resolve() for path in included):
+        spec.fail(keys, f"signoff: {config} does not include the limits file {limits}")
+    try:
+        own_corners = read_own_corners(full, corners)
+        own_rows = rows_from_config(full, [c["name"] for c in corners + own_corners])
+    except (CornerError, LimitsError) as err:
+        spec.fail(keys, f"signoff: {str(err).replace(str(full), config)}")
+
+    printed = {bench: BENCH_FIGURES[bench] + POST_FIGURES.get(bench, ()) for bench in STAGE2_BENCHES}
+    sized, signoff_only = [], []
+    for row in own_rows:
+        name, figure = row["name"], row["figure"]
+        where = f'signoff: {config}: row "{name}" ([[spec]] at line {row["line"]})'
+        if name in limit_rows:
+            spec.fail(keys, f"{where}: {limits} has a row of that name")
+        bench, _, figure_name = figure.partition(".")
+        if bench not in STAGE2_BENCHES and bench in OWN_BENCHES:
+            signoff_only.append(row)
+            continue
+        if figure_name not in printed.get(bench, ()):
+            spec.fail(keys, f"{where}: no stage-2 bench prints {figure} ("
+                            + "; ".join(f"{b}: {', '.join(f)}" for b, f in printed.items()) + ")")
+        if row["samples"] is not None:
+            spec.fail(keys, f"{where}: samples: stage 2 runs no mismatch, so an own row has none")
+        if row["cell"] is not None and row["cell"] not in cells:
+            spec.fail(keys, f'{where}: cell "{row["cell"]}" is not written by the template')
+        _bench_names(spec, keys, name, bench, figure)
+        sized.append(row)
+    return own_corners, sized, signoff_only, config
+
+
+def _corner_temps(corners, temps, own_rows):
+    """[(corner, temp)] that stage 2 runs: every corner, locked or own, at every temperature of the
+    limits file (signoff holds the locked rows at an own corner too), and the own rows' temperatures
+    at their corners."""
+    wanted = {c["name"]: set(temps) for c in corners}
+    for row in own_rows:
+        for name in row["corners"]:
+            wanted[name].update(float(t) for t in row["at"].get("temp", []))
+    return [(c, temp) for c in corners for temp in sorted(wanted[c["name"]])]
+
+
 def _check_devices(spec, template, full, rendered, cells):
     """Every device of every rendered cell is a kit device or one of the template's own cells."""
     source = full.read_text().splitlines()
@@ -251,6 +336,12 @@ def load(path, root=None):
             spec.fail(("limits",), f'limits: row "{name}" of {limits} is for cell "{row["cell"]}", '
                                    "which the template does not write")
     _check_devices(spec, template, template_full, rendered, cells)
+
+    # the signoff configuration: its own corners and rows
+    own_corners, own_rows, signoff_only, config = [], [], [], None
+    if "signoff" in data:
+        own_corners, own_rows, signoff_only, config = _own(spec, limits, limits_full, corners, limit_rows,
+                                                           listed)
 
     model = None
     if "model" in data:
@@ -365,14 +456,7 @@ def load(path, root=None):
             if value != prefix:
                 spec.fail(keys + (way,), f'row "{name}": bench "{value}" does not print {figure} '
                                          f'(the figure names the bench "{prefix}")')
-            deck = spec.root / "benches" / f"{value}.sp"
-            if not deck.is_file():
-                spec.fail(keys + (way,), f'row "{name}": bench "{value}": no benches/{value}.sp')
-            post = spec.root / "benches" / f"post_{value}.py"
-            text = deck.read_text() + (post.read_text() if post.is_file() else "")
-            if figure.split(".")[1] not in text:
-                spec.fail(keys + (way,), f'row "{name}": benches/{value}.sp (or its post script) never '
-                                         f"names {figure.split('.')[1]}")
+            _bench_names(spec, keys + (way,), name, value, figure)
             out["bench"] = value
         elif way == "estimate":
             if value not in ESTIMATES:
@@ -390,6 +474,9 @@ def load(path, root=None):
                 spec.fail(keys + (way,), f'row "{name}": not_run needs the reason, printed with the row')
             out["reason"] = value.strip()
         rows[name] = out
+    for row in own_rows:
+        rows[row["name"]] = {"obtain": "bench", "figure": row["figure"], "stretch": row["stretch"],
+                             "limits": row, "bench": row["figure"].split(".")[0], "own": True}
 
     full_defaults = {name: row["value"] for name, row in table.items()}
     full_defaults.update({name: v["default"] for name, v in variables.items()})
@@ -414,6 +501,11 @@ def load(path, root=None):
         "area_allowance": allowance,
         "corners": corners,
         "temps": spec_temps(limits_full),
+        "signoff": config,
+        "own_corners": own_corners,
+        "own_rows": own_rows,
+        "signoff_only_rows": signoff_only,
+        "corner_temps": _corner_temps(corners + own_corners, spec_temps(limits_full), own_rows),
     }
 
 

@@ -1,8 +1,9 @@
-"""Worst case: the worst value and margin of each locked row over corners, temperatures and samples.
+"""Worst case: the worst value and margin of each row, locked or own, over corners, temperatures and samples.
 
 Plain functions over data (architecture, §3 Worst case; design review, findings R2 and R7):
 
     rows_from_limits(path)      the [[spec]] rows of a limits TOML, as dicts
+    rows_from_config(path, ..)  the rows a signoff configuration adds (the project's own)
     aggregate(rows, records)    per row: worst value, where it occurs, margin, pass or fail
     verdict(results)            binding pass, binding margin, stretch margin, the rank key
     format_table(results)       markdown lines for the sizing report
@@ -17,7 +18,8 @@ Rules, row by row:
       max row:  (limit - worst) / |limit|        min row:  (worst - limit) / |limit|
   negative fails, zero passes. (A limit of 0 would divide by zero: that margin is left unnormalised.
   No locked row has one.)
-- Corners. Only records at the row's corners count (default: every [[corner]] of the file).
+- Corners. Only records at the row's corners count (default: every [[corner]] of the file, and of
+  the signoff configuration where it adds some, as signoff judges them).
 - Temperatures and readings. A row with at = {temp = [...]} takes the records at those temperatures,
   and needs every corner x temperature x reading, readings ("kit", "silicon") by default: the kit as
   signoff reads it, and the resistors' card slope restored (design review R12; second review, case 2).
@@ -72,29 +74,47 @@ def _number(value):
     return isinstance(value, numbers.Real) and not isinstance(value, bool) and math.isfinite(value)
 
 
-def rows_from_limits(path):
-    """The [[spec]] rows of a limits TOML, as a list of dicts.
-
-    Each dict: name, figure, min, max (None where absent), unit, cell, at ({"temp": [...]}, or {}),
-    corners (the row's, or every [[corner]] name of the file),
-    samples (int or None), statistic (str or None), stretch (bool), line (of its [[spec]] header).
-    A row the aggregator cannot judge stops with a LimitsError naming file, row, key and line.
-    """
+def _read(path, what):
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as err:
-        raise LimitsError(f"{path}: cannot read the limits file ({err.strerror})") from err
+        raise LimitsError(f"{path}: cannot read the {what} ({err.strerror})") from err
     try:
-        data = tomllib.loads(text)
+        return path, text, tomllib.loads(text)
     except tomllib.TOMLDecodeError as err:
         raise LimitsError(f"{path}: not valid TOML: {err}") from err
+
+
+def rows_from_limits(path, own_corners=()):
+    """The [[spec]] rows of a limits TOML, as a list of dicts.
+
+    Each dict: name, figure, min, max (None where absent), unit, cell, at ({"temp": [...]}, or {}),
+    corners (the row's, or every [[corner]] name of the file and then own_corners: signoff judges a
+    row with no corners key at the corners a configuration adds as well),
+    samples (int or None), statistic (str or None), stretch (bool), line (of its [[spec]] header),
+    own (False).
+    A row the aggregator cannot judge stops with a LimitsError naming file, row, key and line.
+    """
+    path, text, data = _read(path, "limits file")
     corner_names = [c.get("name") for c in data.get("corner", [])]
     if not corner_names or not all(isinstance(n, str) for n in corner_names):
         raise LimitsError(f"{path}: no [[corner]] with a name")
-    specs = data.get("spec", [])
-    if not specs:
+    if not data.get("spec", []):
         raise LimitsError(f"{path}: no [[spec]] row")
+    return _rows(path, text, data, corner_names + list(own_corners), own=False)
+
+
+def rows_from_config(path, corner_names):
+    """The [[spec]] rows a signoff configuration adds to its limits file, as rows_from_limits gives them
+    but with own = True; corner_names are the locked corners and the configuration's own. A row with no
+    corners key holds at every one of them, as signoff judges it. There may be none."""
+    path, text, data = _read(path, "signoff configuration")
+    return _rows(path, text, data, list(corner_names), own=True)
+
+
+def _rows(path, text, data, corner_names, own):
+    specs = data.get("spec", [])
     lines = _spec_lines(text)
 
     rows = []
@@ -132,7 +152,7 @@ def rows_from_limits(path):
             fail("corners", "needs a list of corner names")
         for c in corners:
             if c not in corner_names:
-                fail("corners", f'"{c}" is no [[corner]] of the file ({", ".join(corner_names)})')
+                fail("corners", f'"{c}" is none of the corners ({", ".join(corner_names)})')
         samples = spec.get("samples")
         if samples is not None and (isinstance(samples, bool) or not isinstance(samples, int) or samples < 1):
             fail("samples", f"{samples!r} is not a positive whole number")
@@ -160,6 +180,7 @@ def rows_from_limits(path):
             "statistic": statistic,
             "stretch": stretch,
             "line": line,
+            "own": own,
         })
     return rows
 

@@ -14,11 +14,13 @@ from pathlib import Path
 
 import pytest
 
-from gibsize.corners import CornerError, find_corner, header_lines, rc_values, read_corners, write_header
+from gibsize.corners import (CornerError, find_corner, header_lines, rc_values, read_corners, read_own_corners,
+                             write_header)
 from gibsize.ngspice import run_deck
 
 REPO = Path(__file__).resolve().parents[1]
 LIMITS = REPO / "signoff" / "vco.limits.toml"
+OWN = REPO / "tests" / "cases" / "own_signoff.toml"
 
 # Hand calculation, from the kit's continuous/models_resistors.spice (subckt
 # sky130_fd_pr__res_xhigh_po) for w = 0.35 um, l = 35 um:
@@ -126,6 +128,38 @@ def test_header_follows_the_corner_files(kit):
     ):
         assert part in text, part
     assert "_nom.spice" not in text and "typical" not in text
+
+
+# --- crossings: ss transistors with low R and C, ff with high ---------------------------
+
+
+def own_corner(name):
+    return find_corner(read_own_corners(OWN, read_corners(LIMITS)), name)
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("name, hand", [("ss_lowrc", "ff"), ("ff_highrc", "ss")])
+def test_crossing_header_gives_hand_resistance(ngspice, tmp_path, name, hand):
+    """ss_lowrc must read the -15 % sheet (the hand value at ff), ff_highrc the +15 % one."""
+    r_kohm = resistor_kohm(own_corner(name), tmp_path)
+    assert off_by(r_kohm, HAND_KOHM[hand]) < 0.01, (r_kohm, HAND_KOHM[hand])
+
+
+def test_crossing_header_pairs_process_with_its_r_and_c(kit):
+    text = "\n".join(header_lines(own_corner("ss_lowrc")))
+    for part in ("continuous/parameters_fet_ss.spice", "continuous/parameters_res_low.spice",
+                 "continuous/parameters_cap_low.spice", "corners/ss.spice", "rescap/res_low__cap_low.spice"):
+        assert part in text, part
+    assert "_high" not in text and "_nom.spice" not in text and "corners/ff" not in text
+    assert rc_values(own_corner("ss_lowrc"))["r_sheet_ohm_sq"] == pytest.approx(1700)
+    assert rc_values(own_corner("ff_highrc"))["r_sheet_ohm_sq"] == pytest.approx(2300)
+
+
+def test_own_corner_may_not_take_a_locked_name(tmp_path):
+    path = tmp_path / "own.toml"
+    path.write_text(OWN.read_text().replace('name = "ff_highrc"', 'name = "ss"'))
+    with pytest.raises(CornerError, match=r'corner "ss", key name \(line 13\): the locked corners already have'):
+        read_own_corners(path, read_corners(LIMITS))
 
 
 # --- corners gibsize cannot map ----------------------------------------------------------

@@ -1,19 +1,20 @@
-"""gibsize.layout: the netlist reader, its errors, and the common-centroid order.
+"""gibsize.layout: the netlist reader, its errors, the common-centroid order and the floor plans.
 
 These test the generator's own code; DRC and LVS of what Magic draws from it are signoff's
 (`signoff run signoff/vco.toml --only drc,lvs`)."""
 
 from pathlib import Path
 
-import re
-
 import pytest
 
-from gibsize.layout import cells, route
+from gibsize import render
+from gibsize.layout import cells, devices, route
 from gibsize.netlist import NetlistError, device, read_subckt
 
 CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "layout_small.spice"
+HAND = CASES / "spec_hand_cells.spice"
+TEMPLATE = Path(__file__).parents[1] / "designs" / "vco" / "vco.spice.j2"
 
 
 def test_reader_gives_w_l_m_and_nets():
@@ -70,43 +71,104 @@ def test_abba_centroids_on_the_same_x():
         cells.abba("A", "B", 3)
 
 
-def ota_rows(tmp_path, pair_m, load_m):
-    """The vco_ota plan, placed, on a copy of the cell with the pair's and the load's m changed."""
-    text = (Path(__file__).parents[1] / "tests" / "cases" / "spec_hand_cells.spice").read_text()
-    lines = []
-    for line in text.splitlines():
-        if line.startswith(("XM_INP", "XM_INN")):
-            line = re.sub(r"m=\d+", f"m={pair_m}", line)
-        if line.startswith(("XM_LD1", "XM_LD2")):
-            line = re.sub(r"m=\d+", f"m={load_m}", line)
-        lines.append(line)
-    path = tmp_path / "vco_ota.spice"
-    path.write_text("\n".join(lines) + "\n")
-    sub = read_subckt(path, "vco_ota")
-    rows = cells.plan_vco_ota(sub)
+def rendered(tmp_path, cell, **values):
+    """CELL of the template rendered with its defaults and VALUES, as gibsize size writes it."""
+    render.render(TEMPLATE, {**render.defaults(TEMPLATE), **values}, tmp_path, "* test_layout")
+    return tmp_path / f"{cell}.spice"
+
+
+def placed(path, cell):
+    sub = read_subckt(path, cell)
+    rows = cells.PLANS[cell](sub)
     cells.check_plan(sub, rows)
     return route.place_rows(rows)
 
 
-@pytest.mark.parametrize("m", [1, 2, 3])
-def test_placed_pair_and_mirror_share_a_centroid(tmp_path, m):
-    rows = ota_rows(tmp_path, m, m)
-    for row, a, b in ((rows[1], "M_INP", "M_INN"), (rows[2], "M_LD1", "M_LD2")):
-        xa = [u["x"] for u in row["units"] if u["role"] == a]
-        xb = [u["x"] for u in row["units"] if u["role"] == b]
-        assert len(xa) == len(xb) == (m if m % 2 == 0 else 2 * m)
-        assert sum(xa) / len(xa) == pytest.approx(sum(xb) / len(xb), abs=1e-9)
-    pair = rows[1]["units"]
-    assert pair[0]["name"] == "DUM_L" and pair[-1]["name"] == "DUM_R"
-    assert set(pair[0]["nets"].values()) == {"vss"}
+def roles(row):
+    return [u["role"] or u["name"] for u in row["units"]]
 
 
-def test_tcl_labels_ports_in_order_and_draws_every_unit():
-    # the hand-sized cells (tests/cases/spec_hand_cells.spice), not cells/, which gibsize size rewrites
-    text = cells.tcl("vco_ota", Path(__file__).parents[1] / "tests" / "cases" / "spec_hand_cells.spice")
-    ports = [line.split()[1] for line in text.splitlines() if line.startswith("label ")]
-    assert ports == ["vdd", "vss", "vgn", "inp", "inn", "out"]
-    names = [line.split()[1] for line in text.splitlines() if line.startswith("identify ")]
-    assert names == ["M_TAIL_1", "DUM_L", "M_INP_1", "M_INN_1", "M_INN_2", "M_INP_2", "DUM_R",
-                     "M_LD1_1", "M_LD2_1", "M_LD2_2", "M_LD1_2"]
-    assert "gds write ../gds/vco_ota.gds" in text
+@pytest.mark.parametrize("m", [1, 2, 3, 4])
+def test_ota_mirror_shares_a_centroid_between_dummies(tmp_path, m):
+    nfets, pfets = placed(rendered(tmp_path, "vco_ota", ota_ld_m=m), "vco_ota")
+    xa = [u["x"] for u in pfets["units"] if u["role"] == "M_LD1"]
+    xb = [u["x"] for u in pfets["units"] if u["role"] == "M_LD2"]
+    assert len(xa) == len(xb) == (m if m % 2 == 0 else 2 * m)
+    assert sum(xa) / len(xa) == pytest.approx(sum(xb) / len(xb), abs=1e-9)
+    count = len(xa) + len(xb)
+    assert roles(pfets)[0] == "DUM_L" and roles(pfets)[count + 1] == "DUM_R"
+    assert roles(pfets)[count + 2:] == ["M_UPON", "M_UPOFF"]
+    for dummy in (pfets["units"][0], pfets["units"][count + 1]):
+        assert set(dummy["nets"].values()) == {"vdd"}
+        assert dummy["geom"] == pfets["units"][1]["geom"]
+
+
+def test_ota_sinks_side_by_side_between_dummies(tmp_path):
+    nfets, pfets = placed(rendered(tmp_path, "vco_ota", mir_l=11.2345), "vco_ota")
+    assert roles(nfets) == ["DUM_L", "M_TAIL", "M_REF", "DUM_R", "M_DNON", "M_DNOFF"]
+    sinks = nfets["units"][:4]
+    assert len({repr(u["geom"]) for u in sinks}) == 1
+    assert sinks[1]["geom"]["l"] == 11.2345
+    assert set(sinks[0]["nets"].values()) == set(sinks[3]["nets"].values()) == {"vss"}
+    assert (nfets["ring"], pfets["ring"]) == ("p", "n")
+
+
+@pytest.mark.parametrize("tail_m", [2, 3, 4, 5, 6])
+@pytest.mark.parametrize("out_m", [1, 2, 3])
+def test_cmp_tail_split_around_the_pair(tmp_path, tail_m, out_m):
+    hys, nfets, pfets = placed(rendered(tmp_path, "vco_cmp", cmp_tail_m=tail_m, cmp_out_m=out_m), "vco_cmp")
+    assert [r["ring"] for r in (hys, nfets, pfets)] == ["p", "p", "n"]
+    assert roles(hys) == ["R_HYS1", "R_HYS2"]
+    left, right = tail_m // 2, tail_m - tail_m // 2
+    assert roles(nfets) == (["M_BLP"] + ["M_CTAIL"] * left + ["M_INP", "M_INN"] + ["M_CTAIL"] * right
+                            + ["M_BLN", "M_MRA", "M_MRB", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN"])
+    assert roles(pfets) == (["M_LDP", "M_LDN"] + ["M_OUTA"] * out_m + ["M_OUTB"] * out_m
+                            + ["M_I2P", "M_I3P", "M_SWHP", "M_SWLP"])
+
+
+def test_sizes_off_the_grid_place_on_the_grid(tmp_path):
+    # the sizer writes 6 significant digits; an odd m splits each unit into two snapped fingers
+    path = rendered(tmp_path, "vco_ota", ota_ld_w=3.76043, ota_ld_l=7.83217, ota_ld_m=3)
+    _, pfets = placed(path, "vco_ota")
+    fingers = [u for u in pfets["units"] if u["role"] == "M_LD1"]
+    assert [u["geom"]["w"] for u in fingers] == [1.88] * 6
+    assert sum(u["weight"] for u in fingers) == pytest.approx(3, rel=0.01)
+    for row in placed(path, "vco_ota") + placed(rendered(tmp_path / "cmp", "vco_cmp", r_hys1_l=123.457), "vco_cmp"):
+        for value in [u["x"] for u in row["units"]] + [row["y"], *row["ring_box"]]:
+            assert value == devices.snap(value)
+
+
+@pytest.mark.parametrize("cell, ports, units", [
+    ("vco_ota", ["vdd", "vss", "vgn", "q", "qb", "out"],
+     ["DUM_L", "M_TAIL_1", "M_REF_1", "DUM_R", "M_DNON_1", "M_DNOFF_1",
+      "DUM_L", "M_LD1_1", "M_LD2_1", "M_LD2_2", "M_LD1_2", "DUM_R", "M_UPON_1", "M_UPOFF_1"]),
+    ("vco_cmp", ["vdd", "vss", "vcap", "vmid", "vhi", "vlo", "vbn", "q", "qb"],
+     ["R_HYS1", "R_HYS2",
+      "M_BLP_1", "M_CTAIL_1", "M_CTAIL_2", "M_INP_1", "M_INN_1", "M_CTAIL_3", "M_CTAIL_4", "M_BLN_1",
+      "M_MRA_1", "M_MRB_1", "M_I2N_1", "M_I3N_1", "M_SWHN_1", "M_SWLN_1",
+      "M_LDP_1", "M_LDN_1", "M_OUTA_1", "M_OUTA_2", "M_OUTB_1", "M_OUTB_2",
+      "M_I2P_1", "M_I3P_1", "M_SWHP_1", "M_SWLP_1"]),
+])
+def test_tcl_labels_ports_in_order_and_draws_every_unit(cell, ports, units):
+    # the fixture's cells, not cells/, which gibsize size rewrites
+    text = cells.tcl(cell, HAND)
+    assert [line.split()[1] for line in text.splitlines() if line.startswith("label ")] == ports
+    assert [line.split()[1] for line in text.splitlines() if line.startswith("identify ")] == units
+    assert f"gds write ../gds/{cell}.gds" in text
+
+
+def test_ota_without_m_ref_fails(tmp_path):
+    path = tmp_path / "vco_ota.spice"
+    path.write_text("".join(line for line in rendered(tmp_path, "vco_ota").read_text().splitlines(True)
+                            if not line.startswith("XM_REF ")))
+    with pytest.raises(NetlistError, match=r"vco_ota\.spice:\d+: .*no device XM_REF"):
+        cells.tcl("vco_ota", path)
+
+
+def test_device_the_plan_leaves_out_fails(tmp_path):
+    path = rendered(tmp_path, "vco_cmp")
+    text = path.read_text().replace(".ends vco_cmp",
+                                    "XM_SPARE q o2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1\n.ends vco_cmp")
+    path.write_text(text)
+    with pytest.raises(NetlistError, match=r"XM_SPARE is placed 0 times by the vco_cmp plan, not 1"):
+        cells.tcl("vco_cmp", path)

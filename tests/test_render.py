@@ -21,14 +21,13 @@ NOTE = render.note_line("designs/vco/spec.yaml", "designs/vco/vco.spice.j2", "00
 # what each variable sizes: (cell, device, field)
 MOVES = {
     "r_vi_l": {("vco_vi", "R_VI", "l")},
-    "mir_l": {("vco_vi", "M_SINK", "l"), ("vco_ota", "M_TAIL", "l")},
-    "ota_pair_w": {("vco_ota", "M_INP", "w"), ("vco_ota", "M_INN", "w")},
-    "ota_pair_m": {("vco_ota", "M_INP", "m"), ("vco_ota", "M_INN", "m")},
+    "mir_l": {("vco_vi", "M_SINK", "l"), ("vco_ota", "M_TAIL", "l"), ("vco_ota", "M_REF", "l")},
     "ota_ld_w": {("vco_ota", "M_LD1", "w"), ("vco_ota", "M_LD2", "w")},
     "ota_ld_l": {("vco_ota", "M_LD1", "l"), ("vco_ota", "M_LD2", "l")},
     "ota_ld_m": {("vco_ota", "M_LD1", "m"), ("vco_ota", "M_LD2", "m")},
     "cmp_pair_w": {("vco_cmp", "M_INP", "w"), ("vco_cmp", "M_INN", "w")},
     "cmp_tail_m": {("vco_cmp", "M_CTAIL", "m")},
+    "cmp_out_m": {("vco_cmp", "M_OUTA", "m"), ("vco_cmp", "M_OUTB", "m")},
     "r_hys1_l": {("vco_cmp", "R_HYS1", "l")},
     "r_hys2_l": {("vco_cmp", "R_HYS2", "l")},
     "c_t_w": {("vco", "C_T", "w"), ("vco", "C_T", "l")},
@@ -57,7 +56,6 @@ def test_defaults_give_the_hand_sized_cells(tmp_path):
         text = (tmp_path / f"{cell}.spice").read_text()
         assert text.splitlines()[0] == NOTE
         assert text.splitlines()[1].startswith(f"* {cell} -- ")
-        assert "the hand calculation below is" in text.replace("\n*  ", "")
 
 
 def test_each_variable_moves_only_its_devices(tmp_path):

@@ -4,11 +4,10 @@ The designer's model (architecture, section 3): plain functions of the sizes (re
 the corner (R_sheet and C_area from the kit's parameter files, gibsize.corners.rc_values), the
 temperature and VCTRL, using the gm/ID tables and the pnp's V_EB table of gibsize.lut
 (build/lut, `make lut`).  The period equation is the one of the project's note *Period equation of the
-relaxation oscillator* (docs), steered regime:
+relaxation oscillator* (doc/period-equation.md), steered regime:
 
-    f0 = I_T / (2 * C * W)            I_T: OTA tail = V-to-I current, W: threshold window
-    f  = 1 / (1/f0 + 2 * (t_dr + t_df) + t_m)              comparator delays, four a period;
-                                                           t_m: the OTA mirror's turn-off and turn-on
+    f0 = 1 / (C * W * (1/I_up + 1/I_dn))     I_up, I_dn: the charge pump's copies of the V-to-I current
+    f  = 1 / (1/f0 + 2 * (t_dr + t_df))      comparator delays, four a period
 
 Bias core (vco_bias): a Banba reference, I_B = V_EB1/R_1 + I_Q with I_Q = (V_EB(I_Q) - V_EB(I_Q/N))/R_0
 through Q_1 (1x) and Q_2 (Nx); the ladder carries k_L * I_B (the pfet copy ratio, from the gm/ID table
@@ -18,13 +17,15 @@ between vmid and vsw (vhi with q high, vlo with q low), so
     x_hi = I_L * (R_L2 + R_L3 + R_L4) + I_L * (R_L1 || R_D) * R_HYS1 / R_D
     x_lo = I_L * (R_L3 + R_L4)        + I_L * (R_L2 || R_D) * R_HYS2 / R_D        W = x_hi - x_lo
 
-V-to-I (vco_vi): I_VI = (VCTRL - V_os)/R_VI, V_os = I_L * R_L4, copied into the OTA tail by the ratio of
-M_TAIL to M_SINK (W*m/L).  Comparator delay (vco_cmp): the input ramps at s = I_T/C past the threshold;
-the first stage's output node (C_o1) is driven by gm*s*t (linear regime) until it has moved dV_o1 to
-the inverter's threshold: t_d = sqrt(2*C_o1*dV_o1/(gm*s)), or, once gm*s*t reaches the tail current,
-slew-limited.  Supply current: the core's copies, the error amplifier's and comparator's tails, the
-OTA's I_T (2*I_T half the time), and C*VDD*f of the switching nodes.  VCTRL's own current (I_VI) flows
-from the VCTRL source, not from vdd.
+V-to-I (vco_vi): I_VI = (VCTRL - V_os)/R_VI, V_os = I_L * R_L4, copied by the ratio of M_TAIL (down)
+and of M_REF times the pfet mirror M_LD2/M_LD1 (up) to M_SINK (W*m/L).  Comparator delay (vco_cmp):
+the input ramps at s = I/C past the threshold; the diode-loaded input stage passes gm*s*t, and the
+output stage's copies (ratio k) charge o2 from its rail to the inverter's threshold, VDD/2:
+t_d = sqrt(2*C_o2*(VDD/2)/(k*gm*s)), or slew-limited once the pair is fully steered.  Supply current:
+the core's copies, the error amplifier's tail, the comparator's tail, bleeds and output stage, the
+charge pump's three copies (the up current reaches vdd only while it is dumped: 2.5 * I on average),
+and C*VDD*f of the switching nodes.  VCTRL's own current (I_VI) flows from the VCTRL source, not from
+vdd.
 """
 
 import math
@@ -269,54 +270,63 @@ def gate_resistance(sizes, corner, temp_c, bias, vdd, lut_dir=LUT_DIR):
 def comparator_delay(sizes, corner, temp_c, bias, slope_v_s, vdd, lut_dir=LUT_DIR):
     """One comparator decision's delay (s) for an input ramp of slope_v_s (V/s).
 
-    First stage (5T, output o1): the input ramps past the threshold, the differential current gm*s*t
-    charges o1 (linear regime) until o1 reaches the balance point, one V_SG below VDD, where the
-    second stage (M_CSP, the mirror's twin on the sink M_CSN) trips: t_1 = sqrt(2*C_o1*dV_1/(gm*s)),
-    or slew-limited once gm*s*t reaches the tail current.  dV_1: o1 rests at VDD on one side (dV_1 =
-    V_SG) and near the tail node on the other (dV_1 = VDD - V_SG - 0.25 V); the mean is taken.  Second
-    stage: o2 swings half the supply at I_CSN into C_o2: t_2 = C_o2 * VDD/2 / I_CSN.
+    The diode-loaded input stage follows the input with no memory, and its signal current gm*v,
+    k times in the output stage's copies, drives o2 (C_o2, output resistance r_o2 of M_OUTB and M_MRB).
+    When o2 has left its rail before the crossing it tracks the ramp one time constant late,
+    t_d = r_o2*C_o2; on a fast ramp it is still coming off the rail and integrates up to VDD/2,
+    t_d = sqrt(2*C_o2*(VDD/2)/(k*gm*s)).  The shorter of the two holds, and the second form is
+    slew-limited once the pair is fully steered.  Any static offset moves both thresholds alike and
+    drops out of the period.
     """
-    i_tail, gm, c_o1, vsg, i_cs, c_o2 = _memo(
+    i_tail, gm, k, c_o2, r_o2 = _memo(
         "cmp", sizes, ("vco_bias", "vco_cmp"), corner, temp_c, lut_dir,
         lambda: _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir))
-    dv1 = 0.5 * (vsg + max(vdd - vsg - 0.25, 0.05))
-    t_lin = math.sqrt(2 * c_o1 * dv1 / (gm * slope_v_s))
-    t_sat = i_tail / (gm * slope_v_s)
-    if t_lin <= t_sat:
-        t_1 = t_lin
-    else:  # slew-limited after t_sat: the charge left at the full tail current
-        t_1 = t_sat + (c_o1 * dv1 - gm * slope_v_s * t_sat ** 2 / 2) / i_tail
-    return t_1 + c_o2 * (vdd / 2) / i_cs
+    swing = vdd / 2
+    t_lin = math.sqrt(2 * c_o2 * swing / (k * gm * slope_v_s))
+    t_sat = (i_tail / 2) / (gm * slope_v_s)
+    if t_lin > t_sat:
+        t_lin = t_sat + (c_o2 * swing - k * gm * slope_v_s * t_sat ** 2 / 2) / (k * i_tail / 2)
+    return min(t_lin, r_o2 * c_o2)
 
 
 def _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir):
-    """(tail current A, gm of one side S, C of o1 F, V_SG of the mirror V, I of M_CSN A, C of o2 F)."""
+    """(tail current A, gm of one side S, output copy ratio, C of o2 F, resistance at o2 ohm)."""
     t = _tables(corner, temp_c, lut_dir)
     i_tail = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
+    i_bleed = nfet_sink(sizes, "vco_cmp", "M_BLN", bias, corner, temp_c, lut_dir)
     pair = _dev(sizes, "vco_cmp", "M_INN")
-    # gm of one side at half the tail current, from the table at that current (V_DS ~ 0.5 V)
     vgs = _vgs_for_current(t["nfet"], pair, i_tail / 2, 0.5)
     gm_id = _at(t["nfet"], "gm_w", vgs, pair, 0.5) / _at(t["nfet"], "id_w", vgs, pair, 0.5)
     gm = gm_id * i_tail / 2
-    vsg = _vgs_for_current(t["pfet"], _dev(sizes, "vco_cmp", "M_LDN"), i_tail / 2, 0.8)
-    csp = _dev(sizes, "vco_cmp", "M_CSP")
-    c_o1 = _at(t["pfet"], "cgg_w", vsg, csp, 0.8) * csp["w"] * csp["m"]
-    for role in ("M_INN", "M_LDN"):
-        d = _dev(sizes, "vco_cmp", role)
-        c_o1 += C_JUNCTION_F_PER_UM * d["w"] * d["m"]
-    i_cs = nfet_sink(sizes, "vco_cmp", "M_CSN", bias, corner, temp_c, lut_dir)
-    c_o2 = 0.0
+    k = _wl(_dev(sizes, "vco_cmp", "M_OUTB")) / _wl(_dev(sizes, "vco_cmp", "M_LDN"))
+    i_out = k * (i_tail / 2 + i_bleed)
+    c_o2, g_o2 = 0.0, 0.0
     for role, table in (("M_I2P", t["pfet"]), ("M_I2N", t["nfet"])):
         d = _dev(sizes, "vco_cmp", role)
         c_o2 += _at(table, "cgg_w", vdd / 2, d, vdd / 2) * d["w"] * d["m"]
-    for role in ("M_CSP", "M_CSN"):
+    for role, table in (("M_OUTB", t["pfet"]), ("M_MRB", t["nfet"])):
         d = _dev(sizes, "vco_cmp", role)
         c_o2 += C_JUNCTION_F_PER_UM * d["w"] * d["m"]
-    return i_tail, gm, c_o1, vsg, i_cs, c_o2
+        vgs_out = _vgs_for_current(table, d, i_out, vdd / 2)
+        g_o2 += _at(table, "gds_w", vgs_out, d, vdd / 2) * d["w"] * d["m"]
+    return i_tail, gm, k, c_o2, 1.0 / g_o2
+
+
+def comparator_current(sizes, corner, temp_c, bias, lut_dir=LUT_DIR):
+    """Supply current (A) of the comparator, averaged over a period.
+
+    The tail and both bleeds always flow through the diodes.  Of the output stage's two branches the
+    one whose copy is the smaller one sets the current of its branch, because o2 rests on a rail:
+    with the tail on dp's side, k*(I_tail + I_b) in M_OUTA and k*I_b through o2; with the tail on dn's
+    side, k*I_b in each.  Half a period each: k*(I_tail/2 + 2*I_b)."""
+    i_tail = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
+    i_bleed = nfet_sink(sizes, "vco_cmp", "M_BLN", bias, corner, temp_c, lut_dir)
+    k = _wl(_dev(sizes, "vco_cmp", "M_OUTB")) / _wl(_dev(sizes, "vco_cmp", "M_LDN"))
+    return i_tail + 2 * i_bleed + k * (i_tail / 2 + 2 * i_bleed)
 
 
 def vcap_parasitic(sizes, corner, temp_c, bias, lut_dir=LUT_DIR):
-    """Capacitance (F) on vcap besides C_T: the comparator's input gate, the OTA's output drains."""
+    """Capacitance (F) on vcap besides C_T: the comparator's input gate, the charge pump's switches."""
     return _memo("vcap", sizes, ("vco_bias", "vco_cmp", "vco_ota"), corner, temp_c, lut_dir,
                  lambda: _vcap_parasitic(sizes, corner, temp_c, bias, lut_dir))
 
@@ -328,29 +338,24 @@ def _vcap_parasitic(sizes, corner, temp_c, bias, lut_dir):
     vgs = _vgs_for_current(t["nfet"], d, i_side, 0.5)
     c_gate = _at(t["nfet"], "cgg_w", vgs, d, 0.5) * d["w"] * d["m"]
     c_drains = sum(C_JUNCTION_F_PER_UM * _dev(sizes, "vco_ota", r)["w"] * _dev(sizes, "vco_ota", r)["m"]
-                   for r in ("M_INN", "M_LD2"))
+                   for r in ("M_UPON", "M_DNON"))
     return c_gate + c_drains
 
 
-def mirror_time(sizes, corner, temp_c, i_t, charge_per_half, lut_dir=LUT_DIR):
-    """Time (s) a period loses to the OTA's pfet mirror turning off and on (vco_ota: M_LD1/M_LD2).
+def pump_currents(sizes, corner, temp_c, bias, i_vi, vdd, lut_dir=LUT_DIR):
+    """(up, down) currents (A) of the charge pump for the V-to-I current i_vi.
 
-    While M_INP is off, the diode node d1 (capacitance C_d1: both mirror gates and M_INP's drain)
-    drifts up by the diode's own falling current, C_d1 * dD/dt = I_T * exp(-D/(n U_T)), so over the
-    off half (T/2 = C*W/I_T) it rises D = n U_T * ln(1 + C*W/(C_d1 * n U_T)); M_LD2 copies that current
-    into the capacitor against the sink (charge C_d1 * D), and when M_INP turns on the charge C_d1 * D
-    must first leave d1 before M_LD2 sources I_T again (C_d1 * D more): 2 * C_d1 * D / I_T a period.
-    n U_T = I_D/gm of the mirror at I_T (tables).
-    """
+    M_SINK runs at V_DS = V_os, its copies higher (M_TAIL's drain sits one V_GS of a switch below
+    vdd, M_REF's one V_SG of the diode below vdd), so each copy is taken from the tables at the
+    sink's V_GS and its own V_DS, not from the W/L ratio alone."""
     t = _tables(corner, temp_c, lut_dir)
-    ld = _dev(sizes, "vco_ota", "M_LD1")
-    vsg = _vgs_for_current(t["pfet"], ld, i_t, 0.8)
-    c_d1 = 2 * _at(t["pfet"], "cgg_w", vsg, ld, 0.8) * ld["w"] * ld["m"]
-    inp = _dev(sizes, "vco_ota", "M_INP")
-    c_d1 += C_JUNCTION_F_PER_UM * inp["w"] * inp["m"]
-    n_ut = _at(t["pfet"], "id_w", vsg, ld, 0.8) / _at(t["pfet"], "gm_w", vsg, ld, 0.8)
-    drift = n_ut * math.log(1 + charge_per_half / (c_d1 * n_ut))
-    return 2 * c_d1 * drift / i_t
+    sink = _dev(sizes, "vco_vi", "M_SINK")
+    vgs = _vgs_for_current(t["nfet"], sink, i_vi, bias["v_os"])
+    ratio = i_vi / _id_at(t["nfet"], sink, vgs, bias["v_os"])
+    i_dn = ratio * _id_at(t["nfet"], _dev(sizes, "vco_ota", "M_TAIL"), vgs, max(vdd - 0.75, 0.3))
+    i_ref = ratio * _id_at(t["nfet"], _dev(sizes, "vco_ota", "M_REF"), vgs, max(vdd - 1.0, 0.3))
+    mirror = _wl(_dev(sizes, "vco_ota", "M_LD2")) / _wl(_dev(sizes, "vco_ota", "M_LD1"))
+    return i_ref * mirror, i_dn
 
 
 def predict(sizes, corner, temp_c, vctrl, lut_dir=LUT_DIR, reading="kit"):
@@ -378,23 +383,21 @@ def _predict(sizes, corner, temp_c, vctrl, lut_dir):
     w = window(sizes, corner, bias, r_sw_hi, r_sw_lo)
     r_vi = resistance(sizes, "vco_vi", "R_VI", corner)
     i_vi = max(vctrl - bias["v_os"], 0.0) / r_vi
-    ratio = _wl(_dev(sizes, "vco_ota", "M_TAIL")) / _wl(_dev(sizes, "vco_vi", "M_SINK"))
-    i_t = i_vi * ratio
-    if i_t <= 0:
+    if i_vi <= 0:
         return {"f_hz": 0.0, "idd_a": bias["i_core"], "i_t_a": 0.0, "window_v": w, "v_os": bias["v_os"]}
-    f0 = i_t / (2 * c * w)
+    i_up, i_dn = pump_currents(sizes, corner, temp_c, bias, i_vi, vdd, lut_dir)
+    i_t = 0.5 * (i_up + i_dn)
+    f0 = 1.0 / (c * w * (1.0 / i_up + 1.0 / i_dn))
     t_d = comparator_delay(sizes, corner, temp_c, bias, i_t / c, vdd, lut_dir)
-    t_m = mirror_time(sizes, corner, temp_c, i_t, c * w, lut_dir)
-    f = 1.0 / (1.0 / f0 + 4 * t_d + t_m)
+    f = 1.0 / (1.0 / f0 + 4 * t_d)
 
     i_ea = pfet_copy(sizes, "vco_vi", "M_EATAIL", bias, corner, temp_c, lut_dir)
-    i_cmp = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
-    # the second stage's sink draws from vdd while o1 is low (M_CSP on): half of each period
-    i_cmp += 0.5 * nfet_sink(sizes, "vco_cmp", "M_CSN", bias, corner, temp_c, lut_dir)
+    i_cmp = comparator_current(sizes, corner, temp_c, bias, lut_dir)
+    i_pump = i_up + i_dn + 0.5 * i_up  # M_REF's diode, the down copy, the up copy while it is dumped
     dynamic = (C_SWITCHING_F + C_LOAD_F) * vdd * f
-    idd = bias["i_core"] + i_ea + i_cmp + i_t + dynamic
+    idd = bias["i_core"] + i_ea + i_cmp + i_pump + dynamic
     return {"f_hz": f, "idd_a": idd, "i_t_a": i_t, "window_v": w, "v_os": bias["v_os"],
-            "t_d_s": t_d, "t_m_s": t_m, "f0_hz": f0}
+            "t_d_s": t_d, "f0_hz": f0}
 
 
 if __name__ == "__main__":  # a table of the model at the three corners, 27 degC

@@ -52,14 +52,17 @@ def res_units(sub, role):
              "nets": {"p": dev["nets"]["p"], "n": dev["nets"]["n"]}}]
 
 
-def dummy(sub, like, name):
-    """A dummy unit of the same size as device LIKE, gate, source and drain on the row's ring
-    net (vss): a shorted dummy, which LVS drops."""
-    dev = device(sub, like)
-    kind = devices.KIND[dev["model"]]
-    net = ROW_RING[kind][1]
-    return {"name": name, "role": None, "geom": devices.mos_unit(kind, dev["w"], dev["l"]),
+def dummy(like, name):
+    """A dummy of the same size as the unit LIKE, gate, source and drain on the row's ring net:
+    a shorted dummy, which LVS drops."""
+    net = ROW_RING[like["geom"]["kind"]][1]
+    return {"name": name, "role": None, "geom": like["geom"],
             "nets": {"left": net, "right": net, "gate": net}}
+
+
+def dummies(units):
+    """UNITS with a dummy of the end unit's size at each end."""
+    return [dummy(units[0], "DUM_L")] + units + [dummy(units[-1], "DUM_R")]
 
 
 def row(name, units):
@@ -99,24 +102,27 @@ def pair_units(sub, a, b):
 
 
 def plan_vco_ota(sub):
-    """Tail row; input pair ABBA with a dummy at each end; pfet mirror ABBA (M_LD1 outside)."""
+    """Sinks M_TAIL and M_REF side by side between dummies, then the down switches, in a p+ ring;
+    the up mirror ABBA between dummies, then the up switches, in an n+ ring."""
+    sinks = dummies(mos_units(sub, "M_TAIL") + mos_units(sub, "M_REF"))
+    mirror = dummies(pair_units(sub, "M_LD1", "M_LD2"))
     return [
-        row("tail", mos_units(sub, "M_TAIL")),
-        row("pair", [dummy(sub, "M_INP", "DUM_L")] + pair_units(sub, "M_INP", "M_INN")
-            + [dummy(sub, "M_INP", "DUM_R")]),
-        row("load", pair_units(sub, "M_LD1", "M_LD2")),
+        row("nfet", sinks + mos_units(sub, "M_DNON") + mos_units(sub, "M_DNOFF")),
+        row("pfet", mirror + mos_units(sub, "M_UPON") + mos_units(sub, "M_UPOFF")),
     ]
 
 
 def plan_vco_cmp(sub):
-    """Hysteresis resistors at the bottom; then the nfets (pair between the two tail units,
-    second-stage sink, inverters, transmission gates) in a p+ ring; then the pfets (mirror,
-    its twin the common-source pfet, inverters, transmission gates) in an n+ ring."""
+    """Hysteresis resistors at the bottom; then the nfets (the pair between the halves of the
+    tail, a bleed sink at each end, output mirror, inverters, transmission gates) in a p+ ring;
+    then the pfets (diode loads, output sources, inverters, transmission gates) in an n+ ring."""
     ctail = mos_units(sub, "M_CTAIL")
     half = len(ctail) // 2
-    nrow = (ctail[:half] + mos_units(sub, "M_INP") + mos_units(sub, "M_INN") + ctail[half:]
-            + [u for r in ("M_CSN", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN") for u in mos_units(sub, r)])
-    prow = [u for r in ("M_LDP", "M_LDN", "M_CSP", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP")
+    input_stage = (mos_units(sub, "M_BLP") + ctail[:half] + mos_units(sub, "M_INP") + mos_units(sub, "M_INN")
+                   + ctail[half:] + mos_units(sub, "M_BLN"))
+    nrow = input_stage + [u for r in ("M_MRA", "M_MRB", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN")
+                          for u in mos_units(sub, r)]
+    prow = [u for r in ("M_LDP", "M_LDN", "M_OUTA", "M_OUTB", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP")
             for u in mos_units(sub, r)]
     return [
         row("hys", res_units(sub, "R_HYS1") + res_units(sub, "R_HYS2")),

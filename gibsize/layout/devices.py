@@ -23,6 +23,15 @@ KIND = {
     "sky130_fd_pr__res_xhigh_po_0p35": "res",
 }
 
+# mosfets whose generators draw the same source and drain strips
+MOSFETS = (
+    "sky130_fd_pr__nfet_01v8",
+    "sky130_fd_pr__nfet_01v8_lvt",
+    "sky130_fd_pr__pfet_01v8",
+    "sky130_fd_pr__pfet_01v8_lvt",
+)
+DIFF_EXTENSION = 0.29   # gate edge to the outer edge of each diffusion strip (sky130A.tcl diff_extension)
+
 
 def snap(value):
     """Nearest point of the 0.005 um grid."""
@@ -54,6 +63,21 @@ def mos_unit(kind, w, l):
         # (0.29 x 0.23 um at L = 0.15) is under metal1's minimum area of 0.083 um2 (met1.6)
         "top_pad": (-0.145, snap(pad_y - 0.115), 0.145, snap(pad_y + 0.215)),
     }
+
+
+def junction(model, w, l):
+    """Drain and source area (um2) and perimeter (um) of one unit of MODEL, W x L, as Magic
+    extracts them: {'ad', 'as', 'pd', 'ps'}.
+
+    The perimeter includes the edge under the gate, as ext2spice writes it and as the kit's
+    models read it (permod = 1)."""
+    if model not in MOSFETS:
+        raise ValueError(f"{model}: no junction rule (mosfets: {', '.join(MOSFETS)})")
+    if w < 0.42 or l < 0.15:
+        raise ValueError(f"{model} W={w:g} L={l:g} is under the kit's minimum 0.42 x 0.15")
+    area = w * DIFF_EXTENSION
+    perimeter = 2 * (w + DIFF_EXTENSION)
+    return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
 
 
 def res_unit(w, l, nseg):

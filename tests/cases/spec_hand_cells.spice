@@ -1,5 +1,7 @@
-* The hand-sized cells as they were in cells/*.spice at commit 7ed8a7f (unchanged at 5a283c1), before gibsize size wrote any:
-* the template designs/vco/vco.spice.j2 rendered with its defaults must give these devices (tests/test_render.py).
+* vco_bias and vco_vi as the hand-sized cells/*.spice were at commit 7ed8a7f (unchanged at 5a283c1), before
+* gibsize size wrote any; vco_ota, vco_cmp and vco as designs/vco/vco.spice.j2 renders them with its defaults
+* (the current-steering charge pump and the diode-load comparator).  The template rendered with its defaults
+* must give these devices (tests/test_render.py).
 
 * vco_bias -- pnp_05v5 bias core of the oscillator: a Banba reference current, the res_xhigh_po ladder
 *             (vos, vlo, vmid, vhi) and the gate voltages vbp, vbn of the unit current sources
@@ -179,141 +181,65 @@ XM_EAL2 vgn d1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 XC_C vgn vx sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 .ends vco_vi
 
-* vco_ota -- switched-current OTA that charges and discharges the timing capacitor
-*
-* Purpose: an nfet pair fully steered by inp = V_mid +/- V_o against inn = V_mid, so that the output
-* sources or sinks the whole tail current I_T: the OTA is a current switch whose current is set by the
-* V-to-I stage (M_TAIL copies vgn from M_SINK of vco_vi).  Up current = I_T through the pfet mirror
-* M_LD1/M_LD2; down current = I_T through M_INN; duty = I_dn/(I_up + I_dn).
-*
-* Operating point (tt 27 C, 1.8 V, VCTRL = 1.3 V): I_T = 0.5 uA; inp at 1.05 V (high) or 0.55 V (low),
-* inn = vmid = 0.80 V; tail node 0.50 V (inp high) or 0.27 V (inp low); out (the capacitor) 0.675 .. 0.925 V.
-*
-* Hand calculation:
-*   full steering: the pair is in weak inversion (gm/I ~ 25 /V at 0.5 uA in W/L = 4/1); a step of
-*   V_o = 0.25 V leaves exp(-0.25/(n*U_T)) = exp(-0.25/0.034) = 6e-4 of I_T in the off side (27 C).
-*   mirror matching (finding R7): sigma(dV_T) = 5.9 mV*um/sqrt(W*L); M_LD at 2 x (2/8) = 32 um2 gives
-*   1.04 mV, sigma(dI/I) = gm/I * 1.04 mV ~ 2.5 % (moderate inversion), sigma(duty) ~ 0.6 point.
-*   tail L = 8 um so that the 0.23 V step of the tail node between the two states moves I_T < 0.5 %.
-* Headroom:
-*   ss -40 C 1.62 V: inn side on: V_GS(M_INN) ~ 0.56 V -> tail node 0.24 V >= 4 U_T = 80 mV for M_TAIL;
-*     M_LD1 diode V_SG ~ 1.05 V leaves 0.57 V at its drain; M_INP (gate 1.05 V) then runs in triode with
-*     V_DS ~ 0.1 V, which still passes I_T (the tail sets it). Out up to 0.925 V leaves V_SD(M_LD2) = 0.7 V.
-*   ff 85 C 1.98 V: V_GS ~ 0.40 V, tail node 0.40 .. 0.65 V, all devices saturated.
-.subckt vco_ota vdd vss vgn inp inn out
-* tail: unit of the vgn mirror (M_SINK of vco_vi is 2 of these)
-XM_TAIL tail vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1
-* input pair, two fingers each for the ABBA common-centroid layout
-XM_INP d1 inp tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=2
-XM_INN out inn tail vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=2
-* pfet mirror load: M_LD1 diode on M_INP's side, M_LD2 to the output
-XM_LD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2
-XM_LD2 out d1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2
+* vco_ota -- current-steering charge pump on the timing capacitor
+.subckt vco_ota vdd vss vgn q qb out
+* SINKS ON THE V-TO-I GATE
+XM_TAIL dn vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM_REF d1 vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* UP MIRROR
+XM_LD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM_LD2 up d1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* STEERING
+* Both currents always flow. q high sends the up current into out and the down current to vdd; q low
+* sends the up current to vss and takes the down current from out.
+XM_UPON out qb up vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_UPOFF vss q up vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_DNON out qb dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_DNOFF vdd q dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vco_ota
 
-* vco_cmp -- comparator with res_xhigh_po hysteresis divider; its output vsw switches between vhi and vlo
-*
-* Purpose: the inverting Schmitt trigger of the relaxation loop.  The divider R_HYS1 (vmid to x) and
-* R_HYS2 (x to vsw) puts the threshold x at V_mid +/- V_o*R1/(R1+R2) with vsw = V_mid +/- V_o taken from the
-* bias ladder (vhi, vlo) through transmission gates, never from VDD; the comparator M_INP/M_INN compares
-* x (+) with the capacitor voltage vcap (-): q is high while vcap < x (the OTA then charges).
-* Stages: the 5T first stage (output o1, high when x > vcap); a common-source pfet M_CSP, the twin of the
-* mirror M_LDN (same W, L), on a unit nfet sink M_CSN from vbn (output o2, low when o1 is high); then two
-* inverters o2 -> q -> qb.  M_CSP trips where the first stage balances, one V_SG below VDD, so the
-* second stage's threshold tracks VDD instead of sitting near VDD/2 as an inverter's does.
-*
-* Operating point (tt 27 C, 1.8 V): tail 0.5 uA from two unit sinks on vbn (a unit sinks 0.233 uA in the
-* probe below, so 0.23 uA a side); x = 0.925 V (q high) or 0.675 V (q low); divider current
-* V_o/(R1+R2) = 0.25 V / 2 MOhm = 125 nA.
-* At balance (vcap = x = 0.8 V) dp = o1 = 0.758 V, V_SG(M_LDP) = 1.042 V; M_CSN sinks 0.233 uA.
-*
-* Hand calculation:
-*   thresholds: R1 = R2 -> x = V_mid +/- V_o/2 = 0.80 +/- 0.125 V; window 0.25 V.
-*   R_HYS at 1 MOhm each: res_xhigh_po 0p35, 2000 ohm/sq * (L - 0.06)/0.294 um -> L = 147 um.
-*   second stage trip point: o2 crosses VDD/2 where M_CSP carries I_CSN:
-*     V(o1)trip = VDD - V_SG(M_CSP at I_CSN).  At balance each side of the pair carries I_tail/2, so
-*     V(o1) = V(dp) = VDD - V_SG(M_LDN at I_tail/2).  M_CSP = M_LDN (W=1 L=2) and I_CSN = I_tail/2 (one
-*     unit sink against two: cmp_tail_m = 2) -> the trip point is the balance point, VDD - 1.04 V, and
-*     moves with VDD 1:1; its input-referred offset is what is left (V_SD of M_CSP ~ VDD/2 against
-*     V_SD of M_LDP = V_SG).
-*     Simulated (probe: first and second stage flat, x = 0.8 V, dc sweep of vcap): V(o1)trip = VDD - 1.053,
-*     V(dp) = VDD - 1.042 V at tt 27 C; VDD - 1.159 / 1.150 V at ss -40 C; VDD - 0.961 / 0.951 V at ff 85 C;
-*     each within 3.2 mV over VDD = 1.62 .. 1.98 V; input-referred trip 0.09 mV above x at all nine points.
-*   supply: + I_CSN (one unit, 0.23 uA at tt 27 C; 0.21 .. 0.27 uA ss -40 C .. ff 85 C) while o1 is low
-*     (vcap > x, M_CSP on); ~0 while o1 is high (M_CSP off, o2 held low by M_CSN).
-*   speed: the input ramps at I_T/C = 0.5 uA / 4.3 pF = 0.12 V/us; once q flips, x steps by 0.25 V, which
-*   overdrives the pair fully (regeneration through the divider).  o1 travels from its high level (near
-*   VDD) down to the trip point, a distance V_SG ~ 1.04 V independent of VDD, at the upper threshold; from
-*   its low level (the tail node, one V_GS below vcap) up to VDD - V_SG at the lower one, a distance that
-*   still grows with VDD.  o2 (two drains and the inverter's gates, ~5 fF by hand) falls at
-*   0.23 uA / 5 fF = 46 mV/ns, ~20 ns to VDD/2; M_CSP pulls it up with o1's full overdrive.
-*   The price is delay: M_CSP's gate (W=1 L=2) adds to o1 and the trip sits at balance, where the pair
-*   has no overdrive yet.  Simulated (probe: vco at tt 27 C, VCTRL = 0.5 V, vcap crossing x to q crossing
-*   VDD/2): upper threshold 197 / 220 ns, lower 300 / 390 ns at VDD = 1.62 / 1.98 V; the inverter
-*   stage it replaces gave 12 / 40 ns and 276 / 80 ns.  benches/tune.sp at tt 27 C: f(1.3 V) 190.6 kHz
-*   (203.8 kHz with the inverter), f(0.5 V) 34.9 kHz (35.2), idd_max 2.17 uA (2.25), linearity 1.51 %
-*   (0.94 %).
-* Headroom:
-*   ss -40 C 1.62 V: input common mode 0.675 .. 0.925 V >= V_GS(0.56) + 0.08 V for the tail;
-*     V(o1)trip = 0.46 V, above the tail node's level; M_CSN (V_GS = vbn) sees V_DS = VDD/2 at the trip;
-*     the pfet of TG_H passes vhi = 1.05 V with V_SG = 1.05 V (weak); its nfet with V_GS = 0.57 V: the
-*     pair's on-resistance stays << R1 + R2 (checked by simulation, not yet sized).
-*   ff 85 C 1.98 V: all saturated; V(o1)trip = 1.02 V; inverters are plain CMOS.
-.subckt vco_cmp vdd vss vcap vmid vhi vlo vbn vsw q
-* hysteresis divider
+* vco_cmp -- comparator with res_xhigh_po hysteresis; q is high while vcap is below x
+.subckt vco_cmp vdd vss vcap vmid vhi vlo vbn q qb
+* HYSTERESIS DIVIDER
 XR_HYS1 vmid x vss sky130_fd_pr__res_xhigh_po_0p35 L=147
 XR_HYS2 x vsw vss sky130_fd_pr__res_xhigh_po_0p35 L=147
-* first stage: nfet pair, pfet mirror, output o1 high when x > vcap
-XM_CTAIL ctail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=2
-XM_INP dp x ctail vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=1
-XM_INN o1 vcap ctail vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=1
-XM_LDP dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 m=1
-XM_LDN o1 dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 m=1
-* second stage: common-source pfet (the mirror's twin) on a unit sink, o1 -> o2
-XM_CSP o2 o1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=2 m=1
-XM_CSN o2 vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
-* inverters: o2 -> q -> qb
-XM_I2P q o2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
-XM_I2N q o2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1
-XM_I3P qb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
-XM_I3N qb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1
-* transmission gates: vsw = vhi when q is high, vlo when q is low
-XM_SWHN vsw q vhi vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1
-XM_SWHP vsw qb vhi vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
-XM_SWLN vsw qb vlo vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1
-XM_SWLP vsw q vlo vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
+* INPUT STAGE
+* The bleed sinks keep both diodes conducting, so dp and dn never rest near vdd.
+XM_CTAIL ctail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_INP dp x ctail vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM_INN dn vcap ctail vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM_LDP dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_LDN dn dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_BLP dp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_BLN dn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* OUTPUT STAGE
+XM_OUTA na dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_OUTB o2 dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_MRA na na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_MRB o2 na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* INVERTERS
+XM_I2P q o2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_I2N q o2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM_I3P qb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_I3N qb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* THRESHOLD SWITCHES
+XM_SWHN vsw q vhi vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_SWHP vsw qb vhi vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_SWLN vsw qb vlo vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_SWLP vsw q vlo vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vco_cmp
 
-* vco -- voltage-controlled relaxation oscillator (top cell)
-*
-* Purpose: turns VCTRL (0.5 .. 1.3 V, from the biopotential amplifier) into a square wave fout that a
-* counter samples.  Blocks: vco_bias (pnp core: vos, vlo, vmid, vhi, vbp, vbn), vco_vi (I_T =
-* (VCTRL - V_os)/R_VI), vco_ota (current switch +/- I_T into C_T), vco_cmp (Schmitt with thresholds
-* V_mid +/- V_o*R1/(R1+R2)), C_T (cap_mim_m3_1) and the output buffer M_BUF*.
-*
-* Period equation (architecture, section 2): each half period is C_T * window / I_T with window =
-* 2*V_o*R1/(R1+R2), so f0 = I_T/(2*C_T*window) = (VCTRL - V_os)*(R1+R2)/(4*R1*C_T*V_o*R_VI); the
-* comparator delays add 2*(t_dr + t_df) to each period.
-*
-* Operating point (tt 27 C, 1.8 V): V_o = 0.25 V, R1 = R2 -> window 0.25 V; C_T = 4 x (23 x 23 um) MiM
-* = 4.2 pF; I_T = 0.52 uA at VCTRL = 1.3 V -> f0 = 245 kHz, 0.08 uA at 0.5 V -> f0 = 38 kHz.
-*
-* Hand calculation of C_T: the range 60 .. 140 kHz must hold over the R*C corners (1.15*1.115 /
-* (0.85*0.885) = 1.705): with V_os = 0.35 V the ratio f(1.3)/f(0.5) = 0.95/0.15 = 6.3 leaves a factor
-* 6.3/2.33 = 2.7 for corners; centred geometrically, f(1.3 V) at tt = 140 kHz * sqrt(1.705) * ... ~ 230 kHz,
-* C_T = I_T/(2 * window * f) = 0.52 uA/(2 * 0.25 V * 245 kHz) = 4.2 pF.
-* Output buffer: two inverters, the last (W = 2/1 um) drives the 50 fF counter load in < 1 ns.
+* vco -- voltage-controlled relaxation oscillator
 .subckt vco vdd vss vctrl fout
 Xbias vdd vss vbp vbn vos vlo vmid vhi vco_bias
 Xvi vdd vss vctrl vos vbp vgn vco_vi
-Xota vdd vss vgn vsw vmid vcap vco_ota
-Xcmp vdd vss vcap vmid vhi vlo vbn vsw q vco_cmp
-* timing capacitor
+Xota vdd vss vgn q qb vcap vco_ota
+Xcmp vdd vss vcap vmid vhi vlo vbn q qb vco_cmp
+* TIMING CAPACITOR
 XC_T vcap vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=4
-* output buffer
-XM_BUF1P qb2 q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
-XM_BUF1N qb2 q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1
-XM_BUF2P fout qb2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 m=1
-XM_BUF2N fout qb2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1
+* OUTPUT BUFFER
+XM_BUF1P qb2 q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_BUF1N qb2 q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM_BUF2P fout qb2 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM_BUF2N fout qb2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vco
-

@@ -40,4 +40,4 @@ and `magic` on PATH and stops naming whichever is missing.
 | `designs/vco/` | the oscillator's sizing spec, netlist template and equation model |
 | `reports/` | the sizing report, written by `make size` |
 | `tests/` | pytest; `tests/cases` holds inputs the project writes |
-| `docs/` | short notes; `review.md` names what covers each design-review finding |
+| `doc/` | short notes; `design_review.rst` names what covers each review finding |

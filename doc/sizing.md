@@ -28,7 +28,7 @@ level (worst margin +2.5 %, f_at_vctrl_max at ss −40 °C in the silicon readin
 "not all met", because one of the 30 mismatch samples (seed 24) failed to run: the bench's operating
 point converged to a state drawing 1.9 mA, from which the oscillator never started, while the same
 sample started from a supply ramp runs at 34.3 kHz. The benches were then changed to start from a
-supply ramp (commit 99d0e9c); the sign-off of those cells with those benches is in CI (docs/vco.md).
+supply ramp (commit 99d0e9c); the sign-off of those cells with those benches is in CI (doc/vco.md).
 
 The model ranks stage 1; stage 2 corrects it. In that run the best model point (+5.7 % on the model)
 missed f_at_vctrl_min and f_at_vctrl_max by failed runs of the same kind (its tune bench at ff 85 °C:

@@ -10,7 +10,7 @@ temperature, the resistor reading and VCTRL, using the gm/ID tables and the pnp'
 | bias core | I_B = V_EB1/R_1 + I_Q, I_Q = (V_EB(I_Q) − V_EB(I_Q/N))/R_0; the ladder carries the pfet copy of I_B | pnp V_EB tables, pfet tables (V_SG of M_PA at I_B) |
 | window | each state's divider R_HYS1 + R_HYS2 (+ the transmission gate) bridging its ladder segment | ladder and divider resistances; gates from the tables with body effect |
 | V-to-I | I_T = (VCTRL − V_os)/R_VI × (M_TAIL/M_SINK) | V_os = I_L · R_L4 |
-| period | f = 1/(1/f₀ + 4·t_d + t_m), f₀ = I_T/(2·C·W) | *Period equation of the relaxation oscillator* (docs), §2 and §4 |
+| period | f = 1/(1/f₀ + 4·t_d + t_m), f₀ = I_T/(2·C·W) | *Period equation of the relaxation oscillator* (doc/period-equation.md), §2 and §4 |
 | t_d | first stage driven by gm·s·t to its balance point, then the second stage slewing half the supply | nfet and pfet tables |
 | t_m | the OTA mirror's diode node drifting up by n·U_T·ln(1 + C·W/(C_d1·n·U_T)) while off, and back while on: 2·C_d1·D/I_T | pfet tables (cgg, I_D/gm) |
 | supply current | the core's copies, the error amplifier's and the comparator's tails, half the second stage's sink, I_T, (C_load + C_switching)·VDD·f | tables at each device's own W (log-W interpolation) |
