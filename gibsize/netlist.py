@@ -12,6 +12,7 @@ TERMINALS = {
     "sky130_fd_pr__nfet_01v8": ("d", "g", "s", "b"),
     "sky130_fd_pr__nfet_01v8_lvt": ("d", "g", "s", "b"),
     "sky130_fd_pr__pfet_01v8": ("d", "g", "s", "b"),
+    "sky130_fd_pr__pfet_01v8_lvt": ("d", "g", "s", "b"),
     "sky130_fd_pr__res_xhigh_po_0p35": ("p", "n", "b"),
     "sky130_fd_pr__res_xhigh_po_0p69": ("p", "n", "b"),
     "sky130_fd_pr__res_xhigh_po_1p41": ("p", "n", "b"),

@@ -121,9 +121,56 @@ def test_cmp_tail_split_around_the_pair(tmp_path, tail_m, out_m):
     assert roles(hys) == ["R_HYS1", "R_HYS2"]
     left, right = tail_m // 2, tail_m - tail_m // 2
     assert roles(nfets) == (["M_BLP"] + ["M_CTAIL"] * left + ["M_INP", "M_INN"] + ["M_CTAIL"] * right
-                            + ["M_BLN", "M_MRA", "M_MRB", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN"])
+                            + ["M_BLN", "M_MRA", "M_MRB", "M_FB", "M_FBS", "M_FBS"]
+                            + ["M_I2N", "M_I3N", "M_SWHN", "M_SWLN"])
     assert roles(pfets) == (["M_LDP", "M_LDN"] + ["M_OUTA"] * out_m + ["M_OUTB"] * out_m
                             + ["M_I2P", "M_I3P", "M_SWHP", "M_SWLP"])
+
+
+def test_cmp_lvt_devices_side_by_side_with_their_own_generator(tmp_path):
+    _, nfets, pfets = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
+    lvt = {"M_INP": "sky130_fd_pr__nfet_01v8_lvt", "M_INN": "sky130_fd_pr__nfet_01v8_lvt",
+           "M_SWHP": "sky130_fd_pr__pfet_01v8_lvt", "M_SWLP": "sky130_fd_pr__pfet_01v8_lvt"}
+    for row in (nfets, pfets):
+        models = [u["geom"]["model"] for u in row["units"]]
+        where = [k for k, model in enumerate(models) if model.endswith("_lvt")]
+        assert where == [where[0], where[0] + 1]
+        for u in row["units"]:
+            assert u["geom"]["model"] == lvt.get(u["role"], f"sky130_fd_pr__{u['geom']['kind']}_01v8")
+    switch = next(u for u in pfets["units"] if u["role"] == "M_SWHP")
+    assert (switch["geom"]["w"], switch["geom"]["l"]) == (0.5, 0.35)
+    sink = next(u for u in nfets["units"] if u["role"] == "M_FBS")
+    assert sink["nets"] == {"left": "vss", "right": "fb", "gate": "vbn"}
+
+    text = cells.tcl("vco_cmp", HAND)
+    assert "gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 2 l 1 " in text
+    assert "gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 0.5 l 0.35 " in text
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_lvt_unit_has_the_standard_offsets(kind):
+    standard = devices.mos_unit(f"sky130_fd_pr__{kind}_01v8", 1.0, 0.35)
+    lvt = devices.mos_unit(f"sky130_fd_pr__{kind}_01v8_lvt", 1.0, 0.35)
+    assert lvt.pop("model") != standard.pop("model")
+    assert lvt == standard
+
+
+@pytest.mark.parametrize("model, w, l", [
+    ("sky130_fd_pr__pfet_01v8_lvt", 1.0, 0.345),
+    ("sky130_fd_pr__pfet_01v8_lvt", 0.415, 0.35),
+    ("sky130_fd_pr__nfet_01v8_lvt", 1.0, 0.145),
+    ("sky130_fd_pr__nfet_01v8", 0.415, 1.0),
+])
+def test_unit_under_the_kit_minimum_fails(model, w, l):
+    with pytest.raises(ValueError, match="under the kit's minimum"):
+        devices.mos_unit(model, w, l)
+
+
+def test_unit_at_the_kit_minimum_and_unknown_model():
+    assert devices.mos_unit("sky130_fd_pr__pfet_01v8_lvt", 0.42, 0.35)["l"] == 0.35
+    assert devices.mos_unit("sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.15)["l"] == 0.15
+    with pytest.raises(ValueError, match="pfet_01v8_hvt: no mosfet generator"):
+        devices.mos_unit("sky130_fd_pr__pfet_01v8_hvt", 1.0, 1.0)
 
 
 def test_sizes_off_the_grid_place_on_the_grid(tmp_path):
@@ -145,7 +192,7 @@ def test_sizes_off_the_grid_place_on_the_grid(tmp_path):
     ("vco_cmp", ["vdd", "vss", "vcap", "vmid", "vhi", "vlo", "vbn", "q", "qb"],
      ["R_HYS1", "R_HYS2",
       "M_BLP_1", "M_CTAIL_1", "M_CTAIL_2", "M_INP_1", "M_INN_1", "M_CTAIL_3", "M_CTAIL_4", "M_BLN_1",
-      "M_MRA_1", "M_MRB_1", "M_I2N_1", "M_I3N_1", "M_SWHN_1", "M_SWLN_1",
+      "M_MRA_1", "M_MRB_1", "M_FB_1", "M_FBS_1", "M_FBS_2", "M_I2N_1", "M_I3N_1", "M_SWHN_1", "M_SWLN_1",
       "M_LDP_1", "M_LDN_1", "M_OUTA_1", "M_OUTA_2", "M_OUTB_1", "M_OUTB_2",
       "M_I2P_1", "M_I3P_1", "M_SWHP_1", "M_SWLP_1"]),
 ])

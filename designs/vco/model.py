@@ -20,8 +20,9 @@ between vmid and vsw (vhi with q high, vlo with q low), so
 V-to-I (vco_vi): I_VI = (VCTRL - V_os)/R_VI, V_os = I_L * R_L4, copied by the ratio of M_TAIL (down)
 and of M_REF times the pfet mirror M_LD2/M_LD1 (up) to M_SINK (W*m/L).  Comparator delay (vco_cmp):
 the input ramps at s = I/C past the threshold; the diode-loaded input stage passes gm*s*t, and the
-output stage's copies (ratio k) charge o2 from its rail to the inverter's threshold, VDD/2:
-t_d = sqrt(2*C_o2*(VDD/2)/(k*gm*s)), or slew-limited once the pair is fully steered.  Supply current:
+output stage's copies (ratio k) charge o2 to the inverter's threshold, VDD/2, one time constant
+r_o2*C_o2 late, or from its rail, t_d = sqrt(2*C_o2*(VDD/2)/(k*gm*s)), whichever is shorter.  The
+regeneration sink holding o2 low while q is high adds I_FB/(k*gm) to the window.  Supply current:
 the core's copies, the error amplifier's tail, the comparator's tail, bleeds and output stage, the
 charge pump's three copies (the up current reaches vdd only while it is dumped: 2.5 * I on average),
 and C*VDD*f of the switching nodes.  VCTRL's own current (I_VI) flows from the VCTRL source, not from
@@ -312,17 +313,28 @@ def _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir):
     return i_tail, gm, k, c_o2, 1.0 / g_o2
 
 
+def regeneration_offset(sizes, corner, temp_c, bias, vdd, lut_dir=LUT_DIR):
+    """Overshoot (V) past the upper threshold: o2 can rise only once the output stage's signal
+    current k*gm*v exceeds the regeneration sink M_FBS that holds it low while q is high."""
+    i_tail, gm, k, c_o2, r_o2 = _memo(
+        "cmp", sizes, ("vco_bias", "vco_cmp"), corner, temp_c, lut_dir,
+        lambda: _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir))
+    return nfet_sink(sizes, "vco_cmp", "M_FBS", bias, corner, temp_c, lut_dir) / (k * gm)
+
+
 def comparator_current(sizes, corner, temp_c, bias, lut_dir=LUT_DIR):
     """Supply current (A) of the comparator, averaged over a period.
 
     The tail and both bleeds always flow through the diodes.  Of the output stage's two branches the
     one whose copy is the smaller one sets the current of its branch, because o2 rests on a rail:
     with the tail on dp's side, k*(I_tail + I_b) in M_OUTA and k*I_b through o2; with the tail on dn's
-    side, k*I_b in each.  Half a period each: k*(I_tail/2 + 2*I_b)."""
+    side, k*I_b in each.  Half a period each: k*(I_tail/2 + 2*I_b).  The regeneration sink draws
+    through M_OUTB while q is high, half the period."""
     i_tail = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
     i_bleed = nfet_sink(sizes, "vco_cmp", "M_BLN", bias, corner, temp_c, lut_dir)
     k = _wl(_dev(sizes, "vco_cmp", "M_OUTB")) / _wl(_dev(sizes, "vco_cmp", "M_LDN"))
-    return i_tail + 2 * i_bleed + k * (i_tail / 2 + 2 * i_bleed)
+    i_hold = nfet_sink(sizes, "vco_cmp", "M_FBS", bias, corner, temp_c, lut_dir) / 2
+    return i_tail + 2 * i_bleed + k * (i_tail / 2 + 2 * i_bleed) + i_hold
 
 
 def vcap_parasitic(sizes, corner, temp_c, bias, lut_dir=LUT_DIR):
@@ -387,6 +399,7 @@ def _predict(sizes, corner, temp_c, vctrl, lut_dir):
         return {"f_hz": 0.0, "idd_a": bias["i_core"], "i_t_a": 0.0, "window_v": w, "v_os": bias["v_os"]}
     i_up, i_dn = pump_currents(sizes, corner, temp_c, bias, i_vi, vdd, lut_dir)
     i_t = 0.5 * (i_up + i_dn)
+    w += regeneration_offset(sizes, corner, temp_c, bias, vdd, lut_dir)
     f0 = 1.0 / (c * w * (1.0 / i_up + 1.0 / i_dn))
     t_d = comparator_delay(sizes, corner, temp_c, bias, i_t / c, vdd, lut_dir)
     f = 1.0 / (1.0 / f0 + 4 * t_d)

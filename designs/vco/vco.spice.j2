@@ -94,10 +94,11 @@ XM_DNOFF vdd q dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1
 XR_HYS1 vmid x vss sky130_fd_pr__res_xhigh_po_0p35 L={{ r_hys1_l }}
 XR_HYS2 x vsw vss sky130_fd_pr__res_xhigh_po_0p35 L={{ r_hys2_l }}
 * INPUT STAGE
-* The bleed sinks keep both diodes conducting, so dp and dn never rest near vdd.
+* The pair is lvt: at the lower threshold (x near 0.63 V) a standard pair would leave the tail in
+* triode at -40 C. The bleed sinks keep both diodes conducting, so dp and dn never rest near vdd.
 XM_CTAIL ctail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m={{ cmp_tail_m }}
-XM_INP dp x ctail vss sky130_fd_pr__nfet_01v8 W={{ cmp_pair_w }} L=1 m=1
-XM_INN dn vcap ctail vss sky130_fd_pr__nfet_01v8 W={{ cmp_pair_w }} L=1 m=1
+XM_INP dp x ctail vss sky130_fd_pr__nfet_01v8_lvt W={{ cmp_pair_w }} L=1 m=1
+XM_INN dn vcap ctail vss sky130_fd_pr__nfet_01v8_lvt W={{ cmp_pair_w }} L=1 m=1
 XM_LDP dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=1
 XM_LDN dn dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=1
 XM_BLP dp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
@@ -107,16 +108,22 @@ XM_OUTA na dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m={{ cmp_out_m }}
 XM_OUTB o2 dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m={{ cmp_out_m }}
 XM_MRA na na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
 XM_MRB o2 na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
+* REGENERATION
+* Two unit sinks hold o2 low while q is high, so a kick on x as the threshold switches move cannot
+* turn q back.
+XM_FB o2 q fb vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 m=1
+XM_FBS fb vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=2
 * INVERTERS
 XM_I2P q o2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
 XM_I2N q o2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1
 XM_I3P qb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
 XM_I3N qb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1
 * THRESHOLD SWITCHES
+* lvt pfets: at 1.62 V and -40 C a standard pfet passing vhi (near 1 V) is barely on.
 XM_SWHN vsw q vhi vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1
-XM_SWHP vsw qb vhi vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
+XM_SWHP vsw qb vhi vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=1
 XM_SWLN vsw qb vlo vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1
-XM_SWLP vsw q vlo vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
+XM_SWLP vsw q vlo vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=1
 .ends vco_cmp
 
 * vco -- voltage-controlled relaxation oscillator

@@ -29,12 +29,11 @@ def centroid(order, name, pitch=1.0):
 def mos_units(sub, role):
     """The m units of a mosfet, each a one-finger W x L, source on the left strip."""
     dev = device(sub, role)
-    kind = devices.KIND[dev["model"]]
-    if kind == "res":
+    if devices.KIND[dev["model"]] == "res":
         raise NetlistError(f"{sub['file']}:{dev['line']}: X{role} is a resistor, the plan places a mosfet")
     nets = dev["nets"]
     return [{"name": f"{role}_{k + 1}", "role": role, "weight": 1.0,
-             "geom": devices.mos_unit(kind, dev["w"], dev["l"]),
+             "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"]),
              "nets": {"left": nets["s"], "right": nets["d"], "gate": nets["g"]}}
             for k in range(dev["m"])]
 
@@ -91,12 +90,11 @@ def pair_units(sub, a, b):
     for k, role in enumerate(order):
         seen[role] = seen.get(role, 0) + 1
         dev = da if role == a else db
-        kind = devices.KIND[dev["model"]]
         nets = dev["nets"]
         # the right half of the row mirrored, so that the row is symmetric about its centre
         left, right = ("d", "s") if k >= len(order) / 2 else ("s", "d")
         out.append({"name": f"{role}_{seen[role]}", "role": role, "weight": w / dev["w"],
-                    "geom": devices.mos_unit(kind, w, dev["l"]),
+                    "geom": devices.mos_unit(dev["model"], w, dev["l"]),
                     "nets": {"left": nets[left], "right": nets[right], "gate": nets["g"]}})
     return out
 
@@ -113,15 +111,16 @@ def plan_vco_ota(sub):
 
 
 def plan_vco_cmp(sub):
-    """Hysteresis resistors at the bottom; then the nfets (the pair between the halves of the
-    tail, a bleed sink at each end, output mirror, inverters, transmission gates) in a p+ ring;
-    then the pfets (diode loads, output sources, inverters, transmission gates) in an n+ ring."""
+    """Hysteresis resistors at the bottom; then the nfets (the lvt pair between the halves of the
+    tail, a bleed sink at each end, output mirror, regeneration sink, inverters, transmission gates)
+    in a p+ ring; then the pfets (diode loads, output sources, inverters, the lvt transmission
+    gates side by side at the end) in an n+ ring."""
     ctail = mos_units(sub, "M_CTAIL")
     half = len(ctail) // 2
     input_stage = (mos_units(sub, "M_BLP") + ctail[:half] + mos_units(sub, "M_INP") + mos_units(sub, "M_INN")
                    + ctail[half:] + mos_units(sub, "M_BLN"))
-    nrow = input_stage + [u for r in ("M_MRA", "M_MRB", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN")
-                          for u in mos_units(sub, r)]
+    rest = ("M_MRA", "M_MRB", "M_FB", "M_FBS", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN")
+    nrow = input_stage + [u for r in rest for u in mos_units(sub, r)]
     prow = [u for r in ("M_LDP", "M_LDN", "M_OUTA", "M_OUTB", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP")
             for u in mos_units(sub, r)]
     return [

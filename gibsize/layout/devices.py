@@ -8,8 +8,9 @@ cells it drew (Magic 8.3.629): for a mosfet of W x L
     source/drain contact strips  x = +-(L/2 + 0.145), metal1 over y = +-W/2
     gate contacts (poly)         y = +-(W/2 + GATE_GAP + 0.085), GATE_GAP 0.19 (nfet), 0.235 (pfet)
 
-and for a resistor segment of length l, segments 0.83 um apart, metal1 contact pads centred at
-y = +-(l/2 + 1.0), 2.1 um tall.  All lengths in um; the layout's grid is 0.005 um."""
+The lvt generators draw the same offsets and add an lvtn implant 0.18 um beyond the gate.  For
+a resistor segment of length l, segments are 0.83 um apart and the metal1 contact pads are
+centred at y = +-(l/2 + 1.0), 2.1 um tall.  All lengths in um; the layout's grid is 0.005 um."""
 
 GRID = 0.005
 GATE_GAP = {"nfet": 0.19, "pfet": 0.235}
@@ -19,7 +20,9 @@ VIA_EXT = 0.03          # metal beyond a via1 in the direction a wire leaves it 
 
 KIND = {
     "sky130_fd_pr__nfet_01v8": "nfet",
+    "sky130_fd_pr__nfet_01v8_lvt": "nfet",
     "sky130_fd_pr__pfet_01v8": "pfet",
+    "sky130_fd_pr__pfet_01v8_lvt": "pfet",
     "sky130_fd_pr__res_xhigh_po_0p35": "res",
 }
 
@@ -30,6 +33,8 @@ MOSFETS = (
     "sky130_fd_pr__pfet_01v8",
     "sky130_fd_pr__pfet_01v8_lvt",
 )
+MIN_W = 0.42
+MIN_L = {"sky130_fd_pr__pfet_01v8_lvt": 0.35}     # lmin of the kit's generator; 0.15 for the others
 DIFF_EXTENSION = 0.29   # gate edge to the outer edge of each diffusion strip (sky130A.tcl diff_extension)
 
 
@@ -38,21 +43,29 @@ def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
-def mos_unit(kind, w, l):
-    """Outline and terminal offsets of a one-finger mosfet unit, relative to its centre.
+def check_size(model, w, l):
+    least = MIN_L.get(model, 0.15)
+    if w < MIN_W or l < least:
+        raise ValueError(f"{model} W={w:g} L={l:g} is under the kit's minimum {MIN_W:g} x {least:g}")
+
+
+def mos_unit(model, w, l):
+    """Outline and terminal offsets of a one-finger mosfet unit of MODEL, relative to its centre.
 
     half_x: half the diffusion width; half_y: half the height with gate contacts and the
     gate's via; left/right: (x, y) of the via1 on each diffusion strip; gate: (x, y) of the
     via1 under the bottom gate contact; gate_pad: the metal1 patch joining that via to the
     generator's gate contact (x0, y0, x1, y1)."""
-    if w < 0.42 or l < 0.15:
-        raise ValueError(f"{kind} W={w} L={l} is under the kit's minimum 0.42 x 0.15")
+    if model not in MOSFETS:
+        raise ValueError(f"{model}: no mosfet generator (mosfets: {', '.join(MOSFETS)})")
+    check_size(model, w, l)
+    kind = KIND[model]
     gap = GATE_GAP[kind]
     pad_y = w / 2 + gap + 0.085            # centre of the bottom gate contact, below the centre
     via_y = pad_y + 0.1                    # the gate via sits 0.1 further out, clear of the strips
     strip_x = l / 2 + 0.145
     return {
-        "kind": kind, "w": w, "l": l,
+        "kind": kind, "model": model, "w": w, "l": l,
         "half_x": snap(l / 2 + 0.29),
         "half_y": snap(via_y + VIA / 2 + VIA_EXT),
         "left": (snap(-strip_x), 0.0),
@@ -73,8 +86,7 @@ def junction(model, w, l):
     models read it (permod = 1)."""
     if model not in MOSFETS:
         raise ValueError(f"{model}: no junction rule (mosfets: {', '.join(MOSFETS)})")
-    if w < 0.42 or l < 0.15:
-        raise ValueError(f"{model} W={w:g} L={l:g} is under the kit's minimum 0.42 x 0.15")
+    check_size(model, w, l)
     area = w * DIFF_EXTENSION
     perimeter = 2 * (w + DIFF_EXTENSION)
     return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
@@ -113,5 +125,5 @@ def gencell_call(unit):
     if unit["kind"] == "res":
         return (f"sky130::sky130_fd_pr__res_xhigh_po_0p35 w {unit['w']:g} l {unit['l']:g} "
                 f"nx {unit['nseg']} snake 0 guard 0")
-    return (f"sky130::sky130_fd_pr__{unit['kind']}_01v8 w {unit['w']:g} l {unit['l']:g} "
+    return (f"sky130::{unit['model']} w {unit['w']:g} l {unit['l']:g} "
             f"nf 1 m 1 guard 0 topc 1 botc 1")

@@ -204,10 +204,11 @@ XM_DNOFF vdd q dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2
 XR_HYS1 vmid x vss sky130_fd_pr__res_xhigh_po_0p35 L=147
 XR_HYS2 x vsw vss sky130_fd_pr__res_xhigh_po_0p35 L=147
 * INPUT STAGE
-* The bleed sinks keep both diodes conducting, so dp and dn never rest near vdd.
+* The pair is lvt: at the lower threshold (x near 0.63 V) a standard pair would leave the tail in
+* triode at -40 C. The bleed sinks keep both diodes conducting, so dp and dn never rest near vdd.
 XM_CTAIL ctail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM_INP dp x ctail vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM_INN dn vcap ctail vss sky130_fd_pr__nfet_01v8 W=2 L=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM_INP dp x ctail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM_INN dn vcap ctail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM_LDP dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_LDN dn dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_BLP dp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -217,16 +218,22 @@ XM_OUTA na dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.5
 XM_OUTB o2 dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_MRA na na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_MRB o2 na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* REGENERATION
+* Two unit sinks hold o2 low while q is high, so a kick on x as the threshold switches move cannot
+* turn q back.
+XM_FB o2 q fb vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM_FBS fb vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * INVERTERS
 XM_I2P q o2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_I2N q o2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM_I3P qb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_I3N qb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * THRESHOLD SWITCHES
+* lvt pfets: at 1.62 V and -40 C a standard pfet passing vhi (near 1 V) is barely on.
 XM_SWHN vsw q vhi vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM_SWHP vsw qb vhi vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_SWHP vsw qb vhi vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM_SWLN vsw qb vlo vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM_SWLP vsw q vlo vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_SWLP vsw q vlo vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends vco_cmp
 
 * vco -- voltage-controlled relaxation oscillator
