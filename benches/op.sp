@@ -25,7 +25,7 @@ save @m.xdut.xcmp.xm_ctail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcmp.xm_ctail.ms
 save @m.xdut.xcmp.xm_blp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcmp.xm_bln.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xcmp.xm_ldp.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcmp.xm_ldn.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xcmp.xm_outa.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcmp.xm_outb.msky130_fd_pr__pfet_01v8[id]
-save @m.xdut.xcmp.xm_i2p.msky130_fd_pr__pfet_01v8[id]
+save @m.xdut.xcmp.xm_i2p.msky130_fd_pr__pfet_01v8[id] @m.xdut.xcmp.xm_fbs.msky130_fd_pr__nfet_01v8[id]
 
 foreach vc 0.5 1.3
   * RUN
@@ -92,6 +92,9 @@ foreach vc 0.5 1.3
   meas tran outa_l find i_outa at=$&tl
   meas tran outb_h find i_outb at=$&th
   meas tran outb_l find i_outb at=$&tl
+  let i_hold = @m.xdut.xcmp.xm_fbs.msky130_fd_pr__nfet_01v8[id]
+  meas tran hold_h find i_hold at=$&th
+  meas tran hold_max max i_hold from=$&tq0 to=$&tq1
 
   * NODES
   meas tran vos_h find v(xdut.vos) at=$&th
@@ -257,6 +260,10 @@ foreach vc 0.5 1.3
   echo $tag{}_cmp_i_tail_at_xlow_ua = $&x
   let x = 1e6*bleed_h
   echo $tag{}_cmp_i_bleed_ua = $&x
+  let x = 1e6*hold_h
+  echo $tag{}_cmp_i_hold_qhigh_ua = $&x
+  let x = 1e6*hold_max
+  echo $tag{}_cmp_i_hold_max_ua = $&x
   let x = 1e6*ldp_h
   echo $tag{}_cmp_i_ldp_qhigh_ua = $&x
   let x = 1e6*ldp_l
