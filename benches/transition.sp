@@ -77,10 +77,10 @@ echo "loss_pct = $&loss_pct"
 
 * CHARGE-PUMP SETTLING
 * deriv() fails on the uneven time points at an edge ('ft_polyfit failed'), so vcap and q are resampled
-* at the 1 ns step into a plot of their own; the levels and windows go across as variables. Each edge is
-* searched from the middle of the ramp before it to 30 % of the ramp after it, because the switches can
-* steer before q crosses VDD/2. The last pass through 90 % counts, so that a spike at the edge is not
-* taken for settling, and a slope that settled before the edge counts as 0 ns.
+* at the 1 ns step into a plot of their own, and the levels and windows go across as variables. Each
+* edge is searched from 70 % of the ramp before it to 30 % of the ramp after it, because the switches
+* can steer before q crosses VDD/2. The last pass through 90 % counts, so that a spike at the edge is
+* not taken for settling, and a slope that settled before the edge counts as 0 ns.
 let up90 = 0.9*slope_up
 let dn90 = -0.9*slope_dn
 set vth = "$&vth"
@@ -94,6 +94,7 @@ set from3 = "$&ub2"
 set to3 = "$&da2"
 set from4 = "$&db2"
 set to4 = "$&ua3"
+set tplot = $curplot
 linearize v(xdut.vcap) v(xdut.q)
 let slope = deriv(v(xdut.vcap))
 meas tran te1 when v(xdut.q)=$vth fall=1 td=$from1
@@ -114,5 +115,6 @@ let rise_worst = (settle2 + settle4 + abs(settle2 - settle4))/2
 let worst = (fall_worst + rise_worst + abs(fall_worst - rise_worst))/2
 let ota_settle_ns = 1e9*(worst + abs(worst))/2
 echo "ota_settle_ns = $&ota_settle_ns"
+setplot $tplot
 .endc
 .end

@@ -83,6 +83,25 @@ def test_project_configuration_is_read():
         assert {(corner["name"], t) for t in (-40, 27, 85)} <= points
 
 
+def test_transition_row_is_left_to_signoff():
+    s = spec.load(GOOD, root=REPO)
+    assert [r["name"] for r in s["signoff_only_rows"]] == ["own_transition_loss"]
+    assert s["signoff_only_rows"][0]["figure"] == "transition.loss_pct"
+    assert "own_transition_loss" not in s["rows"]
+
+
+def test_row_of_an_own_bench_is_not_sized(tmp_path):
+    config = config_with(tmp_path, 'figure = "tune.linearity_pct"', 'figure = "transition.loss_pct"')
+    s = spec.load(spec_with(tmp_path, config), root=REPO)
+    assert [r["name"] for r in s["signoff_only_rows"]] == ["own_linearity"]
+    assert "own_linearity" not in s["rows"] and "own_supply_shift" in s["rows"]
+
+
+def test_row_of_an_unknown_bench_is_refused(tmp_path):
+    config = config_with(tmp_path, 'figure = "tune.linearity_pct"', 'figure = "transitions.loss_pct"')
+    assert "no stage-2 bench prints transitions.loss_pct" in refused(tmp_path, config)
+
+
 def test_locked_rows_hold_at_own_corners_and_stage1_keeps_the_locked_ones(tmp_path):
     s = spec.load(spec_with(tmp_path, CONFIG), root=REPO)
     rows = {r["name"]: r for r in optimize.spec_rows(s)}

@@ -22,10 +22,10 @@ and of M_REF times the pfet mirror M_LD2/M_LD1 (up) to M_SINK (W*m/L).  Comparat
 the input ramps at s = I/C past the threshold; the diode-loaded input stage passes gm*s*t, and the
 output stage's copies (ratio k) charge o2 to the inverter's threshold, VDD/2, one time constant
 r_o2*C_o2 late, or from its rail, t_d = sqrt(2*C_o2*(VDD/2)/(k*gm*s)), whichever is shorter.  The
-regeneration sink holding o2 low while q is high adds I_FB/(k*gm) to the window.  Supply current:
-the core's copies, the error amplifier's tail, the comparator's tail, bleeds and output stage, the
-charge pump's three copies (the up current reaches vdd only while it is dumped: 2.5 * I on average),
-and C*VDD*f of the switching nodes.  VCTRL's own current (I_VI) flows from the VCTRL source, not from
+regeneration hold acts only for a pulse after q rises and is over before the next decision.  Supply
+current: the core's copies, the error amplifier's tail, the comparator's tail, bleeds and output
+stage, the charge pump's copies (M_LD1 and M_LD2 all the time, the down copy from vdd while q is
+high: 2.5 * I on average), and C*VDD*f of the switching nodes.  VCTRL's own current (I_VI) flows from the VCTRL source, not from
 vdd.
 """
 
@@ -313,28 +313,18 @@ def _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir):
     return i_tail, gm, k, c_o2, 1.0 / g_o2
 
 
-def regeneration_offset(sizes, corner, temp_c, bias, vdd, lut_dir=LUT_DIR):
-    """Overshoot (V) past the upper threshold: o2 can rise only once the output stage's signal
-    current k*gm*v exceeds the regeneration sink M_FBS that holds it low while q is high."""
-    i_tail, gm, k, c_o2, r_o2 = _memo(
-        "cmp", sizes, ("vco_bias", "vco_cmp"), corner, temp_c, lut_dir,
-        lambda: _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir))
-    return nfet_sink(sizes, "vco_cmp", "M_FBS", bias, corner, temp_c, lut_dir) / (k * gm)
-
-
 def comparator_current(sizes, corner, temp_c, bias, lut_dir=LUT_DIR):
     """Supply current (A) of the comparator, averaged over a period.
 
     The tail and both bleeds always flow through the diodes.  Of the output stage's two branches the
     one whose copy is the smaller one sets the current of its branch, because o2 rests on a rail:
     with the tail on dp's side, k*(I_tail + I_b) in M_OUTA and k*I_b through o2; with the tail on dn's
-    side, k*I_b in each.  Half a period each: k*(I_tail/2 + 2*I_b).  The regeneration sink draws
-    through M_OUTB while q is high, half the period."""
+    side, k*I_b in each.  Half a period each: k*(I_tail/2 + 2*I_b).  The regeneration hold draws
+    only for a pulse after each rising edge of q and is left out."""
     i_tail = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
     i_bleed = nfet_sink(sizes, "vco_cmp", "M_BLN", bias, corner, temp_c, lut_dir)
     k = _wl(_dev(sizes, "vco_cmp", "M_OUTB")) / _wl(_dev(sizes, "vco_cmp", "M_LDN"))
-    i_hold = nfet_sink(sizes, "vco_cmp", "M_FBS", bias, corner, temp_c, lut_dir) / 2
-    return i_tail + 2 * i_bleed + k * (i_tail / 2 + 2 * i_bleed) + i_hold
+    return i_tail + 2 * i_bleed + k * (i_tail / 2 + 2 * i_bleed)
 
 
 def vcap_parasitic(sizes, corner, temp_c, bias, lut_dir=LUT_DIR):
@@ -395,18 +385,18 @@ def _predict(sizes, corner, temp_c, vctrl, lut_dir):
     w = window(sizes, corner, bias, r_sw_hi, r_sw_lo)
     r_vi = resistance(sizes, "vco_vi", "R_VI", corner)
     i_vi = max(vctrl - bias["v_os"], 0.0) / r_vi
+    i_ea = pfet_copy(sizes, "vco_vi", "M_EATAIL", bias, corner, temp_c, lut_dir)
+    i_cmp = comparator_current(sizes, corner, temp_c, bias, lut_dir)
     if i_vi <= 0:
-        return {"f_hz": 0.0, "idd_a": bias["i_core"], "i_t_a": 0.0, "window_v": w, "v_os": bias["v_os"]}
+        return {"f_hz": 0.0, "idd_a": bias["i_core"] + i_ea + i_cmp, "i_t_a": 0.0, "window_v": w,
+                "v_os": bias["v_os"]}
     i_up, i_dn = pump_currents(sizes, corner, temp_c, bias, i_vi, vdd, lut_dir)
     i_t = 0.5 * (i_up + i_dn)
-    w += regeneration_offset(sizes, corner, temp_c, bias, vdd, lut_dir)
     f0 = 1.0 / (c * w * (1.0 / i_up + 1.0 / i_dn))
     t_d = comparator_delay(sizes, corner, temp_c, bias, i_t / c, vdd, lut_dir)
     f = 1.0 / (1.0 / f0 + 4 * t_d)
 
-    i_ea = pfet_copy(sizes, "vco_vi", "M_EATAIL", bias, corner, temp_c, lut_dir)
-    i_cmp = comparator_current(sizes, corner, temp_c, bias, lut_dir)
-    i_pump = i_up + i_dn + 0.5 * i_up  # M_REF's diode, the down copy, the up copy while it is dumped
+    i_pump = 2 * i_up + 0.5 * i_dn  # M_LD1 (1:1 mirror) and M_LD2, the down copy while q is high
     dynamic = (C_SWITCHING_F + C_LOAD_F) * vdd * f
     idd = bias["i_core"] + i_ea + i_cmp + i_pump + dynamic
     return {"f_hz": f, "idd_a": idd, "i_t_a": i_t, "window_v": w, "v_os": bias["v_os"],

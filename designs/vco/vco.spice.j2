@@ -109,10 +109,15 @@ XM_OUTB o2 dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m={{ cmp_out_m }}
 XM_MRA na na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
 XM_MRB o2 na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
 * REGENERATION
-* Two unit sinks hold o2 low while q is high, so a kick on x as the threshold switches move cannot
-* turn q back.
-XM_FB o2 q fb vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 m=1
+* Two unit sinks hold o2 low for a pulse after q rises, so a kick on x as the threshold switches move
+* cannot turn q back. The pulse ends when qdb, pulled down by one unit sink through the gate of M_FB2,
+* passes its threshold, so the hold is gone before the next decision.
+XM_FB o2 q fb2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 m=1
+XM_FB2 fb2 qdb fb vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=1
 XM_FBS fb vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=2
+XM_DLP qdb q vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=1
+XM_DLN qdb q dls vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 m=1
+XM_DLS dls vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 * INVERTERS
 XM_I2P q o2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
 XM_I2N q o2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1

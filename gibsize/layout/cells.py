@@ -112,16 +112,16 @@ def plan_vco_ota(sub):
 
 def plan_vco_cmp(sub):
     """Hysteresis resistors at the bottom; then the nfets (the lvt pair between the halves of the
-    tail, a bleed sink at each end, output mirror, regeneration sink, inverters, transmission gates)
-    in a p+ ring; then the pfets (diode loads, output sources, inverters, the lvt transmission
-    gates side by side at the end) in an n+ ring."""
+    tail, a bleed sink at each end, output mirror, regeneration hold and its delay, inverters,
+    transmission gates) in a p+ ring; then the pfets (diode loads, output sources, the delay's
+    pull-up, inverters, the lvt transmission gates side by side at the end) in an n+ ring."""
     ctail = mos_units(sub, "M_CTAIL")
     half = len(ctail) // 2
     input_stage = (mos_units(sub, "M_BLP") + ctail[:half] + mos_units(sub, "M_INP") + mos_units(sub, "M_INN")
                    + ctail[half:] + mos_units(sub, "M_BLN"))
-    rest = ("M_MRA", "M_MRB", "M_FB", "M_FBS", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN")
+    rest = ("M_MRA", "M_MRB", "M_FB", "M_FB2", "M_FBS", "M_DLN", "M_DLS", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN")
     nrow = input_stage + [u for r in rest for u in mos_units(sub, r)]
-    prow = [u for r in ("M_LDP", "M_LDN", "M_OUTA", "M_OUTB", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP")
+    prow = [u for r in ("M_LDP", "M_LDN", "M_OUTA", "M_OUTB", "M_DLP", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP")
             for u in mos_units(sub, r)]
     return [
         row("hys", res_units(sub, "R_HYS1") + res_units(sub, "R_HYS2")),
