@@ -123,30 +123,38 @@ def point_name(process, temp, vdd):
     return f"{process}_{'m' if temp < 0 else ''}{abs(temp)}C_{vdd:g}V".replace(".", "p")
 
 
-def deck_text(corner, temp, vdd, cells_dir, header=None):
+def deck_text(corner, temp, vdd, cells_dir, vctrl, header=None):
+    """One deck for one VCTRL: the kit's model warnings of a second tran in the same run can split an
+    echoed line of the first in the log."""
     lines = [f"* op tables: benches/op.sp at corner {corner['name']}, {temp:g} degC, {vdd:g} V"]
     lines += header(corner) if header else corners_mod.header_lines(corner)
     lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
     lines += [Path(cells_dir, f"{cell}.spice").read_text() for cell in CELLS]
-    return "\n".join(lines) + "\n" + OP_DECK.read_text()
+    bench = OP_DECK.read_text()
+    if bench.count("foreach vc 0.5 1.3\n") != 1:
+        raise OpTableError(f"{OP_DECK}: no line 'foreach vc 0.5 1.3'")
+    return "\n".join(lines) + "\n" + bench.replace("foreach vc 0.5 1.3\n", f"foreach vc {vctrl}\n")
 
 
-def figure_names():
+def figure_names(tags=tuple(tag for tag, _ in VCTRL)):
     names = set()
     for rows in TABLES.values():
         for _, what, _ in rows:
             names.update([what] if isinstance(what, str) else [])
     names.update({"vi_i_vi_ua", "ota_idd_ua"})
-    return sorted(f"{tag}_{n}" for tag, _ in VCTRL for n in names)
+    return sorted(f"{tag}_{n}" for tag in tags for n in names)
 
 
 def run_point(process, temp, vdd, cells_dir, runs, header=None):
     corner = corners_mod.find_corner(corners_mod.read_corners(LIMITS), process)
-    run_dir = Path(runs) / point_name(process, temp, vdd)
-    run_dir.mkdir(parents=True, exist_ok=True)
-    deck = run_dir / "op_run.sp"
-    deck.write_text(deck_text(corner, temp, vdd, cells_dir, header))
-    return run_deck(deck, run_dir / "run", figures=figure_names())
+    figures = {}
+    for tag, label in VCTRL:
+        run_dir = Path(runs) / point_name(process, temp, vdd) / tag
+        run_dir.mkdir(parents=True, exist_ok=True)
+        deck = run_dir / "op_run.sp"
+        deck.write_text(deck_text(corner, temp, vdd, cells_dir, label.split()[0], header))
+        figures.update(run_deck(deck, run_dir / "run", figures=figure_names((tag,))))
+    return figures
 
 
 def table(name, figures_by_point):

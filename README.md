@@ -34,7 +34,7 @@ and `magic` on PATH and stops naming whichever is missing.
 | folder | holds |
 |---|---|
 | `cells/` | the SPICE netlist of each cell (`vco_ota`, `vco_cmp`, ...), kit devices only |
-| `benches/` | ngspice decks shared by gibsize and signoff, and their post scripts in Python |
+| `benches/` | ngspice decks shared by gibsize and signoff, their post scripts in Python, and `op_tables.py`, which writes the operating-point tables of `doc/vco.md` |
 | `signoff/` | `vco.toml` (the project's), `vco.limits.toml` (locked specification), `pending` |
 | `gibsize/` | the tool: spec reader, corner headers, gm/ID tables, batch ngspice runs, worst case, optimiser, layout writer (`layout/`) |
 | `designs/vco/` | the oscillator's sizing spec, netlist template and equation model |
