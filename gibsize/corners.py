@@ -56,6 +56,7 @@ from pathlib import Path
 KIT = "sky130"
 KIT_DIR = "sky130A"
 LIB = Path("libs.tech") / "combined" / "sky130.lib.spice"
+SPINIT = Path("libs.tech") / "ngspice" / "spinit"
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 LEVELS = ("nom", "high", "low")  # res and cap, as signoff's limits file writes them
@@ -238,6 +239,17 @@ def kit_lib(pdk_root=None):
     if not lib.is_file():
         raise CornerError(f"{lib}: the kit's model library is missing (PDK_ROOT={root})")
     return lib
+
+
+def kit_spinit(pdk_root=None):
+    """Path of the kit's ngspice init file (set ngbehavior=hsa ...); CornerError when it is missing."""
+    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not root:
+        raise CornerError("PDK_ROOT is not set: gibsize reads the kit's ngspice init from the kit")
+    path = Path(root) / KIT_DIR / SPINIT
+    if not path.is_file():
+        raise CornerError(f"{path}: the kit's ngspice init is missing (PDK_ROOT={root})")
+    return path
 
 
 def _section(lib, process):

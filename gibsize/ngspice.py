@@ -139,6 +139,21 @@ def log_failures(text):
     return [line.strip() for line in text.splitlines() if any(mark in line for mark in FAIL_MARKS)]
 
 
+def write_spiceinit(run_dir, pdk_root=None):
+    """The kit's ngspice init as run_dir/.spiceinit, which ngspice reads from its working directory.
+
+    signoff's runs read the kit's models with it (ngbehavior=hsa); without it the same deck can give
+    other figures (design review, finding S2).  RunFailed when the kit's file is missing.
+    """
+    from gibsize.corners import CornerError, kit_spinit
+
+    try:
+        source = kit_spinit(pdk_root)
+    except CornerError as err:
+        raise RunFailed(str(err)) from None
+    shutil.copyfile(source, Path(run_dir) / ".spiceinit")
+
+
 def run_deck(deck_path, run_dir, figures=(), timeout_s=GUARD_S, ngspice="ngspice"):
     """Run one deck as `ngspice -b DECK` in run_dir and return its figures {name: float}.
 
@@ -158,6 +173,7 @@ def run_deck(deck_path, run_dir, figures=(), timeout_s=GUARD_S, ngspice="ngspice
     exe = shutil.which(ngspice)
     if exe is None:
         raise RunFailed(f"{ngspice} not found on PATH")
+    write_spiceinit(run_dir)
 
     env = dict(os.environ, OMP_NUM_THREADS="1")
     with open(log_path, "w") as log:
@@ -330,8 +346,12 @@ def run_many(jobs, workers, timeout_s=GUARD_S, ngspice="ngspice", progress=None)
             deck = run_dir / deck_path.name
             if deck_path.resolve() != deck.resolve():
                 shutil.copyfile(deck_path, deck)
+            write_spiceinit(run_dir)
         except OSError as err:
             report(k, f"{deck_path}: cannot copy into {run_dir} ({err.strerror or err})")
+            continue
+        except RunFailed as err:
+            report(k, f"{deck}: {err}")
             continue
         while runner.active_threads() >= int(workers):
             collect()

@@ -170,3 +170,29 @@ def test_run_many_missing_ngspice_fails_every_job(tmp_path):
             (CASES / "rc_good.sp", tmp_path / "b", ["x"])]
     results = run_many(jobs, workers=2, ngspice="ngspice-nokit-absent")
     assert all(isinstance(r, str) and "not found on PATH" in r for r in results)
+
+
+# --- the kit's ngspice init, as signoff's runs have it --------------------------
+
+
+@pytest.mark.ngspice
+def test_run_reads_the_kits_init(ngspice, tmp_path):
+    run_deck(CASES / "rc_good.sp", tmp_path, figures=["vout_1us_mv"])
+    assert "ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
+    assert "Compatibility modes selected: hs a" in (tmp_path / "ngspice.log").read_text()
+
+
+@pytest.mark.ngspice
+def test_run_many_reads_the_kits_init(ngspice, tmp_path):
+    (figures,) = run_many([(CASES / "rc_good.sp", tmp_path / "a", ["vout_1us_mv"])], workers=1)
+    assert "vout_1us_mv" in figures
+    console = "".join(p.read_text() for p in (tmp_path / "a").glob("rc_good_*.log"))
+    assert "Compatibility modes selected: hs a" in console
+
+
+def test_missing_kit_init_fails(ngspice, tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(RunFailed, match="ngspice init is missing"):
+        run_deck(CASES / "rc_good.sp", tmp_path / "run", figures=["vout_1us_mv"])
+    (result,) = run_many([(CASES / "rc_good.sp", tmp_path / "many", ["vout_1us_mv"])], workers=1)
+    assert isinstance(result, str) and "ngspice init is missing" in result
