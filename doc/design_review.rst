@@ -157,7 +157,10 @@ Review of the layout plan
      - high
      - layout-aware sizing, with stage 2 on the candidate's extracted cells plus a route allowance and
        the delay budget held at every corner
-     - issue 8: new OTA and comparator, transition bench; figures to follow (lead: fill from CI run)
+     - open. The new OTA and comparator of issue 8 cut the time lost to transitions to 3.3 … 5.1 % of
+       the period at VCTRL 1.3 V on the schematic (own_transition_loss, CI run of e595bd0); the
+       extracted comparator has not been put back in the oscillator since, and sizing on extracted
+       cells is a later issue
    * - **L2** straight resistor segments make the extracted netlist simulate about 10× slower
      - 12 resistors split into 163 devices of at most 25 µm take 257 s against 26.7 s for 200 µs at
        tt, so the benches' 60.6 core-minutes become about 580 (budget 100)
@@ -239,6 +242,12 @@ Second review of the plan
 Review of the transition change
 ===============================
 
+One reviewer read the specification, *gibsize — architecture* and the new vco_ota and vco_cmp (template
+defaults, with vco_bias and vco_vi as committed at 55cd8f1), and ran 71 transients of the whole
+oscillator from a 10 µs supply ramp at the nine corner-temperatures, both crossings and 1.62 / 1.98 V,
+two 1 ms ramps and 30-sample mismatch operating points. Each row names the run that showed the case;
+the fixes were checked with the same decks (the run named in the last column).
+
 .. list-table::
    :header-rows: 1
    :widths: 18 26 8 22 26
@@ -248,8 +257,194 @@ Review of the transition change
      - severity
      - fix
      - covered by
-   * - (lead: rows to come)
-     -
-     -
-     -
-     -
+   * - **T1** the comparator's standard-Vt pair leaves its tail in triode at the lower threshold
+     - x_lo ≈ 0.635 V: ctail falls to 20 … 30 mV at ss and ss_lowrc −40 °C and the tail current drops
+       from 0.89 to 0.34 µA
+     - high
+     - M_INP and M_INN are nfet_01v8_lvt
+     - the same transients on the fixed cell: ctail ≥ 74 mV at ss_lowrc −40 °C, 1.62 and 1.98 V
+       (transients outside CI on the template defaults of commit 6453582, run on a
+       whole-oscillator deck that is not kept in the repository)
+   * - **T2** double edges on fout at the lower threshold
+     - the starved comparator gives a slow o2; the threshold switches kick x below vcap and q turns
+       back: 5 extra pulses of 1 … 44 ns in 260 µs at tt −40 °C, 0.5 V (gear as well as trap), and at
+       six other points
+     - high
+     - T1's fix, and two unit sinks (M_FB, M_FBS) that hold o2 low after q rises; since commit
+       ba1f4fa the hold lasts a pulse only (T12)
+     - no extra edge in the reviewer's seven failing points and at ss_lowrc −40 °C 1.62 / 1.98 V,
+       ff 85 °C 1.98 V (transients outside CI on the template defaults of commit 6453582, run on a
+       whole-oscillator deck that is not kept in the repository); every tune, supply and startup run
+       in CI (a double edge breaks the frequency, duty and linearity rows)
+   * - **T3** the transient jumps to a kilovolt state at a slow q edge
+     - 3 of 66 trap transients (tt 85 °C 0.9 V; ff_highrc 85 °C 1.62 V 0.5 V; ss −40 °C
+       1.98 V 0.5 V): the kit's res_xhigh_po body goes negative at hundreds of volts; gear is clean
+     - high
+     - cleaner edges from T1 and T2; the benches keep failing any run whose log holds an error
+     - seen once more on a probe cell with half the regeneration current (not the committed cell);
+       every bench run in CI fails loudly if it recurs
+   * - **T4** the pfet that passes vhi is barely on at 1.62 V, −40 °C
+     - vsw 16 … 23 mV below vhi at ss and ss_lowrc −40 °C 1.62 V; the window grows 2.5 % from 1.62 to
+       1.98 V
+     - medium
+     - M_SWHP and M_SWLP are pfet_01v8_lvt (W 0.5, L 0.35); with W 1 the larger gate charge gave a
+       double edge at ss_lowrc −40 °C 1.98 V, so the narrower device was kept
+     - ss_lowrc −40 °C, VCTRL 1.3 V: 288.45 kHz at 1.62 V against 288.24 kHz at 1.98 V
+       (transients outside CI on the template defaults of commit 6453582, run on a
+       whole-oscillator deck that is not kept in the repository); the supply_shift row in CI
+   * - **T5** vhi and vmid still settle when the next crossing comes
+     - the divider loads the ladder at every switch: vmid differs by 65 mV between the two half
+       periods at ss_lowrc −40 °C, x moves 40 mV within the half period
+     - medium
+     - none in this change: the same topology as before; a buffered or lower-impedance tap is a
+       change of vco_bias
+     - open: linearity and supply_shift rows in CI show its effect
+   * - **T6** the comparator's delay exceeds the plan's 20 ns
+     - t_dr + t_df 39 … 70 ns (ff, ff_highrc, ss at 1.3 V)
+     - medium
+     - the issue's own budget is the time lost, at most 5 % of the period at 1.3 V
+     - own row own_transition_loss (benches/transition.sp) in CI
+   * - **T7** the comparator draws more than its cell budget
+     - about 4.4 µA at ff 27 °C 1.3 V against 2.5 µA; the whole block 7.35 µA (≤ 10)
+     - medium
+     - cmp_out_m is a sizing variable (1 … 3) and the supply row is one of the sized rows
+     - supply_current row in CI
+   * - **T8** the charge pump's dn node moves with the phase
+     - dn sits at VDD − V_GS(M_DNOFF) with q high and at vcap with q low (0.99 against 0.76 V at tt)
+     - low
+     - none: a few tenths of a mV on vcap a period
+     - doc/vco.md describes it
+   * - **T9** the duty now rests on four devices
+     - σ(I_up/I_dn) 2.9 … 4.6 % (the old OTA's 3.0 %), duty 47.6 … 51.8 % over 30 operating points
+     - low
+     - M_REF and M_TAIL are sizing variables through mir_l; a common centroid with M_SINK is issue 9
+     - duty_mc_min and duty_mc_max rows in CI (30 samples)
+   * - **T10** leakage of the off switches
+     - below 1e−12 nA at ff and ff_highrc 85 °C, 0.5 V, against about 100 nA
+     - none
+     - —
+     - the reviewer's run
+   * - **T11** a dead state at start-up
+     - none found: 64 … 108 µs from a 10 µs ramp at every point, 780.8 µs and 502.2 µs from a 1 ms ramp
+     - none
+     - —
+     - startup row in CI
+   * - **T12** the static hold of T2 holds off the upper decision
+     - o2 can rise only once the input stage's signal current beats the two unit sinks, so vcap overruns
+       x_hi: t_df 115 … 148 ns and 8.6 … 10.2 % of the period lost at VCTRL 1.3 V (ss_lowrc and ff, all
+       three temperatures, candidate cand0 of a sizing run at commit d07b524). The same cells with the
+       hold removed lose 4.2 % at ss_lowrc 85 °C but give double edges: linearity 9.8 % at ff and
+       66.9 % at ff_highrc, and a tune run at ss_lowrc 27 °C ends with "timestep too small"
+     - high
+     - the hold lasts a pulse after q rises: M_FB2 in series, gated by qdb, a delayed complement of q
+       from a starved inverter (M_DLP, M_DLN, one unit sink M_DLS) with M_FB2's gate as its load.
+       On cand0's sizes it loses 4.8 … 5.2 % at ss_lowrc. A first form with a separate MOS capacitor
+       on qdb gave no double edge in the tune bench at ff and ff_highrc (linearity 0.49 … 0.60 %); the
+       committed form was not run on the tune bench before the sizing run
+     - own row own_transition_loss and every tune, supply and startup run in CI; the runs named here
+       were made outside CI with ``signoff sim signoff/vco.toml transition`` and ``tune`` on cand0's
+       cells, which are not kept
+
+Review of the pulse hold
+========================
+
+One reviewer read the specification, *gibsize — architecture* and the change of commit ba1f4fa (the
+hold of T2 made a pulse, T12), and ran 130 transients of the whole oscillator outside CI (ngspice 45,
+one thread a run): the template defaults and candidate cand0 of a sizing run at commit d07b524 with the
+pulse hold drawn in, at tt, ss, ff and both crossings, −40 and 85 °C (the sized cells at 27 °C too),
+1.62 and 1.98 V, VCTRL 0.5 and 1.3 V, 400 µs from a 10 µs supply ramp, and five 1 ms ramps. The same
+cells with the static hold and with no hold were run as controls. Mismatch, the silicon resistor
+reading, extracted netlists and VCTRL between 0.5 and 1.3 V were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 22 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - **H1** the hold outlasts a half period
+     - none found: the hold (q rising to qdb falling through 0.5 V) lasts 116 … 251 ns on the sized
+       cells, longest at 1.98 V, against a shortest q-high time of 1751 ns (ff 85 °C 1.98 V 1.3 V); qdb
+       is within 1.4 mV of ground 20 ns before q falls
+     - none
+     - —
+     - the reviewer's runs; the tune and transition rows in CI
+   * - **H2** double edges at a 10 ns time step
+     - 16 of 100 points at a 10 ns step give an extra fout edge at the upper decision (q stalls near
+       1 V for 15 ns and bounces back); all 16 are clean at 1 ns and at 5 ns. The static hold was clean
+       at 10 ns at the two points compared, and the falling edge of q is slower with the pulse hold
+       (median 6.0 ns against 3.3 ns at a 5 ns step)
+     - low
+     - the benches step at 5 ns (tune, supply, startup, mismatch, op) and 1 ns (transition)
+     - every bench run in CI at those steps
+   * - **H3** x jumps to hundreds of volts at a 10 ns step
+     - five points (sized ss_lowrc 85 °C 1.98 V, ff 27 °C 1.62 V, ff_highrc 85 °C 1.62 V; defaults ff
+       85 °C 1.62 V, ss 85 °C 1.98 V) at VCTRL 1.3 V; all clean at 1 ns, and the static hold does the
+       same at 10 ns
+     - low
+     - the benches' steps as in H2; a run whose log holds an error fails
+     - every bench run in CI
+   * - **H4** the hold's need is not shown at these sizes
+     - with no hold, tt −40 °C at 0.5 V (where T2 was seen) is clean at 1.62, 1.8 and 1.98 V on the sized
+       cells, so this case alone does not prove the hold; the tune bench with no hold on the same cells
+       gave linearity 9.8 % at ff and 66.9 % at ff_highrc (T12)
+     - low
+     - the hold is kept
+     - T12's runs
+   * - **H5** a burst of short q pulses while the supply ramps slowly
+     - a 1 ms ramp at ff and ff_highrc 85 °C gives 69 and 48 pulses shorter than 1 µs while VDD passes
+       0.98 … 1.00 V, before the bias is valid; the static hold gives 83
+     - low
+     - none in the oscillator: the counter's enable belongs to the system
+     - the startup row in CI (10 µs ramp) only
+   * - **H6** qdb overshoots VDD
+     - M_FB2's gate reaches VDD + 0.38 V for at most 6.4 ns after each rise of q at 1.98 V (2.18 …
+       2.36 V in every 1.98 V run), from the coupling of q through M_DLP
+     - medium
+     - open: the overshoot was not checked against the kit's voltage ratings of the 1.8 V nfet;
+       more capacitance on qdb would lower it and lengthen the hold (not run)
+     - the reviewer's runs only
+
+Found by the sizing run of ba1f4fa and its CI run
+=================================================
+
+These were not found by a review. The sizing run is ``gibsize size designs/vco/spec.yaml --write --jobs
+7`` at commit ba1f4fa, its CI run ``CI=true bash .ci/run`` on a clean clone of commit e595bd0, and the
+probes are ngspice runs outside CI on the same cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 22 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - **S1** an extra edge of q at the upper decision on the sized cells
+     - on the cells of commit e595bd0, supply_shift
+       reads 54.1 % at ss −40 °C and 98.3 % at ff_highrc −40 °C, and one of 30 mismatch samples gives a
+       duty of 65.6 % (CI run of e595bd0). A probe of the sizing run's failing point (ff −40 °C, 34.1 %
+       in the sizer) found one runt edge at the upper decision: in one 5 ns step q falls, the threshold
+       switches kick x 5.5 mV above vcap and q turns back for 3.5 ns. At a 1 ns step that point is
+       clean, but x comes within 0.4 mV of vcap, so the margin is thin. Nothing holds o2 after q falls
+     - high
+     - open. A hold for a pulse after q falls, mirrored from the one after q rises, made it worse on a
+       copy of the cell (8 of 13 upper decisions bounce at a 1 ns step, transition loss 5.29 % against
+       5.10 % at ss_lowrc 85 °C): the kick on x itself has to shrink
+     - pending rows vco:spec:supply_shift/schematic, vco:spec:own_supply_shift/schematic and
+       vco:spec:duty_mc_max/schematic, each with its figure; the supply and mismatch rows in CI
+   * - **S2** the sizer and signoff read the same deck differently
+     - signoff's runs load a .spiceinit with ``set ngbehavior=hsa``; gibsize's run folders have none.
+       The supply bench at ff −40 °C on the cells of e595bd0 gives 34.1 % in the sizer's form and
+       1.05 % in signoff's, and ``ngbehavior=hsa`` alone turns the one into the other (probe outside CI)
+     - high
+     - every run of gibsize (run_deck and run_many) copies the kit's ngspice init
+       (libs.tech/ngspice/spinit, the file signoff's runs use) into its run folder as .spiceinit, and
+       fails when it is missing. The committed cells and reports/size-vco.md come from a run before
+       this fix; no sizing run has been made with it yet
+     - tests/test_ngspice.py: a run's log shows ngspice's hsa mode, in run_deck and in run_many, and a
+       kit without the file fails both; passes in ``make test``

@@ -19,16 +19,22 @@ From signoff's run folders, `python -m gibsize.budget build/signoff/vco` (each r
 process with one thread; its wall time is counted as its core time, an upper bound on a loaded
 machine). CI prints the same table after every sign-off.
 
-| bench | runs | core-minutes, 67e0c25 (hand-sized cells, .ic short form) | core-minutes, 99d0e9c (sized cells, supply-ramp start) | plan's budget (section 7) |
+| bench | core-minutes, 67e0c25 (hand-sized cells, .ic short form, 9 runs a bench) | core-minutes, 99d0e9c (sized cells, supply-ramp start, 9 runs) | core-minutes, e595bd0 (five corners with the crossings, 15 runs a bench) | plan's budget (section 7) |
 |---|---|---|---|---|
-| tune (5 points) | 9 | 9.7 | 10.5 | ≤ 10: over by 0.5 at 99d0e9c |
-| supply (3 VCTRL × 3 supplies) | 9 | 20.3 | 19.4 | ≤ 18: over by 1.4 |
-| startup (500 µs) | 9 | 4.5 | 3.8 | ≤ 7 |
-| mismatch (3 points) | 30 | 18.4 | 26.8 | ≤ 22: over by 4.8 |
-| faults (model_half_c: `make check-model`, 3 tran runs) | 1 | 101 s wall of signoff's faults check | 148 s wall | ≤ 12 |
+| tune (5 points) | 9.7 | 10.5 | 21.5 | ≤ 10: over by 11.5 at e595bd0 |
+| supply (3 VCTRL × 3 supplies) | 20.3 | 19.4 | 38.3 | ≤ 18: over by 20.3 |
+| startup (500 µs) | 4.5 | 3.8 | 7.9 | ≤ 7: over by 0.9 |
+| mismatch (3 points, 30 samples at tt) | 18.4 | 26.8 | 31.0 | ≤ 22: over by 9.0 |
+| transition (150 µs at a 1 ns step) | — | — | 18.4 | not in the plan |
+| faults (model_half_c: `make check-model`, 3 tran runs) | 101 s wall of signoff's faults check | 148 s wall | 167 s wall | ≤ 12 |
 
-Both columns: `python -m gibsize.budget build/signoff/vco` after `CI=true bash .ci/run` on a clean clone
-of the commit named. Sum of the benches: 52.8 and 60.6 core-minutes, inside the whole budget of 100.
+Each column: `python -m gibsize.budget build/signoff/vco` after `CI=true bash .ci/run` on a clean clone
+of the commit named. Sum of the benches: 52.8, 60.6 and 117.0 core-minutes. At e595bd0 the sum is
+over the whole budget of 100, by 17 core-minutes. The two crossings of corners (ss with low R and C,
+ff with high R and C) add two corners to every row that names none, so the tune, supply and startup
+benches run 15 times instead of 9, and the transition bench is new. A 2-core machine would need about
+59 minutes for the benches alone, against the plan's 60 minutes for the whole CI.
+
 Since 99d0e9c each bench runs as one transient that starts from a supply ramp (150 µs allowed for
 start-up) and moves VCTRL (and the supply) in segments; its segments last 4.5 periods of a frequency
 below the slowest corner's, 150 kHz/V × (VCTRL − 0.38 V), plus 20 µs, which at VCTRL = 0.5 V is 270 µs
@@ -41,3 +47,5 @@ and mismatch benches (plan, section 7), not the rows, corners or samples. Not do
 |---|---|---|---|
 | wall time of `.ci/run`, 8 cores | 577 s (install 2, setup 34, tests 20, views 1, lut 4, signoff 515) | `CI=true bash .ci/run` on a clean clone | 67e0c25 |
 | wall time of `.ci/run`, 8 cores | 741 s (install 2, setup 26, tests 88, views 1, lut 9, signoff 615) | same | 99d0e9c |
+| wall time of `.ci/run`, 8 cores | 1201 s (install 9, setup 33, tests 84, views 1, lut 11, signoff about 1060) | same, while up to four other ngspice processes ran on the machine | e595bd0 |
+| wall time of `.ci/run`, 8 cores | 1234 s (benches 124.7 core-minutes) | same, while up to six other ngspice processes ran on the machine | a300fb6 |

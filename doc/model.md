@@ -7,47 +7,80 @@ temperature, the resistor reading and VCTRL, using the gm/ID tables and the pnp'
 
 | part | equation | from |
 |---|---|---|
-| bias core | I_B = V_EB1/R_1 + I_Q, I_Q = (V_EB(I_Q) − V_EB(I_Q/N))/R_0; the ladder carries the pfet copy of I_B | pnp V_EB tables, pfet tables (V_SG of M_PA at I_B) |
-| window | each state's divider R_HYS1 + R_HYS2 (+ the transmission gate) bridging its ladder segment | ladder and divider resistances; gates from the tables with body effect |
-| V-to-I | I_T = (VCTRL − V_os)/R_VI × (M_TAIL/M_SINK) | V_os = I_L · R_L4 |
-| period | f = 1/(1/f₀ + 4·t_d + t_m), f₀ = I_T/(2·C·W) | *Period equation of the relaxation oscillator* (doc/period-equation.md), §2 and §4 |
-| t_d | first stage driven by gm·s·t to its balance point, then the second stage slewing half the supply | nfet and pfet tables |
-| t_m | the OTA mirror's diode node drifting up by n·U_T·ln(1 + C·W/(C_d1·n·U_T)) while off, and back while on: 2·C_d1·D/I_T | pfet tables (cgg, I_D/gm) |
-| supply current | the core's copies, the error amplifier's and the comparator's tails, half the second stage's sink, I_T, (C_load + C_switching)·VDD·f | tables at each device's own W (log-W interpolation) |
+| device currents | I_D = (I_D/W)·W·m at the device's V_GS, V_DS and V_SB, linear in log W between the grid widths 0.5, 1, 2, 4 and 8 µm, L clamped to 0.15 … 8 µm and scaled as 1/L above 8 µm. Sinks on vbn are taken at M_ND's V_GS for I_N and V_DS = 0.2 V, sources on vbp at M_PA's V_SG for I_B and V_SD = 0.25 V | nfet_01v8 and pfet_01v8 tables (the lvt devices use these too) |
+| resistors | R = (R_sheet·(L − 0.0592)/w_eff + 2·188.2/(w_eff + 1.41))/m with w_eff = W − 0.056 − 0.0672·max(0.69 − W, 0), times 1 + tc1·(T − 25) + tc2·(T − 25)² with tc1 = −1.47e-3 − 5e-7·R_sheet, tc2 = 2.7e-6 in the silicon reading | res_xhigh_po model card, R_sheet of the corner |
+| timing capacitance | C = C_T + C_gg(M_INN) + 1 fF/µm·W·m of M_UPON and M_DNON, C_T = C_area·(W + dw)·(L + dw)·m | C_area and dw of the corner, nfet table (cgg) |
+| bias core | I_B = V_EB1/R_1A + I_Q, I_Q = (V_EB(I_Q) − V_EB(I_Q/N))/R_0, N = m(Q_2)/m(Q_1); I_L, I_N from M_PL, M_PN at M_PA's V_SG (V_SD = 0.23 V); V_os = I_L·R_L4 | pnp V_EB tables, pfet tables |
+| window | x_hi = I_L·(R_L2 + R_L3 + R_L4) + I_L·(R_L1 ∥ R_D)·R_HYS1/R_D with R_D = R_HYS1 + R_HYS2 + r_sw_hi; x_lo = I_L·(R_L3 + R_L4) + I_L·(R_L2 ∥ R_D)·(R_HYS2 + r_sw_lo)/R_D with R_D = R_HYS1 + R_HYS2 + r_sw_lo; W = x_hi − x_lo + I_FBS/(k·gm) | r_sw: nfet and pfet of each threshold switch in parallel at V_DS = 50 mV with body effect; I_FBS of M_FBS on vbn |
+| V-to-I | I_VI = (VCTRL − V_os)/R_VI, and f = 0 for VCTRL ≤ V_os | R_VI at the corner |
+| charge pump | I_dn = I_D(M_TAIL) at M_SINK's V_GS for I_VI and V_DS = VDD − 0.75 V; I_up = I_D(M_REF) at V_DS = VDD − 1.0 V, times (W·m/L of M_LD2)/(W·m/L of M_LD1) | nfet tables; M_SINK at V_DS = V_os |
+| period | f = 1/(1/f0 + 4·t_d), f0 = 1/(C·W·(1/I_up + 1/I_dn)) | *Period equation of the relaxation oscillator*, §2 and §4 |
+| t_d | t_d = min(t_lin, r_o2·C_o2), t_lin = sqrt(2·C_o2·(VDD/2)/(k·gm·s)) at s = (I_up + I_dn)/(2·C); past t_sat = (I_tail/2)/(gm·s) the rest of C_o2·VDD/2 is charged at k·I_tail/2 | gm = (gm/I_D)·I_tail/2 of M_INN, k = (W·m/L of M_OUTB)/(W·m/L of M_LDN); C_o2 from cgg of M_I2P, M_I2N at VDD/2 plus 1 fF/µm on M_OUTB, M_MRB; r_o2 from gds of M_OUTB, M_MRB at k·(I_tail/2 + I_BLN) |
+| slope | df/dVCTRL = (f(VCTRL + 1 mV) − f(VCTRL − 1 mV))/2 mV | two more evaluations |
+| supply current | I_DD = I_core + I_EATAIL + I_cmp + I_pump + (C_sw + C_load)·VDD·f, I_core = 2·I_B + I_L + I_N + I_NCB + (V_EB1 − 0.4 V)/R_T | C_sw = 20 fF and C_load = 50 fF (estimates in model.py) |
+| comparator current | I_cmp = I_tail + 2·I_BLN + k·(I_tail/2 + 2·I_BLN) + I_FBS/2 | sinks on vbn |
+| pump current | I_pump = I_up + I_dn + I_up/2 | the pump's copies above |
 
-Two things the transistor level showed and the model now holds: the kit's mosfets are binned in W, so
-the tables are swept at five widths (a W = 1 µm table scaled by W put the vbn current 29 % high and the
-supply current 17 % high); and the mirror's turn-off and turn-on (t_m) cost 10 … 15 % of the period
-once the sized mirror grew to 4 × (3.4/7.1 µm) — without t_m the model was 10 … 17 % high in f on
-those cells (`make check-model` on the first sized cells: FAIL, worst 19.9 %).
+The code's comments and history give these reasons for its terms:
+
+- The tables are read at every device's own W because the kit bins its mosfets in W as well as L
+  (912c408).
+- M_SINK runs at V_DS = V_os and its copies higher, so each nfet copy is taken from the tables at its own
+  V_DS rather than from W/L alone (6be66de).
+- The mirror time t_m of 912c408 modelled the old OTA's diode node drifting while its mirror was off.
+  It was removed in 6be66de, where the up mirror and the down sink were made to run all the time and
+  only the switches steer their currents.
+- o2 either has left its rail before the crossing, and then follows the ramp r_o2·C_o2 late, or is still
+  coming off it on a fast ramp. The shorter of the two delays holds. A static offset moves both
+  thresholds alike and drops out of the period.
+- M_FB and M_FBS hold o2 low while q is high, so a kick on x as the threshold switches move cannot turn
+  q back. o2 can then rise only once k·gm·v (v past the threshold) exceeds the sink, so the model widens
+  W by I_FBS/(k·gm) and adds the sink's current for the half period q is high (6453582).
+- I_VI flows from the VCTRL source, not from vdd, and is left out of I_DD.
+- The silicon reading restores the card's temperature slope, which ngspice drops (*Design review of the
+  plan*, finding R12). The kit reading is flat, as every simulation sees it.
 
 ## Check against .tran
 
 `make check-model` (gibsize/checkmodel.py) runs the tune bench at tt, ss and ff, 27 °C, on the cells and
-compares; each error must lie within 15 %. Run on the sized cells of commit 99d0e9c (the same cells,
-model and benches were in the working tree when it ran):
+compares; each error must lie within 15 %. Run on the sized cells of commit e595bd0 with the model,
+benches and ngspice settings of commit 5eb9d52 (the kit's init in every run folder; the tables of
+`make lut` remade with it):
 
 | corner | quantity | model | .tran | error |
 |---|---|---|---|---|
-| tt | f at 0.5 V | 40.59 kHz | 39.15 kHz | +3.68 % |
-| tt | f at 0.9 V | 137.9 kHz | 129.3 kHz | +6.69 % |
-| tt | f at 1.3 V | 226.9 kHz | 209.9 kHz | +8.09 % |
-| tt | slope 0.5 .. 1.3 V | 232.9 kHz/V | 213.5 kHz/V | +9.10 % |
-| tt | idd at 1.3 V | 2.228 uA | 2.107 uA | +5.72 % |
-| ss | f at 0.5 V | 31.79 kHz | 30.86 kHz | +3.00 % |
-| ss | f at 0.9 V | 108.7 kHz | 102.5 kHz | +6.06 % |
-| ss | f at 1.3 V | 179.5 kHz | 166.8 kHz | +7.60 % |
-| ss | slope 0.5 .. 1.3 V | 184.7 kHz/V | 170 kHz/V | +8.65 % |
-| ss | idd at 1.3 V | 1.936 uA | 1.8 uA | +7.53 % |
-| ff | f at 0.5 V | 53.31 kHz | 50.99 kHz | +4.56 % |
-| ff | f at 0.9 V | 179.8 kHz | 167.3 kHz | +7.46 % |
-| ff | f at 1.3 V | 294.6 kHz | 270 kHz | +9.09 % |
-| ff | slope 0.5 .. 1.3 V | 301.6 kHz/V | 273.8 kHz/V | +10.14 % |
-| ff | idd at 1.3 V | 2.626 uA | 2.527 uA | +3.91 % |
+| tt | f at 0.5 V | 35.62 kHz | 34.57 kHz | +3.04 % |
+| tt | f at 0.9 V | 127.3 kHz | 121.4 kHz | +4.87 % |
+| tt | f at 1.3 V | 216.7 kHz | 204.8 kHz | +5.82 % |
+| tt | slope 0.5 .. 1.3 V | 226.4 kHz/V | 212.8 kHz/V | +6.39 % |
+| tt | idd at 1.3 V | 6.105 uA | 6.417 uA | −4.87 % |
+| ss | f at 0.5 V | 27.81 kHz | 26.68 kHz | +4.27 % |
+| ss | f at 0.9 V | 99.73 kHz | 94.05 kHz | +6.05 % |
+| ss | f at 1.3 V | 170 kHz | 158.9 kHz | +6.96 % |
+| ss | slope 0.5 .. 1.3 V | 177.7 kHz/V | 165.3 kHz/V | +7.50 % |
+| ss | idd at 1.3 V | 5.307 uA | 5.52 uA | −3.87 % |
+| ff | f at 0.5 V | 47.13 kHz | 46.26 kHz | +1.88 % |
+| ff | f at 0.9 V | 167.9 kHz | 161.7 kHz | +3.84 % |
+| ff | f at 1.3 V | 285.3 kHz | 272 kHz | +4.88 % |
+| ff | slope 0.5 .. 1.3 V | 297.7 kHz/V | 282.2 kHz/V | +5.50 % |
+| ff | idd at 1.3 V | 7.192 uA | 7.674 uA | −6.28 % |
 
-Last line: `check-model: worst error 10.1 % (ff, slope 0.5 .. 1.3 V); limit 15 %: PASS`. The model is 3 … 10 % high in frequency, most at 1.3 V: the comparator's delay
-is underestimated (the goal of 3 % is not reached). The fault model_half_c (tests/faults/model_half_c.patch,
-C/2 in the model) makes the same check fail (signoff's faults check, CI).
+Last line: `check-model: worst error 7.5 % (ss, slope 0.5 .. 1.3 V); limit 15 %: PASS`. The model is 2 …
+7 % high in frequency, most at 1.3 V, where it counts 4·t_d of the comparator and nothing of the time the
+charge pump takes to settle after an edge; the transition bench puts the whole loss at 3.3 … 5.1 % of the
+period at 1.3 V (doc/vco.md). The supply current is 4 … 7 % low. The goal of 3 % is not reached. The
+fault model_half_c (tests/faults/model_half_c.patch, C/2 in the model) makes the same check fail
+(signoff's faults check, CI).
+
+Known gaps, read from the code and not yet measured against the transistor level:
+
+- The signal current into o2 is taken as k·gm·v with gm of one input device, and the slew current as
+  k·I_tail/2. The output stage gets the difference of the two sides, so both may be low by a factor of 2.
+  The tracking delay r_o2·C_o2, which holds on most ramps, does not depend on them.
+- The lvt devices (the input pair, the threshold switches' pfets) are computed from the standard-Vt
+  tables, which hold no lvt device.
+- M_TAIL is taken at V_DS = VDD − 0.75 V, where it sits while q is high and its current goes to vdd; the
+  down ramp that sets the period has it at vcap (0.6 … 0.9 V).
 
 ## Time per point
 

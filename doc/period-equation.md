@@ -196,18 +196,20 @@ Not covered by these benches: the effects listed at the end of §5; the transist
 
 ## 8. Against the transistor-level oscillator at tt
 
-The sized cells of commit 99d0e9c at tt, 27 °C. The equation's parts come from the equation model
-(designs/vco/model.py: I_T from R_VI and V_os, W from the ladder and the divider, C from C_T and the
-node's parasitics); f₀ = I_T/(2·C·W) is §2's steered regime, 4·t_d the comparator's delays of §4, and
-t_m the OTA mirror's turn-off and turn-on per period, a term §2 leaves out (the model's notes). The
-.tran column is the tune bench of `make check-model` at that commit.
+The sized cells of commit e595bd0 at tt, 27 °C. The equation's parts come from the equation model
+(designs/vco/model.py at that commit: I_T the mean of the pump's up and down copies, W from the ladder
+and the divider, C from C_T and the node's parasitics). f₀ is §2's steered regime with the two currents,
+and 4·t_d the comparator's delays of §4. The .tran column is the tune bench of `make check-model` on the
+same cells (run from the working tree of a300fb6).
 
-| VCTRL (V) | I_T (nA) | W (mV) | f₀ (kHz) | 4·t_d (ns) | t_m (µs) | 1/(1/f₀ + 4·t_d + t_m) (kHz) | .tran (kHz) |
-|---|---|---|---|---|---|---|---|
-| 0.5 | 51.9 | 302.0 | 53.0 | 1272 | 4.51 | 40.6 | 39.15 |
-| 0.9 | 190.0 | 302.0 | 194.1 | 695 | 1.40 | 137.9 | 129.3 |
-| 1.3 | 328.1 | 302.0 | 335.2 | 544 | 0.88 | 226.9 | 209.9 |
+| VCTRL (V) | I_T (nA) | W (mV) | f₀ (kHz) | 4·t_d (ns) | 1/(1/f₀ + 4·t_d) (kHz) | .tran (kHz) |
+|---|---|---|---|---|---|---|
+| 0.5 | 128.9 | 310.4 | 35.8 | 108 | 35.6 | 34.57 |
+| 0.9 | 465.5 | 310.4 | 129.1 | 108 | 127.3 | 121.4 |
+| 1.3 | 800.2 | 310.4 | 221.9 | 108 | 216.7 | 204.8 |
 
-The ideal period equation alone (f₀) is 35 … 60 % above the transistor-level oscillator here: the
-mirror's t_m (about 20 % of each period) and the comparator's delays (up to 12 % at 1.3 V) are the
-difference; with both, the model lies 4 … 8 % above .tran.
+With the charge pump's mirror always on and the hold of the comparator over before each upper decision,
+the ideal equation alone (f₀) is 3.5 … 8.4 % above the transistor-level oscillator, against 35 … 60 %
+for the cells of commit 99d0e9c. The model's delay term closes less than half of the gap at 1.3 V.
+benches/transition.sp measures the whole loss there as 4.1 % at tt 27 °C (t_dr 15.3 ns, t_df 67.5 ns,
+CI run of e595bd0), where 4·t_d of the model is 2.3 % of the period.

@@ -20,21 +20,32 @@ in both resistor readings; they are not transistor-level figures.
 
 ## The committed run
 
-reports/size-vco.md and cells/*.spice come from `gibsize size designs/vco/spec.yaml --jobs 8 --write` at
-commit 9a1a7e4; its report says "9a1a7e4+changes" because the benches were being edited while it ran,
-but every ngspice run of it had been written before those edits, with the benches of 9a1a7e4. It chose
-candidate cand1: every tune, supply, startup and area row met in both resistor readings at transistor
-level (worst margin +2.5 %, f_at_vctrl_max at ss −40 °C in the silicon reading). Its verdict is still
-"not all met", because one of the 30 mismatch samples (seed 24) failed to run: the bench's operating
-point converged to a state drawing 1.9 mA, from which the oscillator never started, while the same
-sample started from a supply ramp runs at 34.3 kHz. The benches were then changed to start from a
-supply ramp (commit 99d0e9c); the sign-off of those cells with those benches is in CI (doc/vco.md).
+reports/size-vco.md and cells/*.spice come from `gibsize size designs/vco/spec.yaml --write --jobs 7`
+at commit ba1f4fa, run from a clean worktree of that commit (wall 70 minutes; stage 2 took 270 ngspice
+runs and 362.5 core-minutes, stage 3 30 runs and 24.9 core-minutes). Stage 2 now judges every row at
+the nine corner-temperatures and at the two crossings (ss with low R and C, ff with high R and C) at
+−40, 27 and 85 °C, in both resistor readings: 90 runs a candidate.
 
-The model ranks stage 1; stage 2 corrects it. In that run the best model point (+5.7 % on the model)
-missed f_at_vctrl_min and f_at_vctrl_max by failed runs of the same kind (its tune bench at ff 85 °C:
-tests/test_op_spurious.py keeps the case), and the median .tran/model ratio of its frequencies was
-×0.963 at 0.5 V and ×0.918 at 1.3 V; the second candidate, placed by the model calibrated with that
-ratio, is cand1.
+The verdict is "not all met". The chosen candidate, cand1, misses two rows:
+
+- f_at_vctrl_max reads 135.3 kHz at ss −40 °C in the silicon reading (limit 140 kHz), and the crossing
+  ff_highrc gives 135.6 kHz at −40 °C. signoff, which simulates the kit reading only, finds 158.9 kHz at
+  worst (ss 27 °C, CI run of a300fb6).
+- supply_shift reads 34.1 % at ff −40 °C (kit reading). The supply bench's three segments at VCTRL =
+  0.5 V give 46.17, 45.89 and 61.92 kHz, where the silicon reading of the same cells gives 40.05,
+  39.75 and 40.35 kHz. A probe found one runt edge of q at an upper decision in that segment, which
+  the same deck does not show at a 1 ns step or under signoff's ngspice settings (`ngbehavior=hsa`,
+  which gibsize's runs did not set until the commit after this run): *Review table*, findings S1 and
+  S2. signoff's own runs miss
+  supply_shift at two other cold points.
+
+cand0, the model's best point, failed runs at several corners, and cand2 missed f_at_vctrl_max,
+supply_shift and startup. The model's frequency at 1.3 V was 5 % high (calibration ×0.949), about as in
+the run before.
+
+A run at commit d07b524, before the hold of the comparator was made a pulse, chose a candidate that
+missed only f_at_vctrl_max (136.8 kHz at ss −40 °C, silicon reading) but lost 8.6 … 10.2 % of the
+period in the transitions at VCTRL = 1.3 V (*Review table*, finding T12). Its cells were not committed.
 
 ## Not done
 

@@ -1,11 +1,11 @@
 # The oscillator `vco`
 
-The oscillator turns the biopotential amplifier's output VCTRL (0.5 … 1.3 V) into a square wave fout
-for a counter. It is a relaxation oscillator on SKY130: a charge pump charges the timing capacitor C_T
-with one copy of a current set by VCTRL and discharges it with another, and a comparator with
-hysteresis turns the pump around each time the capacitor voltage vcap reaches one of two thresholds.
-Every voltage and current that sets the frequency comes from a pnp bias core and from ratios of
-res_xhigh_po lengths, never from VDD.
+The oscillator turns the biopotential amplifier's output VCTRL (0.5 … 1.3 V) into a square wave fout for
+a counter. It is a relaxation oscillator on SKY130: a charge pump charges the timing capacitor C_T with
+one copy of a current set by VCTRL and discharges it with another, and a comparator with hysteresis turns
+the pump around each time the capacitor voltage vcap reaches one of two thresholds. Every voltage and
+current that sets the frequency comes from a pnp bias core and from ratios of res_xhigh_po lengths, never
+from VDD.
 
 The signal path, cell by cell:
 
@@ -13,8 +13,8 @@ The signal path, cell by cell:
   and vbn of the unit current sources.
 - vco_vi sinks I_VI = (VCTRL − V_os)/R_VI from VCTRL through the resistor R_VI. The gate of its sink,
   vgn, is the output.
-- vco_ota copies I_VI twice from vgn: a down current (M_TAIL) and, through M_REF and a pfet mirror, an
-  up current. While q is high the up current charges vcap, while q is low the down current discharges it.
+- vco_ota copies I_VI twice from vgn: a down current (M_TAIL) and, through M_REF and a pfet mirror, an up
+  current. While q is high the up current charges vcap, while q is low the down current discharges it.
 - vco_cmp compares vcap with the threshold x. The divider R_HYS1, R_HYS2 places x between vmid and vsw,
   and vsw is vhi while q is high and vlo while q is low, so x sits at x_hi while vcap rises and at x_lo
   while it falls. q is high while vcap is below x.
@@ -27,12 +27,12 @@ A ramp across the window W = x_hi − x_lo at a slope I/C takes C·W/I, so
     duty = I_dn / (I_up + I_dn)            (the fraction of the period with q high)
 
 where C is C_T plus the parasitics on vcap, I_up and I_dn are the pump's copies of I_VI, and t_df (t_dr)
-is the comparator's delay from vcap rising (falling) through x to q falling (rising) through VDD/2.
-Each delay lets vcap overrun its threshold by the slope times the delay, and the next ramp has to come
-back over the overrun, so every delay counts twice in a period. A static offset of the comparator moves
-both thresholds alike and drops out of the period, so only the sum t_dr + t_df sets f. The derivation
-and its checks with ideal elements are in the project's note *Period equation of the relaxation
-oscillator*; designs/vco/model.py evaluates the same equations from the sizes.
+is the comparator's delay from vcap rising (falling) through x to q falling (rising) through VDD/2. Each
+delay lets vcap overrun its threshold by the slope times the delay, and the next ramp has to come back
+over the overrun, so every delay counts twice in a period. A static offset of the comparator moves both
+thresholds alike and drops out of the period, so only the sum t_dr + t_df sets f. The derivation and its
+checks with ideal elements are in the project's note *Period equation of the relaxation oscillator*, and
+designs/vco/model.py evaluates the same equations from the sizes.
 
 ## Ports
 
@@ -51,10 +51,10 @@ vco_vi
 | port | direction | what |
 |---|---|---|
 | vdd, vss | supply | |
-| vctrl | in | VCTRL, 0.5 … 1.3 V; sinks I_VI into R_VI |
+| vctrl | in | VCTRL, 0.5 … 1.3 V, drives I_VI into R_VI |
 | vos | in | reference for vx, from vco_bias |
 | vbp | in | gate of the error amplifier's tail |
-| vgn | out | gate of M_SINK, carrying I_VI; copied by vco_ota |
+| vgn | out | gate of M_SINK, which carries I_VI (copied by vco_ota) |
 
 vco_ota
 
@@ -62,7 +62,7 @@ vco_ota
 |---|---|---|
 | vdd, vss | supply | |
 | vgn | in | gate line of the V-to-I sink |
-| q, qb | in | q high: the up current into out; q low: the down current out of out |
+| q, qb | in | with q high the up current flows into out, with q low the down current out of it |
 | out | in/out | the timing capacitor (vcap) |
 
 vco_cmp
@@ -73,7 +73,7 @@ vco_cmp
 | vcap | in | the timing capacitor, inverting input |
 | vmid, vhi, vlo | in | ladder taps: the divider's centre and the two switch levels |
 | vbn | in | gate line of the tail, bleed and unit sinks |
-| q, qb | out | q high while vcap is below x; qb its complement |
+| q, qb | out | q is high while vcap is below x, qb is its complement |
 
 vco
 
@@ -85,20 +85,16 @@ vco
 
 ## Operating points
 
-The tables in the cell sections below come from benches/op.sp, run by ngspice 45 on the schematic at
-ss −40 °C 1.62 V, tt 27 °C 1.8 V and ff 85 °C 1.98 V (corner headers from gibsize.corners, R and C of
-the process corner), at VCTRL = 0.5 and 1.3 V. The deck ramps the supply from 0 V in 10 µs with no
-initial condition, waits 120 µs (0.5 V) or 100 µs (1.3 V), and samples every node in the middle of the
-next q-high and q-low half periods, where vcap is halfway up or down its ramp. Branch currents are the
-kit devices' own drain currents (`@m.xdut.….msky130_fd_pr__nfet_01v8[id]`), so under signoff the bench
-needs `--schematic`.
+The tables in the cell sections below are generated from the committed cells by benches/op_tables.py,
+which runs benches/op.sp on the schematic (ngspice 45) at ss −40 °C 1.62 V, tt 27 °C 1.8 V and ff 85 °C
+1.98 V, each with its process corner's own R and C, at VCTRL = 0.5 and 1.3 V, each VCTRL in its own
+ngspice run.
 
-<!-- (stand-in sizes: to be re-run on the committed cells) -->
-These runs used stand-in cells: the template of commit 6be66de rendered with the sizes of commit 99d0e9c
-(r_vi_l 392.7, mir_l 13.0, ota_ld 3.76/11.49 µm × 4, cmp_pair_w 1.17, cmp_tail_m 3, cmp_out_m 2,
-r_hys1_l 205.3, r_hys2_l 114.7, c_t_w 13.97 µm × 4), with benches/op.sp of the working tree.
-Every figure of vco_vi, vco_ota, vco_cmp and the top that follows is for those sizes. The bias core's
-figures hold for any sizes, because no sizing variable acts on it.
+The deck ramps the supply from 0 V in 10 µs with no initial condition, waits 120 µs (0.5 V) or 100 µs
+(1.3 V), and samples every node in the middle of the next q-high and q-low half periods, where vcap is
+halfway up or down its ramp. Branch currents are the kit devices' own drain currents
+(`@m.xdut.….msky130_fd_pr__nfet_01v8[id]`), so under signoff the bench needs `--schematic`. The corner
+headers come from gibsize.corners.
 
 ## Bias core (vco_bias)
 
@@ -109,14 +105,15 @@ voltage, so each core branch carries a CTAT part V_EB1/R_1 through R_1A or R_1B 
 V_T·ln(24)/R_0 through the pnp pair (Q_1 one unit, Q_2 24 units under R_0). Cascoded pfet sources on vbp
 feed the two core branches, the ladder (2·I_B) and the vbn diode M_ND (1.37·I_B).
 
-The ladder R_L1 … R_L4 is one 0p35 res_xhigh_po strip to vss. Each tap is (R_tap/R_1)·V_BG with
-V_BG = V_EB1 + (R_1/R_0)·V_T·ln 24, a length ratio of one strip times a bandgap voltage, so it is flat in
-temperature and supply and does not move with the R corner (±15 %), which moves I_B instead.
+The ladder R_L1 … R_L4 is one 0p35 res_xhigh_po strip to vss. With R_tap the ladder's resistance below a
+tap, the tap sits at 2·(R_tap/R_1)·V_BG with V_BG = V_EB1 + (R_1/R_0)·V_T·ln 24: a length ratio of one
+strip times a bandgap voltage. It is flat in temperature and supply and does not move with the R corner
+(±15 %), which moves I_B instead.
 
-The OTA is an nfet_01v8_lvt pair with a resistor tail R_T and a pfet mirror; its output is vbp, and a
-1.8 pF MiM capacitor from vbp to vdd is the dominant pole and keeps vbp one V_SG below vdd through a
-supply step. The cascode line vbpc = VDD − V_SG(M_PCB) − I·R_PCB is fed by a sink on vbn. A start-up
-inverter on vhi pulls vbp and vbpc low while vhi is low.
+The OTA is an nfet_01v8_lvt pair with a resistor tail R_T and a pfet mirror. Its output is vbp, and a 1.8
+pF MiM capacitor from vbp to vdd is the dominant pole and keeps vbp one V_SG below vdd through a supply
+step. The cascode line vbpc = VDD − V_SG(M_PCB) − I·R_PCB is fed by a sink on vbn. A start-up inverter on
+vhi pulls vbp and vbpc low while vhi is low.
 
 ### Hand calculation
 
@@ -124,31 +121,31 @@ We take a 0p35 res_xhigh_po at 7.37 kΩ per µm of L (2000 Ω/sq, read from the 
 
 - pnp: V_EB of one pnp_05v5 at 0.1 µA is 0.757, 0.619 and 0.494 V at −40, 27 and 85 °C (kit model, tt),
   and dV_EB/dT = −2.0 mV/K at a PTAT current.
-- Zero temperature coefficient of I_B: (dV_EB/dT)/R_1 + I_PTAT/T = 0. With I_PTAT = 78.5 nA,
-  R_1 = 2.0 mV/K · 300 K / 78.5 nA = 7.6 MΩ (L = 1046.6 µm gives 7.71 MΩ), and
-  R_0 = V_T·ln 24 / I_PTAT = 25.85 mV · 3.178 / 78.5 nA = 1.05 MΩ (L = 142.7 µm).
-- I_B = 0.613 V / 7.71 MΩ + 78.5 nA = 79.5 + 78.5 = 158 nA (simulated 158 nA), and
-  V_BG = I_B·R_1 = 0.613 + 7.33 · 82.2 mV = 1.216 V.
+- Zero temperature coefficient of I_B: (dV_EB/dT)/R_1 + I_PTAT/T = 0. With I_PTAT = 78.5 nA, R_1 = 2.0
+  mV/K · 300 K / 78.5 nA = 7.6 MΩ (L = 1046.6 µm gives 7.71 MΩ), and R_0 = V_T·ln 24 / I_PTAT = 25.85 mV
+  · 3.178 / 78.5 nA = 1.05 MΩ (L = 142.7 µm).
+- I_B = 0.613 V / 7.71 MΩ + 78.5 nA = 79.5 + 78.5 = 158 nA (simulated 158 nA), and V_BG = I_B·R_1 = 0.613
+  + 7.33 · 82.2 mV = 1.216 V.
 - N = 24 (a 5 × 5 array with Q_1 in the centre) gives V_T·ln 24 = 82 mV, so the OTA's offset (σ 2.0 mV
   over 30 mismatch samples) moves I_PTAT by 2.4 % instead of 3.7 % with N = 8.
 - Ladder: 2·I_B through 447.3 µm of the strip gives vhi = 2 · (447.3/1046.6) · 1.216 V = 1.039 V
-  (simulated 1.045 V). The taps follow the lengths: vos = 149.1/447.3 · vhi = 0.348 V,
-  vlo = 234.3/447.3 · vhi = 0.547 V, vmid = 340.8/447.3 · vhi = 0.796 V.
-- Sources: pfet W=2 L=8 (16 µm²). With 5.9 mV·µm / 4 µm = 1.5 mV of V_T mismatch and gm/I ≈ 15 /V,
-  copies differ by about 2 %. A unit W=1 L=4 on the same gate carries 1.6 … 1.8 times as much (narrow and
-  shorter), so I_B = 0.16 µA gives a unit current of about 0.25 µA; the vbn diode is fed by W=3.5 L=8,
+  (simulated 1.045 V). The taps follow the lengths: vos = 149.1/447.3 · vhi = 0.348 V, vlo = 234.3/447.3
+  · vhi = 0.547 V, vmid = 340.8/447.3 · vhi = 0.796 V.
+- Sources: pfet W=2 L=8 (16 µm²). With 5.9 mV·µm / 4 µm = 1.5 mV of V_T mismatch and gm/I ≈ 15 /V, copies
+  differ by about 2 %. A unit W=1 L=4 on the same gate carries 1.6 … 1.8 times as much (narrow and
+  shorter), so I_B = 0.16 µA gives a unit current of about 0.25 µA. The vbn diode is fed by W=3.5 L=8,
   1.37·I_B.
 - Cascode line: 0.126 µA through R_PCB (1.91 MΩ) keeps the main sources at V_SD = 0.20 … 0.25 V.
 - OTA: R_T = 2.04 MΩ (L = 277 µm) gives a tail of (V(a) − V_GS,lvt)/R_T = 0.2 V / 2.04 MΩ = 0.10 µA,
-  independent of the core current. A tail on vbn was tried first and let an over-current state starve
-  the OTA (vbn high, tail large, od and vbp collapsing onto the tail node; seen at tt −40 °C in a
-  0 … 1.98 V dc sweep). The pair runs at 50 nA a side, W=4 L=4; the loads are W=4 L=16. A 0.5 nA step
-  into vbp overshoots by 3 … 18 % (ss, tt, ff at −40 and 85 °C); a 0.36 V supply step in 50 ns lifts vos
-  by 40 … 54 mV, back within 0.3 mV after 3 µs and 0.02 mV after 8 µs.
-- Supply: 2·I_B (core) + 2·I_B (ladder) + 1.37·I_B (vbn) + 0.126 µA (cascode line) + 0.10 µA (OTA) =
-  5.37 · 0.158 + 0.226 = 1.07 µA at tt 27 °C (simulated 1.08 µA).
-- Area (device areas): 25 pnp × 44.89 = 1122 µm², res_xhigh_po 0.35 × 3219 µm = 1127 µm², mosfet
-  W·L·m 308 µm², MiM 900 µm²: 3457 µm².
+  independent of the core current. A tail on vbn was tried first and let an over-current state starve the
+  OTA (vbn high, tail large, od and vbp collapsing onto the tail node, seen at tt −40 °C in a 0 … 1.98 V
+  dc sweep). The pair (W=4 L=4) runs at 50 nA a side and the loads are W=4 L=16. A 0.5 nA step into vbp
+  overshoots by 3 … 18 % (ss, tt, ff at −40 and 85 °C). A 0.36 V supply step in 50 ns lifts vos by 40 …
+  54 mV, back within 0.3 mV after 3 µs and 0.02 mV after 8 µs.
+- Supply: 2·I_B (core) + 2·I_B (ladder) + 1.37·I_B (vbn) + 0.126 µA (cascode line) + 0.10 µA (OTA) = 5.37
+  · 0.158 + 0.226 = 1.07 µA at tt 27 °C (simulated 1.08 µA).
+- Area (device areas): 25 pnp × 44.89 = 1122 µm², res_xhigh_po 0.35 × 3219 µm = 1127 µm², mosfet W·L·m
+  308 µm², MiM 900 µm²: 3457 µm².
 
 ### Operating point
 
@@ -166,8 +163,8 @@ At tt 27 °C, 1.8 V, with the comparator's 2 + 2 MΩ divider across vmid and vhi
 | vbp, vbn | VDD − 1.124 V, 0.628 V |
 | unit pfet W=1 L=4 on vbp, unit nfet W=1 L=4 on vbn | 0.263 µA, 0.231 µA |
 
-Over the nine corner-temperatures (tt, ss, ff with their R and C, at −40, 27 and 85 °C; benches/bias.sp
-with headers from the kit's continuous/ parameter and model files, ngspice 45):
+Over the nine corner-temperatures (tt, ss and ff with their R and C, at −40, 27 and 85 °C), from
+benches/bias.sp with headers built from the kit's continuous/ parameter and model files (ngspice 45):
 
 | quantity | range |
 |---|---|
@@ -179,12 +176,12 @@ with headers from the kit's continuous/ parameter and model files, ngspice 45):
 | unit pfet, unit nfet | 0.22 … 0.32 µA, 0.20 … 0.28 µA |
 
 These figures were made on the bias core of commit c81f7eb, whose devices, W, L and m are those of
-today's cell; the drain and source areas added to every mosfet since change no dc figure.
+today's cell. The drain and source areas added to every mosfet since then change no dc figure.
 
 ### Headroom
 
-V_SD or V_DS of each device in V, with the simulated V_DSsat in brackets, on the operating point
-reached by a 0 → VDD dc sweep (commit c81f7eb):
+V_SD or V_DS of each device in V, with the simulated V_DSsat in brackets, on the operating point reached
+by a 0 → VDD dc sweep (commit c81f7eb):
 
 | device | role | ss −40 °C 1.62 V | ff 85 °C 1.98 V |
 |---|---|---|---|
@@ -203,7 +200,7 @@ reached by a 0 → VDD dc sweep (commit c81f7eb):
 | vhi | with the divider | 1.001 | 1.004 |
 
 At ss −40 °C the unit pfet's V_SG is 1.21 V, the lvt pair's V_GS 0.50 V and the diodes M_PCB, M_OL1 take
-1.23 and 1.18 V; the tightest margin is M_NCB's, 61 mV above V_DSsat. At ff 85 °C the unit pfet's V_SG is
+1.23 and 1.18 V. The tightest margin is M_NCB's, 61 mV above V_DSsat. At ff 85 °C the unit pfet's V_SG is
 1.04 V and the lvt pair's V_GS 0.33 V.
 
 ### Start-up
@@ -215,89 +212,95 @@ source conducts. The inverter trips at vhi = 0.55 V (ss −40 °C 1.62 V) … 0.
 R_1/(2·R_ladder)·vhi = 1.17·vhi = 0.60 … 0.76 V, where the pnps conduct and the OTA is inside its input
 range, so the OTA takes over. The live vhi (1.0 V) is at least 0.35 V above the trip, and M_SUP then
 leaks 0.3 pA at ss −40 °C 1.62 V and 25 nA at ff 85 °C 1.98 V (V_SG = 0.98 V). A first start-up that
-released on vbn instead of vhi had a stuck state at −40 °C between 1.3 and 1.7 V in a 0 … 1.98 V dc
-sweep (core at 80 nA, pnps off, V(a) = V(b) = 0.39 V below the OTA's input range).
+released on vbn instead of vhi had a stuck state at −40 °C between 1.3 and 1.7 V in a 0 … 1.98 V dc sweep
+(core at 80 nA, pnps off, V(a) = V(b) = 0.39 V below the OTA's input range).
 
 We proved start-up with a VDD ramp from 0 to 1.62 or 1.98 V in 10 µs, no initial condition and a
-transient without uic, at tt, ss and ff and −40, 27 and 85 °C: vos is within 5 % of its final value
-5.8 … 8.0 µs after the ramp starts, and the final vos equals the dc value. A 1 ms ramp gives the same.
-With M_SUI and M_SUI2 removed the 10 µs ramp stays dead (vos below 6 µV) at every point, so the transient
-does not start from a lucky operating point. These runs were made at commit c81f7eb, before the
-mosfets carried drain and source areas; the oscillator's startup row (benches/startup.sp) covers the
-cell as it is now.
+transient without uic, at tt, ss and ff and −40, 27 and 85 °C: vos is within 5 % of its final value 5.8 …
+8.0 µs after the ramp starts, and the final vos equals the dc value. A 1 ms ramp gives the same. With
+M_SUI and M_SUI2 removed the 10 µs ramp stays dead (vos below 6 µV) at every point, so the transient does
+not start from a lucky operating point. These runs were made at commit c81f7eb, before the mosfets
+carried drain and source areas. The oscillator's startup row (benches/startup.sp) covers the cell as it
+is now.
 
 ### Open points
 
-- The comparator's divider pulls vhi down by 35 … 46 mV (2 + 2 MΩ across vmid and vhi, 62 nA), and with
-  q low it pulls vmid down as much. Less than 5 mV would need a ladder segment of 80 kΩ (3 µA) or
-  buffers. vos and vlo move by less than 0.01 mV, and with R_HYS1 = R_HYS2 the threshold window equals
-  (vhi − vlo)/2 of the unloaded ladder within 0.1 mV at every corner (benches/bias.sp, vhi_load_mv and
-  thr_window_v), because the ladder is fed by a current and the divider only re-shares the current of
-  the segment it bridges. For other ratios the model's window() gives x_hi and x_lo with the loading.
-- Mismatch (tt, 30 samples, the kit's mismatch models): σ(vos) = 13.5 mV (3.9 %) and σ(vhi − vlo) = 3.9 %,
-  fully correlated, mostly the ladder's copy against the core's pfets and the OTA's offset. A vos error
-  moves I_VI most at VCTRL = 0.5 V, where VCTRL − V_os is only 0.15 V.
+- A 2 + 2 MΩ divider across vmid and vhi (the load of benches/bias.sp, 62 nA) pulls vhi down by 35 … 46
+  mV, and with q low it pulls vmid down as much. Less than 5 mV would need a ladder segment of 80 kΩ (3
+  µA) or buffers. vos and vlo move by less than 0.01 mV, and with R_HYS1 = R_HYS2 the threshold window
+  equals (vhi − vlo)/2 of the unloaded ladder within 0.1 mV at every corner (benches/bias.sp, vhi_load_mv
+  and thr_window_v), because the ladder is fed by a current and the divider only re-shares the current of
+  the segment it bridges. For other ratios the model's window() gives x_hi and x_lo with the loading. The
+  committed divider is smaller (R_HYS1 + R_HYS2 = 1.53 MΩ at tt) and pulls vhi with q high and vmid with
+  q low down by about 85 mV at tt (0.961 and 0.711 V in the TOP op table, against 1.045 and 0.796 V
+  unloaded).
+- Mismatch (tt, 30 samples, the kit's mismatch models): σ(vos) = 13.5 mV (3.9 %) and σ(vhi − vlo) = 3.9
+  %, fully correlated, mostly the ladder's copy against the core's pfets and the OTA's offset. A vos
+  error moves I_VI most at VCTRL = 0.5 V, where VCTRL − V_os is only 0.15 V.
 
 ## V-to-I (vco_vi)
 
 ### How it works
 
-VCTRL touches nothing but R_VI. A pfet-input error amplifier (M_EAP on vx, M_EAN on vos, tail M_EATAIL
-on vbp, nfet mirror M_EAL1 and M_EAL2) holds R_VI's far end vx at vos by driving the sink M_SINK, so
-VCTRL sinks I_VI = (VCTRL − V_os)/R_VI. The amplifier's output vgn is M_SINK's gate, which the charge
-pump copies. C_C (MiM, vgn to vx) is the Miller capacitor of the two-stage loop: the amplifier, then
-M_SINK with R_VI as its load.
+VCTRL touches nothing but R_VI. A pfet-input error amplifier (M_EAP on vx, M_EAN on vos, tail M_EATAIL on
+vbp, nfet mirror M_EAL1 and M_EAL2) holds R_VI's far end vx at vos by driving the sink M_SINK, so VCTRL
+sinks I_VI = (VCTRL − V_os)/R_VI. The amplifier's output vgn is M_SINK's gate, which the charge pump
+copies. C_C (MiM, vgn to vx) is the Miller capacitor of the two-stage loop: the amplifier, then M_SINK
+with R_VI as its load.
 
 ### Hand calculation
 
-<!-- (stand-in sizes: to be re-run on the committed cells) -->
-- R_VI = 2000 Ω/sq · (L − 0.059)/0.271 µm (the 0p35 strip's effective width) + heads = 2.90 MΩ at tt for
-  L = 392.7 µm, so I_VI = (1.3 − 0.348)/2.90 MΩ = 0.328 µA at VCTRL = 1.3 V and 0.052 µA at 0.5 V
-  (simulated 0.329 and 0.052 µA).
+The sizes are those of the committed cell (r_vi_l 165.975 µm, mir_l 4.5977 µm), and the simulated figures
+are from the op table below.
+
+- R_VI = 2000 Ω/sq · (L − 0.059)/0.271 µm (the 0p35 strip's effective width) + heads = 1.224 MΩ at tt for
+  L = 165.975 µm, so I_VI = (1.3 − 0.348)/1.224 MΩ = 0.778 µA at VCTRL = 1.3 V and 0.124 µA at 0.5 V
+  (simulated 0.7776 and 0.1237 µA).
 - M_EATAIL is W=1 L=20 on vbp, a fifth of a unit: 0.050 µA at tt, so each input carries 25 nA in weak
   inversion and gm_ea = 0.44 µS.
-- M_SINK (W=2, L = mir_l) has gm_sink = 4.4 µS at 1.3 V and 1.1 µS at 0.5 V; the second stage's gain is
-  gm_sink·R_VI = 13 and 3.1.
-- C_C = 22 × 22 µm of MiM = 0.98 pF. Unity gain at gm_ea/(2π·C_C) = 71 kHz; the right-half-plane zero
-  gm_sink/(2π·C_C) lies at 0.71 MHz (1.3 V) and 0.18 MHz (0.5 V), where it costs about 22° at unity
-  gain. The output pole gm_sink/(2π·C_vx), with C_vx a few tens of fF (M_EAP's gate and R_VI's own
+- M_SINK (W=2, L = mir_l = 4.60 µm) has gm_sink = 11.2 µS at 1.3 V and 2.6 µS at 0.5 V, so the second
+  stage's gain gm_sink·R_VI is 13.7 and 3.2.
+- C_C = 22 × 22 µm of MiM = 0.98 pF. Unity gain falls at gm_ea/(2π·C_C) = 71 kHz. The right-half-plane
+  zero gm_sink/(2π·C_C) lies at 1.8 MHz (1.3 V) and 0.42 MHz (0.5 V), where it costs about 2° and 10° at
+  unity gain. The output pole gm_sink/(2π·C_vx), with C_vx a few tens of fF (M_EAP's gate and R_VI's own
   capacitance), lies in the MHz, far above unity gain.
-- The loop is slower than the oscillator at 1.3 V. Each q edge steps the drains of M_TAIL and M_REF,
-  and the kick reaches vgn through their gate-drain capacitance (3 … 7.5 mV peak to peak in the table);
-  by mid-ramp vgn is back within 0.7 mV of its level in the other half.
+- The loop is slower than the oscillator at 1.3 V (157 … 274 kHz). Each q edge steps the drains of M_TAIL
+  and M_REF, and the kick reaches vgn through their gate-drain capacitance (3.9 … 6.6 mV peak to peak in
+  the table). By mid-ramp vgn is back within 0.2 mV of its level in the other half.
 
 ### Operating point and headroom
 
-At ss −40 °C 1.62 V the pair's sources sit 0.18 V below vdd, 50 mV above M_EATAIL's V_DSsat; that is
-the cell's tightest margin. M_SINK runs at V_DS = V_os = 0.35 V at every corner.
+At ss −40 °C 1.62 V the pair's sources sit 0.18 V below vdd, 53 mV above M_EATAIL's V_DSsat, the cell's
+tightest margin. M_SINK runs at V_DS = V_os = 0.35 V at every corner, at least 0.19 V above its V_DSsat.
 
-<!-- (stand-in sizes: to be re-run on the committed cells) -->
 <!-- op table VCO_VI -->
-| | ss −40 °C 1.62 V, 0.5 V | ss, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff, 1.3 V |
+Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit e595bd0 (ngspice 45, schematic).
+
+| | ss -40 °C 1.62 V, 0.5 V | ss -40 °C 1.62 V, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt 27 °C 1.8 V, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff 85 °C 1.98 V, 1.3 V |
 |---|---|---|---|---|---|---|
-| I_VI (µA) | 0.0452 | 0.2857 | 0.0522 | 0.3293 | 0.0622 | 0.3885 |
-| vx − vos (mV) | -0.26 | -0.16 | -0.49 | 1.01 | -0.65 | 1.74 |
-| vgn (V) | 0.619 | 0.709 | 0.559 | 0.667 | 0.512 | 0.638 |
-| vgn, q low − q high (mV) | 0.16 | -0.11 | 0.19 | -0.37 | 0.18 | -0.62 |
-| vgn, kick at the edges, peak to peak (mV) | 7.5 | 3.2 | 6.5 | 3.0 | 5.9 | 2.9 |
+| I_VI (µA) | 0.1072 | 0.6757 | 0.1237 | 0.7776 | 0.1475 | 0.9169 |
+| vx − vos (mV) | 0.11 | -0.77 | 0.05 | -0.53 | -0.02 | -0.06 |
+| vgn (V) | 0.623 | 0.708 | 0.561 | 0.663 | 0.511 | 0.630 |
+| vgn, q low − q high (mV) | 0.00 | -0.07 | -0.03 | -0.12 | -0.07 | -0.19 |
+| vgn, kick at the edges, peak to peak (mV) | 6.3 | 3.9 | 6.4 | 4.2 | 6.6 | 3.9 |
 | error amplifier tail (µA) | 0.0399 | 0.0399 | 0.0495 | 0.0495 | 0.0599 | 0.0599 |
-| gm of M_EAP (µS) | 0.438 | 0.438 | 0.441 | 0.435 | 0.476 | 0.468 |
-| gm of M_SINK (µS) | 1.120 | 4.605 | 1.075 | 4.376 | 1.097 | 4.386 |
-| M_SINK V_DS = vx (V) | 0.349 | 0.348 | 0.348 | 0.348 | 0.346 | 0.347 |
-| M_SINK V_DSsat (V) | 0.050 | 0.099 | 0.066 | 0.130 | 0.082 | 0.163 |
+| gm of M_EAP (µS) | 0.436 | 0.441 | 0.439 | 0.441 | 0.474 | 0.475 |
+| gm of M_SINK (µS) | 2.739 | 11.675 | 2.619 | 11.158 | 2.666 | 11.216 |
+| M_SINK V_DS = vx (V) | 0.349 | 0.348 | 0.348 | 0.348 | 0.346 | 0.346 |
+| M_SINK V_DSsat (V) | 0.049 | 0.093 | 0.064 | 0.122 | 0.078 | 0.151 |
 | M_EATAIL V_SD (V) | 0.181 | 0.182 | 0.438 | 0.439 | 0.679 | 0.679 |
 | M_EATAIL V_DSsat (V) | 0.128 | 0.128 | 0.163 | 0.163 | 0.197 | 0.197 |
-| M_EAP V_SD (V) | 0.849 | 0.849 | 0.840 | 0.840 | 0.837 | 0.838 |
-| M_EAN V_SD (V) | 0.819 | 0.729 | 0.803 | 0.694 | 0.789 | 0.663 |
-| M_EAL1 V_DS (V) | 0.590 | 0.589 | 0.522 | 0.521 | 0.464 | 0.463 |
+| M_EAP V_SD (V) | 0.849 | 0.848 | 0.840 | 0.840 | 0.838 | 0.837 |
+| M_EAN V_SD (V) | 0.816 | 0.730 | 0.801 | 0.698 | 0.790 | 0.671 |
+| M_EAL1 V_DS (V) | 0.589 | 0.590 | 0.522 | 0.522 | 0.464 | 0.464 |
 
 ## Charge pump (vco_ota)
 
 ### How it works
 
 M_TAIL and M_REF are copies (W=2, L = mir_l) of M_SINK on vgn, so each carries I_VI. M_REF feeds the pfet
-diode M_LD1, and M_LD2 mirrors it into the node up: that is the up current. M_TAIL sinks the down
-current from the node dn. Four switches steer the two currents, and neither ever stops:
+diode M_LD1, and M_LD2 mirrors it into the node up: that is the up current. M_TAIL sinks the down current
+from the node dn. Four switches steer the two currents, and neither ever stops:
 
 | q | up current (from vdd through M_LD2) | down current (into M_TAIL) |
 |---|---|---|
@@ -305,205 +308,290 @@ current from the node dn. Four switches steer the two currents, and neither ever
 | low | through M_UPOFF (pfet, gate q = 0) to vss | from out through M_DNON (nfet, gate qb = vdd) |
 
 Because M_LD1 always carries I_ref and M_LD2 always carries I_up, the mirror's gate d1 never moves (it
-stays within 1.2 mV between the halves) and no gate capacitance has to be recharged at an edge. The
-former cell steered an nfet pair whose pfet mirror turned off in every half period and took time to
-turn back on.
+stays within 0.6 mV between the halves) and no gate capacitance has to be recharged at an edge. The
+former cell steered an nfet pair whose pfet mirror turned off in every half period and took time to turn
+back on.
 
 The up switches work as cascodes. Whichever of M_UPON and M_UPOFF conducts has its gate at 0 V, so up
-sits one V_SG of a switch above ground in both halves (0.9 … 1.2 V) and moves by only 3 … 6 mV, so M_LD2
-sees the same V_SD in both halves. Near the top of the ramp M_UPON can run out of V_SD (15 mV at ff
-85 °C, 0.5 V, where up is lowest) and up then follows vcap, which M_LD2, still saturated, does not notice. The down side is not symmetric: with q high M_DNOFF is a source
-follower that holds dn one V_GS below vdd, but with q low M_DNON's drain (vcap, 0.6 … 0.9 V) is below
-its gate minus V_T, so it conducts in triode and dn follows vcap within a few mV. dn therefore moves by
-0.05 … 0.52 V between the halves, and M_TAIL's long L keeps its current within 2 % of itself. Only the
-q-low value sets the period, because with q high the down current goes to vdd.
+sits one V_SG of a switch above ground in both halves (0.97 … 1.21 V) and moves by only 3.5 … 5.9 mV, so
+M_LD2 sees the same V_SD in both halves. At the top of the ramp M_UPON has up − x_hi across it, least
+where up is lowest: 64 mV at ff 85 °C, 0.5 V, and 0.13 … 0.29 V at the other points (up at mid-ramp, x
+with q high). When M_UPON runs short of V_SD, up follows vcap, which M_LD2, still saturated, does not
+notice. The down side is not symmetric. With q high M_DNOFF is a source follower that holds dn one V_GS
+below vdd, but with q low M_DNON's drain (vcap, 0.6 … 0.9 V) is below its gate minus V_T, so it conducts
+in triode and dn follows vcap within a few mV. dn therefore moves by 0.04 … 0.50 V between the halves,
+and M_TAIL's current changes by 0.3 … 3.3 % with it (most at ff 85 °C, 0.5 V). Only the q-low value sets
+the period, because with q high the down current goes to vdd.
 
 ### Hand calculation
 
-- Currents: I_dn = I_VI·(W/L)_TAIL/(W/L)_SINK and I_up = I_VI·((W/L)_REF/(W/L)_SINK)·((W·m/L)_LD2/(W·m/L)_LD1),
-  both 1:1. The copies run at larger V_DS than M_SINK (0.35 V): M_TAIL at vcap with q low, M_REF at d1.
-  Channel-length modulation puts both 0.4 … 4 % above I_VI, by nearly the same amount, so the duty
-  stays at 49.6 … 50.7 % (table).
+- Currents: I_dn = I_VI·(W/L)_TAIL/(W/L)_SINK and I_up =
+  I_VI·((W/L)_REF/(W/L)_SINK)·((W·m/L)_LD2/(W·m/L)_LD1), both 1:1. The copies do not run at M_SINK's V_DS
+  (0.35 V). M_TAIL sits at vcap with q low, so channel-length modulation puts I_dn 1.7 … 4.3 % above
+  I_VI. M_REF sits at d1, one V_SG of the pfet diode below vdd, and the narrow, long M_LD1 (W=1.07
+  L=14.63 µm) needs 1.04 … 1.43 V, so d1 ranges from 0.19 V (ss −40 °C, 1.3 V) to 0.94 V (ff 85 °C, 0.5
+  V). I_ref is therefore 1.7 % below I_VI at ss −40 °C, 1.3 V and up to 4.2 % above it at ff 85 °C, 0.5
+  V, and M_LD2, at a smaller V_SD than its diode, passes 0.1 … 0.7 % less than I_ref. I_up ends 2.4 %
+  below to 4.2 % above I_VI, and I_dn/(I_up + I_dn) is 49.66 … 51.16 % (table), highest at ss −40 °C, 1.3
+  V, where the two errors part most.
 - Up current's path: vdd, M_LD2, up, then M_UPON into vcap (q high) or M_UPOFF into vss (q low).
 - Supply: M_LD1 carries I_ref all the time, M_LD2 carries I_up all the time, and M_DNOFF draws I_dn from
-  vdd only while q is high (with q low the down current comes out of C_T). The cell therefore draws
-  I_ref + I_up + I_dn/2 = 2.5·I on average; the table gives 2.51 … 2.60·I_VI.
-- Duty: t_high = C·W/I_up and t_low = C·W/I_dn, so duty = I_dn/(I_up + I_dn). M_SINK's own error is common
-  to both currents and drops out.
+  vdd only while q is high (with q low the down current comes out of C_T). The cell therefore draws I_ref
+  + I_up + I_dn/2 = 2.5·I on average, and the table gives 2.48 … 2.61·I_VI.
+- Duty: t_high = C·W/I_up and t_low = C·W/I_dn, so duty = I_dn/(I_up + I_dn). M_SINK's own error is
+  common to both currents and drops out.
 
-What is left of the duty error is the mismatch of M_TAIL against M_REF and of M_LD2 against M_LD1:
-duty − 50 % = (ε_dn − ε_up)/4 with ε_dn − ε_up = ε(M_TAIL : M_REF) − ε(M_LD2 : M_LD1). Each pair's σ(ΔI/I)
-is (gm/I_D)·A_VT/√(W·L·m), and we take A_VT ≈ 5.9 mV·µm for both kinds, with gm/I_D from the op table:
+What is left of the duty error is the mismatch of M_TAIL against M_REF and of M_LD2 against M_LD1: duty −
+50 % = (ε_dn − ε_up)/4 with ε_dn − ε_up = ε(M_TAIL : M_REF) − ε(M_LD2 : M_LD1). Each pair's σ(ΔI/I) is
+(gm/I_D)·A_VT/√(W·L·m), and we take A_VT ≈ 5.9 mV·µm for both kinds, with gm/I_D from the op table:
 
-<!-- (stand-in sizes: to be re-run on the committed cells) -->
 | pair | √(W·L·m) | σ(ΔV_T) | gm/I_D at 0.5 / 1.3 V (tt) | σ(ΔI/I) at 0.5 / 1.3 V |
 |---|---|---|---|---|
-| M_TAIL : M_REF (2/13.0 µm) | 5.10 µm | 1.16 mV | 20.5 / 13.3 /V | 2.4 / 1.5 % |
-| M_LD2 : M_LD1 (3.76/11.49 µm × 4) | 13.1 µm | 0.45 mV | 17.1 / 15.0 /V | 0.77 / 0.68 % |
+| M_TAIL : M_REF (2/4.60 µm) | 3.03 µm | 1.95 mV | 21.0 / 14.3 /V | 4.1 / 2.8 % |
+| M_LD2 : M_LD1 (1.07/14.63 µm × 2) | 5.59 µm | 1.06 mV | 10.7 / 4.8 /V | 1.13 / 0.51 % |
 
-So σ(duty) = √(2.4² + 0.77²)/4 = 0.63 point at 0.5 V and 0.42 point at 1.3 V. The nfet pair dominates,
-and its gm/I_D, higher at low current, makes 0.5 V the worse end. The rows duty_mc_min and duty_mc_max
+So σ(duty) = √(4.1² + 1.13²)/4 = 1.06 points at 0.5 V and √(2.8² + 0.51²)/4 = 0.71 point at 1.3 V. The
+nfet pair dominates, and its gm/I_D, higher at low current, makes 0.5 V the worse end. The pfet mirror
+runs in strong inversion at 1.3 V (gm/I_D 4.8 /V) and adds little. The rows duty_mc_min and duty_mc_max
 (benches/mismatch.sp, 30 samples) are the check.
 
 ### Operating point and headroom
 
-Every current source stays saturated at both corners: M_TAIL at V_DS = vcap ≥ 0.61 V with q low (the
-lower threshold), M_REF at d1 ≥ 0.44 V (ss −40 °C, 1.3 V), M_LD2 at V_SD ≥ 0.45 V, each against a
-V_DSsat of at most 0.17 V. M_DNON is a closed switch with at most 16 mV across it.
+Every current source stays saturated at the three points. The tightest is M_REF at ss −40 °C, 1.3 V,
+where d1 is 0.194 V against a V_DSsat of 0.093 V, because the pfet diode above it takes 1.43 V. M_LD2
+follows at the same point with V_SD 0.415 V against 0.282 V. M_TAIL sits at dn ≈ vcap with q low, at
+least x_lo (0.59 V) less M_DNON's drop, against a V_DSsat of at most 0.151 V. M_DNON is a closed switch
+with at most 28 mV across it (ss −40 °C, 1.3 V).
 
-<!-- (stand-in sizes: to be re-run on the committed cells) -->
 <!-- op table VCO_OTA -->
-| | ss −40 °C 1.62 V, 0.5 V | ss, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff, 1.3 V |
+Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit e595bd0 (ngspice 45, schematic).
+
+| | ss -40 °C 1.62 V, 0.5 V | ss -40 °C 1.62 V, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt 27 °C 1.8 V, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff 85 °C 1.98 V, 1.3 V |
 |---|---|---|---|---|---|---|
-| I_ref, M_REF (µA) | 0.0458 | 0.2869 | 0.0537 | 0.3336 | 0.0645 | 0.3955 |
-| I_up, q high (µA) | 0.0456 | 0.2870 | 0.0537 | 0.3344 | 0.0648 | 0.3967 |
-| I_up, q low (µA) | 0.0458 | 0.2841 | 0.0538 | 0.3300 | 0.0646 | 0.3912 |
-| I_dn, q high (µA) | 0.0470 | 0.2911 | 0.0544 | 0.3365 | 0.0650 | 0.3976 |
-| I_dn, q low (µA) | 0.0468 | 0.2901 | 0.0537 | 0.3324 | 0.0637 | 0.3906 |
-| I_up/I_VI − 1, q high (%) | 0.85 | 0.44 | 2.90 | 1.54 | 4.16 | 2.12 |
-| I_dn/I_VI − 1, q low (%) | 3.60 | 1.52 | 2.92 | 0.92 | 2.39 | 0.55 |
-| I_dn/(I_up + I_dn) (%) | 50.67 | 50.27 | 50.00 | 49.85 | 49.57 | 49.61 |
-| charge-pump supply (µA) | 0.1154 | 0.7178 | 0.1347 | 0.8314 | 0.1613 | 0.9839 |
-| same, over I_VI | 2.552 | 2.512 | 2.582 | 2.525 | 2.593 | 2.533 |
-| gm/I_D of M_TAIL (1/V) | 24.5 | 16.0 | 20.5 | 13.3 | 17.5 | 11.3 |
-| gm/I_D of M_LD2 (1/V) | 21.7 | 18.8 | 17.1 | 15.0 | 15.0 | 12.8 |
-| d1, q high (V) | 0.5242 | 0.4357 | 0.8324 | 0.7212 | 1.1181 | 0.9901 |
-| d1, q low (V) | 0.5240 | 0.4362 | 0.8323 | 0.7221 | 1.1183 | 0.9912 |
-| up, q high (V) | 1.0959 | 1.1675 | 1.0003 | 1.0893 | 0.9252 | 1.0259 |
-| up, q low (V) | 1.0924 | 1.1634 | 0.9957 | 1.0839 | 0.9192 | 1.0197 |
-| dn, q high (V) | 0.854 | 0.796 | 1.077 | 1.010 | 1.289 | 1.212 |
-| dn, q low (V) | 0.761 | 0.748 | 0.768 | 0.764 | 0.766 | 0.763 |
-| M_TAIL V_DSsat (V) | 0.050 | 0.099 | 0.066 | 0.130 | 0.082 | 0.163 |
-| M_REF V_DS = d1 (V) | 0.524 | 0.436 | 0.832 | 0.721 | 1.118 | 0.990 |
-| M_LD1 V_SD (V) | 1.096 | 1.184 | 0.968 | 1.079 | 0.862 | 0.990 |
-| M_LD2 V_SD, q high (V) | 0.524 | 0.452 | 0.800 | 0.711 | 1.055 | 0.954 |
-| M_LD2 V_DSsat (V) | 0.043 | 0.075 | 0.054 | 0.092 | 0.064 | 0.108 |
-| M_UPON V_SD, q high (V) | 0.330 | 0.403 | 0.231 | 0.321 | 0.159 | 0.261 |
-| M_UPON V_SD at the upper threshold, up − x_hi (V) | 0.185 | 0.259 | 0.085 | 0.177 | 0.015 | 0.119 |
-| M_UPOFF V_SD, q low (V) | 1.092 | 1.163 | 0.996 | 1.084 | 0.919 | 1.020 |
-| M_DNOFF V_DS, q high (V) | 0.766 | 0.824 | 0.723 | 0.790 | 0.691 | 0.768 |
-| M_DNON V_DS, q low (mV) | 2.8 | 15.0 | 0.5 | 3.4 | 0.4 | 1.9 |
+| I_ref, M_REF (µA) | 0.1078 | 0.6644 | 0.1273 | 0.7814 | 0.1537 | 0.9305 |
+| I_up, q high (µA) | 0.1072 | 0.6597 | 0.1270 | 0.7795 | 0.1536 | 0.9296 |
+| I_up, q low (µA) | 0.1072 | 0.6590 | 0.1269 | 0.7780 | 0.1534 | 0.9271 |
+| I_dn, q high (µA) | 0.1126 | 0.6933 | 0.1308 | 0.8018 | 0.1566 | 0.9488 |
+| I_dn, q low (µA) | 0.1117 | 0.6911 | 0.1279 | 0.7926 | 0.1516 | 0.9324 |
+| I_up/I_VI − 1, q high (%) | 0.03 | -2.36 | 2.65 | 0.25 | 4.18 | 1.39 |
+| I_dn/I_VI − 1, q low (%) | 4.25 | 2.28 | 3.37 | 1.94 | 2.78 | 1.69 |
+| I_dn/(I_up + I_dn) (%) | 51.03 | 51.16 | 50.18 | 50.42 | 49.66 | 50.07 |
+| charge-pump supply (µA) | 0.2723 | 1.6770 | 0.3197 | 1.9626 | 0.3846 | 2.3311 |
+| same, over I_VI | 2.541 | 2.482 | 2.584 | 2.524 | 2.608 | 2.542 |
+| gm/I_D of M_TAIL (1/V) | 25.3 | 17.2 | 21.0 | 14.3 | 18.0 | 12.2 |
+| gm/I_D of M_LD2 (1/V) | 13.3 | 5.8 | 10.7 | 4.8 | 8.9 | 4.0 |
+| d1, q high (V) | 0.4024 | 0.1944 | 0.6838 | 0.4270 | 0.9447 | 0.6418 |
+| d1, q low (V) | 0.4024 | 0.1946 | 0.6839 | 0.4274 | 0.9449 | 0.6424 |
+| up, q high (V) | 1.1283 | 1.2053 | 1.0411 | 1.1363 | 0.9717 | 1.0808 |
+| up, q low (V) | 1.1248 | 1.2015 | 1.0367 | 1.1314 | 0.9663 | 1.0749 |
+| dn, q high (V) | 0.827 | 0.764 | 1.046 | 0.973 | 1.252 | 1.171 |
+| dn, q low (V) | 0.749 | 0.728 | 0.755 | 0.750 | 0.753 | 0.751 |
+| M_TAIL V_DSsat (V) | 0.049 | 0.093 | 0.064 | 0.122 | 0.078 | 0.151 |
+| M_REF V_DSsat (V) | 0.049 | 0.093 | 0.064 | 0.122 | 0.078 | 0.151 |
+| M_LD1 V_SD (V) | 1.218 | 1.426 | 1.116 | 1.373 | 1.035 | 1.338 |
+| M_LD2 V_SD, q high (V) | 0.492 | 0.415 | 0.759 | 0.664 | 1.008 | 0.899 |
+| M_LD2 V_DSsat (V) | 0.123 | 0.282 | 0.153 | 0.351 | 0.184 | 0.419 |
+| M_UPON V_SD, q high (V) | 0.372 | 0.449 | 0.284 | 0.378 | 0.217 | 0.325 |
+| M_UPOFF V_SD, q low (V) | 1.125 | 1.201 | 1.037 | 1.131 | 0.966 | 1.075 |
+| M_DNOFF V_DS, q high (V) | 0.793 | 0.856 | 0.754 | 0.827 | 0.728 | 0.809 |
+| M_DNON V_DS, q low (mV) | 5.4 | 27.7 | 1.1 | 6.6 | 0.8 | 5.0 |
 
 ## Comparator (vco_cmp)
 
 ### How it works
 
-The divider R_HYS1 (vmid to x) and R_HYS2 (x to vsw) puts x at vmid + (vsw − vmid)·R_HYS1/(R_HYS1 + R_HYS2),
-with vsw = vhi (q high) or vlo (q low) passed by transmission gates from the ladder. The input stage is
-an nfet pair, M_INP on x and M_INN on vcap, on the tail M_CTAIL (cmp_tail_m unit sinks on vbn). Its loads
-are pfet diodes, M_LDP on dp and M_LDN on dn (W=1 L=1), and a bleed sink on each (M_BLP, M_BLN, one unit
-on vbn) keeps both diodes conducting.
+The divider R_HYS1 (vmid to x) and R_HYS2 (x to vsw) puts x at vmid + (vsw − vmid)·R_HYS1/(R_HYS1 +
+R_HYS2). vsw is vhi while q is high and vlo while q is low, each passed from the ladder by a transmission
+gate of an nfet (W=1 L=0.15) and a pfet_01v8_lvt (W=0.5 L=0.35), M_SWHN and M_SWHP for vhi and M_SWLN and
+M_SWLP for vlo. The pfets are lvt because a standard pfet passing vhi (about 1 V) is barely on at 1.62 V
+and −40 °C.
+
+The input stage is an nfet_01v8_lvt pair, M_INP on x and M_INN on vcap (W = cmp_pair_w, L=1), on the tail
+M_CTAIL (cmp_tail_m unit sinks on vbn). Its loads are pfet diodes, M_LDP on dp and M_LDN on dn (W=1 L=1),
+and a bleed sink on each (M_BLP, M_BLN, one unit on vbn) keeps both diodes conducting.
 
 The output stage copies the two diode currents k = cmp_out_m times: M_OUTA (gate dp) into the nfet diode
 M_MRA (node na), whose twin M_MRB pulls o2 down, and M_OUTB (gate dn) pulls o2 up. The inverters
-M_I2P/M_I2N and M_I3P/M_I3N make q and qb. When vcap rises above x, M_INN takes the tail, dn falls, M_OUTB
-pushes harder while M_MRB lets go, o2 rises and q falls; x then steps down to x_lo, which overdrives the
-pair the other way (regeneration through the divider).
+M_I2P/M_I2N and M_I3P/M_I3N make q and qb. When vcap rises above x, M_INN takes the tail, dn falls,
+M_OUTB pushes harder while M_MRB lets go, o2 rises and q falls. x then steps down to x_lo, which
+overdrives the pair the other way (regeneration through the divider).
+
+A hold pulls o2 low for a pulse after q rises. While the threshold switches change over they kick x, and
+on a slow o2 the kick could turn q back and give a double edge on fout (*Review table*, section "Review
+of the transition change", finding T2). Three devices in series run from o2 to vss: M_FB (gate q), M_FB2
+(gate qdb) and M_FBS (two unit sinks on vbn, which carry the hold current). qdb is a delayed complement
+of q from a starved inverter, M_DLP and M_DLN with one unit sink M_DLS on vbn below M_DLN, and the gate
+of M_FB2 is its load. While q is low, qdb sits at vdd. When q rises, M_FB turns on at once and the two
+sinks hold o2 down, while M_DLS discharges M_FB2's gate at one unit current. Once qdb has fallen through
+M_FB2's threshold the hold is off, long before vcap reaches x_hi, so the upper decision never has to
+overcome it. A hold without M_FB2 stayed on for the whole q-high half and held off the upper decision
+(finding T12 of the same section).
 
 ### Hand calculation
 
+The sizes are those of the committed cell (cmp_pair_w 3.67 µm, cmp_tail_m 4, cmp_out_m 2, r_hys1_l
+147.127 µm, r_hys2_l 60.663 µm), and the simulated figures are from the op table below.
+
+- Thresholds: R_HYS1/(R_HYS1 + R_HYS2) = 147.07/207.67 = 0.708, so x sits 71 % of the way from vmid to
+  vsw. The divider (1.53 MΩ at tt) loads the ladder, and the table gives x_hi = 0.906 … 0.912 V and x_lo
+  = 0.591 … 0.596 V, a window of 0.315 … 0.317 V.
 - Diodes with bleed: with the tail wholly on one side, the other diode still carries the bleed, so dp and
-  dn stay one V_SG below vdd and swing only between V_SG at I_tail + I_bleed and at I_bleed: 77 … 102 mV
-  (table, dn − dp with q high). Without the bleed, the far side's diode would carry only the off input's leakage, its node
-  would rise toward vdd, and the next decision would first have to pull it back down. The diodes are
-  low-impedance nodes (1/gm ≈ 145 kΩ with about 15 fF), so the input stage has no memory and passes
-  gm·(vcap − x) straight to the output stage.
-- o2 rests at a rail. With q high (vcap below x) the tail is on dp's side: M_OUTA carries
-  k·(I_tail + I_bleed), so M_MRB could sink that much, while M_OUTB sources only k·I_bleed; o2 sits 20 …
-  33 mV above vss with M_MRB in triode. With q low it is the mirror image and o2 sits 29 … 43 mV below
-  vdd.
+  dn stay one V_SG below vdd and swing only between V_SG at I_tail + I_bleed and at I_bleed: 98 … 131 mV
+  (table, dn − dp with q high). Without the bleed, the far side's diode would carry only the off input's
+  leakage, its node would rise toward vdd, and the next decision would first have to pull it back down.
+  The diodes are low-impedance nodes, so the input stage has no memory and passes gm·(vcap − x) straight
+  to the output stage.
+- o2 rests at a rail. With q high (vcap below x) the tail is on dp's side: M_OUTA carries k·(I_tail +
+  I_bleed), so M_MRB could sink that much, while M_OUTB sources only k·I_bleed. By mid-ramp the hold is
+  over (M_FBS carries nothing) and o2 sits 16 … 26 mV above vss with M_MRB in triode. With q low it is
+  the mirror image and o2 sits 22 … 35 mV below vdd.
 - Delay while o2 tracks the ramp: near the crossing both output devices are saturated, the input stage
   delivers G = k·gm_1 (gm_1 of one input device at I_tail/2) into r_o2 = 1/(gds_OUTB + gds_MRB) in
-  parallel with C_o2. For a ramp of slope s, o2 follows its static curve one time constant late,
-  t_d = r_o2·C_o2, provided it has left its rail before the crossing (G·r_o2·s·r_o2·C_o2 below the
-  distance from the rail to the inverter's trip, about VDD/2). On a fast ramp o2 is still on its rail and
-  has to integrate, t_d = √(2·C_o2·(VDD/2)/(G·s)); the shorter of the two holds. C_o2 is the inverter's
-  gates (M_I2P, M_I2N) and the drains of M_OUTB and M_MRB (junction and overlap); the inverter's
-  gate-drain overlap adds its Miller share near the trip, where the inverter's gain reaches about 12.
+  parallel with C_o2. For a ramp of slope s, o2 follows its static curve one time constant late, t_d =
+  r_o2·C_o2, provided it has left its rail before the crossing (G·r_o2·s·r_o2·C_o2 below the distance
+  from the rail to the inverter's trip, about VDD/2). On a fast ramp o2 is still on its rail and has to
+  integrate, t_d = √(2·C_o2·(VDD/2)/(G·s)). The shorter of the two holds. C_o2 is the inverter's gates
+  (M_I2P, M_I2N) and the drains of M_OUTB, M_MRB and M_FB (junction and overlap). The inverter's
+  gate-drain overlap adds its Miller share near the trip, where the inverter's gain is about 12 (11.7 in
+  the stand-in estimate below), and M_FB's gate-drain overlap from o2 to q counts the same way. The hold
+  itself is off at both decisions: M_FB is off before q rises, and qdb is down before q falls.
+- Hold length: qdb falls at one unit current (0.23 µA at tt) from vdd to below M_FB2's threshold. Its
+  load is M_FB2's 4 µm² of gate at about 8.3 fF/µm² (the kit's oxide of 4.15 nm) plus the drains of M_DLP
+  and M_DLN, about 35 fF, so down to 0.5 V the hold lasts about 35 fF · 1.3 V / 0.23 µA = 0.2 µs at tt.
+  The review measured 116 … 251 ns from q rising through VDD/2 to qdb falling through 0.5 V, longest at
+  1.98 V, against a shortest q-high time of 1751 ns (*Review table*, section "Review of the pulse hold",
+  finding H1). Those runs were made on the sized cells of that review, not on the committed ones, but the
+  hold's devices are fixed in the template and no sizing variable acts on them. While it lasts, the two
+  sinks carry up to 0.45 … 0.67 µA (table, greatest in the period).
 - Static offset: the trip (q at VDD/2) lies a few mV from x because M_OUTB and M_MRB see other V_DS than
-  the devices they copy. The offset is nearly the same at both thresholds (2.7 and 3.7 mV in the
+  the devices they copy. The offset is nearly the same at both thresholds (2.7 and 3.7 mV in the stand-in
   estimate below), so it shifts x_hi and x_lo together: it lengthens one delay and shortens the other,
   and only the difference between the two offsets reaches the period.
-- Supply current: the tail and both bleeds always flow through the diodes. In each half one output
-  branch carries k·(I_tail + I_bleed) from vdd and the other k·I_bleed, and M_MRB, on its rail, passes
-  what M_OUTB gives it or M_OUTB what M_MRB takes, so over a period the cell draws
-  I_tail + 2·I_bleed + k·(I_tail/2 + 2·I_bleed). The table shows this within 0.2 % (ss), 4 % (tt) and
-  7 % (ff). The inverter M_I2P/M_I2N adds its crowbar current, because o2 crosses its threshold slowly
-  (10 … 14 mV/ns at tt): 0.29 µA at tt, 1.3 V and 0.85 µA at ff 85 °C, 1.3 V, growing with f.
+- Supply current: the tail and both bleeds always flow through the diodes. In each half one output branch
+  carries k·(I_tail + I_bleed) from vdd and the other k·I_bleed, and M_MRB, on its rail, passes what
+  M_OUTB gives it or M_OUTB what M_MRB takes, so over a period the cell draws I_tail + 2·I_bleed +
+  k·(I_tail/2 + 2·I_bleed), 3.00 µA at tt. The table is 5.0 … 7.2 % above this. The mid-ramp currents of
+  the table account for 1.2 … 3.3 %, because the output devices run at other V_DS than the devices they
+  copy (M_OUTB with q low carries 0.544 µA at tt against k·I_bleed = 0.436 µA). The other 3.5 … 4.3 % is
+  drawn away from the mid-ramp samples and is not broken down here. The inverter M_I2P/M_I2N adds its
+  crowbar current, because o2 crosses its threshold slowly: 0.27 µA at tt, 1.3 V and 0.85 µA at ff 85 °C,
+  1.3 V, growing with f.
 
 ### Operating point and headroom
 
-The input stage's tail is the tight spot. Its node ctail sits one V_GS of the conducting input below
-the higher of vcap and x, so it is lowest at the lower threshold, where vcap and x both sit at
-x_lo ≈ 0.61 V. There M_CTAIL falls out of saturation at every corner of the stand-in run: V_DS 12 mV at
-ss −40 °C (V_DSsat 76 mV), where the tail drops from 0.54 to 0.13 µA, 41 … 44 mV at tt and 75 … 81 mV at
-ff. The lower threshold is then decided by a quarter of the tail at ss −40 °C, which slows t_dr there.
-A lower threshold nearer vmid or a wider input pair (a smaller V_GS) restores the margin.
+The input stage's tail is the tight spot. Its node ctail sits one V_GS of the conducting input below the
+higher of vcap and x, so it is lowest at the lower threshold, where vcap and x both sit at x_lo ≈ 0.59 V.
+A standard-Vt pair there left M_CTAIL in triode and the tail at a fraction of its current at −40 °C
+(ctail 20 … 30 mV at ss and ss_lowrc, the tail down from 0.89 to 0.34 µA, *Review table*, section "Review
+of the transition change", finding T1), and that is why the pair is lvt. With the lvt pair M_CTAIL's V_DS
+at the lower threshold is 75 mV against a V_DSsat of 76 mV at ss −40 °C (74 against 75 mV at 1.3 V). That
+is the comparator's tightest point: the tail sits at the edge of saturation and carries 0.645 … 0.652 µA,
+87 … 88 % of its mid-ramp value. At tt the margin is 38 … 39 mV and at ff 68 … 72 mV, where the tail
+stays within 5 % of its mid-ramp value.
 
-<!-- (stand-in sizes: to be re-run on the committed cells) -->
+The input that carries the tail with q high, M_INP, has 98 … 99 mV across it at ss −40 °C, because dp
+sits one diode V_SG (1.21 V) below vdd. That is about five thermal voltages at −40 °C, enough for a
+device near weak inversion, though the bench does not report its V_DSsat. At the other points it has 0.32
+V or more, and M_INN with q low 0.23 V or more.
+
+In the review's runs qdb overshoots vdd by up to 0.38 V for at most 6.4 ns after each rise of q at 1.98
+V, from the coupling of q through M_DLP. The overshoot on M_FB2's gate has not been checked against the
+kit's voltage ratings (*Review table*, section "Review of the pulse hold", finding H6).
+
 <!-- op table VCO_CMP -->
-| | ss −40 °C 1.62 V, 0.5 V | ss, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff, 1.3 V |
+Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit e595bd0 (ngspice 45, schematic).
+
+| | ss -40 °C 1.62 V, 0.5 V | ss -40 °C 1.62 V, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt 27 °C 1.8 V, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff 85 °C 1.98 V, 1.3 V |
 |---|---|---|---|---|---|---|
-| tail, mid-ramp (µA) | 0.544 | 0.544 | 0.628 | 0.628 | 0.740 | 0.740 |
-| tail, at the lower threshold (µA) | 0.136 | 0.131 | 0.385 | 0.371 | 0.584 | 0.572 |
-| one bleed (µA) | 0.188 | 0.188 | 0.218 | 0.218 | 0.258 | 0.259 |
-| M_LDP, q high: tail side (µA) | 0.717 | 0.716 | 0.820 | 0.818 | 0.952 | 0.951 |
-| M_LDP, q low: bleed side (µA) | 0.198 | 0.195 | 0.238 | 0.235 | 0.293 | 0.290 |
-| M_OUTA, q high (µA) | 1.424 | 1.423 | 1.641 | 1.637 | 1.915 | 1.913 |
-| M_OUTB, q high (µA) | 0.408 | 0.408 | 0.492 | 0.494 | 0.615 | 0.617 |
-| M_OUTA, q low (µA) | 0.395 | 0.390 | 0.477 | 0.472 | 0.591 | 0.586 |
-| M_OUTB, q low (µA) | 0.457 | 0.451 | 0.557 | 0.551 | 0.693 | 0.687 |
-| diodes and output stage, average (µA) | 2.216 | 2.213 | 2.670 | 2.679 | 3.216 | 3.232 |
-| tail + 2 bleed + k(tail/2 + 2 bleed), k = 2 (µA) | 2.217 | 2.217 | 2.566 | 2.566 | 3.030 | 3.031 |
-| inverter M_I2P/M_I2N, average (µA) | 0.005 | 0.015 | 0.104 | 0.286 | 0.536 | 0.847 |
-| x, q high (V) | 0.9105 | 0.9085 | 0.9153 | 0.9120 | 0.9105 | 0.9066 |
-| x, q low (V) | 0.6154 | 0.6154 | 0.6142 | 0.6146 | 0.6107 | 0.6117 |
-| dp, q high: tail side (V) | 0.432 | 0.432 | 0.720 | 0.720 | 0.992 | 0.992 |
-| dn, q high: bleed side (V) | 0.509 | 0.509 | 0.812 | 0.812 | 1.094 | 1.094 |
-| na, q high (V) | 0.752 | 0.752 | 0.697 | 0.697 | 0.654 | 0.654 |
-| na, q low (V) | 0.685 | 0.685 | 0.621 | 0.620 | 0.572 | 0.571 |
-| o2, q high (V) | 0.020 | 0.020 | 0.026 | 0.026 | 0.032 | 0.033 |
-| vdd − o2, q low (V) | 0.029 | 0.029 | 0.035 | 0.035 | 0.043 | 0.043 |
-| M_CTAIL V_DS, mid-ramp q high (V) | 0.178 | 0.177 | 0.239 | 0.236 | 0.278 | 0.275 |
-| M_CTAIL V_DS, mid-ramp q low (V) | 0.065 | 0.065 | 0.120 | 0.120 | 0.160 | 0.160 |
-| M_CTAIL V_DS, at the upper threshold (V) | 0.203 | 0.204 | 0.267 | 0.267 | 0.308 | 0.309 |
-| M_CTAIL V_DS, at the lower threshold (V) | 0.012 | 0.011 | 0.043 | 0.041 | 0.076 | 0.075 |
-| M_CTAIL V_DSsat (V) | 0.076 | 0.076 | 0.095 | 0.095 | 0.114 | 0.114 |
-| M_INP V_DS, q high (V) | 0.253 | 0.255 | 0.482 | 0.484 | 0.714 | 0.717 |
-| M_INN V_DS, q low (V) | 0.375 | 0.376 | 0.603 | 0.604 | 0.833 | 0.834 |
-| M_LDP V_SD, q high (V) | 1.188 | 1.188 | 1.080 | 1.080 | 0.988 | 0.988 |
+| tail, mid-ramp (µA) | 0.739 | 0.739 | 0.849 | 0.848 | 0.998 | 0.998 |
+| tail, at the lower threshold (µA) | 0.652 | 0.645 | 0.816 | 0.806 | 1.044 | 0.966 |
+| one bleed (µA) | 0.188 | 0.188 | 0.218 | 0.218 | 0.259 | 0.259 |
+| hold sink M_FBS, q high (µA) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
+| hold sink M_FBS, greatest in the period (µA) | 0.451 | 0.448 | 0.579 | 0.553 | 0.662 | 0.666 |
+| M_LDP, q high (µA) | 0.920 | 0.919 | 1.050 | 1.049 | 1.220 | 1.217 |
+| M_LDP, q low (µA) | 0.193 | 0.192 | 0.232 | 0.230 | 0.286 | 0.283 |
+| M_OUTA, q high (µA) | 1.828 | 1.826 | 2.099 | 2.096 | 2.452 | 2.446 |
+| M_OUTB, q high (µA) | 0.391 | 0.390 | 0.473 | 0.473 | 0.595 | 0.597 |
+| M_OUTA, q low (µA) | 0.385 | 0.382 | 0.465 | 0.462 | 0.578 | 0.572 |
+| M_OUTB, q low (µA) | 0.447 | 0.444 | 0.544 | 0.540 | 0.679 | 0.672 |
+| diodes and output stage, average (µA) | 2.737 | 2.742 | 3.189 | 3.198 | 3.793 | 3.805 |
+| inverter M_I2P/M_I2N, average (µA) | 0.015 | 0.079 | 0.087 | 0.274 | 0.349 | 0.850 |
+| x, q high (V) | 0.9124 | 0.9121 | 0.9119 | 0.9113 | 0.9073 | 0.9058 |
+| x, q low (V) | 0.5964 | 0.5952 | 0.5952 | 0.5940 | 0.5918 | 0.5906 |
+| dp, q high (V) | 0.413 | 0.413 | 0.697 | 0.697 | 0.965 | 0.965 |
+| dn, q high (V) | 0.511 | 0.511 | 0.815 | 0.815 | 1.096 | 1.096 |
+| na, q high (V) | 0.767 | 0.767 | 0.715 | 0.715 | 0.675 | 0.675 |
+| na, q low (V) | 0.684 | 0.684 | 0.619 | 0.619 | 0.570 | 0.570 |
+| o2, q high (V) | 0.016 | 0.016 | 0.020 | 0.021 | 0.026 | 0.026 |
+| o2, q low (V) | 1.598 | 1.598 | 1.772 | 1.772 | 1.945 | 1.946 |
+| M_CTAIL V_DS, mid-ramp q high (V) | 0.314 | 0.314 | 0.375 | 0.375 | 0.421 | 0.419 |
+| M_CTAIL V_DS, mid-ramp q low (V) | 0.182 | 0.183 | 0.243 | 0.244 | 0.290 | 0.291 |
+| M_CTAIL V_DS, at the upper threshold (V) | 0.337 | 0.338 | 0.401 | 0.402 | 0.449 | 0.451 |
+| M_CTAIL V_DS, at the lower threshold (V) | 0.075 | 0.074 | 0.135 | 0.133 | 0.189 | 0.182 |
+| M_CTAIL V_DSsat, mid-ramp (V) | 0.076 | 0.076 | 0.095 | 0.095 | 0.114 | 0.114 |
+| M_CTAIL V_DSsat, at the lower threshold (V) | 0.076 | 0.075 | 0.096 | 0.095 | 0.117 | 0.114 |
+| M_INP V_DS, q high (V) | 0.098 | 0.099 | 0.322 | 0.322 | 0.544 | 0.546 |
+| M_INN V_DS, q low (V) | 0.232 | 0.231 | 0.455 | 0.454 | 0.676 | 0.674 |
+
+### Open points
+
+- The upper decision has no hold. When q falls, the threshold switches kick x up towards vcap, and at
+  the sizing run's failing point (ff −40 °C, VCTRL 0.5 V, 1.98 V) x came within 0.4 mV of vcap at a 1 ns
+  step and 5.5 mV above it at a 5 ns step, where q turned back for 3.5 ns. signoff's runs miss
+  supply_shift at ss and ff_highrc −40 °C and duty_mc_max in one sample by such an edge (*Review
+  table*, finding S1). A hold for a pulse after q falls, tried on a copy of the cell, made it worse, so
+  the kick on x itself has to shrink.
+- qdb overshoots vdd by up to 0.38 V for a few ns after each rise of q at 1.98 V (finding H6). It was
+  not checked against the kit's voltage ratings.
 
 ## Top cell (vco)
 
-C_T is c_t_m square cap_mim_m3_1 units of c_t_w (at most 30 µm, the kit's limit); 4 × 13.97 µm gives
-1.595 pF at tt. The buffer is two inverters, the last (W = 2/1 µm) driving the 50 fF counter input in
-under 1 ns.
+C_T is c_t_m square cap_mim_m3_1 units of side c_t_w (at most 30 µm, the kit's limit). The committed cell
+has 6 units of 21.81 µm. With 2.00 fF/µm² over (W + 0.15 µm)² a unit (the kit's continuous model at tt),
+C_T is 5.79 pF at tt. The buffer is two inverters, the last (W = 2/1 µm) driving the 50 fF counter input
+in under 1 ns.
 
-<!-- (stand-in sizes: to be re-run on the committed cells) -->
 <!-- op table TOP -->
-| | ss −40 °C 1.62 V, 0.5 V | ss, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff, 1.3 V |
+Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit e595bd0 (ngspice 45, schematic).
+
+| | ss -40 °C 1.62 V, 0.5 V | ss -40 °C 1.62 V, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt 27 °C 1.8 V, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff 85 °C 1.98 V, 1.3 V |
 |---|---|---|---|---|---|---|
-| f (kHz) | 43.3 | 259.5 | 55.6 | 330.6 | 75.9 | 441.9 |
-| duty of q (%) | 50.20 | 49.91 | 49.59 | 49.66 | 49.03 | 49.40 |
-| supply current (µA) | 3.34 | 3.97 | 4.04 | 4.81 | 5.39 | 6.55 |
-| vos (V) | 0.3490 | 0.3483 | 0.3484 | 0.3471 | 0.3464 | 0.3448 |
-| vlo, q low (V) | 0.5482 | 0.5484 | 0.5473 | 0.5475 | 0.5442 | 0.5453 |
-| vmid, q low (V) | 0.7352 | 0.7354 | 0.7340 | 0.7347 | 0.7297 | 0.7312 |
-| vhi, q high (V) | 0.9880 | 0.9863 | 0.9832 | 0.9798 | 0.9772 | 0.9731 |
+| f (kHz) | 26.4 | 157.4 | 34.6 | 204.8 | 47.2 | 274.3 |
+| duty of q (%) | 50.85 | 51.01 | 50.02 | 50.33 | 49.48 | 49.94 |
+| supply current (µA) | 4.01 | 5.43 | 4.69 | 6.40 | 5.92 | 8.14 |
+| vos (V) | 0.3490 | 0.3489 | 0.3484 | 0.3482 | 0.3464 | 0.3458 |
+| vlo, q low (V) | 0.5481 | 0.5472 | 0.5472 | 0.5461 | 0.5440 | 0.5431 |
+| vmid, q low (V) | 0.7129 | 0.7120 | 0.7117 | 0.7106 | 0.7075 | 0.7067 |
+| vhi, q high (V) | 0.9635 | 0.9631 | 0.9612 | 0.9606 | 0.9553 | 0.9537 |
 | vbn (V) | 0.682 | 0.682 | 0.628 | 0.628 | 0.585 | 0.585 |
 | V_SG on vbp (V) | 1.222 | 1.222 | 1.124 | 1.124 | 1.042 | 1.042 |
 
-The supply current is above the sum of the cells' static currents by the comparator's inverter crowbar
-and the switching of q, qb, fout and the pump's internal nodes; at ff 85 °C, 1.3 V this is about 1 µA.
-The per-period average moves by ±2 % from period to period at that corner, so the tune bench's figure
-(averaged over two periods with a 5 ns step) is the one the supply row judges.
+The frequency runs from 26.4 kHz (ss −40 °C 1.62 V, 0.5 V) to 274.3 kHz (ff 85 °C 1.98 V, 1.3 V). At tt,
+C_T alone with the window and the pump currents of the tables gives f0 = 1/(C·W·(1/I_up + 1/I_dn)) = 34.8
+kHz at 0.5 V and 214.0 kHz at 1.3 V. The table's f lies 0.5 % and 4.3 % below, and at 1.3 V the 0.21 µs a
+period left over is taken by the comparator's delays, the parasitics on vcap and the settling of the
+ramps, which this check does not separate. The spread over the corners follows f ∝ 1/(R_VI·C_T). ss (2300
+Ω/sq, 2.23 fF/µm², dW 0.245 µm) and ff (1700 Ω/sq, 1.77 fF/µm², dW 0.055 µm) give 0.773 and 1.341 times
+the tt value, 158.3 and 274.6 kHz at 1.3 V against 157.4 and 274.3 kHz in the table.
+
+The supply current runs from 4.0 µA (ss −40 °C 1.62 V, 0.5 V) to 8.1 µA (ff 85 °C 1.98 V, 1.3 V). Most of
+it is the comparator's diodes and output stage (2.7 … 3.8 µA) and the charge pump (2.5·I_VI, up to 2.3
+µA), and the comparator's inverter adds up to 0.85 µA at ff 85 °C, 1.3 V. I_VI itself comes from VCTRL,
+not from vdd. The op bench averages over one period. The supply row judges the tune bench's figure, which
+is averaged over two periods with a 5 ns step.
 
 ### Transitions at tt 27 °C, VCTRL = 1.3 V
 
-<!-- (stand-in sizes: to be re-run on the committed cells) -->
-One hand estimate of the transition figures, from the node capacitances and currents of ngspice
-operating points: the loop opened (the transmission gates replaced by vsw tied to vhi or vlo), vcap at
-the dc trip where q crosses VDD/2, stand-in sizes, tt 27 °C 1.8 V.
+This hand estimate and its comparison with benches/transition.sp were made on stand-in cells, not on the
+committed cells. The stand-in was the template of commit 6be66de, with a standard-Vt input pair and no
+regeneration hold, rendered with the sizes of commit 99d0e9c (r_vi_l 392.7, mir_l 13.0, ota_ld 3.76/11.49
+µm × 4, cmp_pair_w 1.17, cmp_tail_m 3, cmp_out_m 2, r_hys1_l 205.3, r_hys2_l 114.7, c_t_w 13.97 µm × 4,
+so C_T = 1.595 pF). Neither has been repeated on the committed cells. They are kept as the one check of
+the bench against a hand calculation.
+
+The estimate takes the node capacitances and currents from ngspice operating points of the stand-in cells
+at tt 27 °C 1.8 V, with the loop opened (the transmission gates replaced by vsw tied to vhi or vlo) and
+vcap at the dc trip where q crosses VDD/2.
 
 | quantity | upper threshold (t_df) | lower threshold (t_dr) |
 |---|---|---|
@@ -520,14 +608,14 @@ the dc trip where q crosses VDD/2, stand-in sizes, tt 27 °C 1.8 V.
 | G·r_o2·s·τ, against 0.86 … 0.89 V from the rail to the trip | 0.35 V: tracking | 0.34 V: tracking |
 | integrating form √(2·C_o2·0.88 V/(G·s)) | 45 ns | 56 ns |
 
-So t_df = τ + 2.67 mV/s = 20.0 + 12.8 = 32.8 ns and t_dr = τ − 3.68 mV/s = 24.7 − 17.8 = 6.9 ns (the
-trip lies above x, so the falling ramp reaches it before x). With x_hi − x_lo = 0.2972 V (op table),
-1/f0 = C·W·(1/I_up + 1/I_dn) = 2.857 µs, f0 = 350.0 kHz, and f = 1/(1/f0 + 2 · 39.7 ns) = 340.6 kHz,
-a loss 1 − f/f0 of 2.7 %. Counting the inverter's gate-drain overlap (0.20 fF) at its peak gain of 11.7
-raises C_o2 to 5.4 fF and τ to 34.9 and 43.1 ns, and gives t_df = 47.7 ns, t_dr = 25.3 ns and a loss of
-4.9 %. The two estimates bracket the bench.
+So t_df = τ + 2.67 mV/s = 20.0 + 12.8 = 32.8 ns and t_dr = τ − 3.68 mV/s = 24.7 − 17.8 = 6.9 ns (the trip
+lies above x, so the falling ramp reaches it before x). With x_hi − x_lo = 0.2972 V (op run of the same
+cells), 1/f0 = C·W·(1/I_up + 1/I_dn) = 2.857 µs, f0 = 350.0 kHz, and f = 1/(1/f0 + 2 · 39.7 ns) = 340.6
+kHz, a loss 1 − f/f0 of 2.7 %. Counting the inverter's gate-drain overlap (0.20 fF) at its peak gain of
+11.7 raises C_o2 to 5.4 fF and τ to 34.9 and 43.1 ns, and gives t_df = 47.7 ns, t_dr = 25.3 ns and a loss
+of 4.9 %. The two estimates bracket the bench.
 
-benches/transition.sp on the same cells at the same point (ngspice 45, working tree of 6be66de):
+benches/transition.sp on the same stand-in cells at the same point (ngspice 45, working tree of 6be66de):
 
 | figure | hand, C_o2 = 3.08 fF | hand, with the inverter's Miller share | transition.sp |
 |---|---|---|---|
@@ -537,21 +625,22 @@ benches/transition.sp on the same cells at the same point (ngspice 45, working t
 | f0 (kHz) | 350.0 | 350.0 | 349.5 |
 | loss 1 − f/f0 (%) | 2.7 | 4.9 | 5.47 |
 
-The sum t_dr + t_df, the figure that sets f, is within a factor of 1.5 either way. t_dr on its own is
-the difference of two terms of the same size, τ and the offset's share, and the first estimate misses
-it by a factor of 2.7. The bench's loss is larger than its own delays account for (2·58.6 ns of a
-2.86 µs period is 4.1 %; its f is 1.6 % below 1/(1/f0 + 2·(t_dr + t_df))). The ramps are not straight
-next to the edges: vcap steps at the edge where q rises, and the falling ramp runs up to 1.5 % slow
-for its first fifth (the kick on vgn). The mid-ramp slopes that define f0 see neither. In the bench's waveform o2 leaves its
-rail more than 100 ns before the crossing and the inverter switches 0.5 … 0.7 ns after o2 crosses its
-trip, as the tracking picture assumes.
+The sum t_dr + t_df, the figure that sets f, is within a factor of 1.5 either way. t_dr on its own is the
+difference of two terms of the same size, τ and the offset's share, and the first estimate misses it by a
+factor of 2.7. The bench's loss is larger than its own delays account for, because 2·58.6 ns of a 2.86 µs
+period is 4.1 %, and its f is 1.6 % below 1/(1/f0 + 2·(t_dr + t_df)). The ramps are not straight next to
+the edges: vcap steps at the edge where q rises, and the falling ramp runs up to 1.5 % slow for its first
+fifth (the kick on vgn). The mid-ramp slopes that define f0 see neither. In the bench's waveform o2
+leaves its rail more than 100 ns before the crossing and the inverter switches 0.5 … 0.7 ns after o2
+crosses its trip, as the tracking picture assumes.
 
 ## Load on VCTRL
 
-VCTRL drives R_VI into vx, which the error amplifier holds at V_os ≈ 0.35 V: the amplifier that drives
-VCTRL sees a resistor R_VI to a 0.35 V source, plus the resistor's capacitance to the substrate, and
-sinks (VCTRL − V_os)/R_VI. R_VI is in cells/vco_vi.spice; its lowest value is at the ff corner
-(R_sheet − 15 %).
+VCTRL drives R_VI into vx, which the error amplifier holds at V_os ≈ 0.35 V. The amplifier that drives
+VCTRL therefore sees R_VI of cells/vco_vi.spice to a source at about 0.35 V, plus the resistor's
+capacitance to the substrate, and supplies (VCTRL − V_os)/R_VI. With L = 165.975 µm, R_VI is 1.22 MΩ at
+tt (2000 Ω/sq, the formula of the V-to-I hand calculation). It is lowest at the ff corner (1700 Ω/sq),
+1.04 MΩ, where the amplifier supplies 0.92 µA at VCTRL = 1.3 V (VCO_VI op table, ff 85 °C).
 
 ## Layouts
 
@@ -561,4 +650,34 @@ ROW/schematic items) and stay open in signoff/pending.
 
 ## Where each row stands
 
-(lead: re-made from the CI run of the landing commit)
+`signoff run signoff/vco.toml` in `CI=true bash .ci/run` on a clean clone of commit a300fb6, whose cells
+are those of e595bd0 (SIGNOFF OPEN, exit 0). signoff judges the kit reading on the schematic at tt, ss
+and ff and at the crossings ss_lowrc and ff_highrc, each at −40, 27 and 85 °C. Every row stays open
+because the whole oscillator has no layout; two binding rows also miss on the schematic.
+
+| row | limit | worst on the schematic | where |
+|---|---|---|---|
+| supply_current | ≤ 10 µA | 7.89 µA | ff 85 °C |
+| f_at_vctrl_min | ≤ 60 kHz | 47.0 kHz | ff 85 °C |
+| f_at_vctrl_max | ≥ 140 kHz | 158.9 kHz | ss 27 °C |
+| linearity | ≤ 2 % | 0.61 % | ss_lowrc 85 °C |
+| duty_min | ≥ 45 % | 49.78 % | ff_highrc 85 °C |
+| duty_max | ≤ 55 % | 50.61 % | ss_lowrc −40 °C |
+| supply_shift | ≤ 3 % | 98.3 %: missed (54.1 % at ss −40 °C too, the other 13 points 0.47 … 2.28 %) | ff_highrc −40 °C |
+| duty_mc_min (30 samples, tt) | ≥ 45 % | 47.45 % | sample 11 |
+| duty_mc_max (30 samples, tt) | ≤ 55 % | 65.61 %: missed (the other 29 samples at most 51.2 %) | sample 12 |
+| startup | ≤ 200 µs | 105.3 µs | ss −40 °C |
+| area | ≤ 40 000 µm² | not measured: no layout of the whole oscillator | — |
+| mc_sigma (stretch) | ≤ 0.03 | 0.0455: not met | tt, 30 samples |
+| temp_drift (stretch) | ≤ 100 ppm/°C | not measured: no drift bench | — |
+| period_jitter (stretch) | ≤ 1000 ppm | not measured: no jitter bench | — |
+| own_transition_loss | ≤ 5 % | 5.10 %: missed; no figure at ss 85 °C, where the run stops with "timestep too small" during start-up | ss_lowrc 85 °C |
+
+The own rows at the crossings (−40 and 85 °C) are met except own_supply_shift, which is the 98.3 % above.
+The two misses of supply_shift and the one of duty_mc_max are each one extra edge of q at an upper
+decision (*Review table*, section "Found by the sizing run of ba1f4fa and its CI run", finding S1).
+The transition bench gives t_dr 10.9 … 22.0 ns and t_df 47.4 … 91.8 ns, and the time lost is 3.26 …
+5.10 % of the period at VCTRL = 1.3 V.
+
+In the silicon reading (the resistors' card slope restored, which signoff does not simulate) the sizing
+run of reports/size-vco.md found f_at_vctrl_max at 135.3 kHz at ss −40 °C, below its limit.
