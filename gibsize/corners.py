@@ -230,26 +230,24 @@ def spec_temps(limits_path):
 # --- the kit's files ----------------------------------------------------------
 
 
-def kit_lib(pdk_root=None):
-    """Path of the kit's combined sky130.lib.spice; CornerError when PDK_ROOT is unset or it is missing."""
+def _kit_file(relative, what, pdk_root=None):
     root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
     if not root:
-        raise CornerError("PDK_ROOT is not set: gibsize reads the corners' model files from the kit")
-    lib = Path(root) / KIT_DIR / LIB
-    if not lib.is_file():
-        raise CornerError(f"{lib}: the kit's model library is missing (PDK_ROOT={root})")
-    return lib
+        raise CornerError(f"PDK_ROOT is not set: gibsize reads the {what} from the kit")
+    path = Path(root) / KIT_DIR / relative
+    if not path.is_file():
+        raise CornerError(f"{path}: the kit's {what} is missing (PDK_ROOT={root})")
+    return path
+
+
+def kit_lib(pdk_root=None):
+    """Path of the kit's combined sky130.lib.spice; CornerError when PDK_ROOT is unset or it is missing."""
+    return _kit_file(LIB, "model library", pdk_root)
 
 
 def kit_spinit(pdk_root=None):
     """Path of the kit's ngspice init file (set ngbehavior=hsa ...); CornerError when it is missing."""
-    root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
-    if not root:
-        raise CornerError("PDK_ROOT is not set: gibsize reads the kit's ngspice init from the kit")
-    path = Path(root) / KIT_DIR / SPINIT
-    if not path.is_file():
-        raise CornerError(f"{path}: the kit's ngspice init is missing (PDK_ROOT={root})")
-    return path
+    return _kit_file(SPINIT, "ngspice init", pdk_root)
 
 
 def _section(lib, process):
