@@ -49,3 +49,4 @@ and mismatch benches (plan, section 7), not the rows, corners or samples. Not do
 | wall time of `.ci/run`, 8 cores | 741 s (install 2, setup 26, tests 88, views 1, lut 9, signoff 615) | same | 99d0e9c |
 | wall time of `.ci/run`, 8 cores | 1201 s (install 9, setup 33, tests 84, views 1, lut 11, signoff about 1060) | same, while up to four other ngspice processes ran on the machine | e595bd0 |
 | wall time of `.ci/run`, 8 cores | 1234 s (benches 124.7 core-minutes) | same, while up to six other ngspice processes ran on the machine | a300fb6 |
+| wall time of `.ci/run`, 8 cores | 1133 s (install 2, setup 26, tests 74, views 2, lut 10, signoff 1018; benches 110.6 core-minutes: tune 20.2, supply 37.4, startup 6.5, mismatch 30.0, transition 16.6) | same, with nothing else running | b672ee1 |
