@@ -428,19 +428,23 @@ probes are ngspice runs outside CI on the same cells.
      - on the cells of commit e595bd0, supply_shift
        reads 54.1 % at ss −40 °C and 98.3 % at ff_highrc −40 °C, and one of 30 mismatch samples gives a
        duty of 65.6 % (CI run of e595bd0). A probe of the sizing run's failing point (ff −40 °C, 34.1 %
-       in the sizer) found one runt edge at the upper decision: in one 5 ns step q falls, the threshold
+       in the sizer; ``ngspice -b`` on the supply deck as gibsize builds it, with q, o2, x and vcap
+       written out, at a 5 ns and a 1 ns step) found one runt edge at the upper decision: in one 5 ns
+       step q falls, the threshold
        switches kick x 5.5 mV above vcap and q turns back for 3.5 ns. At a 1 ns step that point is
        clean, but x comes within 0.4 mV of vcap, so the margin is thin. Nothing holds o2 after q falls
      - high
      - open. A hold for a pulse after q falls, mirrored from the one after q rises, made it worse on a
        copy of the cell (8 of 13 upper decisions bounce at a 1 ns step, transition loss 5.29 % against
-       5.10 % at ss_lowrc 85 °C): the kick on x itself has to shrink
+       5.10 % at ss_lowrc 85 °C, ``signoff sim signoff/vco.toml transition --corner ss_lowrc --at
+       temp=85 --schematic`` on the copy): the kick on x itself has to shrink
      - pending rows vco:spec:supply_shift/schematic, vco:spec:own_supply_shift/schematic and
        vco:spec:duty_mc_max/schematic, each with its figure; the supply and mismatch rows in CI
    * - **S2** the sizer and signoff read the same deck differently
      - signoff's runs load a .spiceinit with ``set ngbehavior=hsa``; gibsize's run folders have none.
        The supply bench at ff −40 °C on the cells of e595bd0 gives 34.1 % in the sizer's form and
-       1.05 % in signoff's, and ``ngbehavior=hsa`` alone turns the one into the other (probe outside CI)
+       1.05 % in signoff's (``signoff sim signoff/vco.toml supply --corner ff --at temp=-40
+       --schematic``), and ``ngbehavior=hsa`` alone turns the one into the other (probe outside CI)
      - high
      - every run of gibsize (run_deck and run_many) copies the kit's ngspice init
        (libs.tech/ngspice/spinit, the file signoff's runs use) into its run folder as .spiceinit, and

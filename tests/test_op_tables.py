@@ -27,8 +27,10 @@ def test_every_row_has_a_column_for_each_point_and_vctrl():
 
 def test_ratio_row_is_computed_from_its_own_vctrl():
     f = figures()
-    f.update({"vc0p5_ota_idd_ua": 0.25, "vc0p5_vi_i_vi_ua": 0.1, "vc1p3_ota_idd_ua": 1.0, "vc1p3_vi_i_vi_ua": 0.5})
-    row = next(line for line in op_tables.table("VCO_OTA", {POINT: f}).splitlines() if "same, over I_VI" in line)
+    f.update({"vc0p5_ota_idd_ua": 0.25, "vc0p5_vi_i_vi_ua": 0.1,
+              "vc1p3_ota_idd_ua": 1.0, "vc1p3_vi_i_vi_ua": 0.5})
+    lines = op_tables.table("VCO_OTA", {POINT: f}).splitlines()
+    row = next(line for line in lines if "same, over I_VI" in line)
     assert row == "| same, over I_VI | 2.500 | 2.000 |"
 
 

@@ -25,8 +25,8 @@ r_o2*C_o2 late, or from its rail, t_d = sqrt(2*C_o2*(VDD/2)/(k*gm*s)), whichever
 regeneration hold acts only for a pulse after q rises and is over before the next decision.  Supply
 current: the core's copies, the error amplifier's tail, the comparator's tail, bleeds and output
 stage, the charge pump's copies (M_LD1 and M_LD2 all the time, the down copy from vdd while q is
-high: 2.5 * I on average), and C*VDD*f of the switching nodes.  VCTRL's own current (I_VI) flows from the VCTRL source, not from
-vdd.
+high: 2.5 * I on average), and C*VDD*f of the switching nodes.  VCTRL's own current (I_VI) flows
+from the VCTRL source, not from vdd.
 """
 
 import math
