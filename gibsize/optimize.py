@@ -389,7 +389,7 @@ def size(spec, engine=None, workers=None, progress=sys.stderr):
     points = stage1(spec, model, stage1_rows, engine, counts["model_trials"], spec["seed"], study, progress)
     t1 = time.monotonic()
     cpu0 = _child_cpu()
-    stage2_rows = subset(rows, sources, {"tune", "supply", "startup", "area"})
+    stage2_rows = subset(rows, sources, set(STAGE2_BENCHES) | {"area"})
     stage2, tried, factors = [], set(), {f: 1.0 for f in CALIBRATED}
     ranked = points
     for k in range(counts["candidates"]):
@@ -462,9 +462,6 @@ def report(spec, out, path, command):
         + (f" (failing: {', '.join(v['failed'])})" if v["failed"] else "") + ".",
         "",
     ]
-    if spec.get("signoff_only_rows"):
-        lines += ["Judged by `signoff run` only, not in this run: "
-                  + ", ".join(f"{r['name']} ({r['figure']})" for r in spec["signoff_only_rows"]) + ".", ""]
     lines += [
         "## Chosen sizes",
         "",
@@ -475,7 +472,7 @@ def report(spec, out, path, command):
         lines.append(f"| {n} | {best['values'][n]:g} | {var['low']:g} .. {var['high']:g} | {var['unit']} |")
     lines += ["", "## Every row: worst value, margin and where (transistor level, final)", ""]
     lines += worstcase.format_table(out["final"]).splitlines()
-    lines += ["", "## Stage 2 candidates (transistor level, rows of tune, supply, startup and area)", "",
+    lines += ["", "## Stage 2 candidates (transistor level, rows of " + ", ".join(STAGE2_BENCHES) + " and area)", "",
               "Each candidate is the best stage-1 point not yet run, judged by the model with its frequency "
               "figures multiplied by the median .tran / model ratio of every candidate run before it.", "",
               "| candidate | model calibration (f at 0.5 V, f at 1.3 V) | model margin | transistor-level binding margin | failing rows |",

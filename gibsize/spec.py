@@ -16,9 +16,8 @@ With signoff: (the project's signoff configuration, which includes the limits fi
 [[spec]] entries that the configuration itself adds are read too: its own corners (the crossings) and
 its own rows.  Stage 2 runs at every corner, locked or own, because signoff holds a locked row with no
 corners key at the corners a configuration adds.  An own row is obtained by the stage-2 bench its
-figure names and counts in the worst-case margin like a locked row.  An own row of one of OWN_BENCHES
-(the transition bench) is left to signoff and named in the report as such; any other own row whose
-figure no stage-2 bench prints is refused.
+figure names and counts in the worst-case margin like a locked row; an own row whose figure no
+stage-2 bench prints is refused.
 """
 
 import re
@@ -52,11 +51,10 @@ BENCH_FIGURES = {
     "supply": ("shift_pct",),
     "startup": ("t_start_us",),
     "mismatch": ("freq_khz", "duty_min_pct", "duty_max_pct"),
+    "transition": ("loss_pct",),
 }
 POST_FIGURES = {"tune": ("linearity_pct", "duty_min_pct", "duty_max_pct")}
-STAGE2_BENCHES = ("tune", "supply", "startup")
-# benches that signoff runs for an own row and sizing leaves out (its figures have wide margins)
-OWN_BENCHES = ("transition",)
+STAGE2_BENCHES = ("tune", "supply", "startup", "transition")
 
 
 class SpecError(Exception):
@@ -205,16 +203,13 @@ def _own(spec, limits, limits_full, corners, limit_rows, cells):
         spec.fail(keys, f"signoff: {str(err).replace(str(full), config)}")
 
     printed = {bench: BENCH_FIGURES[bench] + POST_FIGURES.get(bench, ()) for bench in STAGE2_BENCHES}
-    sized, signoff_only = [], []
+    sized = []
     for row in own_rows:
         name, figure = row["name"], row["figure"]
         where = f'signoff: {config}: row "{name}" ([[spec]] at line {row["line"]})'
         if name in limit_rows:
             spec.fail(keys, f"{where}: {limits} has a row of that name")
         bench, _, figure_name = figure.partition(".")
-        if bench not in STAGE2_BENCHES and bench in OWN_BENCHES:
-            signoff_only.append(row)
-            continue
         if figure_name not in printed.get(bench, ()):
             spec.fail(keys, f"{where}: no stage-2 bench prints {figure} ("
                             + "; ".join(f"{b}: {', '.join(f)}" for b, f in printed.items()) + ")")
@@ -224,7 +219,7 @@ def _own(spec, limits, limits_full, corners, limit_rows, cells):
             spec.fail(keys, f'{where}: cell "{row["cell"]}" is not written by the template')
         _bench_names(spec, keys, name, bench, figure)
         sized.append(row)
-    return own_corners, sized, signoff_only, config
+    return own_corners, sized, config
 
 
 def _corner_temps(corners, temps, own_rows):
@@ -338,9 +333,9 @@ def load(path, root=None):
     _check_devices(spec, template, template_full, rendered, cells)
 
     # the signoff configuration: its own corners and rows
-    own_corners, own_rows, signoff_only, config = [], [], [], None
+    own_corners, own_rows, config = [], [], None
     if "signoff" in data:
-        own_corners, own_rows, signoff_only, config = _own(spec, limits, limits_full, corners, limit_rows,
+        own_corners, own_rows, config = _own(spec, limits, limits_full, corners, limit_rows,
                                                            listed)
 
     model = None
@@ -504,7 +499,6 @@ def load(path, root=None):
         "signoff": config,
         "own_corners": own_corners,
         "own_rows": own_rows,
-        "signoff_only_rows": signoff_only,
         "corner_temps": _corner_temps(corners + own_corners, spec_temps(limits_full), own_rows),
     }
 

@@ -83,18 +83,24 @@ def test_project_configuration_is_read():
         assert {(corner["name"], t) for t in (-40, 27, 85)} <= points
 
 
-def test_transition_row_is_left_to_signoff():
+def test_transition_row_is_sized():
     s = spec.load(GOOD, root=REPO)
-    assert [r["name"] for r in s["signoff_only_rows"]] == ["own_transition_loss"]
-    assert s["signoff_only_rows"][0]["figure"] == "transition.loss_pct"
-    assert "own_transition_loss" not in s["rows"]
+    row = s["rows"]["own_transition_loss"]
+    assert row["bench"] == "transition" and row["figure"] == "transition.loss_pct" and row["own"]
+    rows = optimize.spec_rows(s)
+    stage2 = optimize.subset(rows, optimize.rows_by_source(s, rows), set(spec.STAGE2_BENCHES) | {"area"})
+    assert "own_transition_loss" in [r["name"] for r in stage2]
 
 
-def test_row_of_an_own_bench_is_not_sized(tmp_path):
-    config = config_with(tmp_path, 'figure = "tune.linearity_pct"', 'figure = "transition.loss_pct"')
-    s = spec.load(spec_with(tmp_path, config), root=REPO)
-    assert [r["name"] for r in s["signoff_only_rows"]] == ["own_linearity"]
-    assert "own_linearity" not in s["rows"] and "own_supply_shift" in s["rows"]
+def test_transition_row_over_the_limit_fails_the_verdict():
+    s = spec.load(GOOD, root=REPO)
+    row = next(r for r in optimize.spec_rows(s) if r["name"] == "own_transition_loss")
+    at = [(c, t) for c in row["corners"] for t in (-40, 27, 85)]
+    for worst, met in ((5.01, False), (4.99, True)):
+        records = [rec("transition.loss_pct", c, t, 3.0, r) for c, t in at for r in ("kit", "silicon")]
+        records[-1]["value"] = worst
+        records.reverse()
+        assert verdict(aggregate([row], records))["binding_pass"] is met
 
 
 def test_row_of_an_unknown_bench_is_refused(tmp_path):

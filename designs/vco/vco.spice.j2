@@ -28,8 +28,8 @@ XM_PA pa vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=1
 XM_PAC a vbpc pa vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM_PB pb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=1
 XM_PBC b vbpc pb vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
-XM_PL pl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2
-XM_PLC vhi vbpc pl vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=2
+XM_PL pl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=4
+XM_PLC vhi vbpc pl vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=4
 XM_PN pn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.5 L=8 m=1
 XM_PNC vbn vbpc pn vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM_ND vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
@@ -45,10 +45,10 @@ XM_PCB pcb pcb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=1
 XR_PCB pcb vbpc vss sky130_fd_pr__res_xhigh_po_0p35 L=258.7
 XM_NCB vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=1
 * LADDER
-XR_L1 vhi vmid vss sky130_fd_pr__res_xhigh_po_0p35 L=106.5
-XR_L2 vmid vlo vss sky130_fd_pr__res_xhigh_po_0p35 L=106.5
-XR_L3 vlo vos vss sky130_fd_pr__res_xhigh_po_0p35 L=85.2
-XR_L4 vos vss vss sky130_fd_pr__res_xhigh_po_0p35 L=149.1
+XR_L1 vhi vmid vss sky130_fd_pr__res_xhigh_po_0p35 L=53.25
+XR_L2 vmid vlo vss sky130_fd_pr__res_xhigh_po_0p35 L=53.25
+XR_L3 vlo vos vss sky130_fd_pr__res_xhigh_po_0p35 L=42.6
+XR_L4 vos vss vss sky130_fd_pr__res_xhigh_po_0p35 L=74.55
 * START-UP
 XM_SUP su vhi vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 m=1
 XM_SUD su vhi vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1

@@ -1,5 +1,6 @@
 * vco_bias and vco_vi as the hand-sized cells/*.spice were at commit 7ed8a7f (unchanged at 5a283c1), before
-* gibsize size wrote any; vco_ota, vco_cmp and vco as designs/vco/vco.spice.j2 renders them with its defaults
+* gibsize size wrote any, except the ladder of vco_bias, which carries twice that current (M_PL, M_PLC m=4)
+* through half those lengths; vco_ota, vco_cmp and vco as designs/vco/vco.spice.j2 renders them with its defaults
 * (the current-steering charge pump and the diode-load comparator).  The template rendered with its defaults
 * must give these devices (tests/test_render.py).
 
@@ -8,7 +9,7 @@
 *
 * Purpose: every voltage and current that sets the oscillator's frequency comes from here, never from VDD.
 *   An OTA forces V(a) = V(b), so each core branch carries I_B = V_EB1/R_1 + V_T*ln(24)/R_0: a CTAT part
-*   through R_1A / R_1B and a PTAT part through the pnps (Banba).  A cascoded copy of 2*I_B runs down the
+*   through R_1A / R_1B and a PTAT part through the pnps (Banba).  A cascoded copy of 4*I_B runs down the
 *   ladder R_L1..R_L4 to vss, so each tap is (R_tap/R_1) * (V_EB1 + (R_1/R_0)*V_T*ln 24): a length ratio of
 *   one 0p35 res_xhigh_po strip times a bandgap voltage, flat in temperature and in supply.
 *   vbp is the gate line of the cascoded pfet sources; vbn is a nfet diode (W=1 L=4) fed by a 1.37 x copy.
@@ -115,8 +116,8 @@ XM_PA pa vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=1
 XM_PAC a vbpc pa vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM_PB pb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=1
 XM_PBC b vbpc pb vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
-XM_PL pl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2
-XM_PLC vhi vbpc pl vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=2
+XM_PL pl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=4
+XM_PLC vhi vbpc pl vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=4
 XM_PN pn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.5 L=8 m=1
 XM_PNC vbn vbpc pn vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM_ND vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
@@ -132,10 +133,10 @@ XM_PCB pcb pcb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=1
 XR_PCB pcb vbpc vss sky130_fd_pr__res_xhigh_po_0p35 L=258.7
 XM_NCB vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=1
 * --- ladder, one 0p35 strip: vhi - vmid - vlo - vos - vss
-XR_L1 vhi vmid vss sky130_fd_pr__res_xhigh_po_0p35 L=106.5
-XR_L2 vmid vlo vss sky130_fd_pr__res_xhigh_po_0p35 L=106.5
-XR_L3 vlo vos vss sky130_fd_pr__res_xhigh_po_0p35 L=85.2
-XR_L4 vos vss vss sky130_fd_pr__res_xhigh_po_0p35 L=149.1
+XR_L1 vhi vmid vss sky130_fd_pr__res_xhigh_po_0p35 L=53.25
+XR_L2 vmid vlo vss sky130_fd_pr__res_xhigh_po_0p35 L=53.25
+XR_L3 vlo vos vss sky130_fd_pr__res_xhigh_po_0p35 L=42.6
+XR_L4 vos vss vss sky130_fd_pr__res_xhigh_po_0p35 L=74.55
 * --- start-up: inverter on vhi (M_SUP weak, M_SUD); su high while vhi is low; M_SUI / M_SUI2 pull vbp and vbpc down
 XM_SUP su vhi vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 m=1
 XM_SUD su vhi vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
