@@ -122,7 +122,7 @@ def test_cmp_tail_split_around_the_pair(tmp_path, tail_m, out_m):
     left, right = tail_m // 2, tail_m - tail_m // 2
     assert roles(nfets) == (["M_BLP"] + ["M_CTAIL"] * left + ["M_INP", "M_INN"] + ["M_CTAIL"] * right
                             + ["M_BLN", "M_MRA", "M_MRB", "M_FB", "M_FB2", "M_FBS", "M_FBS", "M_DLN", "M_DLS"]
-                            + ["M_I2N", "M_I3N", "M_SWHN", "M_SWLN"])
+                            + ["M_I2NF", "M_I2NT", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN"])
     assert roles(pfets) == (["M_LDP", "M_LDN"] + ["M_OUTA"] * out_m + ["M_OUTB"] * out_m
                             + ["M_DLP", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP"])
 
@@ -192,7 +192,7 @@ def test_sizes_off_the_grid_place_on_the_grid(tmp_path):
     ("vco_cmp", ["vdd", "vss", "vcap", "vmid", "vhi", "vlo", "vbn", "q", "qb"],
      ["R_HYS1", "R_HYS2",
       "M_BLP_1", "M_CTAIL_1", "M_CTAIL_2", "M_INP_1", "M_INN_1", "M_CTAIL_3", "M_CTAIL_4", "M_BLN_1",
-      "M_MRA_1", "M_MRB_1", "M_FB_1", "M_FB2_1", "M_FBS_1", "M_FBS_2", "M_DLN_1", "M_DLS_1", "M_I2N_1", "M_I3N_1", "M_SWHN_1", "M_SWLN_1",
+      "M_MRA_1", "M_MRB_1", "M_FB_1", "M_FB2_1", "M_FBS_1", "M_FBS_2", "M_DLN_1", "M_DLS_1", "M_I2NF_1", "M_I2NT_1", "M_I2N_1", "M_I3N_1", "M_SWHN_1", "M_SWLN_1",
       "M_LDP_1", "M_LDN_1", "M_OUTA_1", "M_OUTA_2", "M_OUTB_1", "M_OUTB_2",
       "M_DLP_1", "M_I2P_1", "M_I3P_1", "M_SWHP_1", "M_SWLP_1"]),
 ])

@@ -302,7 +302,7 @@ def _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir):
     k = _wl(_dev(sizes, "vco_cmp", "M_OUTB")) / _wl(_dev(sizes, "vco_cmp", "M_LDN"))
     i_out = k * (i_tail / 2 + i_bleed)
     c_o2, g_o2 = 0.0, 0.0
-    for role, table in (("M_I2P", t["pfet"]), ("M_I2N", t["nfet"])):
+    for role, table in (("M_I2P", t["pfet"]), ("M_I2N", t["nfet"]), ("M_I2NT", t["nfet"])):
         d = _dev(sizes, "vco_cmp", role)
         c_o2 += _at(table, "cgg_w", vdd / 2, d, vdd / 2) * d["w"] * d["m"]
     for role, table in (("M_OUTB", t["pfet"]), ("M_MRB", t["nfet"])):

@@ -94,7 +94,7 @@ XM_DNOFF vdd q dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1
 XR_HYS1 vmid x vss sky130_fd_pr__res_xhigh_po_0p35 L={{ r_hys1_l }}
 XR_HYS2 x vsw vss sky130_fd_pr__res_xhigh_po_0p35 L={{ r_hys2_l }}
 * INPUT STAGE
-* The pair is lvt: at the lower threshold (x near 0.63 V) a standard pair would leave the tail in
+* The pair is lvt: at the lower threshold (x near 0.6 V) a standard pair would leave the tail in
 * triode at -40 C. The bleed sinks keep both diodes conducting, so dp and dn never rest near vdd.
 XM_CTAIL ctail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m={{ cmp_tail_m }}
 XM_INP dp x ctail vss sky130_fd_pr__nfet_01v8_lvt W={{ cmp_pair_w }} L=1 m=1
@@ -119,8 +119,13 @@ XM_DLP qdb q vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=1
 XM_DLN qdb q dls vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 m=1
 XM_DLS dls vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 * INVERTERS
+* At a slow upper decision o2 can rest at the inverter's threshold, and with q halfway both threshold
+* switches conduct and short vhi to vlo, which lifts x back over vcap. M_I2NF holds sn up while q is
+* high, so once q starts to fall the pull-down strengthens and q drops in one edge.
 XM_I2P q o2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
-XM_I2N q o2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1
+XM_I2N q o2 sn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1
+XM_I2NT sn o2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1
+XM_I2NF sn q vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=1
 XM_I3P qb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
 XM_I3N qb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1
 * THRESHOLD SWITCHES

@@ -112,14 +112,15 @@ def plan_vco_ota(sub):
 
 def plan_vco_cmp(sub):
     """Hysteresis resistors at the bottom; then the nfets (the lvt pair between the halves of the
-    tail, a bleed sink at each end, output mirror, regeneration hold and its delay, inverters,
-    transmission gates) in a p+ ring; then the pfets (diode loads, output sources, the delay's
+    tail, a bleed sink at each end, output mirror, regeneration hold and its delay, inverters with the
+    output inverter's feedback, transmission gates) in a p+ ring; then the pfets (diode loads, output sources, the delay's
     pull-up, inverters, the lvt transmission gates side by side at the end) in an n+ ring."""
     ctail = mos_units(sub, "M_CTAIL")
     half = len(ctail) // 2
     input_stage = (mos_units(sub, "M_BLP") + ctail[:half] + mos_units(sub, "M_INP") + mos_units(sub, "M_INN")
                    + ctail[half:] + mos_units(sub, "M_BLN"))
-    rest = ("M_MRA", "M_MRB", "M_FB", "M_FB2", "M_FBS", "M_DLN", "M_DLS", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN")
+    rest = ("M_MRA", "M_MRB", "M_FB", "M_FB2", "M_FBS", "M_DLN", "M_DLS", "M_I2NF", "M_I2NT", "M_I2N", "M_I3N",
+            "M_SWHN", "M_SWLN")
     nrow = input_stage + [u for r in rest for u in mos_units(sub, r)]
     prow = [u for r in ("M_LDP", "M_LDN", "M_OUTA", "M_OUTB", "M_DLP", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP")
             for u in mos_units(sub, r)]

@@ -205,7 +205,7 @@ XM_DNOFF vdd q dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2
 XR_HYS1 vmid x vss sky130_fd_pr__res_xhigh_po_0p35 L=147
 XR_HYS2 x vsw vss sky130_fd_pr__res_xhigh_po_0p35 L=147
 * INPUT STAGE
-* The pair is lvt: at the lower threshold (x near 0.63 V) a standard pair would leave the tail in
+* The pair is lvt: at the lower threshold (x near 0.6 V) a standard pair would leave the tail in
 * triode at -40 C. The bleed sinks keep both diodes conducting, so dp and dn never rest near vdd.
 XM_CTAIL ctail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_INP dp x ctail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -230,8 +230,13 @@ XM_DLP qdb q vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=1 ad=0.145 as=0.145 pd=
 XM_DLN qdb q dls vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM_DLS dls vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * INVERTERS
+* At a slow upper decision o2 can rest at the inverter's threshold, and with q halfway both threshold
+* switches conduct and short vhi to vlo, which lifts x back over vcap. M_I2NF holds sn up while q is
+* high, so once q starts to fall the pull-down strengthens and q drops in one edge.
 XM_I2P q o2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM_I2N q o2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XM_I2N q o2 sn vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM_I2NT sn o2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XM_I2NF sn q vdd vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 m=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XM_I3P qb q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_I3N qb q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * THRESHOLD SWITCHES
