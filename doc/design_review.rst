@@ -447,8 +447,8 @@ probes are ngspice runs outside CI on the same cells.
        --schematic``), and ``ngbehavior=hsa`` alone turns the one into the other (probe outside CI)
      - high
      - every run of gibsize (run_deck and run_many) copies the kit's ngspice init
-       (libs.tech/ngspice/spinit, the file signoff's runs use) into its run folder as .spiceinit, and
-       fails when it is missing. The committed cells and reports/size-vco.md come from a run before
-       this fix; no sizing run has been made with it yet
+       (libs.tech/ngspice/spinit: ``ngbehavior=hsa`` and ``ng_nomodcheck``, both of which signoff's
+       own .spiceinit also sets) into its run folder as .spiceinit, and fails when it is missing. The
+       sizing run of c7a832c is the first made with it
      - tests/test_ngspice.py: a run's log shows ngspice's hsa mode, in run_deck and in run_many, and a
        kit without the file fails both; passes in ``make test``

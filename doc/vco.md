@@ -103,10 +103,10 @@ headers come from gibsize.corners.
 A current-mode bandgap (Banba) sets one current I_B. An OTA forces the two core nodes a and b to the same
 voltage, so each core branch carries a CTAT part V_EB1/R_1 through R_1A or R_1B and a PTAT part
 V_T·ln(24)/R_0 through the pnp pair (Q_1 one unit, Q_2 24 units under R_0). Cascoded pfet sources on vbp
-feed the two core branches, the ladder (2·I_B) and the vbn diode M_ND (1.37·I_B).
+feed the two core branches, the ladder (4·I_B) and the vbn diode M_ND (1.37·I_B).
 
 The ladder R_L1 … R_L4 is one 0p35 res_xhigh_po strip to vss. With R_tap the ladder's resistance below a
-tap, the tap sits at 2·(R_tap/R_1)·V_BG with V_BG = V_EB1 + (R_1/R_0)·V_T·ln 24: a length ratio of one
+tap, the tap sits at 4·(R_tap/R_1)·V_BG with V_BG = V_EB1 + (R_1/R_0)·V_T·ln 24: a length ratio of one
 strip times a bandgap voltage. It is flat in temperature and supply and does not move with the R corner
 (±15 %), which moves I_B instead.
 
@@ -128,13 +128,13 @@ We take a 0p35 res_xhigh_po at 7.37 kΩ per µm of L (2000 Ω/sq, read from the 
   + 7.33 · 82.2 mV = 1.216 V.
 - N = 24 (a 5 × 5 array with Q_1 in the centre) gives V_T·ln 24 = 82 mV, so the OTA's offset (σ 2.0 mV
   over 30 mismatch samples) moves I_PTAT by 2.4 % instead of 3.7 % with N = 8.
-- Ladder: 2·I_B through 447.3 µm of the strip gives vhi = 2 · (447.3/1046.6) · 1.216 V = 1.039 V
-  (simulated 1.045 V). The taps follow the lengths: vos = 149.1/447.3 · vhi = 0.348 V, vlo = 234.3/447.3
-  · vhi = 0.547 V, vmid = 340.8/447.3 · vhi = 0.796 V.
+- Ladder: 4·I_B through 223.65 µm of the strip gives vhi = 4 · (223.65/1046.6) · 1.216 V = 1.039 V
+  (simulated 1.045 V), the same as 2·I_B through twice the length. The taps follow the lengths: vos =
+  74.55/223.65 · vhi = 0.348 V, vlo = 117.15/223.65 · vhi = 0.547 V, vmid = 170.4/223.65 · vhi = 0.796 V.
 - Sources: pfet W=2 L=8 (16 µm²). With 5.9 mV·µm / 4 µm = 1.5 mV of V_T mismatch and gm/I ≈ 15 /V, copies
   differ by about 2 %. A unit W=1 L=4 on the same gate carries 1.6 … 1.8 times as much (narrow and
   shorter), so I_B = 0.16 µA gives a unit current of about 0.25 µA. The vbn diode is fed by W=3.5 L=8,
-  1.37·I_B.
+  1.37·I_B, and the ladder by four sources in parallel (M_PL and M_PLC, m=4).
 - Cascode line: 0.126 µA through R_PCB (1.91 MΩ) keeps the main sources at V_SD = 0.20 … 0.25 V.
 - OTA: R_T = 2.04 MΩ (L = 277 µm) gives a tail of (V(a) − V_GS,lvt)/R_T = 0.2 V / 2.04 MΩ = 0.10 µA,
   independent of the core current. A tail on vbn was tried first and let an over-current state starve the
@@ -142,53 +142,75 @@ We take a 0p35 res_xhigh_po at 7.37 kΩ per µm of L (2000 Ω/sq, read from the 
   dc sweep). The pair (W=4 L=4) runs at 50 nA a side and the loads are W=4 L=16. A 0.5 nA step into vbp
   overshoots by 3 … 18 % (ss, tt, ff at −40 and 85 °C). A 0.36 V supply step in 50 ns lifts vos by 40 …
   54 mV, back within 0.3 mV after 3 µs and 0.02 mV after 8 µs.
-- Supply: 2·I_B (core) + 2·I_B (ladder) + 1.37·I_B (vbn) + 0.126 µA (cascode line) + 0.10 µA (OTA) = 5.37
-  · 0.158 + 0.226 = 1.07 µA at tt 27 °C (simulated 1.08 µA).
-- Area (device areas): 25 pnp × 44.89 = 1122 µm², res_xhigh_po 0.35 × 3219 µm = 1127 µm², mosfet W·L·m
-  308 µm², MiM 900 µm²: 3457 µm².
+- Supply: 2·I_B (core) + 4·I_B (ladder) + 1.37·I_B (vbn) + 0.126 µA (cascode line) + 0.10 µA (OTA) = 7.37
+  · 0.158 + 0.226 = 1.39 µA at tt 27 °C (simulated 1.39 µA).
+- Area (device areas): 25 pnp × 44.89 = 1122 µm², res_xhigh_po 0.35 × 2995 µm = 1048 µm², mosfet W·L·m
+  348 µm², MiM 900 µm²: 3419 µm².
+
+The OTA's offset, the step into vbp and the supply step were simulated on the bias core of commit
+c81f7eb, before the ladder carried 4·I_B, and were not repeated.
 
 ### Operating point
 
-At tt 27 °C, 1.8 V, with the comparator's 2 + 2 MΩ divider across vmid and vhi (benches/bias.sp):
+The figures of this section come from benches/bias.sp on the working tree of c7a832c, with vco_bias
+rendered from the template, run as
+`signoff sim signoff/vco.toml bias --schematic -j 1 --at temp=-40,27,85` with the bench added to a copy
+of signoff/vco.toml. Under signoff's ngspice settings (ngbehavior=hsa) ngspice 45 solves every point of a
+dc sweep as a new operating point, so the sweep loses the continuation from the dead state that the bench
+relies on. 14 of the 15 runs ended on non-physical points (node voltages of kV and more), for this cell
+and for the committed vco_bias alike. We therefore ran the decks that signoff wrote again with ngspice 45
+alone, from signoff's .spiceinit less the line ngbehavior=hsa. This route gives the earlier bench figures
+of the committed vco_bias digit for digit, and where a run under hsa converged at 1.8 V (12 of 15) the
+taps agree within 0.02 mV and the unit currents within 3 nA. The branch currents come from a probe deck
+of our own run the same way, the bench's fixture with zero-volt meters in the branches of a copy of the
+cell.
+
+At tt 27 °C, 1.8 V, with the comparator's 2 + 2 MΩ divider across vmid and vhi:
 
 | quantity | value |
 |---|---|
 | I_B per core branch | 0.158 µA |
 | V(a) = V(b) | 0.613 V |
-| ladder, vbn diode, cascode line, OTA tail | 0.317, 0.216, 0.126, 0.100 µA |
-| start-up branch | 0.4 nA |
-| cell supply | 1.08 µA |
-| vos, vlo, vmid | 0.3484, 0.5474, 0.7962 V |
-| vhi | 1.0449 V unloaded, 1.0041 V with the divider |
+| ladder, vbn diode, cascode line, OTA tail | 0.634, 0.216, 0.126, 0.100 µA |
+| start-up branch | 0.3 nA |
+| cell supply | 1.39 µA |
+| vos, vlo, vmid | 0.3483, 0.5473, 0.7960 V |
+| vhi | 1.0447 V unloaded, 1.0224 V with the divider |
 | vbp, vbn | VDD − 1.124 V, 0.628 V |
 | unit pfet W=1 L=4 on vbp, unit nfet W=1 L=4 on vbn | 0.263 µA, 0.231 µA |
 
-Over the nine corner-temperatures (tt, ss and ff with their R and C, at −40, 27 and 85 °C), from
-benches/bias.sp with headers built from the kit's continuous/ parameter and model files (ngspice 45):
+Against the committed vco_bias (2·I_B through 447.3 µm) in the same runs, the taps are lower by 0.07
+(vos), 0.14 (vlo), 0.21 (vmid) and 0.28 mV (vhi unloaded) at every corner-temperature, and the cell
+draws 0.27 … 0.37 µA more.
+
+Over the nine corner-temperatures (tt, ss and ff with their R and C, at −40, 27 and 85 °C):
 
 | quantity | range |
 |---|---|
 | vos | 0.3463 … 0.3492 V |
-| vmid − vlo | 0.2473 … 0.2494 V |
+| vmid − vlo | 0.2472 … 0.2493 V |
 | vos over VDD 1.62 … 1.98 V | 0.15 … 0.42 mV |
 | vmid − vlo over VDD 1.62 … 1.98 V | 0.11 … 0.30 mV |
-| cell supply | 0.92 … 1.32 µA (largest at ff −40 °C 1.98 V) |
+| cell supply | 1.19 … 1.69 µA (largest at ff −40 °C, top of the supply range) |
 | unit pfet, unit nfet | 0.22 … 0.32 µA, 0.20 … 0.28 µA |
+| vhi lowered by the 2 + 2 MΩ divider | 19.0 … 25.3 mV |
 
-These figures were made on the bias core of commit c81f7eb, whose devices, W, L and m are those of
-today's cell. The drain and source areas added to every mosfet since then change no dc figure.
+At the crossings ss_lowrc and ff_highrc the figures stay in these ranges, except vos at 0.3462 V
+(ss_lowrc 85 °C), the two line figures at 0.45 and 0.32 mV (ss_lowrc −40 °C) and the unit nfet at 0.19
+µA (ff_highrc 85 °C).
 
 ### Headroom
 
 V_SD or V_DS of each device in V, with the simulated V_DSsat in brackets, on the operating point reached
-by a 0 → VDD dc sweep (commit c81f7eb):
+by a 0 → VDD dc sweep with the bench's divider (a probe deck like the one above, working tree of
+c7a832c):
 
 | device | role | ss −40 °C 1.62 V | ff 85 °C 1.98 V |
 |---|---|---|---|
 | M_PA | core source | 0.246 (0.109) | 0.220 (0.156) |
 | M_PAC | core cascode | 0.626 (0.115) | 1.269 |
-| M_PL | ladder source | 0.246 (0.109) | 0.219 (0.156) |
-| M_PLC | ladder cascode | 0.373 (0.116) | 0.757 |
+| M_PL | ladder source | 0.246 (0.109) | 0.220 (0.156) |
+| M_PLC | ladder cascode | 0.353 (0.116) | 0.741 |
 | M_PN | vbn source | 0.227 (0.099) | 0.195 (0.140) |
 | M_PNC | vbn cascode | 0.711 | 1.201 |
 | M_NCB | cascode-line sink | 0.141 (0.080) | 0.715 |
@@ -196,12 +218,13 @@ by a 0 → VDD dc sweep (commit c81f7eb):
 | M_OB | OTA input, output side | 0.149 (0.035) | 0.776 |
 | a | V_EB of Q_1 | 0.748 | 0.491 |
 | vbn | V_GS of M_ND | 0.682 | 0.585 |
-| OTA tail | across R_T | 0.249 | 0.161 (79 nA) |
-| vhi | with the divider | 1.001 | 1.004 |
+| OTA tail | across R_T | 0.249 | 0.161 (93 nA) |
+| vhi | with the divider | 1.021 | 1.020 |
 
-At ss −40 °C the unit pfet's V_SG is 1.21 V, the lvt pair's V_GS 0.50 V and the diodes M_PCB, M_OL1 take
+At ss −40 °C the unit pfet's V_SG is 1.22 V, the lvt pair's V_GS 0.50 V and the diodes M_PCB, M_OL1 take
 1.23 and 1.18 V. The tightest margin is M_NCB's, 61 mV above V_DSsat. At ff 85 °C the unit pfet's V_SG is
-1.04 V and the lvt pair's V_GS 0.33 V.
+1.04 V and the lvt pair's V_GS 0.33 V. M_PL has the core source's V_SD, and M_PLC has 20 and 16 mV less
+than on the committed vco_bias, because the divider now pulls vhi down by half as much.
 
 ### Start-up
 
@@ -209,7 +232,7 @@ In the dead state every current is zero and vhi = 0. M_SUP (pfet W=0.5 L=20, gat
 VDD, M_SUD (nfet W=1 L=4, gate vhi) is off, and M_SUI and M_SUI2 pull vbp and vbpc to vss, so every
 source conducts. The inverter trips at vhi = 0.55 V (ss −40 °C 1.62 V) … 0.65 V (ss −40 °C 1.98 V) and
 0.51 … 0.58 V at 85 °C (dc sweep of the inverter alone). With the pnps still off the core nodes sit at
-R_1/(2·R_ladder)·vhi = 1.17·vhi = 0.60 … 0.76 V, where the pnps conduct and the OTA is inside its input
+R_1/(4·R_ladder)·vhi = 1.17·vhi = 0.60 … 0.76 V, where the pnps conduct and the OTA is inside its input
 range, so the OTA takes over. The live vhi (1.0 V) is at least 0.35 V above the trip, and M_SUP then
 leaks 0.3 pA at ss −40 °C 1.62 V and 25 nA at ff 85 °C 1.98 V (V_SG = 0.98 V). A first start-up that
 released on vbn instead of vhi had a stuck state at −40 °C between 1.3 and 1.7 V in a 0 … 1.98 V dc sweep
@@ -220,23 +243,45 @@ transient without uic, at tt, ss and ff and −40, 27 and 85 °C: vos is within 
 8.0 µs after the ramp starts, and the final vos equals the dc value. A 1 ms ramp gives the same. With
 M_SUI and M_SUI2 removed the 10 µs ramp stays dead (vos below 6 µV) at every point, so the transient does
 not start from a lucky operating point. These runs were made at commit c81f7eb, before the mosfets
-carried drain and source areas. The oscillator's startup row (benches/startup.sp) covers the cell as it
-is now.
+carried drain and source areas and before the ladder carried 4·I_B, and were not repeated. On the working
+tree of c7a832c a probe of the cell alone (the bench's divider, the same 10 µs ramps and 18 points, under
+signoff's ngspice settings) starts at every point and stays dead without M_SUI and M_SUI2, and its vos
+settles 0.1 … 0.6 µs later than the committed vco_bias's in the same probe. The oscillator's startup row
+(benches/startup.sp) covers the cell as it is now.
 
 ### Open points
 
-- A 2 + 2 MΩ divider across vmid and vhi (the load of benches/bias.sp, 62 nA) pulls vhi down by 35 … 46
-  mV, and with q low it pulls vmid down as much. Less than 5 mV would need a ladder segment of 80 kΩ (3
-  µA) or buffers. vos and vlo move by less than 0.01 mV, and with R_HYS1 = R_HYS2 the threshold window
-  equals (vhi − vlo)/2 of the unloaded ladder within 0.1 mV at every corner (benches/bias.sp, vhi_load_mv
-  and thr_window_v), because the ladder is fed by a current and the divider only re-shares the current of
-  the segment it bridges. For other ratios the model's window() gives x_hi and x_lo with the loading. The
-  committed divider is smaller (R_HYS1 + R_HYS2 = 1.53 MΩ at tt) and pulls vhi with q high and vmid with
-  q low down by about 85 mV at tt (0.961 and 0.711 V in the TOP op table, against 1.045 and 0.796 V
-  unloaded).
+- A 2 + 2 MΩ divider across vmid and vhi (the load of benches/bias.sp, 57 nA) pulls vhi down by 19 … 25
+  mV, and with q low it pulls vmid down as much. That is about half of the 35 … 46 mV of the committed
+  vco_bias, because each segment has half the resistance. Less than 5 mV would need a ladder segment of
+  80 kΩ (3 µA) or buffers. vos and vlo move by less than 0.01 mV, and with R_HYS1 = R_HYS2 the threshold
+  window equals (vhi − vlo)/2 of the unloaded ladder within 0.1 mV at every corner (benches/bias.sp,
+  vhi_load_mv and thr_window_v), because the ladder is fed by a current and the divider only re-shares
+  the current of the segment it bridges. For other ratios the model's window() gives x_hi and x_lo with
+  the loading. The committed divider is smaller (R_HYS1 + R_HYS2 = 1.53 MΩ at tt) and pulls vhi with q
+  high and vmid with q low down by 51 mV at tt (0.994 and 0.745 V against 1.045 and 0.796 V unloaded),
+  where the committed vco_bias loses 84 mV (probe deck of our own with the kit's R_HYS1 and R_HYS2 of
+  vco_cmp, run as the tables above).
+- The divider's current reverses at every edge of q, because its lower end moves between vhi (q high) and
+  vlo (q low). In a slow decision q also lingers near VDD/2, where both transmission gates conduct and
+  short vhi to vlo through the ladder. With segments of 0.79 MΩ (R_L1, R_L2) the taps were still settling
+  at the upper decision and q made extra edges there (supply_shift 54.1 % at ss −40 °C and 98.3 % at
+  ff_highrc −40 °C, *Review table*, section "Found by the sizing run of ba1f4fa and its CI run", finding
+  S1). This is why the ladder now carries 4·I_B through half the lengths (R_L1 … R_L4 = 53.25, 53.25,
+  42.6 and 74.55 µm). The tap voltages stay, and the segments and the strip's own capacitance to the
+  substrate halve. In a probe of the cell alone, with the committed divider's lower end moved from vhi to
+  vlo and back by ideal switches in 1 ns, vmid, vlo and vhi settle within 1 mV in 0.24 … 0.41 µs against
+  0.53 … 0.85 µs on the committed vco_bias (tt 27 °C, ss −40 °C and ff_highrc −40 °C, run as the tables
+  above). The first kick of vlo, charge from the switched node, is larger (162 against 123 mV) and decays
+  within the same times. Whether the extra edges are gone is for the supply_shift rows of the whole
+  oscillator, which we did not run.
+- benches/bias.sp is not a bench of signoff/vco.toml, and under signoff's ngspice settings its dc sweeps
+  end on non-physical points (see Operating point). It needs sweeps that hold without continuation
+  before CI can run it.
 - Mismatch (tt, 30 samples, the kit's mismatch models): σ(vos) = 13.5 mV (3.9 %) and σ(vhi − vlo) = 3.9
   %, fully correlated, mostly the ladder's copy against the core's pfets and the OTA's offset. A vos
-  error moves I_VI most at VCTRL = 0.5 V, where VCTRL − V_os is only 0.15 V.
+  error moves I_VI most at VCTRL = 0.5 V, where VCTRL − V_os is only 0.15 V. These figures predate the
+  ladder of 4·I_B, whose copy is now four sources instead of two, and were not repeated.
 
 ## V-to-I (vco_vi)
 
