@@ -8,7 +8,8 @@
 * oscillator never ran; the same sample started from a supply ramp runs at 34.3 kHz.)
 * Prints freq_khz (at 0.9 V), and duty_min_pct and duty_max_pct over the three points.
 * noopiter: see tune.sp.
-.option noopiter
+* gear: trapezoidal steps have landed on the kit resistor's negative branch (see the guard after tran).
+.option noopiter method=gear
 Xdut vdd 0 vctrl fout vco
 Vdd vdd 0 pwl(0 0 10u {vdd})
 .param tsu=150u
@@ -43,6 +44,12 @@ end
 let tstop = t
 destroy all
 tran 5n $&tstop
+* A step onto the kit res_xhigh_po's negative-R branch sends nodes to 100s of V; a good run stays under 7 V.
+let node_sum = abs(v(xdut.xcmp.x)) + abs(v(xdut.vmid)) + abs(v(xdut.vhi))
+let node_sum = vecmax(node_sum + abs(v(xdut.vlo)) + abs(v(xdut.vcap)))
+if node_sum > 12
+  echo "Error: nodes outside the supply, sum of |v| $&node_sum V"
+end
 set tplot = $curplot
 meas tran vdd_v find v(vdd) at=$&tstop
 let vth = vdd_v/2

@@ -7,7 +7,8 @@
 * The first Newton pass from all-zero drives the kit's res_xhigh_po body expression out of range
 * ('Error: ..., 2 out of range for ^', seen at ff 85 degC); ngspice then recovers by gmin stepping,
 * but an Error line voids the run.  noopiter starts the operating point at gmin stepping.
-.option noopiter
+* gear: trapezoidal steps have landed on the kit resistor's negative branch (see the guard after tran).
+.option noopiter method=gear
 Xdut vdd 0 vctrl fout vco
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vctrl vctrl 0 dc 0.5
@@ -15,6 +16,12 @@ Cload fout 0 50f
 .control
 set num_threads=1
 tran 10n 500u
+* A step onto the kit res_xhigh_po's negative-R branch sends nodes to 100s of V; a good run stays under 7 V.
+let node_sum = abs(v(xdut.xcmp.x)) + abs(v(xdut.vmid)) + abs(v(xdut.vhi))
+let node_sum = vecmax(node_sum + abs(v(xdut.vlo)) + abs(v(xdut.vcap)))
+if node_sum > 12
+  echo "Error: nodes outside the supply, sum of |v| $&node_sum V"
+end
 meas tran vdd_v find v(vdd) at=20u
 let vth = vdd_v/2
 meas tran tr2 when v(fout)=$&vth rise=2

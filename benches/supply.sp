@@ -7,7 +7,8 @@
 * on sized cells, to a state with nodes at kilovolts; a moving supply cannot reach it.)
 * Prints shift_pct, the largest |f(V) - f(vdd)| / f(vdd) in percent over the three VCTRL points.
 * noopiter: see tune.sp.
-.option noopiter
+* gear: trapezoidal steps have landed on the kit resistor's negative branch (see the guard after tran).
+.option noopiter method=gear
 Xdut vdd 0 vctrl fout vco
 .param tsu=150u
 .param da={4.5/(150e3*(0.5-0.38)) + 20u} db={4.5/(150e3*(0.9-0.38)) + 20u} dc={4.5/(150e3*(1.3-0.38)) + 20u}
@@ -50,6 +51,12 @@ end
 let tstop = t
 destroy all
 tran 5n $&tstop
+* A step onto the kit res_xhigh_po's negative-R branch sends nodes to 100s of V; a good run stays under 7 V.
+let node_sum = abs(v(xdut.xcmp.x)) + abs(v(xdut.vmid)) + abs(v(xdut.vhi))
+let node_sum = vecmax(node_sum + abs(v(xdut.vlo)) + abs(v(xdut.vcap)))
+if node_sum > 12
+  echo "Error: nodes outside the supply, sum of |v| $&node_sum V"
+end
 set tplot = $curplot
 meas tran vnom find v(vdd) at=20u
 let vth = vnom/2

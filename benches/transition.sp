@@ -1,7 +1,8 @@
 * transition -- comparator delays, charge-pump settling and the period they cost at VCTRL = 1.3 V
 * noopiter: the first Newton pass from all-zero can drive the kit's res_xhigh_po body expression out of
 * range ('Error: ..., 2 out of range for ^'), which voids a run although ngspice then recovers.
-.option noopiter
+* gear: trapezoidal steps have landed on the kit resistor's negative branch (see the guard after tran).
+.option noopiter method=gear
 Xdut vdd 0 vctrl fout vco
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vctrl vctrl 0 dc 1.3
@@ -11,6 +12,12 @@ set num_threads=1
 destroy all
 * The delays are tens of ns, so the step is held at 1 ns over the whole run.
 tran 1n 150u 0 1n
+* A step onto the kit res_xhigh_po's negative-R branch sends nodes to 100s of V; a good run stays under 7 V.
+let node_sum = abs(v(xdut.xcmp.x)) + abs(v(xdut.vmid)) + abs(v(xdut.vhi))
+let node_sum = vecmax(node_sum + abs(v(xdut.vlo)) + abs(v(xdut.vcap)))
+if node_sum > 12
+  echo "Error: nodes outside the supply, sum of |v| $&node_sum V"
+end
 meas tran vdd_v find v(vdd) at=110u
 let vth = vdd_v/2
 let gap = v(xdut.vcap) - v(xdut.xcmp.x)

@@ -11,7 +11,8 @@
 * idd_max_ua; post_tune.py prints linearity_pct, duty_min_pct and duty_max_pct.
 * noopiter: the first Newton pass from all-zero can drive the kit's res_xhigh_po body expression out of
 * range ('Error: ..., 2 out of range for ^'), which voids a run although ngspice then recovers.
-.option noopiter
+* gear: trapezoidal steps have landed on the kit resistor's negative branch (see the guard after tran).
+.option noopiter method=gear
 Xdut vdd 0 vctrl fout vco
 Vdd vdd 0 pwl(0 0 10u {vdd})
 * segment lengths: start-up allowance tsu in the first, 20 us of settling in each
@@ -53,6 +54,12 @@ end
 let tstop = t
 destroy all
 tran 5n $&tstop
+* A step onto the kit res_xhigh_po's negative-R branch sends nodes to 100s of V; a good run stays under 7 V.
+let node_sum = abs(v(xdut.xcmp.x)) + abs(v(xdut.vmid)) + abs(v(xdut.vhi))
+let node_sum = vecmax(node_sum + abs(v(xdut.vlo)) + abs(v(xdut.vcap)))
+if node_sum > 12
+  echo "Error: nodes outside the supply, sum of |v| $&node_sum V"
+end
 set tplot = $curplot
 meas tran vdd_v find v(vdd) at=$&tstop
 let vth = vdd_v/2

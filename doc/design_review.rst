@@ -413,7 +413,7 @@ Found by the sizing run of ba1f4fa and its CI run
 
 These were not found by a review. The sizing run is ``gibsize size designs/vco/spec.yaml --write --jobs
 7`` at commit ba1f4fa, its CI run ``CI=true bash .ci/run`` on a clean clone of commit e595bd0, and the
-probes are ngspice runs outside CI on the same cells.
+probes are ngspice runs outside CI on the same cells and on copies of them.
 
 .. list-table::
    :header-rows: 1
@@ -427,19 +427,29 @@ probes are ngspice runs outside CI on the same cells.
    * - **S1** an extra edge of q at the upper decision on the sized cells
      - on the cells of commit e595bd0, supply_shift
        reads 54.1 % at ss −40 °C and 98.3 % at ff_highrc −40 °C, and one of 30 mismatch samples gives a
-       duty of 65.6 % (CI run of e595bd0). A probe of the sizing run's failing point (ff −40 °C, 34.1 %
-       in the sizer; ``ngspice -b`` on the supply deck as gibsize builds it, with q, o2, x and vcap
-       written out, at a 5 ns and a 1 ns step) found one runt edge at the upper decision: in one 5 ns
-       step q falls, the threshold
-       switches kick x 5.5 mV above vcap and q turns back for 3.5 ns. At a 1 ns step that point is
-       clean, but x comes within 0.4 mV of vcap, so the margin is thin. Nothing holds o2 after q falls
+       duty of 65.6 % (CI run of e595bd0). The supply deck re-run with q, o2, x, vsw and the ladder's
+       taps written out (ff_highrc −40 °C, VCTRL = 0.5 V, a copy of those cells with four times the
+       ladder current, which bounced there too) shows the cause: vcap crosses x so slowly that o2 rests at the inverter's threshold for
+       about 10 ns, q sits near VDD/2, both threshold switches conduct and short vhi to vlo, vlo jumps
+       from 0.55 to 0.79 V and vmid by 90 mV, and x is lifted back over vcap. q crosses VDD/2 three
+       times in 10 ns. The taps are about 1 MΩ, and the divider's current reverses at every edge, so
+       they also settle with a time constant of 0.3 … 0.5 µs after each edge (the transition deck with
+       the taps written out, ss −40 °C, cells of e595bd0)
      - high
-     - open. A hold for a pulse after q falls, mirrored from the one after q rises, made it worse on a
-       copy of the cell (8 of 13 upper decisions bounce at a 1 ns step, transition loss 5.29 % against
-       5.10 % at ss_lowrc 85 °C, ``signoff sim signoff/vco.toml transition --corner ss_lowrc --at
-       temp=85 --schematic`` on the copy): the kick on x itself has to shrink
-     - pending rows vco:spec:supply_shift/schematic, vco:spec:own_supply_shift/schematic and
-       vco:spec:duty_mc_max/schematic, each with its figure; the supply and mismatch rows in CI
+     - two changes. The ladder carries twice the current through half the lengths (c7a832c), which on
+       the cells of e595bd0 clears both supply points (1.15 and 0.86 %) and all 15 corner-temperatures
+       (at most 2.28 %), and lowers the transition loss from 5.10 to 4.21 % at ss_lowrc 85 °C. It is
+       not enough alone: the first candidate of the sizing run at c7a832c read 98.7 % at ff_highrc
+       −40 °C, and on the cells of e595bd0 three or four times the ladder current gave an extra edge
+       again (50.4 % at ff_highrc −40 °C) or a run that stopped with "timestep too small" (ss −40 °C).
+       The output inverter's pull-down is now a stack with feedback from q (5654e9a), so q falls in one
+       edge: on that candidate 98.7 → 0.68 %, at 0.40 points of transition loss (4.25 → 4.65 % at
+       ss_lowrc 85 °C). A full Schmitt trigger cost 1.1 … 1.3 points, bypass capacitors of 0.2 pF on
+       the taps 1.0 … 2.2 points, and a hold for a pulse after q falls made the bounce worse
+     - the supply bench at 15 corner-temperatures and the mismatch bench in CI (*Where each row
+       stands* in the note *The oscillator vco*); the sizer judges supply_shift and, since c7a832c,
+       own_transition_loss on every stage-2 candidate. The probes are ``signoff sim signoff/vco.toml
+       supply|transition --corner C --at temp=T --schematic`` on copies of the cells, outside CI
    * - **S2** the sizer and signoff read the same deck differently
      - signoff's runs load a .spiceinit with ``set ngbehavior=hsa``; gibsize's run folders have none.
        The supply bench at ff −40 °C on the cells of e595bd0 gives 34.1 % in the sizer's form and
@@ -452,3 +462,55 @@ probes are ngspice runs outside CI on the same cells.
        sizing run of c7a832c is the first made with it
      - tests/test_ngspice.py: a run's log shows ngspice's hsa mode, in run_deck and in run_many, and a
        kit without the file fails both; passes in ``make test``
+
+Found by the probes of the ladder and inverter changes
+======================================================
+
+These were not found by a review either. They come from runs made while changing the ladder (c7a832c)
+and the output inverter (5654e9a), outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 22 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - **S3** benches/bias.sp needs ngspice's default dc sweep
+     - run through signoff (``signoff sim signoff/vco.toml bias --schematic -j 1 --at
+       temp=-40,27,85`` with the bench added to a copy of the configuration), whose ngspice init sets
+       ``ngbehavior=hsa``, 14 of 15 corner-temperatures end on non-physical points (node voltages of
+       kV and more), on the cell of c7a832c and on the one before alike. In that mode ngspice solves
+       each point of a dc sweep afresh, so the sweep from the dead state that the bench relies on is
+       lost. At tt 85 °C on the older cell the sweep is wrong but prints no error, and the bench's own
+       guards pass it (vos_line_mv reads 0, the largest node voltage is negative)
+     - medium
+     - none yet. The figures of the bias core in the note *The oscillator vco* come from the same decks
+       run by ngspice alone without ``ngbehavior=hsa``, and the note says so. The bench is not a
+       [[bench]] of signoff/vco.toml and no row depends on it
+     - nothing in CI
+   * - **S4** no regeneration at the upper decision before the inverter
+     - the stacked pull-down of 5654e9a makes q fall in one edge once it starts, but o2 still reaches
+       the raised threshold slowly (t_df 68.1 ns without and 80.3 ns with the stack at ss_lowrc 85 °C
+       on the candidate it was tried on). A ramp slower than VCTRL = 0.5 V gives, or a kick on x while
+       o2 rests below the threshold, is not covered by any bench
+     - low
+     - none: a full Schmitt trigger or a hold on o2 cost more transition time than the budget leaves
+       (finding S1)
+     - the supply bench at VCTRL = 0.5 V only
+   * - **S5** a transient step lands on the kit resistor's negative branch
+     - the body of res_xhigh_po is rbody·(1 − bp2 + bp2·√(1 + (bq2·|V|·Efac)²)) with bp2 = −0.1228, so it
+       turns negative above roughly 7 V per µm of length. In the supply bench at ss_lowrc 27 °C on the
+       first stage-2 candidate of the sizing run at 5654e9a, at a lower decision at 1.62 V, one 2.4 ns
+       step put x at −345 V and vmid at 413 V. The run went on and printed shift_pct = 42.96 % with no
+       error, in gibsize's run and in ``signoff sim signoff/vco.toml supply --corner ss_lowrc --at
+       temp=27 --schematic`` alike. The same deck with ``.option method=gear`` or ``reltol=1e-4``
+       stays physical (0.61 and 0.64 %)
+     - high
+     - every oscillator bench fails its run with an ``Error:`` line when the node voltages leave the
+       rails, so a run on that branch gives no figure. The benches keep ngspice's default integration,
+       the one the sizing run used
+     - tests/test_bench_guard.py (each bench's guard just below and just past its bound, and a missing
+       node); the guard in every signoff and sizing run

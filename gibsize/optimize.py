@@ -5,9 +5,9 @@
              judged by gibsize.worstcase on the rows the model can give (tune's frequencies, supply
              current and linearity at every corner, temperature and resistor reading; the area estimate)
     stage 2  the best `candidates` distinct points of stage 1, rendered from the template and run at
-             transistor level with the project's benches (tune, supply, startup) at every corner and
-             temperature of the locked limits file and of the signoff configuration's own corners (the
-             crossings), in every resistor reading of the spec
+             transistor level with the project's benches (tune, supply, startup, transition) at every
+             corner and temperature of the locked limits file and of the signoff configuration's own
+             corners (the crossings), in every resistor reading of the spec
     stage 3  the best of stage 2 under `mismatch_samples` fixed-seed mismatch samples (mismatch bench,
              typical corner, seeds 1 .. n)
 
@@ -19,7 +19,7 @@ check-model), so that the next candidate is placed by what the transistor level 
 One ngspice process a (candidate, bench, corner, temperature, reading), not one process whose sizes
 change by alterparam and reset: loading the kit's models through gibsize's include header costs 0.75 ..
 0.80 s for the whole oscillator and a reset 0.10 .. 0.14 s (gibsize.ngspice's module notes), against
-30 .. 140 s for one run of the tune, supply or startup bench, so the reload is about 1 % of a run.
+30 .. 200 s for one run of a stage-2 bench, so the reload is about 1 % of a run.
 
 Candidates rank by gibsize.worstcase.verdict's rank_key: the binding margin first, then the worst
 normalised stretch margin (second review of the plan, case 1).  Each stage ranks on the rows that

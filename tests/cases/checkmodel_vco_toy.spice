@@ -7,4 +7,14 @@
 B_OUT fout vss v = v(vdd,vss)*0.5*(1 + tanh(50*(-cos(2*pi*200e3*(v(vctrl,vss) - 0.3)*time))))
 B_IDD vdd vss i = 1e-6*(1 + v(vctrl,vss))
 R_CAP vcap vss 1meg
+* NODES READ BY THE BENCHES' GUARD
+Xcmp vss toy_guard_nodes
+R_MID vmid vss 1meg
+R_HI vhi vss 1meg
+R_LO vlo vss 1meg
 .ends vco
+
+.subckt toy_guard_nodes vss
+R_X x vss 1meg
+R_SW vsw vss 1meg
+.ends toy_guard_nodes
