@@ -509,8 +509,16 @@ and the output inverter (5654e9a), outside CI.
        temp=27 --schematic`` alike. The same deck with ``.option method=gear`` or ``reltol=1e-4``
        stays physical (0.61 and 0.64 %)
      - high
-     - every oscillator bench fails its run with an ``Error:`` line when the node voltages leave the
-       rails, so a run on that branch gives no figure. The benches keep ngspice's default integration,
-       the one the sizing run used
+     - open. The five oscillator benches integrate with gear (b811073). Two more runs of the same kind on
+       the second candidate (tt −40 °C and ff 27 °C in the silicon reading, 137.7 and 100 % with
+       trapezoidal steps) read 0.56 and 0.28 % with gear. Each bench also fails its run with an
+       ``Error:`` line when x, vmid, vhi, vlo and vcap together leave the rails, so a run on that branch
+       gives no figure. Gear is not enough: in the sizing run of b811073 the guard failed five
+       stage-2 runs and one mismatch sample of the chosen candidate, five runs of the second and one
+       of the third (reports/size-vco.md). With ``trtol=1`` added to gear, four of them stayed physical
+       (the chosen candidate's tune runs at tt −40, ss −40 and ss 27 °C, and the second candidate's at
+       tt 85 °C; ``reltol=1e-4`` also cleared the last one). That is not yet adopted, because the
+       committed cells and their report were made with gear alone
      - tests/test_bench_guard.py (each bench's guard just below and just past its bound, and a missing
-       node); the guard in every signoff and sizing run
+       node); the guard in every signoff and sizing run. Whether gear keeps every run physical is not
+       proved; the guard turns any that is not into a failed run
