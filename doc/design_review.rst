@@ -517,8 +517,9 @@ and the output inverter (5654e9a), outside CI.
        stage-2 runs and one mismatch sample of the chosen candidate, five runs of the second and one
        of the third (reports/size-vco.md). With ``trtol=1`` added to gear, four of them stayed physical
        (the chosen candidate's tune runs at tt −40, ss −40 and ss 27 °C, and the second candidate's at
-       tt 85 °C; ``reltol=1e-4`` also cleared the last one). That is not yet adopted, because the
-       committed cells and their report were made with gear alone
+       tt 85 °C; ``reltol=1e-4`` also cleared the last one), and the benches use it since b3e6411.
+       The committed cells and their report were made with gear alone, so the report's failed runs
+       are those of gear; the CI run of b3e6411 is the first with ``trtol=1``
      - tests/test_bench_guard.py (each bench's guard just below and just past its bound, and a missing
        node); the guard in every signoff and sizing run. Whether gear keeps every run physical is not
        proved; the guard turns any that is not into a failed run

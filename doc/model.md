@@ -43,34 +43,34 @@ The code's comments and history give these reasons for its terms:
 ## Check against .tran
 
 `make check-model` (gibsize/checkmodel.py) runs the tune bench at tt, ss and ff, 27 °C, on the cells and
-compares; each error must lie within 15 %. Run on the sized cells of commit e595bd0 with the model,
-benches and ngspice settings of commit 5eb9d52 (the kit's init in every run folder; the tables of
-`make lut` remade with it):
+compares; each error must lie within 15 %. Run on the sized cells of commit 5441fd3 with the model and
+benches of the working tree of b3e6411 (the benches with gear and trtol=1):
 
 | corner | quantity | model | .tran | error |
 |---|---|---|---|---|
-| tt | f at 0.5 V | 35.62 kHz | 34.57 kHz | +3.04 % |
-| tt | f at 0.9 V | 127.3 kHz | 121.4 kHz | +4.87 % |
-| tt | f at 1.3 V | 216.7 kHz | 204.8 kHz | +5.82 % |
-| tt | slope 0.5 .. 1.3 V | 226.4 kHz/V | 212.8 kHz/V | +6.39 % |
-| tt | idd at 1.3 V | 6.105 uA | 6.417 uA | −4.87 % |
-| ss | f at 0.5 V | 27.81 kHz | 26.68 kHz | +4.27 % |
-| ss | f at 0.9 V | 99.73 kHz | 94.05 kHz | +6.05 % |
-| ss | f at 1.3 V | 170 kHz | 158.9 kHz | +6.96 % |
-| ss | slope 0.5 .. 1.3 V | 177.7 kHz/V | 165.3 kHz/V | +7.50 % |
-| ss | idd at 1.3 V | 5.307 uA | 5.52 uA | −3.87 % |
-| ff | f at 0.5 V | 47.13 kHz | 46.26 kHz | +1.88 % |
-| ff | f at 0.9 V | 167.9 kHz | 161.7 kHz | +3.84 % |
-| ff | f at 1.3 V | 285.3 kHz | 272 kHz | +4.88 % |
-| ff | slope 0.5 .. 1.3 V | 297.7 kHz/V | 282.2 kHz/V | +5.50 % |
-| ff | idd at 1.3 V | 7.192 uA | 7.674 uA | −6.28 % |
+| tt | f at 0.5 V | 34.44 kHz | 33.16 kHz | +3.87 % |
+| tt | f at 0.9 V | 123.2 kHz | 116.9 kHz | +5.40 % |
+| tt | f at 1.3 V | 209.8 kHz | 197.5 kHz | +6.25 % |
+| tt | slope 0.5 .. 1.3 V | 219.2 kHz/V | 205.4 kHz/V | +6.74 % |
+| tt | idd at 1.3 V | 6.312 uA | 6.699 uA | −5.78 % |
+| ss | f at 0.5 V | 27.03 kHz | 25.58 kHz | +5.65 % |
+| ss | f at 0.9 V | 97 kHz | 90.54 kHz | +7.13 % |
+| ss | f at 1.3 V | 165.4 kHz | 153.3 kHz | +7.86 % |
+| ss | slope 0.5 .. 1.3 V | 172.9 kHz/V | 159.7 kHz/V | +8.31 % |
+| ss | idd at 1.3 V | 5.488 uA | 5.757 uA | −4.67 % |
+| ff | f at 0.5 V | 45.37 kHz | 44.38 kHz | +2.25 % |
+| ff | f at 0.9 V | 161.8 kHz | 155.7 kHz | +3.91 % |
+| ff | f at 1.3 V | 275.1 kHz | 262.8 kHz | +4.68 % |
+| ff | slope 0.5 .. 1.3 V | 287.1 kHz/V | 273 kHz/V | +5.18 % |
+| ff | idd at 1.3 V | 7.436 uA | 7.951 uA | −6.47 % |
 
-Last line: `check-model: worst error 7.5 % (ss, slope 0.5 .. 1.3 V); limit 15 %: PASS`. The model is 2 …
-7 % high in frequency, most at 1.3 V, where it counts 4·t_d of the comparator and nothing of the time the
-charge pump takes to settle after an edge; the transition bench puts the whole loss at 3.3 … 5.1 % of the
-period at 1.3 V (doc/vco.md). The supply current is 4 … 7 % low. The goal of 3 % is not reached. The
-fault model_half_c (tests/faults/model_half_c.patch, C/2 in the model) makes the same check fail
-(signoff's faults check, CI).
+Last line: `check-model: worst error 8.3 % (ss, slope 0.5 .. 1.3 V); limit 15 %: PASS`. The model is 2 …
+9 % high in frequency, most at 1.3 V, where it counts 4·t_d of the comparator and nothing of the time the
+charge pump takes to settle after an edge; in the sizing run of b811073 the transition bench put the
+whole loss at up to 4.75 % of the period at 1.3 V on these cells (*Sizing report: vco*). The supply current is 5 … 7 % low. The goal of 3 % is not reached. With the
+benches of b811073 (gear alone) the same check could not run, because the tune run at ss left the rails
+(*Review table*, finding S5). The fault model_half_c (tests/faults/model_half_c.patch, C/2 in the model)
+makes the same check fail (signoff's faults check, CI).
 
 Known gaps, read from the code and not yet measured against the transistor level:
 

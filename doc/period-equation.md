@@ -196,20 +196,19 @@ Not covered by these benches: the effects listed at the end of §5; the transist
 
 ## 8. Against the transistor-level oscillator at tt
 
-The sized cells of commit e595bd0 at tt, 27 °C. The equation's parts come from the equation model
-(designs/vco/model.py at that commit: I_T the mean of the pump's up and down copies, W from the ladder
-and the divider, C from C_T and the node's parasitics). f₀ is §2's steered regime with the two currents,
+The sized cells of commit 5441fd3 at tt, 27 °C. The equation's parts come from the equation model
+(designs/vco/model.py at b3e6411: I_T the mean of the pump's up and down copies, W from the ladder and
+the divider, C from C_T and the node's parasitics). f₀ is §2's steered regime with the two currents,
 and 4·t_d the comparator's delays of §4. The .tran column is the tune bench of `make check-model` on the
-same cells (run from the working tree of a300fb6).
+same cells (working tree of b3e6411, worst error 8.3 %, PASS).
 
 | VCTRL (V) | I_T (nA) | W (mV) | f₀ (kHz) | 4·t_d (ns) | 1/(1/f₀ + 4·t_d) (kHz) | .tran (kHz) |
 |---|---|---|---|---|---|---|
-| 0.5 | 128.9 | 310.4 | 35.8 | 108 | 35.6 | 34.57 |
-| 0.9 | 465.5 | 310.4 | 129.1 | 108 | 127.3 | 121.4 |
-| 1.3 | 800.2 | 310.4 | 221.9 | 108 | 216.7 | 204.8 |
+| 0.5 | 121.5 | 224.7 | 34.6 | 118 | 34.4 | 33.16 |
+| 0.9 | 439.2 | 224.7 | 125.1 | 118 | 123.2 | 116.9 |
+| 1.3 | 755.7 | 224.7 | 215.1 | 118 | 209.8 | 197.5 |
 
-With the charge pump's mirror always on and the hold of the comparator over before each upper decision,
-the ideal equation alone (f₀) is 3.5 … 8.4 % above the transistor-level oscillator, against 35 … 60 %
-for the cells of commit 99d0e9c. The model's delay term closes less than half of the gap at 1.3 V.
-benches/transition.sp measures the whole loss there as 4.1 % at tt 27 °C (t_dr 15.3 ns, t_df 67.5 ns,
-CI run of e595bd0), where 4·t_d of the model is 2.3 % of the period.
+The ideal equation alone (f₀) is 4.3 … 8.9 % above the transistor-level oscillator, and the model's
+delay term closes 30 % of the gap at 1.3 V. On the cells of e595bd0 the same comparison gave
+3.5 … 8.4 %. The window is smaller than there (224.7 against 310.4 mV), so a fixed delay costs a larger
+share of the period.

@@ -39,7 +39,9 @@ The verdict is "not all met", for two reasons.
 - f at VCTRL = 1.3 V in the silicon reading. cand0 reads 130.3 kHz at ss −40 °C (limit 140 kHz),
   cand1 134.8 kHz and cand2 137.4 kHz, as in the run before. signoff simulates the kit reading only.
 
-Where its runs stayed physical, cand0 meets the other rows: transition loss at most 4.75 % (ss_lowrc
+After this run the benches gained a tighter truncation-error limit (`trtol=1`, commit b3e6411), with
+which three of cand0's failed tune runs, tried again alone, stay physical. The report keeps the
+figures of the run as it was made. Where its runs stayed physical, cand0 meets the other rows: transition loss at most 4.75 % (ss_lowrc
 85 °C), supply shift at most 1.39 % in the kit reading, start-up within 147.7 µs.
 
 The run of ba1f4fa before it chose a candidate whose supply shift read 34.1 % at ff −40 °C, and a
