@@ -1,4 +1,4 @@
-"""gm/ID tables: sweep nfet_01v8 and pfet_01v8 in ngspice, store them, look them up.
+"""gm/ID tables: sweep nfet_01v8 and pfet_01v8, standard and low-Vt, in ngspice, store them, look them up.
 
 One ngspice process per (device, corner, temperature), in its own run folder,
 one thread. The deck holds one device per L (W = 1 um, all on the same four
@@ -47,13 +47,15 @@ from gibsize.ngspice import RunFailed, run_deck
 # The kit's mosfets are binned in W as well as L, and a narrow device is not a slice of a wide one
 # (pfet_01v8, L = 8 um, one bias in weak inversion at tt: 122, 158 and 216 nA for W = 1, 2 and 3.5 um),
 # so each device is swept at several W; "nfet_01v8" is the W = 1 um table, "nfet_01v8_w2" the 2 um one.
+# The low-Vt devices are swept too (the comparator's input pair and threshold switches, the bias core's
+# pair); the kit draws pfet_01v8_lvt from L = 0.35 um, so its sweep starts there (l_min).
 W_GRID = (0.5, 1.0, 2.0, 4.0, 8.0)
 DEVICES = {}
-for _name, _subckt, _sign in (("nfet_01v8", "sky130_fd_pr__nfet_01v8", 1.0),
-                              ("pfet_01v8", "sky130_fd_pr__pfet_01v8", -1.0)):
+for _name, _sign, _l_min in (("nfet_01v8", 1.0, None), ("pfet_01v8", -1.0, None),
+                             ("nfet_01v8_lvt", 1.0, None), ("pfet_01v8_lvt", -1.0, 0.35)):
     for _w in W_GRID:
-        DEVICES[_name if _w == 1.0 else f"{_name}_w{_w:g}"] = {"subckt": _subckt, "sign": _sign, "w_um": _w,
-                                                               "base": _name}
+        DEVICES[_name if _w == 1.0 else f"{_name}_w{_w:g}"] = {
+            "subckt": f"sky130_fd_pr__{_name}", "sign": _sign, "w_um": _w, "base": _name, "l_min": _l_min}
 
 
 def device_at(base, w_um):
@@ -81,6 +83,16 @@ class LutError(Exception):
 
 
 # --- the sweep ----------------------------------------------------------------
+
+
+def device_grid(device, grid=GRID):
+    """The grid of one device's sweep: for a device with a shortest L of its own (l_min), grid with the
+    lengths below it dropped and it put first (pfet_01v8_lvt: 0.35, 0.5, 1, 2, 4, 8 um); any other
+    device sweeps grid as given."""
+    l_min = DEVICES[device].get("l_min") if device in DEVICES else None
+    if l_min is None or l_min <= grid["l_um"][0]:
+        return grid
+    return dict(grid, l_um=(l_min,) + tuple(l for l in grid["l_um"] if l > l_min))
 
 
 def vgs_axis(grid):
@@ -211,6 +223,7 @@ def run_sweep(device, corner, temp, out_dir, run_root, grid=GRID, pdk_root=None)
     wall_s}: cpu_s is the ngspice process's user + system time (this process's
     reaped children, so one run at a time per Python process).
     """
+    grid = device_grid(device, grid)
     path, run_dir = _fresh_run(device, corner, temp, out_dir, run_root, pdk_root)
     deck = run_dir / "sweep.sp"
     deck.write_text(sweep_deck(device, corner["name"], temp, "corner.spice", grid))

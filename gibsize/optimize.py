@@ -12,9 +12,10 @@
              typical corner, seeds 1 .. n)
 
 Stage 2 is a short loop: each candidate is the best stage-1 point not yet run under the model whose
-frequency figures are multiplied by the median .tran / model ratio of the candidates run before it
-(the model's systematic error near these sizes: +5 .. +10 % in f on the hand-sized cells, make
-check-model), so that the next candidate is placed by what the transistor level said.
+frequency figures are multiplied, at each corner, temperature and reading, by the .tran / model ratio
+that the candidates run before it showed there (the model's systematic error near these sizes: +2 ..
++9 % in f, most at ss and at 1.3 V, make check-model), so that the next candidate is placed by what the
+transistor level said where it said it.
 
 One ngspice process a (candidate, bench, corner, temperature, reading), not one process whose sizes
 change by alterparam and reset: loading the kit's models through gibsize's include header costs 0.75 ..
@@ -100,14 +101,26 @@ def subset(rows, sources, wanted):
 MODEL_FIGURES = ("tune.f_vmin_khz", "tune.f_vmax_khz", "tune.idd_max_ua", "tune.linearity_pct")
 
 
-def model_rows(spec, rows, sources):
-    """The rows stage 1 ranks on: those whose figure the equation model gives, and the area.
+def model_corners(spec):
+    """The corners the equation model is run at: the locked ones, and each own corner (a crossing)
+    whose transistors are those of a locked corner, with lut_corner naming that corner.  The model's
+    tables hold mosfets and the pnp only, swept at the locked corners; the crossing's resistors and
+    capacitors come from its own res and cap.  An own corner whose process no locked corner has is
+    left to the transistor level."""
+    by_process = {c["process"]: c["name"] for c in spec["corners"]}
+    out = list(spec["corners"])
+    for c in spec["own_corners"]:
+        if c["process"] in by_process:
+            out.append(dict(c, lut_corner=by_process[c["process"]]))
+    return out
 
-    The model's tables exist for the locked corners only, so own rows stay out and the others are
-    judged at the locked corners."""
-    locked = [c["name"] for c in spec["corners"]]
-    return [dict(r, corners=[c for c in r["corners"] if c in locked]) for r in rows
-            if not r.get("own") and (r["figure"] in MODEL_FIGURES or sources[r["name"]] == "area")]
+
+def model_rows(spec, rows, sources):
+    """The rows stage 1 ranks on: those whose figure the equation model gives, own rows too, and the
+    area; each judged at the corners the model is run at (model_corners)."""
+    modelled = [c["name"] for c in model_corners(spec)]
+    return [dict(r, corners=[c for c in r["corners"] if c in modelled]) for r in rows
+            if r["figure"] in MODEL_FIGURES or sources[r["name"]] == "area"]
 
 
 def spec_rows(spec):
@@ -121,7 +134,7 @@ def spec_rows(spec):
 def model_records(spec, model, sizes, design):
     """Records of the tune figures the model gives, at every corner, temperature and reading."""
     records = []
-    for corner in spec["corners"]:
+    for corner in model_corners(spec):
         for temp in spec["temps"]:
             for reading in spec["readings"]:
                 f = [model.predict_fast(sizes, corner, temp, v, reading=reading) for v in VCTRL]
@@ -263,24 +276,57 @@ CALIBRATED = ("tune.f_vmin_khz", "tune.f_vmax_khz")
 
 
 def calibration(pairs):
-    """{figure: median of .tran / model} for the frequency figures, over every point (corner, temp,
-    reading) of every (model records, transistor-level records) pair of a candidate; the model's
-    systematic error near these sizes.  A figure with no point gets 1.0."""
+    """Factors of .tran / model for the frequency figures, from every (model records, transistor-level
+    records) pair of a candidate run so far: the model's systematic error near these sizes.
+
+    {figure: median over every point} and {(figure, corner, temp, reading): median over the candidates
+    at that point}.  The point's factor keeps an error that belongs to one corner (the comparator's
+    delays at ss -40 degC cost more of the period than at tt) from being averaged away by the others; a
+    point with no finite ratio (a failed run, a point the model lacks) takes the figure's median, and a
+    figure with no point at all 1.0."""
     def key(r):
         return (r["figure"], r["corner"], r["temp"], r["reading"])
+
+    def median(v):
+        v = sorted(v)
+        n = len(v)
+        return v[n // 2] if n % 2 else (v[n // 2 - 1] + v[n // 2]) / 2
+
     ratios = {figure: [] for figure in CALIBRATED}
+    at_point = {}
     for model_recs, tran_recs in pairs:
         model = {key(r): r["value"] for r in model_recs if r["figure"] in CALIBRATED}
         for r in tran_recs:
             m = model.get(key(r))
             if r["figure"] in CALIBRATED and isinstance(r["value"], float) and math.isfinite(r["value"]) \
-                    and m and m > 0:
+                    and isinstance(m, (int, float)) and math.isfinite(m) and m > 0:
                 ratios[r["figure"]].append(r["value"] / m)
-    return {f: (sorted(v)[len(v) // 2] if v else 1.0) for f, v in ratios.items()}
+                at_point.setdefault(key(r), []).append(r["value"] / m)
+    factors = {f: (median(v) if v else 1.0) for f, v in ratios.items()}
+    factors.update({k: median(v) for k, v in at_point.items()})
+    return factors
+
+
+def figure_factors(factors):
+    """The per-figure medians of a calibration() result (what the report and the progress print)."""
+    return {f: factors.get(f, 1.0) for f in CALIBRATED}
+
+
+def least_factor(factors, figure):
+    """The smallest per-point factor of the figure (its median when no point has one)."""
+    return min((c for k, c in factors.items() if isinstance(k, tuple) and k[0] == figure),
+               default=factors.get(figure, 1.0))
 
 
 def calibrated(records, factors):
-    return [dict(r, value=r["value"] * factors[r["figure"]]) if r["figure"] in factors else r for r in records]
+    """The records with each calibrated figure multiplied by its point's factor, else its figure's."""
+    out = []
+    for r in records:
+        if r["figure"] in CALIBRATED:
+            c = factors.get((r["figure"], r["corner"], r["temp"], r["reading"]), factors.get(r["figure"], 1.0))
+            r = dict(r, value=r["value"] * c if isinstance(r["value"], (int, float)) else r["value"])
+        out.append(r)
+    return out
 
 
 def rerank(points, rows, factors, readings):
@@ -401,7 +447,7 @@ def size(spec, engine=None, workers=None, progress=sys.stderr):
         cand = f"cand{k}"
         cells_dir = render_candidate(spec, values, RUN_ROOT / cand / "cells")
         print(f"size: stage 2: candidate {k + 1}/{counts['candidates']} (calibrated model margin "
-              f"{v1['binding_margin']:+.3f}; factors " + ", ".join(f"{f} x{c:.3f}" for f, c in factors.items())
+              f"{v1['binding_margin']:+.3f}; factors " + ", ".join(f"{f} x{c:.3f}" for f, c in figure_factors(factors).items())
               + ")", file=progress, flush=True)
         records, failures = transistor_records(spec, cand, cells_dir, STAGE2_BENCHES,
                                                spec["readings"], 0, workers, progress)
@@ -474,12 +520,15 @@ def report(spec, out, path, command):
     lines += worstcase.format_table(out["final"]).splitlines()
     lines += ["", "## Stage 2 candidates (transistor level, rows of " + ", ".join(STAGE2_BENCHES) + " and area)", "",
               "Each candidate is the best stage-1 point not yet run, judged by the model with its frequency "
-              "figures multiplied by the median .tran / model ratio of every candidate run before it.", "",
+              "figures multiplied, at each corner, temperature and reading, by the median .tran / model ratio "
+              "that the candidates run before it showed there (the column gives the median over every point "
+              "and, in brackets, the least point).", "",
               "| candidate | model calibration (f at 0.5 V, f at 1.3 V) | model margin | transistor-level binding margin | failing rows |",
               "|---|---|---|---|---|"]
     for c in out["stage2"]:
         f = c["factors"]
-        lines.append(f"| {c['cand']} | x{f['tune.f_vmin_khz']:.3f}, x{f['tune.f_vmax_khz']:.3f} | "
+        lines.append(f"| {c['cand']} | x{f['tune.f_vmin_khz']:.3f} (x{least_factor(f, 'tune.f_vmin_khz'):.3f}), "
+                     f"x{f['tune.f_vmax_khz']:.3f} (x{least_factor(f, 'tune.f_vmax_khz'):.3f}) | "
                      f"{c['model']['binding_margin'] * 100:+.2f} % | "
                      f"{c['verdict']['binding_margin'] * 100:+.2f} % | {', '.join(c['verdict']['failed']) or '-'} |")
     s1, s2, s3 = out["seconds"]

@@ -222,3 +222,30 @@ def test_failed_sweep_writes_no_table(tables, tmp_path):
     with pytest.raises(RunFailed, match="sweep.sp"):
         lut.run_sweep("nfet_01v8", corner, 27, tmp_path / "lut", tmp_path / "runs", grid=grid)
     assert not stale.exists()
+
+
+def test_low_vt_pfet_sweeps_from_its_shortest_length():
+    """pfet_01v8_lvt is drawn from L = 0.35 um: its sweep drops the shorter lengths and starts there;
+    every other device sweeps the grid as given, a grid shorter than its bins included."""
+    grid = dict(SMALL, l_um=(0.15, 0.3, 0.5, 1.0))
+    assert lut.device_grid("pfet_01v8_lvt", grid)["l_um"] == (0.35, 0.5, 1.0)
+    assert lut.device_grid("pfet_01v8_lvt_w0.5", grid)["l_um"] == (0.35, 0.5, 1.0)
+    assert lut.device_grid("pfet_01v8_lvt", SMALL) is SMALL  # 0.5 um first: nothing to drop
+    for device in ("nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_w0.5"):
+        assert lut.device_grid(device, grid) is grid
+
+
+@pytest.mark.ngspice
+def test_low_vt_pfet_table_conducts_more_than_the_standard_one(tables, tmp_path):
+    """The low-Vt pfet's table, swept from 0.35 um, carries more current than the standard pfet's at
+    the same bias in weak and moderate inversion (V_SG = 0.5 and 0.7 V, L = 0.5 um, V_SD = 0.1 V): a
+    table swept with the wrong device or sign would not."""
+    corner = find_corner(read_corners(limits_file(tmp_path)), "tt")
+    grid = dict(SMALL, l_um=(0.15, 0.5, 1.0))
+    lut.run_sweep("pfet_01v8_lvt", corner, 27, tmp_path / "lut", tmp_path / "runs", grid=grid)
+    lvt = lut.open_table("pfet_01v8_lvt", "tt", 27, tmp_path / "lut")
+    assert list(lvt["l_um"]) == [0.35, 0.5, 1.0]
+    for vsg in (0.5, 0.7):
+        i_lvt = lut.at_vgs(lvt, "id_w", vsg, 0.5, 0.1, 0.0)
+        i_std = lut.at_vgs(tables["pfet_01v8"], "id_w", vsg, 0.5, 0.1, 0.0)
+        assert i_lvt > 3 * i_std > 0

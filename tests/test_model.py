@@ -76,3 +76,18 @@ def test_missing_tables_fail_naming_them(tmp_path):
     sizes = model.sizes_from_cells(ROOT / "cells")
     with pytest.raises(LutError, match="no such table"):
         model.predict(sizes, CORNERS["tt"], 27, 0.9, lut_dir=tmp_path)
+
+
+def test_each_device_is_looked_up_in_its_own_family():
+    """A low-Vt device takes the low-Vt tables, a standard one the standard tables; a device the model
+    has no tables of fails naming it."""
+    tables = {"nfet": "N", "pfet": "P", "nfet_lvt": "NL", "pfet_lvt": "PL"}
+    assert model._family(tables, {"model": "sky130_fd_pr__pfet_01v8_lvt"}) == "PL"
+    assert model._family(tables, {"model": "sky130_fd_pr__nfet_01v8_lvt"}) == "NL"
+    assert model._family(tables, {"model": "sky130_fd_pr__pfet_01v8"}) == "P"
+    assert model._family(tables, {"model": "sky130_fd_pr__nfet_01v8"}) == "N"
+    with pytest.raises(KeyError, match="pfet_01v8_hvt"):
+        model._family(tables, {"model": "sky130_fd_pr__pfet_01v8_hvt"})
+    sizes = model.sizes_from_cells(ROOT / "cells")
+    assert model._family(tables, sizes["vco_cmp"]["M_SWHP"]) == "PL"
+    assert model._family(tables, sizes["vco_cmp"]["M_INN"]) == "NL"

@@ -83,7 +83,54 @@ def test_calibration_is_the_median_ratio_per_figure():
             rec("tune.f_vmax_khz", "ff", 95.0), rec("tune.f_vmin_khz", "tt", 55.0),
             rec("tune.f_vmin_khz", "ss", 10.0), rec("tune.f_vmax_khz", "xx", None)]
     f = optimize.calibration([(model, tran)])
-    assert f == {"tune.f_vmin_khz": pytest.approx(1.10), "tune.f_vmax_khz": pytest.approx(0.95)}
+    assert optimize.figure_factors(f) == {"tune.f_vmin_khz": pytest.approx(1.10),
+                                          "tune.f_vmax_khz": pytest.approx(0.95)}
     assert optimize.calibration([]) == {"tune.f_vmin_khz": 1.0, "tune.f_vmax_khz": 1.0}
-    scaled = optimize.calibrated(model, f)
-    assert scaled[0]["value"] == pytest.approx(95.0) and scaled[-1]["value"] == pytest.approx(55.0)
+    assert optimize.least_factor(f, "tune.f_vmax_khz") == pytest.approx(0.90)
+    assert optimize.least_factor(optimize.calibration([]), "tune.f_vmax_khz") == 1.0
+
+
+def test_calibration_keeps_each_points_own_ratio():
+    """Each model point is multiplied by the ratio that its own corner showed (tt 0.97, ss 0.90, ff
+    0.95), not by the median 0.95: the ss point, which binds, comes out at 90 % of the model."""
+    def rec(fig, corner, value, temp=27, reading="kit"):
+        return {"figure": fig, "corner": corner, "temp": temp, "reading": reading, "sample": None, "value": value}
+    model = [rec("tune.f_vmax_khz", c, 100.0) for c in ("tt", "ss", "ff")] + [rec("tune.f_vmin_khz", "tt", 50.0)]
+    tran = [rec("tune.f_vmax_khz", "tt", 97.0), rec("tune.f_vmax_khz", "ss", 90.0),
+            rec("tune.f_vmax_khz", "ff", 95.0), rec("tune.f_vmin_khz", "tt", 55.0)]
+    f = optimize.calibration([(model, tran)])
+    scaled = {(r["figure"], r["corner"]): r["value"] for r in optimize.calibrated(model, f)}
+    assert scaled[("tune.f_vmax_khz", "tt")] == pytest.approx(97.0)
+    assert scaled[("tune.f_vmax_khz", "ss")] == pytest.approx(90.0)
+    assert scaled[("tune.f_vmax_khz", "ff")] == pytest.approx(95.0)
+    assert scaled[("tune.f_vmin_khz", "tt")] == pytest.approx(55.0)
+    # a point that no candidate measured (another temperature, the other reading) takes the median
+    other = [rec("tune.f_vmax_khz", "ss", 100.0, temp=-40), rec("tune.f_vmax_khz", "ss", 100.0, reading="silicon")]
+    assert [r["value"] for r in optimize.calibrated(other, f)] == [pytest.approx(95.0), pytest.approx(95.0)]
+    # two candidates: the point's factor is the median of the two (mean of an even count), in either order
+    tran2 = [rec("tune.f_vmax_khz", "ss", 80.0)]
+    for pairs in ([(model, tran), (model, tran2)], [(model, tran2), (model, tran)]):
+        g = optimize.calibration(pairs)
+        assert g[("tune.f_vmax_khz", "ss", 27, "kit")] == pytest.approx(0.85)
+        assert optimize.least_factor(g, "tune.f_vmax_khz") == pytest.approx(0.85)
+    # a model point with no value stays None; a failed transistor-level run gives no ratio
+    assert optimize.calibrated([rec("tune.f_vmax_khz", "tt", None)], f)[0]["value"] is None
+    g = optimize.calibration([(model, [rec("tune.f_vmax_khz", "ss", float("nan"))])])
+    assert g == {"tune.f_vmin_khz": 1.0, "tune.f_vmax_khz": 1.0}
+
+
+def test_model_runs_at_the_crossings_on_their_locked_corners_tables(setup):
+    """The crossings ss_lowrc and ff_highrc are run by the model on the tables of ss and ff with their
+    own R and C; their own rows of a model figure are ranked at every corner; an own corner whose
+    process no locked corner has is left out."""
+    spec, _model, _r1 = setup
+    got = {c["name"]: c.get("lut_corner") for c in optimize.model_corners(spec)}
+    assert got == {"tt": None, "ss": None, "ff": None, "ss_lowrc": "ss", "ff_highrc": "ff"}
+    crossing = {c["name"]: c for c in optimize.model_corners(spec)}["ss_lowrc"]
+    assert (crossing["res"], crossing["cap"]) == ("low", "low")
+    rows = optimize.spec_rows(spec)
+    r1 = {r["name"]: r for r in optimize.model_rows(spec, rows, optimize.rows_by_source(spec, rows))}
+    assert "own_f_at_vctrl_max" in r1 and "own_transition_loss" not in r1 and "supply_shift" not in r1
+    assert set(r1["own_f_at_vctrl_max"]["corners"]) >= {"ss_lowrc", "ff_highrc"}
+    odd = dict(spec, own_corners=[dict(spec["own_corners"][0], name="sf_x", process="sf")])
+    assert [c["name"] for c in optimize.model_corners(odd)] == ["tt", "ss", "ff"]

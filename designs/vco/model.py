@@ -107,20 +107,33 @@ def timing_capacitance(sizes, corner):
 # --- tables ----------------------------------------------------------------------------------------------
 
 def _tables(corner, temp_c, lut_dir=LUT_DIR):
-    """{"nfet": {W: table}, "pfet": {W: table}, "pnp": table} at the corner and temperature: the
-    mosfets at every W of the tables' grid (the kit's models are binned in W too)."""
-    key = (corner["name"], float(temp_c), str(lut_dir))
+    """{"nfet": {W: table}, "pfet": .., "nfet_lvt": .., "pfet_lvt": .., "pnp": table} at the corner and
+    temperature: the mosfets at every W of the tables' grid (the kit's models are binned in W too), from
+    the tables of corner["lut_corner"] when the corner names one (a crossing of a locked corner)."""
+    tables = corner.get("lut_corner", corner["name"])
+    key = (tables, float(temp_c), str(lut_dir))
     if key not in _TABLES:
         _TABLES[key] = {
-            kind: {w: lut.open_table(lut.device_at(f"{kind}_01v8", w), corner["name"], temp_c, lut_dir)
+            kind: {w: lut.open_table(lut.device_at(base, w), tables, temp_c, lut_dir)
                    for w in lut.W_GRID}
-            for kind in ("nfet", "pfet")
+            for kind, base in FAMILIES.items()
         }
-        _TABLES[key]["pnp"] = lut.open_pnp(corner["name"], temp_c, lut_dir)
+        _TABLES[key]["pnp"] = lut.open_pnp(tables, temp_c, lut_dir)
     return _TABLES[key]
 
 
 _TABLES = {}
+# table families by the kit device a cell instantiates
+FAMILIES = {"nfet": "nfet_01v8", "pfet": "pfet_01v8", "nfet_lvt": "nfet_01v8_lvt", "pfet_lvt": "pfet_01v8_lvt"}
+
+
+def _family(tables, d):
+    """The tables of a device's own kit device (a low-Vt pfet is looked up in the low-Vt tables)."""
+    name = d.get("model", "").rpartition("__")[2]
+    for kind, base in FAMILIES.items():
+        if name == base:
+            return tables[kind]
+    raise KeyError(f"the model has no tables of {d.get('model')!r}")
 
 
 def _w_pair(tables, w):
@@ -201,15 +214,15 @@ def _bias_point(sizes, corner, temp_c, lut_dir):
 
     # pfet copies on vbp: V_SG of M_PA at I_B (V_SD ~ 0.23 V), the other sources' currents at that V_SG
     m_pa = _dev(sizes, "vco_bias", "M_PA")
-    vsg = _vgs_for_current(t["pfet"], m_pa, i_b, 0.23)
+    vsg = _vgs_for_current(_family(t, m_pa), m_pa, i_b, 0.23)
 
-    i_l = _id_at(t["pfet"], _dev(sizes, "vco_bias", "M_PL"), vsg, 0.23)
-    i_n = _id_at(t["pfet"], _dev(sizes, "vco_bias", "M_PN"), vsg, 0.23)
+    i_l = _id_at(_family(t, d := _dev(sizes, "vco_bias", "M_PL")), d, vsg, 0.23)
+    i_n = _id_at(_family(t, d := _dev(sizes, "vco_bias", "M_PN")), d, vsg, 0.23)
     # nfet copies on vbn: V_GS of the diode M_ND at I_N
     m_nd = _dev(sizes, "vco_bias", "M_ND")
-    vgs_n = _vgs_for_current(t["nfet"], m_nd, i_n, 0.6)
+    vgs_n = _vgs_for_current(_family(t, m_nd), m_nd, i_n, 0.6)
 
-    i_cascode = _id_at(t["nfet"], _dev(sizes, "vco_bias", "M_NCB"), vgs_n, 0.3)
+    i_cascode = _id_at(_family(t, d := _dev(sizes, "vco_bias", "M_NCB")), d, vgs_n, 0.3)
     # the core OTA's resistor tail: (V_EB1 - V_GS of the lvt pair, ~0.4 V at 50 nA) / R_T
     i_ota_core = max(v_eb1 - 0.4, 0.0) / resistance(sizes, "vco_bias", "R_T", corner)
 
@@ -224,12 +237,14 @@ def _bias_point(sizes, corner, temp_c, lut_dir):
 
 def pfet_copy(sizes, cell, role, bias, corner, temp_c, lut_dir=LUT_DIR, vsd=0.25):
     """Current (A) of a pfet source on vbp (its gate at the core's V_SG)."""
-    return _id_at(_tables(corner, temp_c, lut_dir)["pfet"], _dev(sizes, cell, role), bias["vsg_p"], vsd)
+    d = _dev(sizes, cell, role)
+    return _id_at(_family(_tables(corner, temp_c, lut_dir), d), d, bias["vsg_p"], vsd)
 
 
 def nfet_sink(sizes, cell, role, bias, corner, temp_c, lut_dir=LUT_DIR, vds=0.2):
     """Current (A) of an nfet sink on vbn (its gate at the vbn diode's V_GS)."""
-    return _id_at(_tables(corner, temp_c, lut_dir)["nfet"], _dev(sizes, cell, role), bias["vgs_n"], vds)
+    d = _dev(sizes, cell, role)
+    return _id_at(_family(_tables(corner, temp_c, lut_dir), d), d, bias["vgs_n"], vds)
 
 
 def window(sizes, corner, bias, r_sw_hi=0.0, r_sw_lo=0.0):
@@ -261,9 +276,10 @@ def gate_resistance(sizes, corner, temp_c, bias, vdd, lut_dir=LUT_DIR):
     for n_role, p_role, v in (("M_SWHN", "M_SWHP", v_hi), ("M_SWLN", "M_SWLP", v_lo)):
         g = 0.0
         # nfet: gate at VDD, source at the tap, body at vss; pfet: gate at 0, source at the tap, body at VDD
-        for role, table, vgs, vsb in ((n_role, t["nfet"], vdd - v, v), (p_role, t["pfet"], v, vdd - v)):
+        for role, vgs, vsb in ((n_role, vdd - v, v), (p_role, v, vdd - v)):
             vgs = min(max(vgs, 0.0), 1.8)
-            g += _id_at(table, _dev(sizes, "vco_cmp", role), vgs, 0.05, vsb) / 0.05
+            d = _dev(sizes, "vco_cmp", role)
+            g += _id_at(_family(t, d), d, vgs, 0.05, vsb) / 0.05
         out.append(1.0 / g)
     return tuple(out)
 
@@ -296,17 +312,19 @@ def _comparator_stage(sizes, corner, temp_c, bias, vdd, lut_dir):
     i_tail = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir)
     i_bleed = nfet_sink(sizes, "vco_cmp", "M_BLN", bias, corner, temp_c, lut_dir)
     pair = _dev(sizes, "vco_cmp", "M_INN")
-    vgs = _vgs_for_current(t["nfet"], pair, i_tail / 2, 0.5)
-    gm_id = _at(t["nfet"], "gm_w", vgs, pair, 0.5) / _at(t["nfet"], "id_w", vgs, pair, 0.5)
+    vgs = _vgs_for_current(_family(t, pair), pair, i_tail / 2, 0.5)
+    gm_id = _at(_family(t, pair), "gm_w", vgs, pair, 0.5) / _at(_family(t, pair), "id_w", vgs, pair, 0.5)
     gm = gm_id * i_tail / 2
     k = _wl(_dev(sizes, "vco_cmp", "M_OUTB")) / _wl(_dev(sizes, "vco_cmp", "M_LDN"))
     i_out = k * (i_tail / 2 + i_bleed)
     c_o2, g_o2 = 0.0, 0.0
-    for role, table in (("M_I2P", t["pfet"]), ("M_I2N", t["nfet"]), ("M_I2NT", t["nfet"])):
+    for role in ("M_I2P", "M_I2N", "M_I2NT"):
         d = _dev(sizes, "vco_cmp", role)
+        table = _family(t, d)
         c_o2 += _at(table, "cgg_w", vdd / 2, d, vdd / 2) * d["w"] * d["m"]
-    for role, table in (("M_OUTB", t["pfet"]), ("M_MRB", t["nfet"])):
+    for role in ("M_OUTB", "M_MRB"):
         d = _dev(sizes, "vco_cmp", role)
+        table = _family(t, d)
         c_o2 += C_JUNCTION_F_PER_UM * d["w"] * d["m"]
         vgs_out = _vgs_for_current(table, d, i_out, vdd / 2)
         g_o2 += _at(table, "gds_w", vgs_out, d, vdd / 2) * d["w"] * d["m"]
@@ -337,8 +355,8 @@ def _vcap_parasitic(sizes, corner, temp_c, bias, lut_dir):
     t = _tables(corner, temp_c, lut_dir)
     d = _dev(sizes, "vco_cmp", "M_INN")
     i_side = nfet_sink(sizes, "vco_cmp", "M_CTAIL", bias, corner, temp_c, lut_dir) / 2
-    vgs = _vgs_for_current(t["nfet"], d, i_side, 0.5)
-    c_gate = _at(t["nfet"], "cgg_w", vgs, d, 0.5) * d["w"] * d["m"]
+    vgs = _vgs_for_current(_family(t, d), d, i_side, 0.5)
+    c_gate = _at(_family(t, d), "cgg_w", vgs, d, 0.5) * d["w"] * d["m"]
     c_drains = sum(C_JUNCTION_F_PER_UM * _dev(sizes, "vco_ota", r)["w"] * _dev(sizes, "vco_ota", r)["m"]
                    for r in ("M_UPON", "M_DNON"))
     return c_gate + c_drains
@@ -352,10 +370,10 @@ def pump_currents(sizes, corner, temp_c, bias, i_vi, vdd, lut_dir=LUT_DIR):
     sink's V_GS and its own V_DS, not from the W/L ratio alone."""
     t = _tables(corner, temp_c, lut_dir)
     sink = _dev(sizes, "vco_vi", "M_SINK")
-    vgs = _vgs_for_current(t["nfet"], sink, i_vi, bias["v_os"])
-    ratio = i_vi / _id_at(t["nfet"], sink, vgs, bias["v_os"])
-    i_dn = ratio * _id_at(t["nfet"], _dev(sizes, "vco_ota", "M_TAIL"), vgs, max(vdd - 0.75, 0.3))
-    i_ref = ratio * _id_at(t["nfet"], _dev(sizes, "vco_ota", "M_REF"), vgs, max(vdd - 1.0, 0.3))
+    vgs = _vgs_for_current(_family(t, sink), sink, i_vi, bias["v_os"])
+    ratio = i_vi / _id_at(_family(t, sink), sink, vgs, bias["v_os"])
+    i_dn = ratio * _id_at(_family(t, d := _dev(sizes, "vco_ota", "M_TAIL")), d, vgs, max(vdd - 0.75, 0.3))
+    i_ref = ratio * _id_at(_family(t, d := _dev(sizes, "vco_ota", "M_REF")), d, vgs, max(vdd - 1.0, 0.3))
     mirror = _wl(_dev(sizes, "vco_ota", "M_LD2")) / _wl(_dev(sizes, "vco_ota", "M_LD1"))
     return i_ref * mirror, i_dn
 
