@@ -518,8 +518,36 @@ and the output inverter (5654e9a), outside CI.
        of the third (reports/size-vco.md). With ``trtol=1`` added to gear, four of them stayed physical
        (the chosen candidate's tune runs at tt −40, ss −40 and ss 27 °C, and the second candidate's at
        tt 85 °C; ``reltol=1e-4`` also cleared the last one), and the benches use it since b3e6411.
-       The committed cells and their report were made with gear alone, so the report's failed runs
-       are those of gear; the CI run of b3e6411 is the first with ``trtol=1``
+       The other three failed runs of the chosen candidate, tried again alone with the benches of
+       b3e6411 (gibsize.optimize's transistor_jobs and run_many on the cells of 5441fd3, three
+       workers), stayed physical too: supply at ss_lowrc −40 °C in the silicon reading (shift 0.90 %),
+       tune at ff 27 °C in the silicon reading (f 44.56 … 264.2 kHz) and mismatch sample 19 (duty
+       50.77 … 50.99 %). So seven of the seven runs that gear left on that branch and that were tried
+       with ``trtol=1`` stayed physical; the sizing run of c5ab216 is the first made with it
      - tests/test_bench_guard.py (each bench's guard just below and just past its bound, and a missing
        node); the guard in every signoff and sizing run. Whether gear keeps every run physical is not
        proved; the guard turns any that is not into a failed run
+   * - **S6** the equation model read the low-Vt devices as standard ones
+     - the threshold switches' pfets (M_SWHP, M_SWLP) and the comparator's input pair are low-Vt
+       devices, but the model looked every mosfet up in the standard tables. At ss −40 °C the gate
+       passing vhi came out at 2.8 MΩ in series with R_HYS2 (32 kΩ with the low-Vt tables), which
+       shrank the model's window from 0.232 to 0.182 V. The model put f at 1.3 V at 202.0 kHz at ss
+       −40 °C in the kit reading and 168.9 kHz in the silicon reading, against 153.4 and 130.2 kHz in
+       the tune bench on the cells of 5441fd3 (probe runs of gibsize.optimize's transistor_jobs with the
+       benches of b3e6411). Every candidate of the sizing run of b811073 missed f_at_vctrl_max in the
+       silicon reading at cold (130.3 … 137.4 kHz) although the model ranked them with +13 … +15 %
+       margin. ``make check-model`` did not see it: it runs at 27 °C only, where the error was 3 … 8 %.
+       The stage-2 calibration did not correct it either, because it took one median ratio over every
+       corner and temperature
+     - high
+     - c5ab216: gm/ID tables of nfet_01v8_lvt and pfet_01v8_lvt (the latter swept from L = 0.35 µm,
+       where the kit's bins start), each device looked up in its own family; the window at ss −40 °C is
+       now 0.2318 V in the model against 0.2319 V in the transition bench, and f at 1.3 V 159.0 / 135.1
+       kHz against 153.4 / 130.2 kHz (+3.7 %, +3.8 %). The model also runs at the crossings ss_lowrc
+       and ff_highrc (their locked corner's tables, their own R and C), and stage 2 calibrates each
+       corner, temperature and reading by its own .tran / model ratio
+     - tests/test_lut.py (the low-Vt pfet's grid starts at 0.35 µm; its table conducts more than the
+       standard pfet's), tests/test_model.py (each device in its own family, an unknown one fails),
+       tests/test_optimize.py (each point keeps its own factor, the crossings on their locked corner's
+       tables); ``python -m gibsize.checkmodel --temp -40`` on the committed cells, outside CI
+       (doc/model.md)

@@ -1,9 +1,9 @@
 """The equation model against the transistor-level .tran: `make check-model`.
 
     python -m gibsize.checkmodel [--model designs/vco/model.py] [--cells cells]
-                                 [--limits signoff/vco.limits.toml] [--jobs 3]
+                                 [--limits signoff/vco.limits.toml] [--jobs 3] [--temp 27]
 
-For each locked corner tt, ss and ff at 27 degC it runs the tune bench (benches/tune.sp) on the
+For each locked corner tt, ss and ff at 27 degC (or --temp) it runs the tune bench (benches/tune.sp) on the
 transistor-level cells, with the corner's model header from gibsize.corners, in its own run folder
 build/checkmodel/<corner>/ (one ngspice process a corner, the corners in parallel), reads the bench's
 tune.dat (vctrl_v f_khz duty_pct idd_ua) and compares the design's equation model with it:
@@ -308,11 +308,13 @@ def main(argv=None):
     parser.add_argument("--limits", default="signoff/vco.limits.toml", help="the locked limits file")
     parser.add_argument("--jobs", type=int, default=3, help="ngspice processes at once, one thread each")
     parser.add_argument("--runs", default=str(RUN_ROOT), help="folder of the run folders")
+    parser.add_argument("--temp", type=float, default=TEMP_C,
+                        help="temperature of the model and the benches, degC (make check-model: 27)")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
     try:
-        return check(args.model, args.cells, args.limits, jobs=args.jobs, run_root=args.runs)
+        return check(args.model, args.cells, args.limits, jobs=args.jobs, run_root=args.runs, temp_c=args.temp)
     except Exception as err:  # a crash of the check itself is a failure to run, never a PASS or a FAIL
         print(f"check-model: cannot run: {type(err).__name__}: {err}: FAIL")
         return 2

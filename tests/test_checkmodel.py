@@ -209,3 +209,15 @@ def test_failed_ngspice_run_cannot_run(tmp_path):
     assert status == 2
     assert printed == [p for p in printed if p.startswith("check-model: cannot run:")]
     assert "the tune bench failed" in printed[-1] and printed[-1].endswith(": FAIL")
+
+
+def test_temperature_reaches_the_check(monkeypatch):
+    """--temp sets the temperature of the model and the benches; 27 degC without it; a garbled value
+    stops the command."""
+    seen = []
+    monkeypatch.setattr(cm, "check", lambda *a, **k: seen.append(k["temp_c"]) or 0)
+    assert cm.main(["--temp", "-40"]) == 0 and cm.main([]) == 0
+    assert seen == [-40.0, 27.0]
+    with pytest.raises(SystemExit) as stop:
+        cm.main(["--temp", "cold"])
+    assert stop.value.code == 2
