@@ -108,14 +108,21 @@ def test_row_of_an_unknown_bench_is_refused(tmp_path):
     assert "no stage-2 bench prints transitions.loss_pct" in refused(tmp_path, config)
 
 
-def test_locked_rows_hold_at_own_corners_and_stage1_keeps_the_locked_ones(tmp_path):
+def test_locked_rows_hold_at_own_corners_and_stage1_runs_the_model_there(tmp_path):
+    """The locked rows are judged at the crossings too; stage 1 ranks on the rows of a model figure,
+    own ones included, at every corner the model runs at (the crossings on their locked corner's
+    tables); rows of other benches stay out."""
     s = spec.load(spec_with(tmp_path, CONFIG), root=REPO)
     rows = {r["name"]: r for r in optimize.spec_rows(s)}
     assert rows["linearity"]["corners"] == ["tt", "ss", "ff", "ss_lowrc", "ff_highrc"]
     assert rows["duty_mc_min"]["corners"] == ["tt"] and not rows["linearity"]["own"]
     stage1 = optimize.model_rows(s, list(rows.values()), optimize.rows_by_source(s, list(rows.values())))
-    assert [r["name"] for r in stage1] == ["supply_current", "f_at_vctrl_min", "f_at_vctrl_max", "linearity", "area"]
-    assert all(r["corners"] == ["tt", "ss", "ff"] for r in stage1)
+    names = [r["name"] for r in stage1]
+    assert names[:5] == ["supply_current", "f_at_vctrl_min", "f_at_vctrl_max", "linearity", "area"]
+    assert all(r["figure"].startswith("tune.") for r in stage1 if r["name"] != "area")
+    assert "own_linearity" in names and "own_transition_loss" not in names
+    assert all(r["corners"] == ["tt", "ss", "ff", "ss_lowrc", "ff_highrc"]
+               for r in stage1 if not r["own"] and r["name"] != "area")
 
 
 def test_crossing_jobs_carry_their_own_header(tmp_path, monkeypatch):
