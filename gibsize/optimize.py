@@ -12,7 +12,7 @@
              typical corner, seeds 1 .. n)
 
 Stage 2 is a short loop: each candidate is the best stage-1 point not yet run under the model whose
-frequency figures are multiplied, at each corner, temperature and reading, by the .tran / model ratio
+frequency and supply-current figures are multiplied, at each corner, temperature and reading, by the .tran / model ratio
 that the candidates run before it showed there (the model's systematic error near these sizes: +2 ..
 +9 % in f, most at ss and at 1.3 V, make check-model), so that the next candidate is placed by what the
 transistor level said where it said it.
@@ -272,7 +272,7 @@ def _plain(v):
 
 # --- calibration of the model by the transistor-level runs (stage 2) ------------------------------------
 
-CALIBRATED = ("tune.f_vmin_khz", "tune.f_vmax_khz")
+CALIBRATED = ("tune.f_vmin_khz", "tune.f_vmax_khz", "tune.idd_max_ua")
 
 
 def calibration(pairs):
@@ -312,10 +312,12 @@ def figure_factors(factors):
     return {f: factors.get(f, 1.0) for f in CALIBRATED}
 
 
-def least_factor(factors, figure):
-    """The smallest per-point factor of the figure (its median when no point has one)."""
-    return min((c for k, c in factors.items() if isinstance(k, tuple) and k[0] == figure),
-               default=factors.get(figure, 1.0))
+def factor_range(factors, figure):
+    """(least, greatest) per-point factor of the figure (its median twice when no point has one)."""
+    points = [c for k, c in factors.items() if isinstance(k, tuple) and k[0] == figure]
+    if not points:
+        return factors.get(figure, 1.0), factors.get(figure, 1.0)
+    return min(points), max(points)
 
 
 def calibrated(records, factors):
@@ -520,15 +522,16 @@ def report(spec, out, path, command):
     lines += worstcase.format_table(out["final"]).splitlines()
     lines += ["", "## Stage 2 candidates (transistor level, rows of " + ", ".join(STAGE2_BENCHES) + " and area)", "",
               "Each candidate is the best stage-1 point not yet run, judged by the model with its frequency "
-              "figures multiplied, at each corner, temperature and reading, by the median .tran / model ratio "
-              "that the candidates run before it showed there (the column gives the median over every point "
-              "and, in brackets, the least point).", "",
-              "| candidate | model calibration (f at 0.5 V, f at 1.3 V) | model margin | transistor-level binding margin | failing rows |",
+              "figures and supply current multiplied, at each corner, temperature and reading, by the median "
+              ".tran / model ratio that the candidates run before it showed there (the column gives the median "
+              "over every point and, in brackets, the least and greatest point).", "",
+              "| candidate | model calibration (f at 0.5 V; f at 1.3 V; supply current) | model margin | transistor-level binding margin | failing rows |",
               "|---|---|---|---|---|"]
     for c in out["stage2"]:
         f = c["factors"]
-        lines.append(f"| {c['cand']} | x{f['tune.f_vmin_khz']:.3f} (x{least_factor(f, 'tune.f_vmin_khz'):.3f}), "
-                     f"x{f['tune.f_vmax_khz']:.3f} (x{least_factor(f, 'tune.f_vmax_khz'):.3f}) | "
+        cal = "; ".join(f"x{f[name]:.3f} (x{factor_range(f, name)[0]:.3f} .. x{factor_range(f, name)[1]:.3f})"
+                        for name in CALIBRATED)
+        lines.append(f"| {c['cand']} | {cal} | "
                      f"{c['model']['binding_margin'] * 100:+.2f} % | "
                      f"{c['verdict']['binding_margin'] * 100:+.2f} % | {', '.join(c['verdict']['failed']) or '-'} |")
     s1, s2, s3 = out["seconds"]

@@ -84,10 +84,10 @@ def test_calibration_is_the_median_ratio_per_figure():
             rec("tune.f_vmin_khz", "ss", 10.0), rec("tune.f_vmax_khz", "xx", None)]
     f = optimize.calibration([(model, tran)])
     assert optimize.figure_factors(f) == {"tune.f_vmin_khz": pytest.approx(1.10),
-                                          "tune.f_vmax_khz": pytest.approx(0.95)}
-    assert optimize.calibration([]) == {"tune.f_vmin_khz": 1.0, "tune.f_vmax_khz": 1.0}
-    assert optimize.least_factor(f, "tune.f_vmax_khz") == pytest.approx(0.90)
-    assert optimize.least_factor(optimize.calibration([]), "tune.f_vmax_khz") == 1.0
+                                          "tune.f_vmax_khz": pytest.approx(0.95), "tune.idd_max_ua": 1.0}
+    assert optimize.calibration([]) == {"tune.f_vmin_khz": 1.0, "tune.f_vmax_khz": 1.0, "tune.idd_max_ua": 1.0}
+    assert optimize.factor_range(f, "tune.f_vmax_khz") == (pytest.approx(0.90), pytest.approx(0.97))
+    assert optimize.factor_range(optimize.calibration([]), "tune.f_vmax_khz") == (1.0, 1.0)
 
 
 def test_calibration_keeps_each_points_own_ratio():
@@ -112,11 +112,15 @@ def test_calibration_keeps_each_points_own_ratio():
     for pairs in ([(model, tran), (model, tran2)], [(model, tran2), (model, tran)]):
         g = optimize.calibration(pairs)
         assert g[("tune.f_vmax_khz", "ss", 27, "kit")] == pytest.approx(0.85)
-        assert optimize.least_factor(g, "tune.f_vmax_khz") == pytest.approx(0.85)
+        assert optimize.factor_range(g, "tune.f_vmax_khz") == (pytest.approx(0.85), pytest.approx(0.97))
     # a model point with no value stays None; a failed transistor-level run gives no ratio
     assert optimize.calibrated([rec("tune.f_vmax_khz", "tt", None)], f)[0]["value"] is None
     g = optimize.calibration([(model, [rec("tune.f_vmax_khz", "ss", float("nan"))])])
-    assert g == {"tune.f_vmin_khz": 1.0, "tune.f_vmax_khz": 1.0}
+    assert g == {"tune.f_vmin_khz": 1.0, "tune.f_vmax_khz": 1.0, "tune.idd_max_ua": 1.0}
+    # the supply current: the model 5 uA, the .tran 5.4 uA at ff 85 degC -> the point's factor 1.08
+    idd = optimize.calibration([([rec("tune.idd_max_ua", "ff", 5.0, temp=85)],
+                                 [rec("tune.idd_max_ua", "ff", 5.4, temp=85)])])
+    assert optimize.calibrated([rec("tune.idd_max_ua", "ff", 9.5, temp=85)], idd)[0]["value"] == pytest.approx(10.26)
 
 
 def test_model_runs_at_the_crossings_on_their_locked_corners_tables(setup):
