@@ -523,7 +523,14 @@ and the output inverter (5654e9a), outside CI.
        workers), stayed physical too: supply at ss_lowrc −40 °C in the silicon reading (shift 0.90 %),
        tune at ff 27 °C in the silicon reading (f 44.56 … 264.2 kHz) and mismatch sample 19 (duty
        50.77 … 50.99 %). So seven of the seven runs that gear left on that branch and that were tried
-       with ``trtol=1`` stayed physical; the sizing run of c5ab216 is the first made with it
+       with ``trtol=1`` stayed physical. The sizing run of c5ab216, the first made with it, then lost
+       a supply run of its first candidate at ss 85 °C in the kit reading to "timestep too small" at
+       782 µs, during a supply step (trouble at the internal body node of vco_vi's M_EAN), which the
+       guard failed. The same deck with ``reltol=1e-4`` or ``gmin=1e-11`` added, or with gear alone,
+       ran through (shift 0.51 %), and the three tune runs of 5441fd3 that gear alone had left on the
+       negative branch stayed physical with either addition (probe decks of gibsize.optimize's
+       transistor_jobs, six workers). The benches use gear, ``trtol=1`` and ``reltol=1e-4`` since
+       cabd928, about 8 % slower than ``trtol=1`` alone on those decks
      - tests/test_bench_guard.py (each bench's guard just below and just past its bound, and a missing
        node); the guard in every signoff and sizing run. Whether gear keeps every run physical is not
        proved; the guard turns any that is not into a failed run

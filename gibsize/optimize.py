@@ -3,7 +3,8 @@
     stage 1  the design's equation model over the spec's variables: optuna (TPE, study in SQLite,
              resumable) or pymoo (NSGA-II), the same variables, seed and count of trials; each trial is
              judged by gibsize.worstcase on the rows the model can give (tune's frequencies, supply
-             current and linearity at every corner, temperature and resistor reading; the area estimate)
+             current and linearity, the transition loss at 1.3 V, at every corner, temperature and
+             resistor reading; the area estimate)
     stage 2  the best `candidates` distinct points of stage 1, rendered from the template and run at
              transistor level with the project's benches (tune, supply, startup, transition) at every
              corner and temperature of the locked limits file and of the signoff configuration's own
@@ -12,7 +13,7 @@
              typical corner, seeds 1 .. n)
 
 Stage 2 is a short loop: each candidate is the best stage-1 point not yet run under the model whose
-frequency and supply-current figures are multiplied, at each corner, temperature and reading, by the .tran / model ratio
+frequency, supply-current and transition-loss figures are multiplied, at each corner, temperature and reading, by the .tran / model ratio
 that the candidates run before it showed there (the model's systematic error near these sizes: +2 ..
 +9 % in f, most at ss and at 1.3 V, make check-model), so that the next candidate is placed by what the
 transistor level said where it said it.
@@ -98,7 +99,8 @@ def subset(rows, sources, wanted):
     return [r for r in rows if sources[r["name"]] in wanted]
 
 
-MODEL_FIGURES = ("tune.f_vmin_khz", "tune.f_vmax_khz", "tune.idd_max_ua", "tune.linearity_pct")
+MODEL_FIGURES = ("tune.f_vmin_khz", "tune.f_vmax_khz", "tune.idd_max_ua", "tune.linearity_pct",
+                 "transition.loss_pct")
 
 
 def model_corners(spec):
@@ -132,7 +134,8 @@ def spec_rows(spec):
 # --- stage 1: the equation model -------------------------------------------------------------------------
 
 def model_records(spec, model, sizes, design):
-    """Records of the tune figures the model gives, at every corner, temperature and reading."""
+    """Records of the tune figures and the transition loss that the model gives, at every corner,
+    temperature and reading."""
     records = []
     for corner in model_corners(spec):
         for temp in spec["temps"]:
@@ -146,10 +149,20 @@ def model_records(spec, model, sizes, design):
                     dict(point, figure="tune.f_vmax_khz", value=khz[-1]),
                     dict(point, figure="tune.idd_max_ua", value=max(p["idd_a"] for p in f) * 1e6),
                     dict(point, figure="tune.linearity_pct", value=lin),
+                    dict(point, figure="transition.loss_pct", value=loss_pct(f[-1])),
                 ]
     records.append({"figure": f"{design}.area_um2", "corner": None, "temp": None, "sample": None,
                     "reading": "kit", "value": device_area_um2(sizes) * spec["area_allowance"]})
     return records
+
+
+def loss_pct(point):
+    """The model's time lost to transitions at one VCTRL, 100 * (1 - f/f0), from its f_hz and f0_hz
+    (the period equation without delays); None when the model gives no f0_hz."""
+    f0 = point.get("f0_hz")
+    if not isinstance(f0, (int, float)) or not f0 > 0:
+        return None
+    return 100.0 * (1.0 - point["f_hz"] / f0)
 
 
 def linearity_pct(x, f):
@@ -272,7 +285,7 @@ def _plain(v):
 
 # --- calibration of the model by the transistor-level runs (stage 2) ------------------------------------
 
-CALIBRATED = ("tune.f_vmin_khz", "tune.f_vmax_khz", "tune.idd_max_ua")
+CALIBRATED = ("tune.f_vmin_khz", "tune.f_vmax_khz", "tune.idd_max_ua", "transition.loss_pct")
 
 
 def calibration(pairs):
@@ -522,10 +535,10 @@ def report(spec, out, path, command):
     lines += worstcase.format_table(out["final"]).splitlines()
     lines += ["", "## Stage 2 candidates (transistor level, rows of " + ", ".join(STAGE2_BENCHES) + " and area)", "",
               "Each candidate is the best stage-1 point not yet run, judged by the model with its frequency "
-              "figures and supply current multiplied, at each corner, temperature and reading, by the median "
+              "figures, supply current and transition loss multiplied, at each corner, temperature and reading, by the median "
               ".tran / model ratio that the candidates run before it showed there (the column gives the median "
               "over every point and, in brackets, the least and greatest point).", "",
-              "| candidate | model calibration (f at 0.5 V; f at 1.3 V; supply current) | model margin | transistor-level binding margin | failing rows |",
+              "| candidate | model calibration (f at 0.5 V; f at 1.3 V; supply current; transition loss) | model margin | transistor-level binding margin | failing rows |",
               "|---|---|---|---|---|"]
     for c in out["stage2"]:
         f = c["factors"]

@@ -84,8 +84,9 @@ def test_calibration_is_the_median_ratio_per_figure():
             rec("tune.f_vmin_khz", "ss", 10.0), rec("tune.f_vmax_khz", "xx", None)]
     f = optimize.calibration([(model, tran)])
     assert optimize.figure_factors(f) == {"tune.f_vmin_khz": pytest.approx(1.10),
-                                          "tune.f_vmax_khz": pytest.approx(0.95), "tune.idd_max_ua": 1.0}
-    assert optimize.calibration([]) == {"tune.f_vmin_khz": 1.0, "tune.f_vmax_khz": 1.0, "tune.idd_max_ua": 1.0}
+                                          "tune.f_vmax_khz": pytest.approx(0.95), "tune.idd_max_ua": 1.0,
+                                          "transition.loss_pct": 1.0}
+    assert optimize.calibration([]) == dict.fromkeys(optimize.CALIBRATED, 1.0)
     assert optimize.factor_range(f, "tune.f_vmax_khz") == (pytest.approx(0.90), pytest.approx(0.97))
     assert optimize.factor_range(optimize.calibration([]), "tune.f_vmax_khz") == (1.0, 1.0)
 
@@ -116,7 +117,7 @@ def test_calibration_keeps_each_points_own_ratio():
     # a model point with no value stays None; a failed transistor-level run gives no ratio
     assert optimize.calibrated([rec("tune.f_vmax_khz", "tt", None)], f)[0]["value"] is None
     g = optimize.calibration([(model, [rec("tune.f_vmax_khz", "ss", float("nan"))])])
-    assert g == {"tune.f_vmin_khz": 1.0, "tune.f_vmax_khz": 1.0, "tune.idd_max_ua": 1.0}
+    assert g == dict.fromkeys(optimize.CALIBRATED, 1.0)
     # the supply current: the model 5 uA, the .tran 5.4 uA at ff 85 degC -> the point's factor 1.08
     idd = optimize.calibration([([rec("tune.idd_max_ua", "ff", 5.0, temp=85)],
                                  [rec("tune.idd_max_ua", "ff", 5.4, temp=85)])])
@@ -134,7 +135,16 @@ def test_model_runs_at_the_crossings_on_their_locked_corners_tables(setup):
     assert (crossing["res"], crossing["cap"]) == ("low", "low")
     rows = optimize.spec_rows(spec)
     r1 = {r["name"]: r for r in optimize.model_rows(spec, rows, optimize.rows_by_source(spec, rows))}
-    assert "own_f_at_vctrl_max" in r1 and "own_transition_loss" not in r1 and "supply_shift" not in r1
+    assert "own_f_at_vctrl_max" in r1 and "own_transition_loss" in r1 and "supply_shift" not in r1
     assert set(r1["own_f_at_vctrl_max"]["corners"]) >= {"ss_lowrc", "ff_highrc"}
     odd = dict(spec, own_corners=[dict(spec["own_corners"][0], name="sf_x", process="sf")])
     assert [c["name"] for c in optimize.model_corners(odd)] == ["tt", "ss", "ff"]
+
+
+def test_model_loss_is_f_against_f0_at_the_top_point():
+    """f 190 kHz against f0 200 kHz is a loss of 5 %; 210 against 200 is -5 % (f above f0 is not
+    clipped); a model with no f0 gives none, so the row reads not measured."""
+    assert optimize.loss_pct({"f_hz": 190e3, "f0_hz": 200e3}) == pytest.approx(5.0)
+    assert optimize.loss_pct({"f_hz": 210e3, "f0_hz": 200e3}) == pytest.approx(-5.0)
+    assert optimize.loss_pct({"f_hz": 190e3}) is None
+    assert optimize.loss_pct({"f_hz": 190e3, "f0_hz": 0.0}) is None

@@ -119,8 +119,8 @@ def test_locked_rows_hold_at_own_corners_and_stage1_runs_the_model_there(tmp_pat
     stage1 = optimize.model_rows(s, list(rows.values()), optimize.rows_by_source(s, list(rows.values())))
     names = [r["name"] for r in stage1]
     assert names[:5] == ["supply_current", "f_at_vctrl_min", "f_at_vctrl_max", "linearity", "area"]
-    assert all(r["figure"].startswith("tune.") for r in stage1 if r["name"] != "area")
-    assert "own_linearity" in names and "own_transition_loss" not in names
+    assert all(r["figure"].startswith(("tune.", "transition.")) for r in stage1 if r["name"] != "area")
+    assert "own_linearity" in names and "supply_shift" not in names
     assert all(r["corners"] == ["tt", "ss", "ff", "ss_lowrc", "ff_highrc"]
                for r in stage1 if not r["own"] and r["name"] != "area")
 
