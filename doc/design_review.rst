@@ -558,3 +558,18 @@ and the output inverter (5654e9a), outside CI.
        tests/test_optimize.py (each point keeps its own factor, the crossings on their locked corner's
        tables); ``python -m gibsize.checkmodel --temp -40`` on the committed cells, outside CI
        (doc/model.md)
+   * - **S7** the sizer ranked two binding rows on uncalibrated or missing model figures
+     - the first candidate of the sizing run at c5ab216 met both frequency rows in the silicon reading
+       (f at 1.3 V at least 144.1 kHz, f at 0.5 V at most 56.7 kHz) but drew 10.34 µA at ff 85 °C in the
+       silicon reading, where the model gave 9.0 µA (the comparator, five tail units and three output
+       units, is 5.9 µA of it). In the run at cabd928, with the supply current calibrated, the second
+       candidate drew at most 8.68 µA but lost 5.28 % of the period to transitions at ss_lowrc 85 °C
+       (limit 5 %), a row that stage 1 did not rank at all; the model's own 1 − f/f0 on those cells
+       is 3.4 %, on the first candidate 2.47 % against 4.09 % in the bench
+     - high
+     - cabd928: stage 2 calibrates the model's supply current at each point like its frequencies.
+       3b43815: the model's loss 100·(1 − f/f0) at VCTRL = 1.3 V is a stage-1 figure, ranked by
+       own_transition_loss and calibrated at each point by the transition bench. Both runs were
+       stopped after their second candidate; their run folders were not kept in the repository
+     - tests/test_optimize.py (the supply current's factor at a point, the loss by hand in both
+       senses, a model with no f0); the sizing run of 3b43815 (*Sizing the oscillator*)
