@@ -1,9 +1,12 @@
 # Sizing the oscillator
 
 `make size` (`gibsize size designs/vco/spec.yaml --write`) sizes the oscillator in three stages
-(gibsize/optimize.py's module notes): the equation model over the spec's 13 variables (300 trials),
-three candidates at transistor level over the corner-temperatures in both resistor readings
-(tune, supply, startup, transition: 120 ngspice runs each), and 30 fixed-seed mismatch samples on the best. Its
+(gibsize/optimize.py's module notes): the equation model over the spec's 12 variables (300 trials) at
+the three locked corners and the two crossings, three candidates at transistor level over the
+corner-temperatures in both resistor readings (tune, supply, startup, transition: 120 ngspice runs
+each), and 30 fixed-seed mismatch samples on the best. Each candidate after the first is placed by the
+model calibrated at every corner, temperature and reading by the runs before it (f at 0.5 and 1.3 V,
+supply current, transition loss). Its
 report, reports/size-vco.md, gives the chosen sizes, the worst value, margin and place of every row,
 and the runs and core-minutes of each stage; the cells it writes head themselves with the command and
 commit.
@@ -21,33 +24,40 @@ in both resistor readings; they are not transistor-level figures.
 ## The committed run
 
 reports/size-vco.md and cells/*.spice come from `gibsize size designs/vco/spec.yaml --write --jobs 8`
-at commit b811073, run from a clean worktree of that commit (wall 61 minutes; stage 2 took 360
-ngspice runs and 404.6 core-minutes, stage 3 30 runs and 24.2 core-minutes). Stage 2 judges every row
-at the nine corner-temperatures and at the two crossings (ss with low R and C, ff with high R and C)
-at −40, 27 and 85 °C, in both resistor readings, with the tune, supply, startup and transition
-benches: 120 runs a candidate. The transition bench joined stage 2 at c7a832c, so own_transition_loss
-is judged by the sizer as well as by signoff.
+at commit 3b43815, run from a clean worktree of that commit (wall 115 minutes: stage 1 905 s, stage 2
+5714 s with 360 ngspice runs and 668.9 core-minutes, stage 3 294 s with 30 runs and 36.6
+core-minutes). Its verdict is "binding rows all met", with a worst binding margin of +3.97 %, in both
+resistor readings at the nine corner-temperatures and at the two crossings.
 
-The verdict is "not all met", for two reasons.
+| candidate | model margin (calibrated) | transistor-level margin | binding row | failing rows |
+|---|---|---|---|---|
+| cand0 | +6.57 % (none yet) | −3.43 % | supply current 10.34 µA, ff 85 °C, silicon reading | supply_current, own_supply_current |
+| cand1 | +1.60 % | +1.22 % | f at 1.3 V 141.7 kHz, ss −40 °C, silicon reading | none |
+| cand2 (chosen) | +2.40 % | +3.97 % | f at 1.3 V 145.6 kHz, ss −40 °C, silicon reading | none |
 
-- Runs that left the rails. On the chosen candidate, cand0, four tune runs (tt −40 °C, ss −40 °C and
-  ss 27 °C in the kit reading, ff 27 °C in the silicon reading), one supply run (ss_lowrc −40 °C,
-  silicon reading) and mismatch sample 19 ended with nodes at tens to hundreds of volts, and the
-  benches' guard failed them, so every row of those benches counts as not measured. cand1 had five
-  such runs and cand2 one (*Review table*, finding S5). No candidate was free of them, so all three have a binding
-  margin of −inf and the sort keeps the first.
-- f at VCTRL = 1.3 V in the silicon reading. cand0 reads 130.3 kHz at ss −40 °C (limit 140 kHz),
-  cand1 134.8 kHz and cand2 137.4 kHz, as in the run before. signoff simulates the kit reading only.
+The first candidate is the model's best point with no calibration, so it carries the model's own
+errors. At ff 85 °C in the silicon reading the model put its supply current 14 % low and its loss to
+transitions at 2.5 % against 4.1 % in the transition bench. The calibration from that one run placed
+the next two. The chosen cells have the largest comparator tail of the range (six units), and against
+the cells of 5441fd3 a pump current 0.62 times as large (R_VI 282.3 against 174.5 µm) on four units
+of C_T instead of eight, so the comparator is fast at a lower supply current.
 
-After this run the benches gained a tighter truncation-error limit (`trtol=1`, commit b3e6411), with
-which three of cand0's failed tune runs, tried again alone, stay physical. The report keeps the
-figures of the run as it was made. Where its runs stayed physical, cand0 meets the other rows: transition loss at most 4.75 % (ss_lowrc
-85 °C), supply shift at most 1.39 % in the kit reading, start-up within 147.7 µs.
+The figures that bind are the frequency rows and the supply current, all in the silicon reading:
+f at 1.3 V 145.6 kHz at ss −40 °C (+4.0 %), supply current 9.59 µA at ff 85 °C (+4.1 %), f at 0.5 V
+57.11 kHz at ff 85 °C (+4.8 %). The transition loss reads at most 4.28 % (ss_lowrc 85 °C), the supply
+shift at most 0.90 %, start-up within 119.1 µs, and the 30 mismatch samples keep the duty within 47.57
+… 51.26 %. No run left the rails and none failed.
 
-The run of ba1f4fa before it chose a candidate whose supply shift read 34.1 % at ff −40 °C, and a
-first run at c7a832c, stopped in stage 2, found an extra edge of q at ff_highrc −40 °C (98.7 %) on
-its first candidate (*Review table*, finding S1). A run at 5654e9a, stopped in stage 2 as well, gave
-the first run that left the rails without an error (finding S5).
+### Runs before it
+
+- b811073 (the cells of 5441fd3): every candidate missed f at 1.3 V in the silicon reading at cold
+  (130.3 … 137.4 kHz) although the model gave them 13 … 15 % margin. The model read the low-Vt
+  threshold switches as standard devices (*Review table*, finding S6). The same run lost six runs of
+  the chosen candidate to the resistor's negative branch (finding S5).
+- c5ab216, with the model mended: its first candidate drew 10.34 µA (finding S7), and one supply run
+  ended in "timestep too small" (finding S5). Stopped in stage 2.
+- cabd928, with the supply current calibrated and ``reltol=1e-4`` in the benches: its second candidate
+  lost 5.28 % to transitions, a row stage 1 did not rank (finding S7). Stopped in stage 2.
 
 ## Not done
 

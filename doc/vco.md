@@ -627,57 +627,109 @@ is averaged over two periods with a 5 ns step.
 
 ### Transitions at tt 27 °C, VCTRL = 1.3 V
 
-This hand estimate and its comparison with benches/transition.sp were made on stand-in cells, not on the
-committed cells. The stand-in was the template of commit 6be66de, with a standard-Vt input pair and no
-regeneration hold, rendered with the sizes of commit 99d0e9c (r_vi_l 392.7, mir_l 13.0, ota_ld 3.76/11.49
-µm × 4, cmp_pair_w 1.17, cmp_tail_m 3, cmp_out_m 2, r_hys1_l 205.3, r_hys2_l 114.7, c_t_w 13.97 µm × 4,
-so C_T = 1.595 pF). Neither has been repeated on the committed cells. They are kept as the one check of
-the bench against a hand calculation.
+We compare benches/transition.sp with a hand estimate from node capacitances and currents at one point,
+tt 27 °C 1.8 V in the kit reading, on the schematic. The cells are cells/*.spice as generated at commit
+3b43815 (their first line) and committed in 60a7481 (`git log -1 --format=%h -- cells`), with C_T of 4
+units of 20.04 µm, cmp_pair_w 2.70 µm, cmp_tail_m 6, cmp_out_m 2, r_hys1_l 148.21 µm and r_hys2_l
+79.11 µm. The estimate replaces one made on stand-in cells of commit 6be66de, which had neither the pulse
+hold nor the stacked pull-down.
 
-The estimate takes the node capacitances and currents from ngspice operating points of the stand-in cells
-at tt 27 °C 1.8 V, with the loop opened (the transmission gates replaced by vsw tied to vhi or vlo) and
-vcap at the dc trip where q crosses VDD/2.
+The operating points come from benches/transition_op.sp, run as
+`signoff sim vco_op.toml transition_op --corner tt --at temp=27 --schematic -j 1`, where vco_op.toml is a
+copy of signoff/vco.toml that lists the bench. The deck opens the loop of a comparator by feeding both of
+its switch levels from one ladder tap (vhi for the upper decision, vlo for the lower one), so x rests at
+its threshold whatever q does. A second copy sees the same taps through unity buffers, so the ladder
+carries one divider, and has q and qb held at their levels before the decision. vcap ramps at 1 mV/µs in
+a transient, because a dc sweep under the kit's init solves the bias core afresh at each point and lands
+on non-physical points. The trip is vcap where q of the free copy first crosses VDD/2. The device figures
+are read from the held copy where q of the free copy leaves its rail (10 % of its swing), before the
+threshold switches kick x. Two more held copies, set to a dc vcap at each trip, give o2's time constant
+in an ac run. The pump currents come from two vco_ota copies with q fixed and the output held at the
+middle of the window.
+
+The model is that of the comparator's hand calculation. Near the crossing the input stage drives
+G = k·gm_1 into r_o2 = 1/(gds_OUTB + gds_MRB) and C_o2. o2 follows its static curve one τ = r_o2·C_o2
+late when G·r_o2·s·τ is below the distance from its rail to the inverter's threshold, and integrates
+otherwise. We end each delay where o2 reaches that threshold and take q to sit at its rail until then, so
+the inverter's gate-drain overlap counts once. The trip lies above x at both thresholds, so
+t_df = τ + offset/s and t_dr = τ − offset/s.
+
+Two parts of the present cell change C_o2 and the threshold at the upper decision.
+
+- Half-Schmitt. While q is high M_I2NF holds sn at 1.33 V, and the pull-down M_I2N conducts only once
+  M_I2NT has pulled sn down (0.16 V when q leaves its rail). q leaves its rail at o2 = 0.947 V on a rising
+  o2 and at 1.021 V on a falling o2, where M_I2P alone decides. We take these as the inverter's
+  thresholds and assume that sn follows its static value. Near the threshold sn falls by 2.38 V per volt
+  of o2, so the 0.41 fF from o2 to sn (gate-drain of M_I2NT and gate-source of M_I2N) adds a Miller share
+  of 0.98 fF.
+- Pulse hold. While q is high M_FB conducts, and its channel, its source and the drain of M_FB2 (off,
+  because qdb is low) all hang on o2. That is 5.33 fF, more than half of C_o2 at the upper decision.
+  With q low M_FB is off and only its drain counts.
+
+C on vcap is C_T = 4 · 2.00 fF/µm² · (20.04 + 0.15 µm)² = 3.260 pF (the kit's cap_mim_m3_1 at tt) plus
+14.0 fF of the gate of M_INN and the drains of M_UPON and M_DNON, 3.274 pF in all.
 
 | quantity | upper threshold (t_df) | lower threshold (t_dr) |
 |---|---|---|
-| input device M_INN: I_D, gm_1 | 0.32 µA, 6.5 µS | 0.20 µA, 4.2 µS (tail 0.38 µA) |
-| G = k·gm_1, k = 2 | 13.0 µS | 8.3 µS |
-| gds of M_OUTB, M_MRB | 23 nS, 131 nS | 18 nS, 107 nS |
-| r_o2 | 6.49 MΩ | 8.01 MΩ |
-| C_o2: gates of M_I2P, M_I2N | 0.96 + 0.38 fF | same |
-| C_o2: drains of M_OUTB, M_MRB (junction + overlap) | 0.87 + 0.15, 0.48 + 0.25 fF | same |
-| C_o2 | 3.08 fF | 3.08 fF |
-| τ = r_o2·C_o2 | 20.0 ns | 24.7 ns |
-| static offset (trip − x) | +2.67 mV | +3.68 mV |
-| slope s = I/C, C = 1.595 pF + 8 fF | 0.209 V/µs (I_up 0.334 µA) | 0.207 V/µs (I_dn 0.332 µA) |
-| G·r_o2·s·τ, against 0.86 … 0.89 V from the rail to the trip | 0.35 V: tracking | 0.34 V: tracking |
-| integrating form √(2·C_o2·0.88 V/(G·s)) | 45 ns | 56 ns |
+| x at rest | 0.9263 V | 0.6176 V |
+| static offset (trip − x) | +1.84 mV | +2.88 mV |
+| inverter's threshold on o2, and o2's rail | 0.947 V, from 0.015 V | 1.021 V, from 1.779 V |
+| I_D and gm_1 of M_INN | 0.655 µA, 14.59 µS | 0.620 µA, 13.61 µS |
+| M_INP I_D, tail | 0.617 µA, 1.271 µA | 0.587 µA, 1.207 µA |
+| G = k·gm_1 | 29.17 µS | 27.23 µS |
+| gds of M_OUTB, M_MRB | 40.6, 181.2 nS | 42.8, 172.7 nS |
+| r_o2 | 4.51 MΩ | 4.64 MΩ |
+| G·r_o2 (slope of the held copy over the last mV, ac gain at the trip) | 131 (160, 125) | 126 (143, 121) |
+| gates on o2 (M_I2P, M_I2N, M_I2NT) | 1.20 + 0.47 + 0.55 fF | 1.10 + 0.61 + 0.61 fF |
+| drains on o2 (M_OUTB, M_MRB), junction and overlap | 1.03 + 0.71 fF | 1.05 + 0.70 fF |
+| M_FB on o2 | 5.33 fF (conducting, with fb2) | 0.36 fF (drain) |
+| Miller share of sn (0.41 fF · 2.38) | 0.98 fF | none (sn at 0 V) |
+| C_o2 | 10.28 fF | 4.44 fF |
+| τ = r_o2·C_o2 (ac at the trip) | 46.3 ns (49.4 ns) | 20.6 ns (24.1 ns) |
+| slope s = I/C | 140.8 mV/µs (I_up 0.461 µA) | 142.4 mV/µs (I_dn 0.466 µA) |
+| G·r_o2·s·τ against ΔV, the rail's distance to the threshold | tracking, at its edge (0.86 V against 0.93 V) | tracking (0.37 V against 0.76 V) |
+| integrating form √(2·C_o2·ΔV/(G·s)) | 68 ns | 42 ns |
+| offset/s | 13.1 ns | 20.2 ns |
+| delay | t_df = 46.3 + 13.1 = 59.4 ns | t_dr = 20.6 − 20.2 = 0.3 ns |
 
-So t_df = τ + 2.67 mV/s = 20.0 + 12.8 = 32.8 ns and t_dr = τ − 3.68 mV/s = 24.7 − 17.8 = 6.9 ns (the trip
-lies above x, so the falling ramp reaches it before x). With x_hi − x_lo = 0.2972 V (op run of the same
-cells), 1/f0 = C·W·(1/I_up + 1/I_dn) = 2.857 µs, f0 = 350.0 kHz, and f = 1/(1/f0 + 2 · 39.7 ns) = 340.6
-kHz, a loss 1 − f/f0 of 2.7 %. Counting the inverter's gate-drain overlap (0.20 fF) at its peak gain of
-11.7 raises C_o2 to 5.4 fF and τ to 34.9 and 43.1 ns, and gives t_df = 47.7 ns, t_dr = 25.3 ns and a loss
-of 4.9 %. The two estimates bracket the bench.
+With the window at rest, W = 0.3087 V, 1/f0 = C·W·(1/I_up + 1/I_dn) = 4.360 µs and f0 = 229.3 kHz. Then
+f = 1/(1/f0 + 2 · 59.8 ns) = 223.2 kHz, a loss 1 − f/f0 of 2.67 %.
 
-benches/transition.sp on the same stand-in cells at the same point (ngspice 45, working tree of 6be66de):
+The bench ran as `signoff sim signoff/vco.toml transition --corner tt --at temp=27 --schematic -j 1` in a
+folder with links to cells/, benches/ and signoff/ of the checkout at 60a7481 (ngspice 45).
 
-| figure | hand, C_o2 = 3.08 fF | hand, with the inverter's Miller share | transition.sp |
+| figure | hand | transition.sp | hand/bench |
 |---|---|---|---|
-| t_df (ns) | 32.8 | 47.7 | 40.2 |
-| t_dr (ns) | 6.9 | 25.3 | 18.4 |
-| t_dr + t_df (ns) | 39.7 | 73.0 | 58.6 |
-| f0 (kHz) | 350.0 | 350.0 | 349.5 |
-| loss 1 − f/f0 (%) | 2.7 | 4.9 | 5.47 |
+| t_df (ns) | 59.4 | 62.9 | 0.94 |
+| t_dr (ns) | 0.3 | 12.1 | 0.02 |
+| t_dr + t_df (ns) | 59.8 | 75.0 | 0.80 |
+| f0 (kHz) | 229.3 | 228.7 | 1.003 |
+| f (kHz) | 223.2 | 220.9 | 1.010 |
+| loss 1 − f/f0 (%) | 2.67 | 3.41 | 0.78 |
 
-The sum t_dr + t_df, the figure that sets f, is within a factor of 1.5 either way. t_dr on its own is the
-difference of two terms of the same size, τ and the offset's share, and the first estimate misses it by a
-factor of 2.7. The bench's loss is larger than its own delays account for, because 2·58.6 ns of a 2.86 µs
-period is 4.1 %, and its f is 1.6 % below 1/(1/f0 + 2·(t_dr + t_df)). The ramps are not straight next to
-the edges: vcap steps at the edge where q rises, and the falling ramp runs up to 1.5 % slow for its first
-fifth (the kick on vgn). The mid-ramp slopes that define f0 see neither. In the bench's waveform o2
-leaves its rail more than 100 ns before the crossing and the inverter switches 0.5 … 0.7 ns after o2
-crosses its trip, as the tracking picture assumes.
+t_df, the sum t_dr + t_df that sets f, and the loss agree within a factor of 2, t_df within 6 %. t_dr
+does not. The estimate takes it as the difference of τ (20.6 ns) and the offset's share (20.2 ns), so
+it comes out near zero, and the bench gives 12.1 ns. The bench's delays account for its own loss, because
+1/(1/f0 + 2·(t_dr + t_df)) = 221.1 kHz lies within 0.1 % of its f.
+
+To see where the rest goes we wrote the bench's waveforms (the deck that signoff wrote for the bench, run
+again with ngspice 45 alone and a `wrdata` line after the `tran`). At the upper decision o2 reaches the
+inverter's threshold 57.2 ns after the crossing (hand 59.4 ns), with vcap 8.11 mV above x at rest (hand
+8.36 mV). At the lower decision it reaches it with vcap 0.22 mV below x at rest (hand 0.05 mV below, or
+0.55 mV with the ac τ). The tracking picture therefore holds within about 2 ns at both thresholds. The
+bench adds two steps that the estimate leaves out.
+
+- The inverter's own edge from its threshold to VDD/2 takes 5.7 ns at the upper decision and 6.1 ns at
+  the lower one.
+- At the lower decision x rises by 0.45 mV before vcap reaches it, from the threshold switches' gates as
+  q leaves 0 V. The bench measures from the crossing of the moving x, so t_dr starts about 3 ns early.
+  At the upper decision x moves by 0.15 mV before the crossing.
+
+Counting M_FB by its drain alone, as at the lower decision, would give τ = 23.9 ns, t_df = 37.0 ns and a
+sum of 37.3 ns, half the bench's, so the hold's channel is what keeps the sum well within a factor of 2.
+In the deck's slow ramp on the cells of 5441fd3 each free copy made extra edges for about 2 µs after its
+first one, because the switches kick x by a few mV while vcap still sits at x. At the oscillator's slope vcap has passed the
+threshold by then, so this only shows the size of the kick.
 
 ## Load on VCTRL
 
