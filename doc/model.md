@@ -43,42 +43,66 @@ The code's comments and history give these reasons for its terms:
 ## Check against .tran
 
 `make check-model` (gibsize/checkmodel.py) runs the tune bench at tt, ss and ff, 27 °C, on the cells and
-compares; each error must lie within 15 %. Run on the sized cells of commit 5441fd3 with the model and
-benches of the working tree of b3e6411 (the benches with gear and trtol=1):
+compares; each error must lie within 15 %. `python -m gibsize.checkmodel --temp -40` does the same at
+−40 °C. Both were run on the sized cells of commit 60a7481 with the model and benches of that commit
+(`--jobs 1`, each in its own run folder):
 
 | corner | quantity | model | .tran | error |
 |---|---|---|---|---|
-| tt | f at 0.5 V | 34.44 kHz | 33.16 kHz | +3.87 % |
-| tt | f at 0.9 V | 123.2 kHz | 116.9 kHz | +5.40 % |
-| tt | f at 1.3 V | 209.8 kHz | 197.5 kHz | +6.25 % |
-| tt | slope 0.5 .. 1.3 V | 219.2 kHz/V | 205.4 kHz/V | +6.74 % |
-| tt | idd at 1.3 V | 6.312 uA | 6.699 uA | −5.78 % |
-| ss | f at 0.5 V | 27.03 kHz | 25.58 kHz | +5.65 % |
-| ss | f at 0.9 V | 97 kHz | 90.54 kHz | +7.13 % |
-| ss | f at 1.3 V | 165.4 kHz | 153.3 kHz | +7.86 % |
-| ss | slope 0.5 .. 1.3 V | 172.9 kHz/V | 159.7 kHz/V | +8.31 % |
-| ss | idd at 1.3 V | 5.488 uA | 5.757 uA | −4.67 % |
-| ff | f at 0.5 V | 45.37 kHz | 44.38 kHz | +2.25 % |
-| ff | f at 0.9 V | 161.8 kHz | 155.7 kHz | +3.91 % |
-| ff | f at 1.3 V | 275.1 kHz | 262.8 kHz | +4.68 % |
-| ff | slope 0.5 .. 1.3 V | 287.1 kHz/V | 273 kHz/V | +5.18 % |
-| ff | idd at 1.3 V | 7.436 uA | 7.951 uA | −6.47 % |
+| tt | f at 0.5 V | 37.21 kHz | 36.98 kHz | +0.64 % |
+| tt | f at 0.9 V | 133.2 kHz | 130.5 kHz | +2.06 % |
+| tt | f at 1.3 V | 226.8 kHz | 220.9 kHz | +2.67 % |
+| tt | slope 0.5 .. 1.3 V | 237 kHz/V | 229.9 kHz/V | +3.08 % |
+| tt | idd at 1.3 V | 6.444 uA | 6.871 uA | −6.21 % |
+| ss | f at 0.5 V | 28.72 kHz | 28.51 kHz | +0.74 % |
+| ss | f at 0.9 V | 103.1 kHz | 101 kHz | +2.13 % |
+| ss | f at 1.3 V | 175.9 kHz | 171.2 kHz | +2.73 % |
+| ss | slope 0.5 .. 1.3 V | 183.9 kHz/V | 178.3 kHz/V | +3.13 % |
+| ss | idd at 1.3 V | 5.601 uA | 5.923 uA | −5.43 % |
+| ff | f at 0.5 V | 49.71 kHz | 49.5 kHz | +0.44 % |
+| ff | f at 0.9 V | 177.3 kHz | 173.9 kHz | +1.92 % |
+| ff | f at 1.3 V | 301.4 kHz | 293.9 kHz | +2.55 % |
+| ff | slope 0.5 .. 1.3 V | 314.7 kHz/V | 305.6 kHz/V | +2.97 % |
+| ff | idd at 1.3 V | 7.594 uA | 8.161 uA | −6.95 % |
 
-Last line: `check-model: worst error 8.3 % (ss, slope 0.5 .. 1.3 V); limit 15 %: PASS`. The model is 2 …
-9 % high in frequency, most at 1.3 V, where it counts 4·t_d of the comparator and nothing of the time the
-charge pump takes to settle after an edge; in the sizing run of b811073 the transition bench put the
-whole loss at up to 4.75 % of the period at 1.3 V on these cells (*Sizing report: vco*). The supply current is 5 … 7 % low. The goal of 3 % is not reached. With the
-benches of b811073 (gear alone) the same check could not run, because the tune run at ss left the rails
-(*Review table*, finding S5). The fault model_half_c (tests/faults/model_half_c.patch, C/2 in the model)
-makes the same check fail (signoff's faults check, CI).
+Last line: `check-model: worst error 7.0 % (ff, idd at 1.3 V); limit 15 %: PASS`. At −40 °C:
+
+| corner | quantity | model | .tran | error |
+|---|---|---|---|---|
+| tt | f at 0.5 V | 37.65 kHz | 36.9 kHz | +2.02 % |
+| tt | f at 0.9 V | 134.3 kHz | 130.5 kHz | +2.92 % |
+| tt | f at 1.3 V | 228.6 kHz | 221 kHz | +3.41 % |
+| tt | slope 0.5 .. 1.3 V | 238.7 kHz/V | 230.2 kHz/V | +3.69 % |
+| tt | idd at 1.3 V | 6.55 uA | 6.836 uA | −4.18 % |
+| ss | f at 0.5 V | 29.05 kHz | 28.45 kHz | +2.12 % |
+| ss | f at 0.9 V | 104 kHz | 101 kHz | +2.98 % |
+| ss | f at 1.3 V | 177.3 kHz | 171.3 kHz | +3.47 % |
+| ss | slope 0.5 .. 1.3 V | 185.3 kHz/V | 178.6 kHz/V | +3.73 % |
+| ss | idd at 1.3 V | 5.701 uA | 5.903 uA | −3.41 % |
+| ff | f at 0.5 V | 50.32 kHz | 49.41 kHz | +1.84 % |
+| ff | f at 0.9 V | 178.8 kHz | 173.9 kHz | +2.81 % |
+| ff | f at 1.3 V | 303.8 kHz | 294.1 kHz | +3.30 % |
+| ff | slope 0.5 .. 1.3 V | 316.9 kHz/V | 305.9 kHz/V | +3.59 % |
+| ff | idd at 1.3 V | 7.709 uA | 8.083 uA | −4.62 % |
+
+Last line: `check-model: worst error 4.6 % (ff, idd at 1.3 V); limit 15 %: PASS`. The model is 0.4 … 3.7 %
+high in frequency, most at 1.3 V, where it counts 4·t_d of the comparator and nothing of the inverter's
+edge or the kick on x (note *The oscillator vco*, section "Transitions at tt 27 °C, VCTRL = 1.3 V"). The
+supply current is 3 … 7 % low. The goal of 3 % is met for f at 27 °C. It is missed for the slope (3.0
+… 3.7 %), for f at 1.3 V at −40 °C (3.3 … 3.5 %) and for the supply current. Stage 2 of the sizer
+calibrates these errors point by point.
+
+Until c5ab216 the model looked the low-Vt devices up in the standard tables. On the cells of 5441fd3 it
+then put the window at 0.182 V at ss −40 °C against 0.232 V in the transition bench and f at 1.3 V 32 %
+high, while the check at 27 °C read at most 8.3 % (*Review table*, finding S6). The fault model_half_c
+(tests/faults/model_half_c.patch, C/2 in the model) makes the check at 27 °C fail (signoff's faults
+check, CI).
 
 Known gaps, read from the code and not yet measured against the transistor level:
 
 - The signal current into o2 is taken as k·gm·v with gm of one input device, and the slew current as
   k·I_tail/2. The output stage gets the difference of the two sides, so both may be low by a factor of 2.
   The tracking delay r_o2·C_o2, which holds on most ramps, does not depend on them.
-- The lvt devices (the input pair, the threshold switches' pfets) are computed from the standard-Vt
-  tables, which hold no lvt device.
 - M_TAIL is taken at V_DS = VDD − 0.75 V, where it sits while q is high and its current goes to vdd; the
   down ramp that sets the period has it at vcap (0.6 … 0.9 V).
 
