@@ -41,6 +41,10 @@ below the slowest corner's, 150 kHz/V × (VCTRL − 0.38 V), plus 20 µs, which 
 where the slowest corner needs about 130 µs. That estimate is the place to shorten the tune, supply
 and mismatch benches (plan, section 7), not the rows, corners or samples. Not done yet.
 
+Since cabd928 the oscillator benches integrate with gear, `trtol=1` and `reltol=1e-4` (*Review
+table*, finding S5). In the CI run of 60a7481 the benches took 147.9 core-minutes against 110.6 at
+b672ee1, on other cells, so the share of the options in the rise is not separated.
+
 ## The whole CI
 
 | what | figure | command | commit |
@@ -50,3 +54,4 @@ and mismatch benches (plan, section 7), not the rows, corners or samples. Not do
 | wall time of `.ci/run`, 8 cores | 1201 s (install 9, setup 33, tests 84, views 1, lut 11, signoff about 1060) | same, while up to four other ngspice processes ran on the machine | e595bd0 |
 | wall time of `.ci/run`, 8 cores | 1234 s (benches 124.7 core-minutes) | same, while up to six other ngspice processes ran on the machine | a300fb6 |
 | wall time of `.ci/run`, 8 cores | 1133 s (install 2, setup 26, tests 74, views 2, lut 10, signoff 1018; benches 110.6 core-minutes: tune 20.2, supply 37.4, startup 6.5, mismatch 30.0, transition 16.6) | same, with nothing else running | b672ee1 |
+| wall time of `.ci/run`, 8 cores | 1569 s (install 3, setup 36, tests 156, views 2, lut 30, signoff 1342; benches 147.9 core-minutes: tune 33.5, supply 49.4, startup 8.0, mismatch 35.6, transition 21.4) | same, with two one-thread check-model runs on the machine for its first 8 minutes | 60a7481 |
