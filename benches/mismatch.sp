@@ -8,8 +8,9 @@
 * oscillator never ran; the same sample started from a supply ramp runs at 34.3 kHz.)
 * Prints freq_khz (at 0.9 V), and duty_min_pct and duty_max_pct over the three points.
 * noopiter: see tune.sp.
-* gear with tight truncation-error and Newton limits: looser steps have landed on the kit resistor's negative branch
-* (see the guard after tran), and trtol=1 alone once ended in 'timestep too small' during a supply step.
+* gear with tight truncation-error and Newton limits: looser steps have landed on the kit resistor's
+* negative branch (see the guard after tran), and trtol=1 alone once ended in 'timestep too small'
+* during a supply step.
 .option noopiter method=gear trtol=1 reltol=1e-4
 Xdut vdd 0 vctrl fout vco
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -7,8 +7,9 @@
 * The first Newton pass from all-zero drives the kit's res_xhigh_po body expression out of range
 * ('Error: ..., 2 out of range for ^', seen at ff 85 degC); ngspice then recovers by gmin stepping,
 * but an Error line voids the run.  noopiter starts the operating point at gmin stepping.
-* gear with tight truncation-error and Newton limits: looser steps have landed on the kit resistor's negative branch
-* (see the guard after tran), and trtol=1 alone once ended in 'timestep too small' during a supply step.
+* gear with tight truncation-error and Newton limits: looser steps have landed on the kit resistor's
+* negative branch (see the guard after tran), and trtol=1 alone once ended in 'timestep too small'
+* during a supply step.
 .option noopiter method=gear trtol=1 reltol=1e-4
 Xdut vdd 0 vctrl fout vco
 Vdd vdd 0 pwl(0 0 10u {vdd})

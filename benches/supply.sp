@@ -7,8 +7,9 @@
 * on sized cells, to a state with nodes at kilovolts; a moving supply cannot reach it.)
 * Prints shift_pct, the largest |f(V) - f(vdd)| / f(vdd) in percent over the three VCTRL points.
 * noopiter: see tune.sp.
-* gear with tight truncation-error and Newton limits: looser steps have landed on the kit resistor's negative branch
-* (see the guard after tran), and trtol=1 alone once ended in 'timestep too small' during a supply step.
+* gear with tight truncation-error and Newton limits: looser steps have landed on the kit resistor's
+* negative branch (see the guard after tran), and trtol=1 alone once ended in 'timestep too small'
+* during a supply step.
 .option noopiter method=gear trtol=1 reltol=1e-4
 Xdut vdd 0 vctrl fout vco
 .param tsu=150u

@@ -11,8 +11,9 @@
 * idd_max_ua; post_tune.py prints linearity_pct, duty_min_pct and duty_max_pct.
 * noopiter: the first Newton pass from all-zero can drive the kit's res_xhigh_po body expression out of
 * range ('Error: ..., 2 out of range for ^'), which voids a run although ngspice then recovers.
-* gear with tight truncation-error and Newton limits: looser steps have landed on the kit resistor's negative branch
-* (see the guard after tran), and trtol=1 alone once ended in 'timestep too small' during a supply step.
+* gear with tight truncation-error and Newton limits: looser steps have landed on the kit resistor's
+* negative branch (see the guard after tran), and trtol=1 alone once ended in 'timestep too small'
+* during a supply step.
 .option noopiter method=gear trtol=1 reltol=1e-4
 Xdut vdd 0 vctrl fout vco
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -530,7 +530,8 @@ and the output inverter (5654e9a), outside CI.
        ran through (shift 0.51 %), and the three tune runs of 5441fd3 that gear alone had left on the
        negative branch stayed physical with either addition (probe decks of gibsize.optimize's
        transistor_jobs, six workers). The benches use gear, ``trtol=1`` and ``reltol=1e-4`` since
-       cabd928, about 8 % slower than ``trtol=1`` alone on those decks
+       cabd928. On the three tune decks they ran in 92 … 98 s with ``reltol=1e-4`` and 84 … 91 s with
+       ``gmin=1e-11`` (six at once); ``trtol=1`` alone was not timed on them
      - tests/test_bench_guard.py (each bench's guard just below and just past its bound, and a missing
        node); the guard in every signoff and sizing run. Whether gear keeps every run physical is not
        proved; the guard turns any that is not into a failed run

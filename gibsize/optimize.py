@@ -13,10 +13,11 @@
              typical corner, seeds 1 .. n)
 
 Stage 2 is a short loop: each candidate is the best stage-1 point not yet run under the model whose
-frequency, supply-current and transition-loss figures are multiplied, at each corner, temperature and reading, by the .tran / model ratio
-that the candidates run before it showed there (the model's systematic error near these sizes: +2 ..
-+9 % in f, most at ss and at 1.3 V, make check-model), so that the next candidate is placed by what the
-transistor level said where it said it.
+frequency, supply-current and transition-loss figures are multiplied, at each corner, temperature and
+reading, by the .tran / model ratio that the candidates run before it showed there (the model's
+systematic error near these sizes: f up to 4 % high, most at 1.3 V, supply current 3 .. 7 % low in
+make check-model; the loss about 1.6 times low against the transition bench), so that the next
+candidate is placed by what the transistor level said where it said it.
 
 One ngspice process a (candidate, bench, corner, temperature, reading), not one process whose sizes
 change by alterparam and reset: loading the kit's models through gibsize's include header costs 0.75 ..
@@ -542,8 +543,7 @@ def report(spec, out, path, command):
               "|---|---|---|---|---|"]
     for c in out["stage2"]:
         f = c["factors"]
-        cal = "; ".join(f"x{f[name]:.3f} (x{factor_range(f, name)[0]:.3f} .. x{factor_range(f, name)[1]:.3f})"
-                        for name in CALIBRATED)
+        cal = "; ".join("x{:.3f} (x{:.3f} .. x{:.3f})".format(f[name], *factor_range(f, name)) for name in CALIBRATED)
         lines.append(f"| {c['cand']} | {cal} | "
                      f"{c['model']['binding_margin'] * 100:+.2f} % | "
                      f"{c['verdict']['binding_margin'] * 100:+.2f} % | {', '.join(c['verdict']['failed']) or '-'} |")
