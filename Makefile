@@ -11,7 +11,8 @@
 PY      ?= .venv/bin/python
 PYTHON3 ?= python3
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS    = vco_ota vco_cmp
+DESIGN  ?= vco
+CELLS    = vco_ota vco_cmp vco_bias vco_vi
 GDS      = $(patsubst %,build/gds/%.gds,$(CELLS))
 
 .PHONY: setup test size lut check-model views signoff clean
@@ -46,13 +47,13 @@ views: $(GDS)
 # One cell's layout: stop first, naming what is missing, when the kit or Magic is not there;
 # then Python writes the cell's Magic Tcl, and Magic (run in build/layout) writes
 # build/gds/CELL.gds and build/mag/CELL.mag from it.
-build/gds/%.gds: cells/%.spice $(wildcard gibsize/layout/*.py)
+build/gds/%.gds: cells/%.spice designs/$(DESIGN)/layout.py $(wildcard gibsize/layout/*.py)
 	@if [ -z "$(PDK_ROOT)" ]; then echo "make views: PDK_ROOT is not set" >&2; exit 1; fi
 	@if [ ! -f "$(MAGICRC)" ]; then echo "make views: $(MAGICRC) not found (PDK_ROOT=$(PDK_ROOT))" >&2; exit 1; fi
 	@if ! command -v magic >/dev/null 2>&1; then echo "make views: magic not found on PATH" >&2; exit 1; fi
 	@mkdir -p build/layout build/gds build/mag
 	@rm -f $@
-	$(PY) -m gibsize.layout $* build/layout/$*.tcl
+	$(PY) -m gibsize.layout --design $(DESIGN) $* build/layout/$*.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $*.tcl </dev/null
 	@if [ ! -s $@ ]; then echo "make views: Magic did not write $@" >&2; exit 1; fi
 

@@ -15,11 +15,11 @@ save all
 save @m.xdut.xvi.xm_sink.msky130_fd_pr__nfet_01v8[id] @m.xdut.xvi.xm_sink.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xvi.xm_eatail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvi.xm_eatail.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xvi.xm_sink.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xvi.xm_eap.msky130_fd_pr__pfet_01v8[gm]
-save @m.xdut.xota.xm_tail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xota.xm_ref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xm_ref.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xota.xm_ld1.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[vdsat]
-save @m.xdut.xota.xm_tail.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[gm]
+save @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[gm]
 save @m.xdut.xota.xm_dnoff.msky130_fd_pr__nfet_01v8[id]
 save @m.xdut.xcmp.xm_ctail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcmp.xm_ctail.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xcmp.xm_blp.msky130_fd_pr__nfet_01v8[id] @m.xdut.xcmp.xm_bln.msky130_fd_pr__nfet_01v8[id]
@@ -58,7 +58,7 @@ foreach vc 0.5 1.3
   * CURRENTS
   let i_sink = @m.xdut.xvi.xm_sink.msky130_fd_pr__nfet_01v8[id]
   let i_eatail = @m.xdut.xvi.xm_eatail.msky130_fd_pr__pfet_01v8[id]
-  let i_tail = @m.xdut.xota.xm_tail.msky130_fd_pr__nfet_01v8[id]
+  let i_tail = @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[id]
   let i_ref = @m.xdut.xota.xm_ref.msky130_fd_pr__nfet_01v8[id]
   let i_up = @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[id]
   let i_pump = @m.xdut.xota.xm_ld1.msky130_fd_pr__pfet_01v8[id] + i_up + @m.xdut.xota.xm_dnoff.msky130_fd_pr__nfet_01v8[id]
@@ -111,8 +111,8 @@ foreach vc 0.5 1.3
   meas tran ead1_h find v(xdut.xvi.d1) at=$&th
   meas tran up_vh find v(xdut.xota.up) at=$&th
   meas tran up_vl find v(xdut.xota.up) at=$&tl
-  meas tran dn_vh find v(xdut.xota.dn) at=$&th
-  meas tran dn_vl find v(xdut.xota.dn) at=$&tl
+  meas tran dn_vh find v(xdut.tail) at=$&th
+  meas tran dn_vl find v(xdut.tail) at=$&tl
   meas tran d1_vh find v(xdut.xota.d1) at=$&th
   meas tran d1_vl find v(xdut.xota.d1) at=$&tl
   meas tran vcap_h find v(xdut.vcap) at=$&th
@@ -137,7 +137,7 @@ foreach vc 0.5 1.3
   meas tran sink_sat find sat at=$&th
   let sat = @m.xdut.xvi.xm_eatail.msky130_fd_pr__pfet_01v8[vdsat]
   meas tran eatail_sat find sat at=$&th
-  let sat = @m.xdut.xota.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat = @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran tail_sat find sat at=$&th
   let sat = @m.xdut.xota.xm_ref.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran ref_sat find sat at=$&th
@@ -152,7 +152,7 @@ foreach vc 0.5 1.3
   meas tran sink_gm find gm at=$&th
   let gm = @m.xdut.xvi.xm_eap.msky130_fd_pr__pfet_01v8[gm]
   meas tran eap_gm find gm at=$&th
-  let gm = @m.xdut.xota.xm_tail.msky130_fd_pr__nfet_01v8[gm]
+  let gm = @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[gm]
   meas tran tail_gm find gm at=$&tl
   let gm = @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[gm]
   meas tran ld2_gm find gm at=$&th

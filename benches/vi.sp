@@ -3,8 +3,7 @@
 * follow VCTRL; the headroom is tightest at ss -40 degC 1.62 V and ff 85 degC 1.98 V).  The deck sets
 * the temperature itself (`set temp`), so one run per process corner covers both ends; it is the
 * project's own bench and feeds no row of the specification.
-* A copy of the OTA's tail (M_TAIL of vco_ota: nfet_01v8 W=2 L=8) at V_DS = 0.35 V reads the current
-* that the OTA would get.  Prints, over the eight points, the largest offset of vx from vos (mV) and the
+* The OTA's tail (M_TAIL of vco_vi), held at V_DS = 0.35 V, reads the current that the OTA would get.  Prints, over the eight points, the largest offset of vx from vos (mV) and the
 * largest error of the copied current against (VCTRL - V_os)/R_VI taken from the current that VCTRL
 * itself sinks (percent).
 * The first Newton pass from all-zero drives the kit's res_xhigh_po body expression out of range
@@ -12,8 +11,7 @@
 * but an Error line voids the run.  noopiter starts the operating point at gmin stepping.
 .option noopiter
 Xbias vdd 0 vbp vbn vos vlo vmid vhi vco_bias
-Xvi vdd 0 vctrl vos vbp vgn vco_vi
-XM_TCOPY tcopy vgn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=8 m=1
+Xvi vdd 0 vctrl vos vbp vgn tcopy vco_vi
 Vtcopy tcopy 0 dc 0.35
 .param vsc=1
 Vdd vdd 0 {vdd*vsc}

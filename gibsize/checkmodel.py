@@ -44,6 +44,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from gibsize import corners as corners_mod
+from gibsize.design import load_module
 from gibsize.ngspice import RunFailed, run_deck
 
 CORNERS = ("tt", "ss", "ff")
@@ -76,15 +77,10 @@ class CheckError(Exception):
 
 def load_model(path):
     """The design's model module from its file; CheckError when it is missing or does not import."""
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: the equation model is missing")
-    spec = importlib.util.spec_from_file_location("gibsize_design_model", path)
-    module = importlib.util.module_from_spec(spec)
     try:
-        spec.loader.exec_module(module)
-    except Exception as err:  # any error in the designer's file: the check cannot run
-        raise CheckError(f"{path}: the model does not load: {type(err).__name__}: {err}") from err
+        module = load_module(path, "gibsize_design_model", "the equation model")
+    except ValueError as err:
+        raise CheckError(str(err)) from err
     for name in ("sizes_from_cells", "predict"):
         if not callable(getattr(module, name, None)):
             raise CheckError(f"{path}: the model has no function {name}()")

@@ -2,6 +2,7 @@
 
     gibsize lut [--limits signoff/vco.limits.toml] [--out build/lut] [--runs build/runs/lut] [--jobs N]
     gibsize size designs/vco/spec.yaml [--engine optuna|pymoo] [--jobs N] [--write]
+    gibsize render designs/vco/spec.yaml reports/size-vco.md [--out cells]
 """
 
 import argparse
@@ -61,6 +62,23 @@ def cmd_size(args):
     return 0 if v["binding_pass"] else 3
 
 
+def cmd_render(args):
+    """Re-render cells/ from the template and the sizes of a sizing report, after a template change."""
+    from gibsize import optimize, render
+    from gibsize.spec import SpecError, load
+
+    try:
+        spec = load(args.spec)
+        values = {**render.defaults(spec["template"]), **render.sizes_from_report(args.report)}
+        note = render.note_line(args.spec, spec["template"], optimize.commit(), args.report)
+        paths = render.render(spec["template"], values, args.out, note)
+    except (SpecError, render.RenderError) as err:
+        print(f"gibsize render: {err}", file=sys.stderr)
+        return 1
+    print("render: wrote " + " ".join(str(p) for p in paths))
+    return 0
+
+
 def stage1_only(spec, args):
     """Stage 1 alone (the equation model, no ngspice): its best points, for comparing the engines."""
     from gibsize import optimize, worstcase
@@ -108,6 +126,11 @@ def main(argv=None):
     size.add_argument("--write", action="store_true",
                       help="write the chosen cells to cells/ and the report to reports/ (else build/size/)")
     size.set_defaults(func=cmd_size)
+    again = sub.add_parser("render", help="re-render the cells from the template and a sizing report's sizes")
+    again.add_argument("spec", help="the design's spec.yaml")
+    again.add_argument("report", help="the sizing report whose 'Chosen sizes' table gives the values")
+    again.add_argument("--out", default="cells", help="folder of the cells (default cells)")
+    again.set_defaults(func=cmd_render)
     args = parser.parse_args(argv)
     if getattr(args, "jobs", 1) < 1:
         parser.error("--jobs must be at least 1")

@@ -61,7 +61,8 @@ def read_subckt(path, cell, subcells=()):
 
     devices maps a device's role name without the X (M_INP, R_HYS1) to
     {'model', 'nets': {terminal: net}, 'w', 'l', 'm', 'line'}; instances maps an instance of one of
-    the project's own cells named in subcells (Xbias ... vco_bias) to {'cell', 'nets', 'line'}."""
+    the project's own cells named in subcells (an X line ending in such a name) to
+    {'cell', 'nets', 'line'}."""
     path = str(path)
     inside = None
     result = None

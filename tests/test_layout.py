@@ -3,6 +3,7 @@
 These test the generator's own code; DRC and LVS of what Magic draws from it are signoff's
 (`signoff run signoff/vco.toml --only drc,lvs`)."""
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -15,6 +16,7 @@ CASES = Path(__file__).parent / "cases"
 SMALL = CASES / "layout_small.spice"
 HAND = CASES / "spec_hand_cells.spice"
 TEMPLATE = Path(__file__).parents[1] / "designs" / "vco" / "vco.spice.j2"
+PLANS = cells.load_plans(Path(__file__).parents[1] / "designs" / "vco" / "layout.py")
 
 
 def test_reader_gives_w_l_m_and_nets():
@@ -79,7 +81,7 @@ def rendered(tmp_path, cell, **values):
 
 def placed(path, cell):
     sub = read_subckt(path, cell)
-    rows = cells.PLANS[cell](sub)
+    rows = PLANS[cell](sub)
     cells.check_plan(sub, rows)
     return route.place_rows(rows)
 
@@ -103,13 +105,13 @@ def test_ota_mirror_shares_a_centroid_between_dummies(tmp_path, m):
         assert dummy["geom"] == pfets["units"][1]["geom"]
 
 
-def test_ota_sinks_side_by_side_between_dummies(tmp_path):
+def test_ota_sink_between_dummies(tmp_path):
     nfets, pfets = placed(rendered(tmp_path, "vco_ota", mir_l=11.2345), "vco_ota")
-    assert roles(nfets) == ["DUM_L", "M_TAIL", "M_REF", "DUM_R", "M_DNON", "M_DNOFF"]
-    sinks = nfets["units"][:4]
+    assert roles(nfets) == ["DUM_L", "M_REF", "DUM_R", "M_DNON", "M_DNOFF"]
+    sinks = nfets["units"][:3]
     assert len({repr(u["geom"]) for u in sinks}) == 1
     assert sinks[1]["geom"]["l"] == 11.2345
-    assert set(sinks[0]["nets"].values()) == set(sinks[3]["nets"].values()) == {"vss"}
+    assert set(sinks[0]["nets"].values()) == set(sinks[2]["nets"].values()) == {"vss"}
     assert (nfets["ring"], pfets["ring"]) == ("p", "n")
 
 
@@ -142,7 +144,7 @@ def test_cmp_lvt_devices_side_by_side_with_their_own_generator(tmp_path):
     sink = next(u for u in nfets["units"] if u["role"] == "M_FBS")
     assert sink["nets"] == {"left": "vss", "right": "fb", "gate": "vbn"}
 
-    text = cells.tcl("vco_cmp", HAND)
+    text = cells.tcl("vco_cmp", HAND, PLANS)
     assert "gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 2 l 1 " in text
     assert "gencell_makecell sky130::sky130_fd_pr__pfet_01v8_lvt w 0.5 l 0.35 " in text
 
@@ -186,8 +188,8 @@ def test_sizes_off_the_grid_place_on_the_grid(tmp_path):
 
 
 @pytest.mark.parametrize("cell, ports, units", [
-    ("vco_ota", ["vdd", "vss", "vgn", "q", "qb", "out"],
-     ["DUM_L", "M_TAIL_1", "M_REF_1", "DUM_R", "M_DNON_1", "M_DNOFF_1",
+    ("vco_ota", ["vdd", "vss", "vgn", "tail", "q", "qb", "out"],
+     ["DUM_L", "M_REF_1", "DUM_R", "M_DNON_1", "M_DNOFF_1",
       "DUM_L", "M_LD1_1", "M_LD2_1", "M_LD2_2", "M_LD1_2", "DUM_R", "M_UPON_1", "M_UPOFF_1"]),
     ("vco_cmp", ["vdd", "vss", "vcap", "vmid", "vhi", "vlo", "vbn", "q", "qb"],
      ["R_HYS1", "R_HYS2",
@@ -198,7 +200,7 @@ def test_sizes_off_the_grid_place_on_the_grid(tmp_path):
 ])
 def test_tcl_labels_ports_in_order_and_draws_every_unit(cell, ports, units):
     # the fixture's cells, not cells/, which gibsize size rewrites
-    text = cells.tcl(cell, HAND)
+    text = cells.tcl(cell, HAND, PLANS)
     assert [line.split()[1] for line in text.splitlines() if line.startswith("label ")] == ports
     assert [line.split()[1] for line in text.splitlines() if line.startswith("identify ")] == units
     assert f"gds write ../gds/{cell}.gds" in text
@@ -209,7 +211,7 @@ def test_ota_without_m_ref_fails(tmp_path):
     path.write_text("".join(line for line in rendered(tmp_path, "vco_ota").read_text().splitlines(True)
                             if not line.startswith("XM_REF ")))
     with pytest.raises(NetlistError, match=r"vco_ota\.spice:\d+: .*no device XM_REF"):
-        cells.tcl("vco_ota", path)
+        cells.tcl("vco_ota", path, PLANS)
 
 
 def test_device_the_plan_leaves_out_fails(tmp_path):
@@ -218,4 +220,191 @@ def test_device_the_plan_leaves_out_fails(tmp_path):
                                     "XM_SPARE q o2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1\n.ends vco_cmp")
     path.write_text(text)
     with pytest.raises(NetlistError, match=r"XM_SPARE is placed 0 times by the vco_cmp plan, not 1"):
-        cells.tcl("vco_cmp", path)
+        cells.tcl("vco_cmp", path, PLANS)
+
+
+# EVERY PLAN REFUSES A WRONG PLACEMENT
+
+CELLS = ("vco_ota", "vco_cmp", "vco_bias", "vco_vi")
+
+
+def test_every_cell_of_the_design_has_a_plan():
+    assert set(PLANS) == set(CELLS)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_plan_placing_a_device_twice_fails(tmp_path, cell):
+    path = rendered(tmp_path, cell)
+    sub = read_subckt(path, cell)
+    rows = PLANS[cell](sub)
+    cells.check_plan(sub, rows)
+    home, unit = next((r, u) for r in rows for u in r["units"] if u["role"])
+    home["units"].append(dict(unit, name=unit["name"] + "_again"))
+    with pytest.raises(NetlistError, match=rf"X{unit['role']} is placed .* times by the {cell} plan, not"):
+        cells.check_plan(sub, rows)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_plan_naming_a_device_the_cell_lacks_fails(tmp_path, cell):
+    path = rendered(tmp_path, cell)
+    first = next(line for line in path.read_text().splitlines() if line.startswith("X"))
+    path.write_text(path.read_text().replace(first + "\n", ""))
+    with pytest.raises(NetlistError, match=rf"{cell}\.spice:\d+: .*no device {first.split()[0]}"):
+        cells.tcl(cell, path, PLANS)
+
+
+BODY = {"nfet": ("vss", "vdd"), "pfet": ("vdd", "vss"), "res": ("vss", "vdd")}
+
+
+@pytest.mark.parametrize("cell, kind", [(cell, kind) for cell in CELLS for kind in BODY
+                                        if (cell, kind) != ("vco_ota", "res")])
+def test_device_in_a_ring_of_another_body_net_fails(tmp_path, cell, kind):
+    body, wrong = BODY[kind]
+    path = rendered(tmp_path, cell)
+    sub = read_subckt(path, cell)
+    role = next(r for r, d in sub["devices"].items() if devices.KIND[d["model"]] == kind)
+    line = next(x for x in path.read_text().splitlines() if x.startswith(f"X{role} "))
+    words = line.split()
+    body_at = 4 if kind in ("nfet", "pfet") else 3
+    assert words[body_at] == body
+    words[body_at] = wrong
+    path.write_text(path.read_text().replace(line, " ".join(words)))
+    with pytest.raises(NetlistError, match=rf"X{role} body {wrong}, but row \w+'s ring is {body}"):
+        cells.tcl(cell, path, PLANS)
+
+
+# PNP ARRAY, BENT RESISTORS, MIM
+
+@pytest.mark.parametrize("m", [23, 25])
+def test_pnp_array_whose_count_differs_from_the_netlist_fails(tmp_path, m):
+    path = rendered(tmp_path, "vco_bias")
+    path.write_text(path.read_text().replace("sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24", f"sky130_fd_pr__pnp_05v5_W3p40L3p40 m={m}"))
+    with pytest.raises(NetlistError, match=rf"XQ_2 is placed 24 times by the vco_bias plan, not {m}"):
+        cells.tcl("vco_bias", path, PLANS)
+
+
+def test_pnp_array_puts_q1_at_the_centre_and_wires_its_emitter_apart(tmp_path):
+    rows = placed(rendered(tmp_path, "vco_bias"), "vco_bias")
+    array = rows[0]["units"][0]
+    grid = array["geom"]["grid"]
+    assert grid[2][2] == "Q_1" and sum(r.count("Q_2") for r in grid) == 24
+    assert array["roles"] == {"Q_1": 1, "Q_2": 24}
+    terms = route.pnp_terminals(array)
+    assert sorted(net for net, *_ in terms) == ["a", "e2", "e2", "e2", "e2", "e2", "vss"]
+    # the centre column carries both nets, 1.6 um apart, centred on the units
+    centre = [x for net, x, _ in terms if abs(x) < 1.0]
+    assert sorted(centre) == [-0.8, 0.8]
+
+
+def test_pnp_array_with_base_off_the_collector_net_fails(tmp_path):
+    path = rendered(tmp_path, "vco_bias")
+    path.write_text(path.read_text().replace("XQ_2 vss vss e2", "XQ_2 vss vdd e2"))
+    with pytest.raises(NetlistError, match=r"XQ_2 base vdd and collector vss"):
+        cells.tcl("vco_bias", path, PLANS)
+
+
+def test_bent_length_matches_the_extraction_of_the_kit_notes():
+    # l 25 x 4 extracts as one device of l = 101.59 (kit notes, Magic)
+    assert devices.bent_length(4, 25) == pytest.approx(101.59)
+    assert devices.bent_segments(101.59) == (4, 25.0)
+    # hand: 3 x 10.65 + 2 x 0.13 + 1.20 = 33.41, the extracted l of that unit
+    assert devices.bent_length(3, 10.65) == pytest.approx(33.41)
+
+
+@pytest.mark.parametrize("length", [60.0, 148.213, 282.313, 1046.6, 79.1073])
+def test_drawn_length_is_drawable_and_near(length):
+    drawn = devices.drawn_length(length)
+    assert abs(drawn - length) <= devices.fewest_segments(length) * devices.GRID / 2 + devices.BEND
+    n, s = devices.bent_segments(drawn)
+    assert devices.bent_length(n, s) == pytest.approx(drawn, abs=1e-9)
+    assert s <= devices.MOST_SEGMENT and s == devices.snap(s)
+    assert devices.drawn_length(drawn) == drawn
+
+
+def test_resistor_too_short_to_bend_fails():
+    with pytest.raises(ValueError, match="shorter than two segments"):
+        devices.drawn_length(5.0)
+
+
+def test_resistor_drawn_with_another_l_than_the_netlist_fails(tmp_path):
+    path = rendered(tmp_path, "vco_bias")
+    # R_L3 is four ladder units; one percent more is no count of that unit
+    path.write_text(path.read_text().replace("XR_L3 vlo vos vss sky130_fd_pr__res_xhigh_po_0p35 L=43.07",
+                                             "XR_L3 vlo vos vss sky130_fd_pr__res_xhigh_po_0p35 L=43.5"))
+    with pytest.raises(NetlistError, match=r"XR_L3 is drawn with l = 43.07 \(4 x 10.37\), the netlist has L=43.5"):
+        cells.tcl("vco_bias", path, PLANS)
+
+
+def test_resistor_of_a_length_no_bent_device_has_fails(tmp_path):
+    path = rendered(tmp_path, "vco_vi")
+    text = path.read_text()
+    line = next(x for x in text.splitlines() if x.startswith("XR_VI "))
+    path.write_text(text.replace(line, line.split("L=")[0] + "L=282.313"))
+    with pytest.raises(NetlistError, match=r"XR_VI L=282.313 is no length the bent generator draws \(nearest 282.35\)"):
+        cells.tcl("vco_vi", path, PLANS)
+
+
+def test_ladder_is_one_unit_segment_between_dummies(tmp_path):
+    rows = {r["name"]: r for r in placed(rendered(tmp_path, "vco_bias"), "vco_bias")}
+    ladder = [u for u in rows["rbias"]["units"] if (u["role"] or "").startswith("R_L")]
+    assert [(u["role"], u["geom"]["nseg"]) for u in ladder] == [("R_L1", 5), ("R_L2", 5), ("R_L3", 4), ("R_L4", 7)]
+    assert {u["geom"]["l"] for u in ladder} == {10.37}
+    names = roles(rows["rbias"])
+    assert names[names.index("R_L1") - 1] == "DUM_L" and names[names.index("R_L4") + 1] == "DUM_R"
+    assert roles(rows["rcore"]) == ["DUM_L", "R_1A", "R_1B", "DUM_R"]
+
+
+def test_vi_sink_and_tail_common_centroid_between_dummies(tmp_path):
+    rows = {r["name"]: r for r in placed(rendered(tmp_path, "vco_vi"), "vco_vi")}
+    nfets = rows["nfet"]["units"]
+    assert roles(rows["nfet"])[:6] == ["DUM_L", "M_SINK", "M_TAIL", "M_TAIL", "M_SINK", "DUM_R"]
+    xs = {role: [u["x"] for u in nfets if u["role"] == role] for role in ("M_SINK", "M_TAIL")}
+    assert sum(xs["M_SINK"]) / 2 == pytest.approx(sum(xs["M_TAIL"]) / 2, abs=1e-9)
+    assert roles(rows["pfet"])[1:7] == ["DUM_L", "M_EAP", "M_EAN", "M_EAN", "M_EAP", "DUM_R"]
+    cap = rows["cap"]["units"][0]
+    assert cap["nets"] == {"top": "vgn", "bottom": "vx"} and rows["cap"]["ring"] is None
+
+
+def test_mim_top_plate_is_the_netlists_first_terminal(tmp_path):
+    rows = {r["name"]: r for r in placed(rendered(tmp_path, "vco_bias"), "vco_bias")}
+    cap = rows["pnp"]["units"][1]
+    assert cap["nets"] == {"top": "vbp", "bottom": "vdd"}
+    assert (cap["geom"]["w"], cap["geom"]["l"]) == (30, 30)
+
+
+def test_bias_l_cut_patch_draws_m_pa_at_half_its_l(tmp_path):
+    # the fault's patch applied to a copy of the plans; signoff's faults check runs lvs on the result
+    patch = Path(__file__).parent / "faults" / "bias_l_cut.patch"
+    assert patch.read_text().startswith("# deliberate test bug")
+    plans = tmp_path / "designs" / "vco" / "layout.py"
+    plans.parent.mkdir(parents=True)
+    plans.write_text((Path(__file__).parents[1] / "designs" / "vco" / "layout.py").read_text())
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    path = rendered(tmp_path, "vco_bias")
+    clean = cells.tcl("vco_bias", path, PLANS)
+    cut = cells.tcl("vco_bias", path, cells.load_plans(plans))
+    assert "# ---- M_PA_1: pfet W=2 L=8," in clean and "# ---- M_PA_1: pfet W=2 L=4," in cut
+    assert [line for line in cut.splitlines() if "M_PB_1: pfet W=2 L=8," in line]
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "the design's floor-plan file is missing"),
+    ("import no_such_module\n", "the design's floor-plan file does not load: ModuleNotFoundError"),
+    ("PLANS = ['vco_ota']\n", "no PLANS table of cell name to plan function"),
+    ("PLANS = {'vco_ota': 1}\n", "no PLANS table of cell name to plan function"),
+])
+def test_missing_or_garbled_plans_fail(tmp_path, text, message):
+    path = tmp_path / "layout.py"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        cells.load_plans(path)
+
+
+def test_layout_command_without_a_design_or_plan_fails(tmp_path, capsys):
+    from gibsize.layout.__main__ import main
+    with pytest.raises(SystemExit):
+        main(["vco_ota", str(tmp_path / "x.tcl")])
+    assert main(["--design", "nokit", "vco_ota", str(tmp_path / "x.tcl"), str(HAND)]) == 1
+    assert "designs/nokit/layout.py: the design's floor-plan file is missing" in capsys.readouterr().err
+    assert not (tmp_path / "x.tcl").exists()

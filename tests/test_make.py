@@ -21,8 +21,10 @@ def tree(tmp_path):
     assert MAKE, "make not found on PATH"
     shutil.copy(REPO / "Makefile", tmp_path / "Makefile")
     (tmp_path / "cells").mkdir()
-    for cell in ("vco_ota", "vco_cmp"):
+    for cell in ("vco_ota", "vco_cmp", "vco_bias", "vco_vi"):
         (tmp_path / "cells" / f"{cell}.spice").write_text(f"* stand-in for {cell}\n")
+    (tmp_path / "designs" / "vco").mkdir(parents=True)
+    (tmp_path / "designs" / "vco" / "layout.py").write_text("# stand-in\n")
     return tmp_path
 
 
@@ -86,5 +88,5 @@ def test_views_with_everything_present_passes_the_guards(tree, fake_pdk, tmp_pat
     result = make_views(tree, env)
     assert result.returncode != 0
     assert "make views:" not in result.stderr
-    assert "/nonexistent/python -m gibsize.layout vco_" in result.stdout
+    assert "/nonexistent/python -m gibsize.layout --design vco vco_" in result.stdout
     assert "stand-in magic must not run" not in result.stderr

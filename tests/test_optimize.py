@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from gibsize import optimize, worstcase
+from gibsize.layout.devices import drawn_length
 from gibsize.spec import load
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -67,7 +68,8 @@ def test_stage1_ranks_best_first_and_both_engines_run(setup, tmp_path):
         keys = [v["rank_key"] for _, v in pts]
         assert keys == sorted(keys, reverse=True)
         best_values, best = pts[0]
-        s = (248.0 / best_values["r_vi_l"]) * (4.0 / best_values["c_t_m"])
+        # the cells carry R_VI at the l of its bent device, so the toy model reads that one
+        s = (248.0 / drawn_length(best_values["r_vi_l"])) * (4.0 / best_values["c_t_m"])
         hand = min(1 - 30 * s / 60, 190 * s / 140 - 1)  # the two frequency rows, by hand
         assert best["binding_margin"] == pytest.approx(hand, abs=1e-4)  # cells hold 6 digits
         assert math.isfinite(best["binding_margin"]) and best["binding_margin"] <= 0.459 + 1e-3

@@ -372,7 +372,7 @@ def pump_currents(sizes, corner, temp_c, bias, i_vi, vdd, lut_dir=LUT_DIR):
     sink = _dev(sizes, "vco_vi", "M_SINK")
     vgs = _vgs_for_current(_family(t, sink), sink, i_vi, bias["v_os"])
     ratio = i_vi / _id_at(_family(t, sink), sink, vgs, bias["v_os"])
-    i_dn = ratio * _id_at(_family(t, d := _dev(sizes, "vco_ota", "M_TAIL")), d, vgs, max(vdd - 0.75, 0.3))
+    i_dn = ratio * _id_at(_family(t, d := _dev(sizes, "vco_vi", "M_TAIL")), d, vgs, max(vdd - 0.75, 0.3))
     i_ref = ratio * _id_at(_family(t, d := _dev(sizes, "vco_ota", "M_REF")), d, vgs, max(vdd - 1.0, 0.3))
     mirror = _wl(_dev(sizes, "vco_ota", "M_LD2")) / _wl(_dev(sizes, "vco_ota", "M_LD1"))
     return i_ref * mirror, i_dn

@@ -3,7 +3,7 @@
 
 defaults:
     r_vi_l     = 248    um, L of R_VI (res_xhigh_po_0p35, vco_vi)
-    mir_l      = 8      um, L of M_SINK (vco_vi) and of M_TAIL and M_REF (vco_ota), nfet W=2
+    mir_l      = 8      um, L of M_SINK and M_TAIL (vco_vi) and of M_REF (vco_ota), nfet W=2
     ota_ld_w   = 2      um, W of the pfet mirror M_LD1, M_LD2 (vco_ota)
     ota_ld_l   = 8      um, L of M_LD1, M_LD2
     ota_ld_m   = 2      units each of M_LD1 and M_LD2
@@ -45,10 +45,10 @@ XM_PCB pcb pcb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=1
 XR_PCB pcb vbpc vss sky130_fd_pr__res_xhigh_po_0p35 L=258.7
 XM_NCB vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=1
 * LADDER
-XR_L1 vhi vmid vss sky130_fd_pr__res_xhigh_po_0p35 L=53.25
-XR_L2 vmid vlo vss sky130_fd_pr__res_xhigh_po_0p35 L=53.25
-XR_L3 vlo vos vss sky130_fd_pr__res_xhigh_po_0p35 L=42.6
-XR_L4 vos vss vss sky130_fd_pr__res_xhigh_po_0p35 L=74.55
+XR_L1 vhi vmid vss sky130_fd_pr__res_xhigh_po_0p35 L=53.57
+XR_L2 vmid vlo vss sky130_fd_pr__res_xhigh_po_0p35 L=53.57
+XR_L3 vlo vos vss sky130_fd_pr__res_xhigh_po_0p35 L=43.07
+XR_L4 vos vss vss sky130_fd_pr__res_xhigh_po_0p35 L=74.57
 * START-UP
 XM_SUP su vhi vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 m=1
 XM_SUD su vhi vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
@@ -57,10 +57,13 @@ XM_SUI2 vbpc su vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
 .ends vco_bias
 
 * vco_vi -- resistor-first voltage-to-current stage; M_SINK's gate vgn is the output
-.subckt vco_vi vdd vss vctrl vos vbp vgn
+.subckt vco_vi vdd vss vctrl vos vbp vgn tail
 * V-TO-I RESISTOR AND SINK
 XR_VI vctrl vx vss sky130_fd_pr__res_xhigh_po_0p35 L={{ r_vi_l }}
 XM_SINK vx vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L={{ mir_l }} m=1
+* CHARGE PUMP TAIL
+* The 1:1 copy of M_SINK that sets the charge current; it lives here so the pair can be common-centroid.
+XM_TAIL tail vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L={{ mir_l }} m=1
 * ERROR AMPLIFIER
 XM_EATAIL ea vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 m=1
 XM_EAP d1 vx ea vdd sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
@@ -72,9 +75,8 @@ XC_C vgn vx sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 .ends vco_vi
 
 * vco_ota -- current-steering charge pump on the timing capacitor
-.subckt vco_ota vdd vss vgn q qb out
-* SINKS ON THE V-TO-I GATE
-XM_TAIL dn vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L={{ mir_l }} m=1
+.subckt vco_ota vdd vss vgn tail q qb out
+* SINK ON THE V-TO-I GATE
 XM_REF d1 vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L={{ mir_l }} m=1
 * UP MIRROR
 XM_LD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W={{ ota_ld_w }} L={{ ota_ld_l }} m={{ ota_ld_m }}
@@ -84,8 +86,8 @@ XM_LD2 up d1 vdd vdd sky130_fd_pr__pfet_01v8 W={{ ota_ld_w }} L={{ ota_ld_l }} m
 * sends the up current to vss and takes the down current from out.
 XM_UPON out qb up vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 m=1
 XM_UPOFF vss q up vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 m=1
-XM_DNON out qb dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1
-XM_DNOFF vdd q dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1
+XM_DNON out qb tail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1
+XM_DNOFF vdd q tail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1
 .ends vco_ota
 
 * vco_cmp -- comparator with res_xhigh_po hysteresis; q is high while vcap is below x
@@ -139,8 +141,8 @@ XM_SWLP vsw q vlo vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=1
 * vco -- voltage-controlled relaxation oscillator
 .subckt vco vdd vss vctrl fout
 Xbias vdd vss vbp vbn vos vlo vmid vhi vco_bias
-Xvi vdd vss vctrl vos vbp vgn vco_vi
-Xota vdd vss vgn q qb vcap vco_ota
+Xvi vdd vss vctrl vos vbp vgn tail vco_vi
+Xota vdd vss vgn tail q qb vcap vco_ota
 Xcmp vdd vss vcap vmid vhi vlo vbn q qb vco_cmp
 * TIMING CAPACITOR
 XC_T vcap vss sky130_fd_pr__cap_mim_m3_1 W={{ c_t_w }} L={{ c_t_w }} m={{ c_t_m }}

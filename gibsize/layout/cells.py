@@ -1,16 +1,18 @@
-"""Floor plans of the laid-out cells, by role name, and the Magic Tcl that draws them.
+"""Rows of device units for a design's floor plans, and the Magic Tcl that draws a planned cell.
 
-Sizes and nets come from the cell's .subckt (netlist.read_subckt); a plan only says which
-device goes in which row and in what order.  Every device of the .subckt must be placed,
-m units of W x L each (LVS merges parallel units), and no plan may name a device that the
-.subckt lacks."""
+A design's layout.py holds PLANS, {cell: plan(sub) -> rows}.  Sizes and nets come from the
+cell's .subckt (netlist.read_subckt); a plan only says which device goes in which row and in
+what order.  Every device of the .subckt must be placed, m units of W x L each (LVS merges
+parallel units), and no plan may name a device that the .subckt lacks."""
 
 from pathlib import Path
 
 from . import devices, route
+from gibsize.design import load_module
 from gibsize.netlist import NetlistError, device, read_subckt
 
-ROW_RING = {"nfet": ("p", "vss"), "res": ("p", "vss"), "pfet": ("n", "vdd")}
+ROW_RING = {"nfet": ("p", "vss"), "res": ("p", "vss"), "pfet": ("n", "vdd"), "mim": (None, None),
+            "pnp": (None, None)}
 
 
 def abba(a, b, m):
@@ -26,11 +28,21 @@ def centroid(order, name, pitch=1.0):
     return sum(xs) / len(xs)
 
 
+def _where(sub, dev):
+    return f"{sub['file']}:{dev['line']}"
+
+
+def _kind(sub, role, want):
+    dev = device(sub, role)
+    kind = devices.KIND.get(dev["model"])
+    if kind not in want:
+        raise NetlistError(f"{_where(sub, dev)}: X{role} is a {dev['model']}, the plan places a {'/'.join(want)}")
+    return dev
+
+
 def mos_units(sub, role):
     """The m units of a mosfet, each a one-finger W x L, source on the left strip."""
-    dev = device(sub, role)
-    if devices.KIND[dev["model"]] == "res":
-        raise NetlistError(f"{sub['file']}:{dev['line']}: X{role} is a resistor, the plan places a mosfet")
+    dev = _kind(sub, role, ("nfet", "pfet"))
     nets = dev["nets"]
     return [{"name": f"{role}_{k + 1}", "role": role, "weight": 1.0,
              "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"]),
@@ -38,37 +50,101 @@ def mos_units(sub, role):
             for k in range(dev["m"])]
 
 
-def res_units(sub, role):
-    """A resistor as one generator unit of equal straight segments strapped in series
-    (LVS adds series lengths)."""
-    dev = device(sub, role)
-    if devices.KIND[dev["model"]] != "res":
-        raise NetlistError(f"{sub['file']}:{dev['line']}: X{role} is not a resistor")
+def _resistor(sub, role):
+    dev = _kind(sub, role, ("res",))
     if dev["m"] != 1:
-        raise NetlistError(f"{sub['file']}:{dev['line']}: X{role} m={dev['m']}: resistors are drawn with m=1")
-    nseg, seg = devices.res_segments(dev["l"])
-    return [{"name": role, "role": role, "weight": 1.0, "geom": devices.res_unit(dev["w"], seg, nseg),
-             "nets": {"p": dev["nets"]["p"], "n": dev["nets"]["n"]}}]
+        raise NetlistError(f"{_where(sub, dev)}: X{role} m={dev['m']}: resistors are drawn with m=1")
+    return dev
+
+
+def _res_unit(role, dev, n, s):
+    return {"name": role, "role": role, "weight": 1.0, "geom": devices.res_unit(dev["w"], s, n),
+            "nets": {"p": dev["nets"]["p"], "n": dev["nets"]["n"]}}
+
+
+def res_units(sub, role):
+    """A resistor as one bent device whose extracted l is the netlist's L."""
+    dev = _resistor(sub, role)
+    found = devices.bent_segments(dev["l"])
+    if not found:
+        raise NetlistError(f"{_where(sub, dev)}: X{role} L={dev['l']:g} is no length the bent generator draws "
+                           f"(nearest {devices.drawn_length(dev['l']):g})")
+    return [_res_unit(role, dev, *found)]
+
+
+def res_matched(sub, counts):
+    """Resistors drawn from one unit segment side by side, COUNTS {role: segments} in order: the
+    segment comes from the first resistor's L, and each L must be its count of that segment."""
+    first = next(iter(counts))
+    dev = _resistor(sub, first)
+    n = counts[first]
+    segment = devices.snap((dev["l"] - devices.ENDS - devices.BEND * (n - 1)) / n)
+    return [_res_unit(role, _resistor(sub, role), counts[role], segment) for role in counts]
+
+
+def mim_units(sub, role):
+    """The m square units of a MiM capacitor, top plate (the netlist's first terminal) and bottom plate."""
+    dev = _kind(sub, role, ("mim",))
+    return [{"name": f"{role}_{k + 1}", "role": role, "weight": 1.0, "geom": devices.mim_unit(dev["w"], dev["l"]),
+             "nets": {"top": dev["nets"]["c0"], "bottom": dev["nets"]["c1"]}}
+            for k in range(dev["m"])]
+
+
+def pnp_units(sub, centre, outer, side):
+    """A SIDE x SIDE array of the kit's pnp with CENTRE's units in the middle and OUTER's around them;
+    every base and collector on one net, which the array's own wiring joins."""
+    for role in (centre, outer):
+        dev = _kind(sub, role, ("pnp",))
+        if dev["nets"]["b"] != dev["nets"]["c"]:
+            raise NetlistError(f"{_where(sub, dev)}: X{role} base {dev['nets']['b']} and collector "
+                               f"{dev['nets']['c']}: the array ties both to one net")
+    nets = {role: device(sub, role)["nets"] for role in (centre, outer)}
+    if nets[centre]["b"] != nets[outer]["b"]:
+        raise NetlistError(f"{_where(sub, device(sub, outer))}: X{outer} base {nets[outer]['b']}, X{centre} "
+                           f"base {nets[centre]['b']}: the array ties every base to one net")
+    middle = device(sub, centre)["m"]
+    core = round(middle ** 0.5)
+    if core * core != middle or (side - core) % 2:
+        raise NetlistError(f"{_where(sub, device(sub, centre))}: X{centre} m={middle} is no square that sits "
+                           f"at the centre of a {side} x {side} array")
+    low, high = (side - core) // 2, (side + core) // 2
+    grid = [[centre if low <= r < high and low <= c < high else outer for c in range(side)] for r in range(side)]
+    return [{"name": f"{centre}_{outer}", "role": None, "roles": {centre: middle, outer: side * side - middle},
+             "geom": devices.pnp_array(grid),
+             "nets": {"emitter": {role: nets[role]["e"] for role in (centre, outer)}, "common": nets[outer]["b"]}}]
 
 
 def dummy(like, name):
-    """A dummy of the same size as the unit LIKE, gate, source and drain on the row's ring net:
-    a shorted dummy, which LVS drops."""
+    """A dummy of the same size as the unit LIKE with every terminal on the row's ring net: a
+    shorted dummy, which LVS drops."""
     net = ROW_RING[like["geom"]["kind"]][1]
+    if like["geom"]["kind"] == "res":
+        return {"name": name, "role": None, "geom": like["geom"], "nets": {"p": net, "n": net}}
     return {"name": name, "role": None, "geom": like["geom"],
             "nets": {"left": net, "right": net, "gate": net}}
 
 
+def res_dummy(like, name, n=2):
+    """A shorted bent dummy of N segments of the resistor LIKE's segment."""
+    net = ROW_RING["res"][1]
+    return {"name": name, "role": None, "geom": devices.res_unit(like["geom"]["w"], like["geom"]["l"], n),
+            "nets": {"p": net, "n": net}}
+
+
 def dummies(units):
-    """UNITS with a dummy of the end unit's size at each end."""
+    """UNITS with a dummy of the end unit's size at each end (a short one of the same segment for
+    resistors)."""
+    if units[0]["geom"]["kind"] == "res":
+        return [res_dummy(units[0], "DUM_L")] + units + [res_dummy(units[-1], "DUM_R")]
     return [dummy(units[0], "DUM_L")] + units + [dummy(units[-1], "DUM_R")]
 
 
 def row(name, units):
-    kinds = {u["geom"]["kind"] for u in units}
-    if len(kinds) != 1:
-        raise ValueError(f"row {name} mixes {sorted(kinds)}")
-    ring, net = ROW_RING[kinds.pop()]
+    """A row of units of one kind in the kind's guard ring, or of MiM and pnp arrays, which take none."""
+    rings = {ROW_RING[u["geom"]["kind"]] for u in units}
+    if len(rings) != 1:
+        raise ValueError(f"row {name} mixes {sorted({u['geom']['kind'] for u in units})}")
+    ring, net = rings.pop()
     return {"name": name, "ring": ring, "ring_net": net, "units": units}
 
 
@@ -99,75 +175,56 @@ def pair_units(sub, a, b):
     return out
 
 
-def plan_vco_ota(sub):
-    """Sinks M_TAIL and M_REF side by side between dummies, then the down switches, in a p+ ring;
-    the up mirror ABBA between dummies, then the up switches, in an n+ ring."""
-    sinks = dummies(mos_units(sub, "M_TAIL") + mos_units(sub, "M_REF"))
-    mirror = dummies(pair_units(sub, "M_LD1", "M_LD2"))
-    return [
-        row("nfet", sinks + mos_units(sub, "M_DNON") + mos_units(sub, "M_DNOFF")),
-        row("pfet", mirror + mos_units(sub, "M_UPON") + mos_units(sub, "M_UPOFF")),
-    ]
-
-
-def plan_vco_cmp(sub):
-    """Hysteresis resistors at the bottom; then the nfets (the lvt pair between the halves of the
-    tail, a bleed sink at each end, output mirror, regeneration hold and its delay, inverters with the
-    output inverter's feedback, transmission gates) in a p+ ring; then the pfets (diode loads, output sources, the delay's
-    pull-up, inverters, the lvt transmission gates side by side at the end) in an n+ ring."""
-    ctail = mos_units(sub, "M_CTAIL")
-    half = len(ctail) // 2
-    input_stage = (mos_units(sub, "M_BLP") + ctail[:half] + mos_units(sub, "M_INP") + mos_units(sub, "M_INN")
-                   + ctail[half:] + mos_units(sub, "M_BLN"))
-    rest = ("M_MRA", "M_MRB", "M_FB", "M_FB2", "M_FBS", "M_DLN", "M_DLS", "M_I2NF", "M_I2NT", "M_I2N", "M_I3N",
-            "M_SWHN", "M_SWLN")
-    nrow = input_stage + [u for r in rest for u in mos_units(sub, r)]
-    prow = [u for r in ("M_LDP", "M_LDN", "M_OUTA", "M_OUTB", "M_DLP", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP")
-            for u in mos_units(sub, r)]
-    return [
-        row("hys", res_units(sub, "R_HYS1") + res_units(sub, "R_HYS2")),
-        row("ncore", nrow),
-        row("pcore", prow),
-    ]
-
-
-PLANS = {"vco_ota": plan_vco_ota, "vco_cmp": plan_vco_cmp}
-
-
 def check_plan(sub, rows):
-    """Every device placed m times, with its body on the ring's net."""
+    """Every device placed m times (a resistor once, at its netlist's L), with its body on the
+    ring's net."""
     placed = {}
     for r in rows:
         for u in r["units"]:
+            for role, count in u.get("roles", {}).items():
+                placed[role] = placed.get(role, 0) + count
             if u["role"] is None:
                 continue
+            dev = sub["devices"][u["role"]]
             placed[u["role"]] = placed.get(u["role"], 0) + u["weight"]
-            body = sub["devices"][u["role"]]["nets"]["b"]
-            if body != r["ring_net"]:
-                raise NetlistError(f"{sub['file']}:{sub['devices'][u['role']]['line']}: X{u['role']} body "
-                                   f"{body}, but row {r['name']}'s ring is {r['ring_net']}")
+            body = dev["nets"].get("b")
+            if r["ring"] and body != r["ring_net"]:
+                raise NetlistError(f"{_where(sub, dev)}: X{u['role']} body {body}, but row {r['name']}'s ring "
+                                   f"is {r['ring_net']}")
+            if u["geom"]["kind"] == "res" and abs(u["geom"]["length"] - dev["l"]) > 1e-6:
+                raise NetlistError(f"{_where(sub, dev)}: X{u['role']} is drawn with l = {u['geom']['length']:g} "
+                                   f"({u['geom']['nseg']} x {u['geom']['l']:g}), the netlist has L={dev['l']:g}")
     # a unit split into two fingers of W/2 is snapped to the grid, so the drawn width may differ from
     # the netlist's by a grid step: allowed within the 1 % to which signoff's lvs compares sizes
     for role, dev in sub["devices"].items():
         want = 1 if devices.KIND[dev["model"]] == "res" else dev["m"]
         if abs(placed.get(role, 0) - want) > 0.01 * want:
-            raise NetlistError(f"{sub['file']}:{dev['line']}: X{role} is placed {placed.get(role, 0):g} times "
+            raise NetlistError(f"{_where(sub, dev)}: X{role} is placed {placed.get(role, 0):g} times "
                                f"by the {sub['name']} plan, not {want}")
 
 
-def tcl(cell, netlist_path):
+def load_plans(path):
+    """PLANS of a design's layout.py; ValueError when the file is missing, does not import or has none."""
+    module = load_module(path, "gibsize_design_layout", "the design's floor-plan file")
+    plans = getattr(module, "PLANS", None)
+    if not isinstance(plans, dict) or not all(callable(plan) for plan in plans.values()):
+        raise ValueError(f"{path}: no PLANS table of cell name to plan function")
+    return plans
+
+
+def tcl(cell, netlist_path, plans):
     """The Magic Tcl for CELL, run from build/layout: draws it, writes ../gds and ../mag."""
     sub = read_subckt(netlist_path, cell)
-    if cell not in PLANS:
-        raise NetlistError(f"{netlist_path}:{sub['line']}: no floor plan for {cell} (plans: {', '.join(PLANS)})")
-    rows = PLANS[cell](sub)
+    if cell not in plans:
+        raise NetlistError(f"{netlist_path}:{sub['line']}: no floor plan for {cell} (plans: {', '.join(plans)})")
+    rows = plans[cell](sub)
     check_plan(sub, rows)
     route.place_rows(rows)
     wires, tracks = route.route(rows)
     blocks = route.unit_blocks(rows) + route.ring_blocks(rows) + wires
 
     lines = [
-        f"# {cell}: Magic Tcl written by `python -m gibsize.layout {cell}` from {Path(netlist_path).name}",
+        f"# {cell}: Magic Tcl written by gibsize.layout from {Path(netlist_path).name} and the design's plan",
         "# Run from build/layout with the kit's magicrc; coordinates are um, the origin is the",
         "# centre line of the rows at the bottom of the lowest channel; rows bottom to top:",
     ]

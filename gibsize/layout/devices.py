@@ -1,16 +1,18 @@
 """Units that Magic's sky130 device generators draw, and where their terminals land.
 
 A unit is one generator cell: a one-finger nfet or pfet (nf 1, guard 0, gate contacts at top
-and bottom), or a res_xhigh_po_0p35 of nx straight segments.  The generator centres each unit
-on its origin; the offsets below are those of sky130A.tcl's mos_draw and res_draw, read off
-cells it drew (Magic 8.3.629): for a mosfet of W x L
+and bottom), a res_xhigh_po_0p35 bent into nx segments (snake 1), a square cap_mim_m3_1, or
+the generator's array of the kit's pnp.  The offsets below were read off cells that Magic
+8.3.629 drew from sky130A.tcl; for a mosfet of W x L, centred on its origin,
 
     source/drain contact strips  x = +-(L/2 + 0.145), metal1 over y = +-W/2
     gate contacts (poly)         y = +-(W/2 + GATE_GAP + 0.085), GATE_GAP 0.19 (nfet), 0.235 (pfet)
 
-The lvt generators draw the same offsets and add an lvtn implant 0.18 um beyond the gate.  For
-a resistor segment of length l, segments are 0.83 um apart and the metal1 contact pads are
-centred at y = +-(l/2 + 1.0), 2.1 um tall.  All lengths in um; the layout's grid is 0.005 um."""
+The lvt generators draw the same offsets and add an lvtn implant 0.18 um beyond the gate.
+Resistor segments are 0.83 um apart and end in li1 strips with no mcon.  All lengths in um;
+the layout's grid is 0.005 um."""
+
+import math
 
 GRID = 0.005
 GATE_GAP = {"nfet": 0.19, "pfet": 0.235}
@@ -24,6 +26,8 @@ KIND = {
     "sky130_fd_pr__pfet_01v8": "pfet",
     "sky130_fd_pr__pfet_01v8_lvt": "pfet",
     "sky130_fd_pr__res_xhigh_po_0p35": "res",
+    "sky130_fd_pr__cap_mim_m3_1": "mim",
+    "sky130_fd_pr__pnp_05v5_W3p40L3p40": "pnp",
 }
 
 # mosfets whose generators draw the same source and drain strips
@@ -92,38 +96,124 @@ def junction(model, w, l):
     return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
 
 
-def res_unit(w, l, nseg):
-    """Outline and contact pads of an xhigh_po unit of NSEG straight segments, each L long.
+# res_xhigh_po_0p35 drawn by the generator with snake 1: one device whose extracted l is
+# N*s + BEND*(N - 1) + ENDS for N segments of s (Magic 8.3.629, N = 2 ... 42, s = 10.65 ... 25).
+# The generator centres each segment, so s is kept on a 0.01 um grid: with s an odd number of
+# 0.005 um steps the extraction read up to 0.12 um more a bend.
+BEND = 0.13
+ENDS = 1.20
+SEGMENT_GRID = 0.01
+MOST_SEGMENT = 25.0     # longest segment the layout draws
+LEAST_SEGMENT = 2.0
+MORE_SEGMENTS = 10      # segment counts past the fewest that a drawn length may use
 
-    pads: [(x, y_bottom_pad, y_top_pad)] for each segment, left to right."""
+
+def bent_length(n, s):
+    """Extracted l of a bent xhigh_po of N segments of S um."""
+    return round(n * s + BEND * (n - 1) + ENDS, 4)
+
+
+def snap_segment(value):
+    return round(round(value / SEGMENT_GRID) * SEGMENT_GRID, 3)
+
+
+def fewest_segments(length):
+    """The fewest segments, each at most MOST_SEGMENT, for a bent resistor of LENGTH um."""
+    return max(2, math.ceil((length - ENDS + BEND) / (MOST_SEGMENT + BEND) - 1e-9))
+
+
+def bent_segments(length):
+    """(N, s) of the bent device whose extracted l is exactly LENGTH, with the fewest segments that
+    give s on the segment grid; None when no such device exists."""
+    first = fewest_segments(length)
+    for n in range(first, first + MORE_SEGMENTS + 1):
+        s = (length - ENDS - BEND * (n - 1)) / n
+        if s < LEAST_SEGMENT:
+            break
+        if abs(s - snap_segment(s)) < 1e-6 and s <= MOST_SEGMENT + 1e-9:
+            return n, snap_segment(s)
+    return None
+
+
+def drawn_length(length):
+    """LENGTH if a bent device extracts exactly that; else the nearest that one of the fewest segments
+    extracts (the l that cells carry, so that the schematic and the extraction agree)."""
+    if length < 2 * LEAST_SEGMENT + BEND + ENDS:
+        raise ValueError(f"resistor of {length:g} um: shorter than two segments of {LEAST_SEGMENT:g} um")
+    if bent_segments(length):
+        return round(length, 4)
+    n = fewest_segments(length)
+    return bent_length(n, snap_segment((length - ENDS - BEND * (n - 1)) / n))
+
+
+def res_unit(w, s, n):
+    """Outline and terminal pads of a bent xhigh_po of N segments of S um, centred on its origin.
+
+    pads: [(x, y)] of the li1 contact strips' centres, first segment then last; each gets an mcon
+    and metal1 from the layout.  With an odd N the ends land bottom left and top right, with an
+    even N both at the bottom."""
     if abs(w - 0.35) > 1e-9:
         raise ValueError(f"res_xhigh_po width {w}: only the 0p35 generator is drawn")
-    pad_y = l / 2 + 1.0
-    xs = [snap((k - (nseg - 1) / 2) * RES_PITCH) for k in range(nseg)]
+    if n < 2:
+        raise ValueError(f"bent resistor of {n} segment: at least 2")
+    h = s / 2
+    edge = (n - 1) * RES_PITCH / 2
+    if n % 2:
+        pads, half_y = [(-edge, -(h + 1.6)), (edge, h + 1.6)], h + 2.68
+    else:
+        pads, half_y = [(-edge, -(h + 0.26)), (edge, -(h + 0.26))], h + 1.34
     return {
-        "kind": "res", "w": w, "l": l, "nseg": nseg,
-        "half_x": snap((nseg - 1) / 2 * RES_PITCH + 0.6),
-        "half_y": snap(l / 2 + 2.4),
-        "pads": [(x, snap(-pad_y), snap(pad_y)) for x in xs],
+        "kind": "res", "w": w, "l": s, "nseg": n, "length": bent_length(n, s),
+        "half_x": snap(edge + 0.175), "half_y": snap(half_y),
+        "pads": [(snap(x), snap(y)) for x, y in pads],
     }
 
 
-def res_segments(length, most=25.0):
-    """Number of equal segments for a resistor of LENGTH um, each no longer than MOST um,
-    and the segment length on the 0.005 um grid; the sum stays within 0.1 % of LENGTH."""
-    n = 1
-    while length / n > most:
-        n += 1
-    seg = snap(length / n)
-    if abs(seg * n - length) > 1e-3 * length:
-        raise ValueError(f"resistor of {length} um: {n} segments of {seg} um miss by more than 0.1 %")
-    return n, seg
+# pnp_05v5_W3p40L3p40, the kit's fixed device: the generator's array of units at PNP_PITCH,
+# each unit's lower-left corner at its grid point
+PNP = "sky130_fd_pr__pnp_05v5_W3p40L3p40"
+PNP_SIZE = 6.70
+PNP_PITCH = 6.44        # collector rings shared; 6.445 ... 6.70 fail tap and li spacing
+PNP_CENTRE = 3.35       # emitter's metal1 square 1.825 ... 4.875
+PNP_BASE_Y = 5.575      # centre line of the base ring's top side (li 5.395 ... 5.755)
+PNP_COLLECTOR_Y = 6.32  # on the collector ring's top side (li 6.075 ... 6.57)
+
+
+def pnp_array(grid):
+    """Outline of an array of pnp units, GRID[row][column] the role of each, row 0 at the bottom:
+    the array's centre at the origin, the terminals' columns leaving above it."""
+    rows, columns = len(grid), len(grid[0])
+    if any(len(r) != columns for r in grid):
+        raise ValueError("a pnp array's rows differ in length")
+    width = (columns - 1) * PNP_PITCH + PNP_SIZE
+    height = (rows - 1) * PNP_PITCH + PNP_SIZE
+    return {"kind": "pnp", "grid": grid, "rows": rows, "columns": columns,
+            "x0": snap(-width / 2), "y0": snap(-height / 2),
+            "half_x": snap(width / 2 + 1.2), "half_y": snap(height / 2 + 0.6)}
+
+
+# cap_mim_m3_1 of W = L = S: metal3 bottom plate, capm and its metal4 top plate centred on the
+# origin; the bottom plate's own metal4 strip lies east, so every wire leaves west or south
+def mim_unit(w, l):
+    if abs(w - l) > 1e-9:
+        raise ValueError(f"MiM of {w:g} x {l:g} um: only square units are drawn")
+    if w < 2 or w > 30:
+        raise ValueError(f"MiM of {w:g} um: a unit is 2 ... 30 um on a side")
+    h = w / 2
+    return {
+        "kind": "mim", "w": w, "l": l,
+        "half_x": snap(h + 0.93), "half_y": snap(h + 2.9),
+        "top": (snap(h / 2), snap(-(h + 1.75))),       # via2 under a metal3 island, via3 to the top plate
+        "bottom": (snap(-h / 2), snap(-(h + 0.85))),   # via2 on a metal3 tongue of the bottom plate
+    }
 
 
 def gencell_call(unit):
     """The generator's parameters for a unit, as Magic Tcl words."""
     if unit["kind"] == "res":
         return (f"sky130::sky130_fd_pr__res_xhigh_po_0p35 w {unit['w']:g} l {unit['l']:g} "
-                f"nx {unit['nseg']} snake 0 guard 0")
+                f"nx {unit['nseg']} snake 1 guard 0")
+    if unit["kind"] == "mim":
+        return f"sky130::sky130_fd_pr__cap_mim_m3_1 w {unit['w']:g} l {unit['l']:g} nx 1 ny 1"
     return (f"sky130::{unit['model']} w {unit['w']:g} l {unit['l']:g} "
             f"nf 1 m 1 guard 0 topc 1 botc 1")

@@ -19,14 +19,17 @@ metal2 only along y outside the units, so wires of different nets cross but neve
 
 All numbers are um on the 0.005 um grid; Magic reads them with the 'um' suffix."""
 
-from .devices import VIA, VIA_EXT, gencell_call, snap
+from .devices import PNP, PNP_BASE_Y, PNP_CENTRE, PNP_COLLECTOR_Y, PNP_PITCH, PNP_SIZE, VIA, VIA_EXT, gencell_call, snap
 
 PITCH = 0.5          # track to track (metal1 0.26 wide, 0.24 apart)
 TRACK = VIA          # metal1 track and metal2 column width
 RING_GAP = 0.7       # unit outline to the ring's contact centre line
+# A bent resistor's psdm reaches 0.2 um past its outline at the ends, which leaves 0.375 um to the
+# ring's psdm at RING_GAP; KLayout's psdm.1 asks 0.38, so resistor rows sit further in along y.
+RING_GAP_Y = {"res": 0.75}
 RING_TRACK = 0.55    # ring centre line to the nearest track
 SET_GAP = 0.6        # between the last track of one channel and the first of the next
-UNIT_GAP = {"nfet": 0.6, "pfet": 0.6, "res": 1.5}   # outline to outline within a row
+UNIT_GAP = {"nfet": 0.6, "pfet": 0.6, "res": 0.48, "mim": 1.5, "pnp": 1.5}   # outline to outline in a row
 NWELL_GROW = 0.4     # n-well beyond the n+ ring's centre line
 SPINE_GAP = 0.8      # ring or track end to the first spine
 SPINE_PITCH = 0.6
@@ -60,51 +63,56 @@ def place_rows(rows):
         row["below"] = track_order(row, "down")
         row["above"] = track_order(row, "up")
         ring_bot = snap(cursor + (len(row["below"]) - 1) * PITCH + RING_TRACK)
-        row["y"] = snap(ring_bot + RING_GAP + half_y)
+        gap_y = RING_GAP_Y.get(units[0]["geom"]["kind"], RING_GAP)
+        row["y"] = snap(ring_bot + gap_y + half_y)
         for u in units:
             u["y"] = row["y"]
-        ring_top = snap(row["y"] + half_y + RING_GAP)
+        ring_top = snap(row["y"] + half_y + gap_y)
         x_lo = min(u["x"] - u["geom"]["half_x"] for u in units) - RING_GAP
         x_hi = max(u["x"] + u["geom"]["half_x"] for u in units) + RING_GAP
-        row["ring_box"] = (snap(x_lo), ring_bot, snap(x_hi), ring_top)
+        row["ring_box"] = (snap(x_lo), ring_bot, snap(x_hi), ring_top)   # the outline's box when ring-less
         row["below_y"] = {net: snap(ring_bot - RING_TRACK - k * PITCH) for k, net in enumerate(row["below"])}
         row["above_y"] = {net: snap(ring_top + RING_TRACK + k * PITCH) for k, net in enumerate(row["above"])}
         cursor = snap(ring_top + RING_TRACK + (len(row["above"]) - 1) * PITCH + SET_GAP)
         # terminals now in absolute coordinates
-        row["terms"] = [(net, snap(x + row_x), snap(y + row["y"]), side, unit)
-                        for net, x, y, side, unit, row_x in row["terms"]]
+        row["terms"] = [(net, snap(x + row_x), snap(y + row["y"]), side, unit, via)
+                        for net, x, y, side, unit, row_x, via in row["terms"]]
     return rows
 
 
 def terminals(row):
-    """(net, x, y, side, unit name, unit x) of every terminal of a row, y relative to the row.
+    """(net, x, y, side, unit name, unit x, via) of every terminal of a row, y relative to the row.
 
-    side 'up' goes to the channel above the row, 'down' to the one below."""
+    side 'up' goes to the channel above the row, 'down' to the one below; via is what joins the
+    terminal to its metal2 column: 'via1' from metal1, 'li' from li1 (mcon, metal1, via1), or
+    'm2' where the unit's own wiring ends on metal2."""
     out = []
     for u in row["units"]:
         g = u["geom"]
         if g["kind"] == "res":
-            pads = g["pads"]
-            x, y_bot, _ = pads[0]
-            out.append((u["nets"]["p"], x, y_bot, "down", u["name"], u["x"]))
-            x, y_bot, y_top = pads[-1]
-            if len(pads) % 2:
-                out.append((u["nets"]["n"], x, y_top, "up", u["name"], u["x"]))
-            else:
-                out.append((u["nets"]["n"], x, y_bot, "down", u["name"], u["x"]))
+            (xa, ya), (xb, yb) = g["pads"]
+            out.append((u["nets"]["p"], xa, ya, "down", u["name"], u["x"], "li"))
+            out.append((u["nets"]["n"], xb, yb, "up" if yb > 0 else "down", u["name"], u["x"], "li"))
+        elif g["kind"] == "mim":
+            for plate in ("top", "bottom"):
+                x, y = g[plate]
+                out.append((u["nets"][plate], x, y, "down", u["name"], u["x"], "m2"))
+        elif g["kind"] == "pnp":
+            for net, x, y in pnp_terminals(u):
+                out.append((net, x, y, "up", u["name"], u["x"], "m2"))
         else:
             for side in ("left", "right"):
                 x, y = g[side]
-                out.append((u["nets"][side], x, y, "up", u["name"], u["x"]))
+                out.append((u["nets"][side], x, y, "up", u["name"], u["x"], "via1"))
             x, y = g["gate"]
-            out.append((u["nets"]["gate"], x, y, "down", u["name"], u["x"]))
+            out.append((u["nets"]["gate"], x, y, "down", u["name"], u["x"], "via1"))
     return out
 
 
 def track_order(row, side):
     """Nets of one channel of a row, nearest the ring first: the ring's net, then the others
     in the order of their leftmost terminal."""
-    nets = [row["ring_net"]]
+    nets = [row["ring_net"]] if row["ring"] else []
     for net, x, *_rest in sorted((t for t in row["terms"] if t[3] == side), key=lambda t: t[1] + t[5]):
         if net not in nets:
             nets.append(net)
@@ -125,22 +133,29 @@ def route(rows):
             span = spans.setdefault((i, side), {})
             for net, y in ys.items():
                 span[net] = [None, None, y]
-            x_ring = row["ring_box"][0]
-            span[row["ring_net"]][0] = span[row["ring_net"]][1] = x_ring
-        for net, x, y, side, unit in row["terms"]:
+            if row["ring"]:
+                x_ring = row["ring_box"][0]
+                span[row["ring_net"]][0] = span[row["ring_net"]][1] = x_ring
+        for net, x, y, side, unit, via in row["terms"]:
             y_t = (row["above_y"] if side == "up" else row["below_y"])[net]
             span = spans[(i, side)][net]
             span[0] = x if span[0] is None else min(span[0], x)
             span[1] = x if span[1] is None else max(span[1], x)
             lo, hi = min(y, y_t), max(y, y_t)
-            columns.setdefault(net, []).extend([
-                f"# {unit}: metal2 column from the terminal's via at ({x:g}, {y:g}) to the track at "
-                f"y = {y_t:g}; metal1 0.03 um past that via along y (via.5a)",
-                rect_cmd(x - TRACK / 2, lo - VIA / 2 - VIA_EXT, x + TRACK / 2, hi + VIA / 2 + VIA_EXT),
-                "paint metal2",
-                rect_cmd(x - VIA / 2, y - VIA / 2 - VIA_EXT, x + VIA / 2, y + VIA / 2 + VIA_EXT),
-                "paint metal1"])
-            vias.setdefault(net, []).extend([(x, y), (x, y_t)])
+            lines = columns.setdefault(net, [])
+            lines += [f"# {unit}: metal2 column from ({x:g}, {y:g}) to the track at y = {y_t:g}",
+                      rect_cmd(x - TRACK / 2, lo - VIA / 2 - VIA_EXT, x + TRACK / 2, hi + VIA / 2 + VIA_EXT),
+                      "paint metal2"]
+            if via == "li":
+                lines += ["# mcon on the li1 end, metal1 0.26 x 0.6 around it",
+                          rect_cmd(x - 0.085, y - 0.085, x + 0.085, y + 0.085), "paint mcon",
+                          rect_cmd(x - 0.13, y - 0.3, x + 0.13, y + 0.3), "paint metal1"]
+            if via in ("li", "via1"):
+                lines += ["# metal1 0.03 um past the via along y (via.5a)",
+                          rect_cmd(x - VIA / 2, y - VIA / 2 - VIA_EXT, x + VIA / 2, y + VIA / 2 + VIA_EXT),
+                          "paint metal1"]
+                vias.setdefault(net, []).append((x, y))
+            vias.setdefault(net, []).append((x, y_t))
 
     # spines: nets whose tracks lie in more than one channel, right of everything else
     channels = {}
@@ -167,6 +182,8 @@ def route(rows):
         for net, *_rest in row["terms"]:
             if net not in order:
                 order.append(net)
+        if row["ring"] and row["ring_net"] not in order:
+            order.append(row["ring_net"])
     for net in order:
         lines = list(columns.get(net, []))
         for (i, side), span in sorted(spans.items()):
@@ -191,6 +208,8 @@ def route(rows):
 
     # ring taps: an mcon at the ring's left corners, metal1 up (down) to the ring net's track
     for row in rows:
+        if not row["ring"]:
+            continue
         x0, y0, _x1, y1 = row["ring_box"]
         net = row["ring_net"]
         lines = []
@@ -210,6 +229,8 @@ def ring_blocks(rows):
     """Guard rings, drawn by the kit's own guard_ring_draw on each ring's contact centre line."""
     blocks = []
     for row in rows:
+        if not row["ring"]:
+            continue
         x0, y0, x1, y1 = row["ring_box"]
         if row["ring"] == "p":
             what, types = "p+ taps (ptap) in the substrate", "psc psd"
@@ -233,21 +254,29 @@ def unit_blocks(rows):
     made = {}
     for row in rows:
         for u in row["units"]:
-            call = gencell_call(u["geom"])
+            g = u["geom"]
+            if g["kind"] == "pnp":
+                blocks.append(pnp_block(u))
+                continue
+            call = gencell_call(g)
             lines = []
             if call not in made:
                 made[call] = f"cell{len(made)}"
                 lines.append(f"set {made[call]} [magic::gencell_makecell {call}]")
-            g = u["geom"]
             if g["kind"] == "res":
-                what = (f"xhigh_po 0p35, {g['nseg']} segments of {g['l']:g} um in series, "
+                what = (f"xhigh_po 0p35 bent into {g['nseg']} segments of {g['l']:g} um (l = {g['length']:g}), "
                         f"{u['nets']['p']} .. {u['nets']['n']}")
+            elif g["kind"] == "mim":
+                what = f"MiM {g['w']:g} x {g['l']:g} um, top plate {u['nets']['top']}, bottom {u['nets']['bottom']}"
             else:
                 what = (f"{g['kind']} W={g['w']:g} L={g['l']:g}, left strip {u['nets']['left']}, "
                         f"right strip {u['nets']['right']}, gate {u['nets']['gate']}")
             lines += [f"getcell ${made[call]} child 0 0 parent {um(u['x'])} {um(u['y'])}",
                       f"identify {u['name']}"]
-            lines += res_straps(u) if g["kind"] == "res" else gate_patch(u)
+            if g["kind"] == "mim":
+                lines += mim_stubs(u)
+            elif g["kind"] != "res":
+                lines += gate_patch(u)
             blocks.append((f"{u['name']}: {what}; centre at ({u['x']:g}, {u['y']:g})", lines))
     return blocks
 
@@ -261,15 +290,112 @@ def gate_patch(u):
             rect_cmd(u["x"] + a0, u["y"] + b0, u["x"] + a1, u["y"] + b1), "paint metal1"]
 
 
-def res_straps(u):
-    """Metal1 straps that put a resistor unit's segments in series: top pads of segments
-    1-2, 3-4, ..., bottom pads of 2-3, 4-5, ...; the chain starts at segment 1's bottom pad."""
-    pads = u["geom"]["pads"]
-    lines = []
-    for k in range(len(pads) - 1):
-        (xa, ybot, ytop), (xb, _, _) = pads[k], pads[k + 1]
-        y = ytop if k % 2 == 0 else ybot
-        lines += [f"# strap segment {k + 1} to {k + 2} at y = {y:g}",
-                  rect_cmd(u["x"] + xa - 0.125, u["y"] + y - 0.15, u["x"] + xb + 0.125, u["y"] + y + 0.15),
-                  "paint metal1"]
-    return lines
+def mim_stubs(u):
+    """Both plates down to metal2 on the south side.  The top plate leaves on metal4 (never east,
+    where it would merge with the bottom plate's own metal4 strip) onto a metal3 island kept
+    1.4 um off the capm; the bottom plate leaves on a metal3 tongue."""
+    h = u["geom"]["w"] / 2
+    x, y = u["x"], u["y"]
+    xt, xb = x + u["geom"]["top"][0], x + u["geom"]["bottom"][0]
+    return [
+        "# bottom plate: metal3 tongue, via2, metal2 pad",
+        rect_cmd(xb - 0.3, y - h - 1.2, xb + 0.3, y - h - 0.1), "paint metal3",
+        rect_cmd(xb - 0.14, y - h - 0.99, xb + 0.14, y - h - 0.71), "paint via2",
+        rect_cmd(xb - 0.2, y - h - 1.05, xb + 0.2, y - h - 0.65), "paint metal2",
+        "# top plate: metal4 south, via3 to a metal3 island, via2, metal2 pad",
+        rect_cmd(xt - 0.4, y - h - 2.75, xt + 0.4, y - h + 0.3), "paint metal4",
+        rect_cmd(xt - 0.4, y - h - 2.8, xt + 0.4, y - h - 1.4), "paint metal3",
+        rect_cmd(xt - 0.16, y - h - 2.56, xt + 0.16, y - h - 2.24), "paint via3",
+        rect_cmd(xt - 0.14, y - h - 1.89, xt + 0.14, y - h - 1.61), "paint via2",
+        rect_cmd(xt - 0.2, y - h - 1.95, xt + 0.2, y - h - 1.55), "paint metal2",
+    ]
+
+
+def _pnp_columns(u):
+    """{(column, net): x offset} of the emitter columns: one a net, two nets of a column 1.6 um apart."""
+    grid = u["geom"]["grid"]
+    emitter = u["nets"]["emitter"]
+    out = {}
+    for c in range(u["geom"]["columns"]):
+        nets = []
+        for r in range(u["geom"]["rows"]):
+            if emitter[grid[r][c]] not in nets:
+                nets.append(emitter[grid[r][c]])
+        if len(nets) > 2:
+            raise ValueError(f"{u['name']}: column {c} has emitters on {len(nets)} nets; at most 2 are routed")
+        offsets = [0.0] if len(nets) == 1 else [-0.8, 0.8]
+        out.update({(c, net): dx for net, dx in zip(nets, offsets)})
+    return out
+
+
+def _pnp_origin(u, r, c):
+    g = u["geom"]
+    return u["x"] + g["x0"] + c * PNP_PITCH, u["y"] + g["y0"] + r * PNP_PITCH
+
+
+def _pnp_top(u):
+    g = u["geom"]
+    return g["y0"] + (g["rows"] - 1) * PNP_PITCH + PNP_SIZE + 0.3
+
+
+def _pnp_spine(u):
+    g = u["geom"]
+    return g["x0"] + (g["columns"] - 1) * PNP_PITCH + 6.0
+
+
+def pnp_terminals(u):
+    """(net, x, y) relative to the array's centre: the top end of each emitter column and of the
+    common net's spine."""
+    g = u["geom"]
+    out = [(net, snap(g["x0"] + c * PNP_PITCH + PNP_CENTRE + dx), snap(_pnp_top(u)))
+           for (c, net), dx in _pnp_columns(u).items()]
+    out.append((u["nets"]["common"], snap(_pnp_spine(u)), snap(_pnp_top(u))))
+    return out
+
+
+def pnp_block(u):
+    """The generator's array of pnp units and its wiring: a via1 on every emitter's metal1 square to
+    its net's metal2 column; along each row one metal1 bus over the base ring's and the collector
+    ring's top sides (mcons on both), joined by a metal2 spine at the right."""
+    g = u["geom"]
+    grid, emitter, common = g["grid"], u["nets"]["emitter"], u["nets"]["common"]
+    x0, y0 = _pnp_origin(u, 0, 0)
+    lines = ["# the kit's pnp, placed by its generator as one array (lower left at the box)",
+             rect_cmd(x0, y0, x0, y0),
+             f"magic::gencell sky130::{PNP} {u['name']} nx {g['columns']} ny {g['rows']}",
+             f"# centre units {', '.join(r for r in u['roles'])}: "
+             + "; ".join(" ".join(emitter[role][:6].ljust(6) for role in line) for line in grid)]
+    columns = _pnp_columns(u)
+    top = u["y"] + _pnp_top(u)
+    for (c, net), dx in columns.items():
+        x = x0 + c * PNP_PITCH + PNP_CENTRE + dx
+        rows = [r for r in range(g["rows"]) if emitter[grid[r][c]] == net]
+        y_low = _pnp_origin(u, rows[0], c)[1] + PNP_CENTRE
+        lines += [f"# emitters of column {c} on {net}: metal2 column, via1 on each",
+                  rect_cmd(x - TRACK / 2, y_low - VIA / 2 - VIA_EXT, x + TRACK / 2, top + VIA / 2 + VIA_EXT),
+                  "paint metal2"]
+        for r in rows:
+            y = _pnp_origin(u, r, c)[1] + PNP_CENTRE
+            lines.append(rect_cmd(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2) + "; paint via1")
+    spine = u["x"] + _pnp_spine(u)
+    right = x0 + (g["columns"] - 1) * PNP_PITCH + PNP_SIZE
+    lines.append(f"# bases and collectors: a metal1 bus a row, mcons on both rings, joined to {common} by a "
+                 "metal2 spine")
+    for r in range(g["rows"]):
+        _, oy = _pnp_origin(u, r, 0)
+        lines += [rect_cmd(x0 + 0.3, oy + 5.43, right - 0.3, oy + 6.5), "paint metal1"]
+        for c in range(g["columns"]):
+            ox, _ = _pnp_origin(u, r, c)
+            for dx in (2.0, 3.35, 4.7):
+                lines.append(rect_cmd(ox + dx - 0.085, oy + PNP_BASE_Y - 0.085, ox + dx + 0.085,
+                                      oy + PNP_BASE_Y + 0.085) + "; paint mcon")
+            for dx in (1.35, 5.35):
+                lines.append(rect_cmd(ox + dx - 0.085, oy + PNP_COLLECTOR_Y - 0.085, ox + dx + 0.085,
+                                      oy + PNP_COLLECTOR_Y + 0.085) + "; paint mcon")
+        lines.append(rect_cmd(spine - VIA / 2, oy + 5.965 - VIA / 2, spine + VIA / 2, oy + 5.965 + VIA / 2)
+                     + "; paint via1")
+    y_low = _pnp_origin(u, 0, 0)[1] + 5.965
+    lines += [rect_cmd(spine - TRACK / 2, y_low - VIA / 2 - VIA_EXT, spine + TRACK / 2, top + VIA / 2 + VIA_EXT),
+              "paint metal2"]
+    return (f"{u['name']}: {g['rows']} x {g['columns']} pnp_05v5 units at {PNP_PITCH:g} um, centre at "
+            f"({u['x']:g}, {u['y']:g})", lines)

@@ -1,8 +1,10 @@
 * vco_bias and vco_vi as the hand-sized cells/*.spice were at commit 7ed8a7f (unchanged at 5a283c1), before
 * gibsize size wrote any, except the ladder of vco_bias, which carries twice that current (M_PL, M_PLC m=4)
 * through half those lengths; vco_ota, vco_cmp and vco as designs/vco/vco.spice.j2 renders them with its defaults
-* (the current-steering charge pump and the diode-load comparator).  The template rendered with its defaults
-* must give these devices (tests/test_render.py).
+* (the current-steering charge pump and the diode-load comparator).  Since the OTA's tail moved into vco_vi,
+* M_TAIL sits there; every resistor carries the l of the bent device that the layout draws, and the ladder is
+* 5 : 5 : 4 : 7 segments of one unit.  The template rendered with its defaults must give these devices
+* (tests/test_render.py).
 
 * vco_bias -- pnp_05v5 bias core of the oscillator: a Banba reference current, the res_xhigh_po ladder
 *             (vos, vlo, vmid, vhi) and the gate voltages vbp, vbn of the unit current sources
@@ -108,9 +110,9 @@
 * --- pnp core: Q_1 (1x) at a, Q_2 (24x) under R_0 at b, R_1A / R_1B carry the CTAT part
 XQ_1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1
 XQ_2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24
-XR_0 b e2 vss sky130_fd_pr__res_xhigh_po_0p35 L=142.7
-XR_1A a vss vss sky130_fd_pr__res_xhigh_po_0p35 L=1046.6
-XR_1B b vss vss sky130_fd_pr__res_xhigh_po_0p35 L=1046.6
+XR_0 b e2 vss sky130_fd_pr__res_xhigh_po_0p35 L=142.67
+XR_1A a vss vss sky130_fd_pr__res_xhigh_po_0p35 L=1046.45
+XR_1B b vss vss sky130_fd_pr__res_xhigh_po_0p35 L=1046.45
 * --- cascoded pfet sources (gate vbp, cascode gate vbpc): core a, core b, ladder (2x), vbn diode (1.37x)
 XM_PA pa vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=1
 XM_PAC a vbpc pa vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
@@ -122,7 +124,7 @@ XM_PN pn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.5 L=8 m=1
 XM_PNC vbn vbpc pn vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM_ND vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 * --- OTA (resistor tail R_T): inp = b on the diode side, inn = a on the output side; output vbp (b high -> vbp up -> less I_B)
-XR_T tail vss vss sky130_fd_pr__res_xhigh_po_0p35 L=277
+XR_T tail vss vss sky130_fd_pr__res_xhigh_po_0p35 L=276.95
 XM_OA od b tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 m=1
 XM_OB vbp a tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 m=1
 XM_OL1 od od vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=16 m=1
@@ -130,13 +132,13 @@ XM_OL2 vbp od vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=16 m=1
 XC_C vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=1
 * --- cascode line: vbpc = VDD - V_SG(M_PCB) - I*R_PCB, current from a half-unit sink on vbn
 XM_PCB pcb pcb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=8 m=1
-XR_PCB pcb vbpc vss sky130_fd_pr__res_xhigh_po_0p35 L=258.7
+XR_PCB pcb vbpc vss sky130_fd_pr__res_xhigh_po_0p35 L=258.69
 XM_NCB vbpc vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=1
 * --- ladder, one 0p35 strip: vhi - vmid - vlo - vos - vss
-XR_L1 vhi vmid vss sky130_fd_pr__res_xhigh_po_0p35 L=53.25
-XR_L2 vmid vlo vss sky130_fd_pr__res_xhigh_po_0p35 L=53.25
-XR_L3 vlo vos vss sky130_fd_pr__res_xhigh_po_0p35 L=42.6
-XR_L4 vos vss vss sky130_fd_pr__res_xhigh_po_0p35 L=74.55
+XR_L1 vhi vmid vss sky130_fd_pr__res_xhigh_po_0p35 L=53.57
+XR_L2 vmid vlo vss sky130_fd_pr__res_xhigh_po_0p35 L=53.57
+XR_L3 vlo vos vss sky130_fd_pr__res_xhigh_po_0p35 L=43.07
+XR_L4 vos vss vss sky130_fd_pr__res_xhigh_po_0p35 L=74.57
 * --- start-up: inverter on vhi (M_SUP weak, M_SUD); su high while vhi is low; M_SUI / M_SUI2 pull vbp and vbpc down
 XM_SUP su vhi vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=20 m=1
 XM_SUD su vhi vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
@@ -167,11 +169,13 @@ XM_SUI2 vbpc su vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
 *   ss -40 C 1.62 V: pair inputs at 0.35 V; V_SG ~ 1.05 V puts the pair's sources at 1.40 V, leaving
 *     0.22 V for the tail M_EATAIL (needs ~0.15 V in weak inversion).  M_SINK runs with V_DS = V_os = 0.35 V.
 *   ff 85 C 1.98 V: V_SG ~ 0.8 V, sources at 1.15 V, 0.83 V across the tail.
-.subckt vco_vi vdd vss vctrl vos vbp vgn
+.subckt vco_vi vdd vss vctrl vos vbp vgn tail
 * the voltage-to-current resistor
-XR_VI vctrl vx vss sky130_fd_pr__res_xhigh_po_0p35 L=248
+XR_VI vctrl vx vss sky130_fd_pr__res_xhigh_po_0p35 L=247.97
 * the sink that V_os holds at vx; its gate is copied into the OTA tail
 XM_SINK vx vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1
+* the OTA's tail, a 1:1 copy of M_SINK beside it
+XM_TAIL tail vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1
 * error amplifier: pfet pair, nfet mirror load, output vgn
 XM_EATAIL ea vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 m=1
 XM_EAP d1 vx ea vdd sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
@@ -183,9 +187,8 @@ XC_C vgn vx sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 .ends vco_vi
 
 * vco_ota -- current-steering charge pump on the timing capacitor
-.subckt vco_ota vdd vss vgn q qb out
-* SINKS ON THE V-TO-I GATE
-XM_TAIL dn vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt vco_ota vdd vss vgn tail q qb out
+* SINK ON THE V-TO-I GATE
 XM_REF d1 vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * UP MIRROR
 XM_LD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -195,15 +198,15 @@ XM_LD2 up d1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58
 * sends the up current to vss and takes the down current from out.
 XM_UPON out qb up vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_UPOFF vss q up vdd sky130_fd_pr__pfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM_DNON out qb dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM_DNOFF vdd q dn vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_DNON out qb tail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_DNOFF vdd q tail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vco_ota
 
 * vco_cmp -- comparator with res_xhigh_po hysteresis; q is high while vcap is below x
 .subckt vco_cmp vdd vss vcap vmid vhi vlo vbn q qb
 * HYSTERESIS DIVIDER
-XR_HYS1 vmid x vss sky130_fd_pr__res_xhigh_po_0p35 L=147
-XR_HYS2 x vsw vss sky130_fd_pr__res_xhigh_po_0p35 L=147
+XR_HYS1 vmid x vss sky130_fd_pr__res_xhigh_po_0p35 L=146.99
+XR_HYS2 x vsw vss sky130_fd_pr__res_xhigh_po_0p35 L=146.99
 * INPUT STAGE
 * The pair is lvt: at the lower threshold (x near 0.6 V) a standard pair would leave the tail in
 * triode at -40 C. The bleed sinks keep both diodes conducting, so dp and dn never rest near vdd.
@@ -250,8 +253,8 @@ XM_SWLP vsw q vlo vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=1 ad=0.145 as=0
 * vco -- voltage-controlled relaxation oscillator
 .subckt vco vdd vss vctrl fout
 Xbias vdd vss vbp vbn vos vlo vmid vhi vco_bias
-Xvi vdd vss vctrl vos vbp vgn vco_vi
-Xota vdd vss vgn q qb vcap vco_ota
+Xvi vdd vss vctrl vos vbp vgn tail vco_vi
+Xota vdd vss vgn tail q qb vcap vco_ota
 Xcmp vdd vss vcap vmid vhi vlo vbn q qb vco_cmp
 * TIMING CAPACITOR
 XC_T vcap vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=4

@@ -1,0 +1,74 @@
+"""Floor plans of the oscillator's cells, read by gibsize.layout (python -m gibsize.layout --design vco)."""
+
+from gibsize.layout.cells import dummies, mim_units, mos_units, pair_units, pnp_units, res_matched, res_units, row
+
+
+def plan_vco_ota(sub):
+    """M_REF between dummies, then the down switches, in a p+ ring; the up mirror ABBA between
+    dummies, then the up switches, in an n+ ring."""
+    sink = dummies(mos_units(sub, "M_REF"))
+    mirror = dummies(pair_units(sub, "M_LD1", "M_LD2"))
+    return [
+        row("nfet", sink + mos_units(sub, "M_DNON") + mos_units(sub, "M_DNOFF")),
+        row("pfet", mirror + mos_units(sub, "M_UPON") + mos_units(sub, "M_UPOFF")),
+    ]
+
+
+def plan_vco_cmp(sub):
+    """Hysteresis resistors at the bottom; then the nfets (the lvt pair between the halves of the
+    tail, a bleed sink at each end, output mirror, regeneration hold and its delay, inverters with
+    the output inverter's feedback, transmission gates) in a p+ ring; then the pfets (diode loads,
+    output sources, the delay's pull-up, inverters, the lvt transmission gates side by side at the
+    end) in an n+ ring."""
+    ctail = mos_units(sub, "M_CTAIL")
+    half = len(ctail) // 2
+    input_stage = (mos_units(sub, "M_BLP") + ctail[:half] + mos_units(sub, "M_INP") + mos_units(sub, "M_INN")
+                   + ctail[half:] + mos_units(sub, "M_BLN"))
+    rest = ("M_MRA", "M_MRB", "M_FB", "M_FB2", "M_FBS", "M_DLN", "M_DLS", "M_I2NF", "M_I2NT", "M_I2N", "M_I3N",
+            "M_SWHN", "M_SWLN")
+    nrow = input_stage + [unit for role in rest for unit in mos_units(sub, role)]
+    prow = [unit for role in ("M_LDP", "M_LDN", "M_OUTA", "M_OUTB", "M_DLP", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP")
+            for unit in mos_units(sub, role)]
+    return [
+        row("hys", res_units(sub, "R_HYS1") + res_units(sub, "R_HYS2")),
+        row("ncore", nrow),
+        row("pcore", prow),
+    ]
+
+
+def units(sub, *roles):
+    return [unit for role in roles for unit in mos_units(sub, role)]
+
+
+def plan_vco_bias(sub):
+    """Q_1 at the centre of a 5 x 5 pnp array, C_C beside it; R_1A and R_1B side by side between
+    dummies; R_0, R_T and R_PCB, then the ladder from one unit segment (5 : 5 : 4 : 7) between
+    dummies; the nfets with the core amplifier's lvt pair ABBA; the pfet sources in two rows between
+    dummies, the cascodes and start-up, the core amplifier's loads."""
+    ladder = res_matched(sub, {"R_L1": 5, "R_L2": 5, "R_L3": 4, "R_L4": 7})
+    sources = units(sub, "M_PA", "M_PB", "M_PL", "M_PN")
+    return [
+        row("pnp", pnp_units(sub, "Q_1", "Q_2", 5) + mim_units(sub, "C_C")),
+        row("rcore", dummies(res_units(sub, "R_1A") + res_units(sub, "R_1B"))),
+        row("rbias", res_units(sub, "R_0") + res_units(sub, "R_T") + res_units(sub, "R_PCB") + dummies(ladder)),
+        row("nfet", units(sub, "M_ND", "M_NCB") + dummies(pair_units(sub, "M_OA", "M_OB"))
+            + units(sub, "M_SUD", "M_SUI", "M_SUI2")),
+        row("psrc1", dummies(sources[:4])),
+        row("psrc2", dummies(sources[4:]) + units(sub, "M_PCB")),
+        row("pcas", units(sub, "M_PAC", "M_PBC", "M_PLC", "M_PNC", "M_SUP")),
+        row("pload", dummies(units(sub, "M_OL1", "M_OL2"))),
+    ]
+
+
+def plan_vco_vi(sub):
+    """R_VI; M_SINK and M_TAIL ABBA between dummies, then the error amplifier's mirror; the error
+    amplifier's tail, then its pair ABBA between dummies; C_C on top."""
+    return [
+        row("res", res_units(sub, "R_VI")),
+        row("nfet", dummies(pair_units(sub, "M_SINK", "M_TAIL")) + units(sub, "M_EAL1", "M_EAL2")),
+        row("pfet", units(sub, "M_EATAIL") + dummies(pair_units(sub, "M_EAP", "M_EAN"))),
+        row("cap", mim_units(sub, "C_C")),
+    ]
+
+
+PLANS = {"vco_ota": plan_vco_ota, "vco_cmp": plan_vco_cmp, "vco_bias": plan_vco_bias, "vco_vi": plan_vco_vi}

@@ -22,8 +22,10 @@ model against transistor-level `.tran` at tt, ss and ff), `make views` (every la
 `make signoff` (views, then `signoff run signoff/vco.toml`, which CI runs too).
 
 `make setup` makes a venv in `.venv` and installs gibsize with its test extra. `make views` builds
-each cell's GDS (`build/gds/CELL.gds`) from Python-written Magic Tcl; it needs `PDK_ROOT` (sky130A)
-and `magic` on PATH and stops naming whichever is missing.
+each cell's GDS (`build/gds/CELL.gds`) from Python-written Magic Tcl and the floor plans of
+`designs/vco/layout.py`; it needs `PDK_ROOT` (sky130A) and `magic` on PATH and stops naming whichever
+is missing. After a change to the netlist template, `gibsize render designs/vco/spec.yaml
+reports/size-vco.md` writes `cells/` again from the sizes of the last sizing report.
 
 `signoff` is a tool the project needs on PATH; it is not part of this repository. Only its last line
 `SIGNOFF PASS` is a sign-off. `SIGNOFF OPEN` means that everything failing is listed in
@@ -37,7 +39,7 @@ and `magic` on PATH and stops naming whichever is missing.
 | `benches/` | ngspice decks shared by gibsize and signoff, their post scripts in Python, and `op_tables.py`, which writes the operating-point tables of `doc/vco.md` |
 | `signoff/` | `vco.toml` (the project's), `vco.limits.toml` (locked specification), `pending` |
 | `gibsize/` | the tool: spec reader, corner headers, gm/ID tables, batch ngspice runs, worst case, optimiser, layout writer (`layout/`) |
-| `designs/vco/` | the oscillator's sizing spec, netlist template and equation model |
+| `designs/vco/` | the oscillator's sizing spec, netlist template, equation model and floor plans (`layout.py`) |
 | `reports/` | the sizing report, written by `make size` |
 | `tests/` | pytest; `tests/cases` holds inputs the project writes |
 | `doc/` | short notes; `design_review.rst` names what covers each review finding |
