@@ -47,7 +47,7 @@ views: $(GDS)
 # One cell's layout: stop first, naming what is missing, when the kit or Magic is not there;
 # then Python writes the cell's Magic Tcl, and Magic (run in build/layout) writes
 # build/gds/CELL.gds and build/mag/CELL.mag from it.
-build/gds/%.gds: cells/%.spice designs/$(DESIGN)/layout.py $(wildcard gibsize/layout/*.py)
+build/gds/%.gds: cells/%.spice designs/$(DESIGN)/layout.py $(wildcard gibsize/layout/*.py) gibsize/netlist.py gibsize/design.py
 	@if [ -z "$(PDK_ROOT)" ]; then echo "make views: PDK_ROOT is not set" >&2; exit 1; fi
 	@if [ ! -f "$(MAGICRC)" ]; then echo "make views: $(MAGICRC) not found (PDK_ROOT=$(PDK_ROOT))" >&2; exit 1; fi
 	@if ! command -v magic >/dev/null 2>&1; then echo "make views: magic not found on PATH" >&2; exit 1; fi

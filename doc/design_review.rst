@@ -167,8 +167,12 @@ Review of the layout plan
      - high
      - each resistor drawn as one bent device (``snake 1``), and the budget taken from the measured
        extracted rate
-     - open, for a later layout issue: gibsize/layout/devices.py still draws straight segments
-       (``snake 0``). No pending row names it
+     - 637e295: every res_xhigh_po is one device bent by the generator (``snake 1``), whose extracted
+       l (N·s + 0.13·(N − 1) + 1.20 µm, s on a 0.01 µm grid) the renderer writes into the cells.
+       tests/test_layout.py (the bent length against the kit notes' 101.59 µm, a drawn l that differs
+       from the netlist's fails); signoff's lvs of vco_bias, vco_vi and vco_cmp in CI; the extracted
+       cells simulate 1.67× slower than the schematic, not 9.6× (*CI budget*, simulation rate on the
+       extracted cells)
    * - **L3** the guard-ring check as planned cannot see the removal of one of the comparator's rings
      - with the p+ ring around the hysteresis resistors deleted, Magic and KLayout DRC and LVS all
        pass
@@ -182,16 +186,19 @@ Review of the layout plan
        LVS. The 1 : 1 copy feeds mc_sigma, already unmet at 0.0336
      - low to medium
      - M_SINK and M_TAIL in one cell, schematic and layout, in common centroid with dummies
-     - open, for a later layout issue: M_TAIL is in cells/vco_ota.spice and M_SINK in
-       cells/vco_vi.spice (pending rows gibsize:cell:vi_stage and gibsize:stretch:mc_sigma)
+     - 637e295: M_TAIL sits in vco_vi, schematic and layout, in the order M_SINK M_TAIL M_TAIL M_SINK
+       between dummies; vco_ota takes the tail current at its port tail. tests/test_layout.py (the
+       pair's centroids), vco_vi's lvs and the mismatch rows on the schematic in CI.
+       gibsize:stretch:mc_sigma stays open
    * - **L5** the fault build named in the plan has no make rule
      - ``make build/gds/vco_cap.gds`` has no rule because C_T is in cells/vco.spice, and a crashed
        build is not a catch
      - low
      - a fault's build makes the cells it touches and the top only
-     - open, for a later layout issue: the Makefile builds vco_ota and vco_cmp only, and no layout
-       fault exists yet (pending rows gibsize:fault:mim_half_area, gibsize:fault:hysteresis_short
-       and gibsize:fault:bias_l_cut)
+     - 637e295 for bias_l_cut: its build is ``make build/gds/vco_bias.gds``, which remakes only
+       that cell, and signoff's faults check passes with it (caught by lvs:vco_bias). Open for C_T,
+       which is drawn with the top cell in a later issue (pending rows gibsize:fault:mim_half_area
+       and gibsize:fault:hysteresis_short)
 
 Second review of the plan
 =========================

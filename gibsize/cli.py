@@ -69,7 +69,11 @@ def cmd_render(args):
 
     try:
         spec = load(args.spec)
-        values = {**render.defaults(spec["template"]), **render.sizes_from_report(args.report)}
+        sizes = render.sizes_from_report(args.report)
+        missing = [name for name in spec["variables"] if name not in sizes]
+        if missing:
+            raise render.RenderError(f"{args.report}: no size for {', '.join(missing)}, which the spec searches")
+        values = {**render.defaults(spec["template"]), **sizes}
         note = render.note_line(args.spec, spec["template"], optimize.commit(), args.report)
         paths = render.render(spec["template"], values, args.out, note)
     except (SpecError, render.RenderError) as err:

@@ -8,8 +8,9 @@ used for every variable the spec does not search.  Rendering needs a value for e
 template and refuses any other name; every error is a RenderError naming the template (and its line
 where there is one).  Jinja comments render as blank lines, so a line of the rendered text is the same
 line of a template that uses only {{ }} (block tags would shift them: "rendered line" says which).
-Every mosfet instance is given the ad, as, pd and ps of one layout unit of its W, so the template
-leaves them out, and every res_xhigh_po_0p35 the l of the bent device that the layout draws."""
+Every mosfet instance gets its W and L on the layout's grid and the ad, as, pd and ps of one layout
+unit of its W, so the template leaves them out, and every res_xhigh_po_0p35 the l of the bent device
+that the layout draws: the cells carry the sizes that are drawn."""
 
 import re
 from pathlib import Path
@@ -26,6 +27,8 @@ class RenderError(Exception):
 
 _LENGTH = re.compile(r"([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?)u?", re.I)
 JUNCTION = ("ad", "as", "pd", "ps")
+RESISTOR = "sky130_fd_pr__res_xhigh_po_0p35"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 _DEFAULT = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*([-+]?[0-9][0-9.]*(?:[eE][-+]?[0-9]+)?)(?:\s+(.*))?$")
 
 
@@ -149,24 +152,29 @@ def render_text(template_path, values):
 
 def draw_resistors(text, where):
     """TEXT with the L of every res_xhigh_po_0p35 instance replaced by the l that the bent device
-    drawn for it extracts (devices.drawn_length), so that the schematic and the extraction agree."""
+    drawn for it extracts (devices.drawn_length), and the W and L of every MiM on the grid of drawn
+    sizes, so that the schematic and the extraction agree."""
     out = []
     for number, line in enumerate(text.split("\n"), start=1):
         code, mark, comment = line.partition("$ ")
         words = code.split()
-        if words and words[0][0].lower() == "x" and "sky130_fd_pr__res_xhigh_po_0p35" in words:
+        if words and words[0][0].lower() == "x" and ({RESISTOR, MIM} & set(words)):
             what = f"{where}: rendered line {number}: {words[0]}"
+            keys = ("l",) if RESISTOR in words else ("w", "l")
+            seen = set()
             for k, word in enumerate(words):
                 key, _, value = word.partition("=")
-                if key.lower() == "l":
+                if key.lower() in keys:
                     try:
-                        drawn = devices.drawn_length(_length(value, "L", what))
+                        size = _length(value, key.upper(), what)
+                        drawn = devices.drawn_length(size) if RESISTOR in words else devices.snap_size(size)
                     except ValueError as err:
                         raise RenderError(f"{what}: {err}") from err
                     words[k] = f"{key}={drawn:.4f}".rstrip("0").rstrip(".")
-                    break
-            else:
-                raise RenderError(f"{what} has no L")
+                    seen.add(key.lower())
+            missing = [key.upper() for key in keys if key not in seen]
+            if missing:
+                raise RenderError(f"{what} has no {', '.join(missing)}")
             line = " ".join(words) + (f" {mark}{comment}" if mark else "")
         out.append(line)
     return "\n".join(out)
@@ -180,8 +188,8 @@ def _length(text, name, what):
 
 
 def add_junctions(text, where):
-    """TEXT with ad, as, pd and ps appended to every mosfet instance, for one unit of its W and L
-    as the layout draws it (devices.junction); m is left to multiply them.
+    """TEXT with every mosfet's W and L on the grid of drawn sizes and ad, as, pd and ps appended,
+    for one unit of that W and L as the layout draws it (devices.junction); m is left to multiply them.
 
     A mosfet that already gives any of them, or lacks W or L, is a RenderError."""
     lines = text.split("\n")
@@ -215,12 +223,17 @@ def add_junctions(text, where):
                 raise RenderError(f"{what} has no {name.upper()}")
         if params.get("nf", "1") != "1":
             raise RenderError(f"{what}: nf={params['nf']}; the layout draws one finger a unit, use m")
-        width = _length(params["w"], "W", what)
-        length = _length(params["l"], "L", what)
+        width = devices.snap_size(_length(params["w"], "W", what))
+        length = devices.snap_size(_length(params["l"], "L", what))
         try:
             sizes = devices.junction(model, width, length)
         except ValueError as err:
             raise RenderError(f"{what}: {err}") from err
+        for n in group:
+            code, mark, comment = lines[n].partition("$ ")
+            code = re.sub(r"(?i)(?<=\s)(w|l)=(\S+)",
+                          lambda m: f"{m.group(1)}={width if m.group(1).lower() == 'w' else length:g}", code)
+            lines[n] = code + mark + comment
         code, mark, comment = lines[last].partition("$ ")
         added = " ".join(f"{key}={sizes[key]:.6g}" for key in JUNCTION)
         lines[last] = f"{code.rstrip()} {added}" + (f" {mark}{comment}" if mark else "")

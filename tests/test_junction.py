@@ -114,7 +114,7 @@ def test_junction_already_given_fails(extra, given):
     ("W=abc L=1", "W='abc' is not a length in um"),
     ("W=1 L=1x", "L='1x' is not a length in um"),
     ("W=1e-6 L=1", "under the kit's minimum"),
-    ("W=0.415 L=1", "under the kit's minimum"),
+    ("W=0.41 L=1", "under the kit's minimum"),
     ("L=1", "XM_P .* has no W"),
     ("W=1", "XM_P .* has no L"),
     ("W=2 L=1 nf=2", "nf=2; the layout draws one finger a unit"),

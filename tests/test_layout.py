@@ -110,7 +110,7 @@ def test_ota_sink_between_dummies(tmp_path):
     assert roles(nfets) == ["DUM_L", "M_REF", "DUM_R", "M_DNON", "M_DNOFF"]
     sinks = nfets["units"][:3]
     assert len({repr(u["geom"]) for u in sinks}) == 1
-    assert sinks[1]["geom"]["l"] == 11.2345
+    assert sinks[1]["geom"]["l"] == 11.23      # the renderer puts L on the grid of drawn sizes
     assert set(sinks[0]["nets"].values()) == set(sinks[2]["nets"].values()) == {"vss"}
     assert (nfets["ring"], pfets["ring"]) == ("p", "n")
 
@@ -314,7 +314,7 @@ def test_bent_length_matches_the_extraction_of_the_kit_notes():
 @pytest.mark.parametrize("length", [60.0, 148.213, 282.313, 1046.6, 79.1073])
 def test_drawn_length_is_drawable_and_near(length):
     drawn = devices.drawn_length(length)
-    assert abs(drawn - length) <= devices.fewest_segments(length) * devices.GRID / 2 + devices.BEND
+    assert abs(drawn - length) <= devices.fewest_segments(length) * devices.SIZE_GRID / 2 + 1e-9
     n, s = devices.bent_segments(drawn)
     assert devices.bent_length(n, s) == pytest.approx(drawn, abs=1e-9)
     assert s <= devices.MOST_SEGMENT and s == devices.snap(s)
@@ -322,8 +322,26 @@ def test_drawn_length_is_drawable_and_near(length):
 
 
 def test_resistor_too_short_to_bend_fails():
-    with pytest.raises(ValueError, match="shorter than two segments"):
-        devices.drawn_length(5.0)
+    assert devices.drawn_length(21.33) == 21.33          # two segments of 10 um, the shortest
+    with pytest.raises(ValueError, match="shorter than two segments of 10 um"):
+        devices.drawn_length(21.32)
+
+
+def test_drawn_length_keeps_the_fewest_segments_of_the_measured_range():
+    # 51.34 um: 11 segments of 4.44 would extract it exactly, but segments under 10 um were not measured
+    assert devices.bent_segments(51.34) is None
+    assert devices.bent_segments(devices.drawn_length(51.34))[0] == devices.fewest_segments(51.34) == 3
+
+
+@pytest.mark.parametrize("line", ["XM_REF d1 vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=5.615 m=1",
+                                  "XM_REF d1 vgn vss vss sky130_fd_pr__nfet_01v8 W=2.005 L=5.61 m=1"])
+def test_mosfet_off_the_drawn_grid_fails(tmp_path, line):
+    path = rendered(tmp_path, "vco_ota")
+    text = path.read_text()
+    old = next(x for x in text.splitlines() if x.startswith("XM_REF "))
+    path.write_text(text.replace(old, line))
+    with pytest.raises(NetlistError, match=r"XM_REF [WL]=[0-9.]+ is off the 0.01 um grid that the generator draws"):
+        cells.tcl("vco_ota", path, PLANS)
 
 
 def test_resistor_drawn_with_another_l_than_the_netlist_fails(tmp_path):
@@ -408,3 +426,40 @@ def test_layout_command_without_a_design_or_plan_fails(tmp_path, capsys):
     assert main(["--design", "nokit", "vco_ota", str(tmp_path / "x.tcl"), str(HAND)]) == 1
     assert "designs/nokit/layout.py: the design's floor-plan file is missing" in capsys.readouterr().err
     assert not (tmp_path / "x.tcl").exists()
+
+
+def test_bias_sources_share_a_centroid_between_dummies(tmp_path):
+    rows = {r["name"]: r for r in placed(rendered(tmp_path, "vco_bias"), "vco_bias")}
+    assert roles(rows["psrc"]) == ["DUM_L", "M_PL", "M_PA", "M_PL", "M_PL", "M_PB", "M_PL", "DUM_R"]
+    units = rows["psrc"]["units"]
+    mean = {role: sum(u["x"] for u in units if u["role"] == role) / sum(1 for u in units if u["role"] == role)
+            for role in ("M_PA", "M_PB", "M_PL")}
+    assert (mean["M_PA"] + mean["M_PB"]) / 2 == pytest.approx(mean["M_PL"], abs=1e-9)
+    assert len({repr(u["geom"]) for u in units}) == 1
+    assert roles(rows["pcopy"])[:3] == ["DUM_L", "M_PN", "DUM_R"]
+    nfets = rows["nfet"]["units"]
+    pair = {role: [u["x"] for u in nfets if u["role"] == role] for role in ("M_OA", "M_OB")}
+    assert sum(pair["M_OA"]) == pytest.approx(sum(pair["M_OB"]), abs=1e-9)
+    names = roles(rows["nfet"])
+    assert names[names.index("M_OA") - 1] == "DUM_L" and names[len(names) - 1 - names[::-1].index("M_OA") + 1] == "DUM_R"
+    assert roles(rows["rbias"])[:5] == ["DUM_L", "R_0", "R_T", "R_PCB", "DUM_R"]
+    assert roles(rows["pload"]) == ["DUM_L", "M_OL1", "M_OL2", "DUM_R"]
+
+
+def test_q1_emitter_via_sits_on_the_centre_unit(tmp_path):
+    rows = placed(rendered(tmp_path, "vco_bias"), "vco_bias")
+    array = rows[0]["units"][0]
+    lines = route.pnp_block(array)[1]
+    vias = {}
+    net = None
+    for line in lines:
+        if line.startswith("# emitters of column"):
+            net = line.split(" on ")[1].split(":")[0]
+        elif line.endswith("paint via1") and net:
+            x0, y0, x1, y1 = (float(v[:-2]) for v in line.split(";")[0].split()[2:])
+            vias.setdefault(net, []).append(((x0 + x1) / 2, (y0 + y1) / 2))
+        elif line.startswith("#"):
+            net = None
+    centre = (array["x"] + 0.8, array["y"])      # the a column runs 0.8 um right of the unit's centre
+    assert vias["a"] == [pytest.approx(centre, abs=1e-6)]
+    assert len(vias["e2"]) == 24 and all(abs(x - centre[0]) + abs(y - centre[1]) > 1 for x, y in vias["e2"])

@@ -25,6 +25,9 @@ def tree(tmp_path):
         (tmp_path / "cells" / f"{cell}.spice").write_text(f"* stand-in for {cell}\n")
     (tmp_path / "designs" / "vco").mkdir(parents=True)
     (tmp_path / "designs" / "vco" / "layout.py").write_text("# stand-in\n")
+    (tmp_path / "gibsize").mkdir()
+    for name in ("netlist.py", "design.py"):
+        (tmp_path / "gibsize" / name).write_text("# stand-in\n")
     return tmp_path
 
 

@@ -42,19 +42,23 @@ def units(sub, *roles):
 
 def plan_vco_bias(sub):
     """Q_1 at the centre of a 5 x 5 pnp array, C_C beside it; R_1A and R_1B side by side between
-    dummies; R_0, R_T and R_PCB, then the ladder from one unit segment (5 : 5 : 4 : 7) between
-    dummies; the nfets with the core amplifier's lvt pair ABBA; the pfet sources in two rows between
-    dummies, the cascodes and start-up, the core amplifier's loads."""
+    dummies; R_0, R_T and R_PCB between dummies, then the ladder (5 : 5 : 4 : 7 segments of one
+    length) between dummies; the nfets with the core amplifier's lvt pair ABBA between dummies; the
+    pfet sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies, so that M_PA, M_PB and the four
+    units of M_PL share a centroid; M_PN between dummies and M_PCB; the cascodes and start-up; the
+    core amplifier's loads between dummies."""
     ladder = res_matched(sub, {"R_L1": 5, "R_L2": 5, "R_L3": 4, "R_L4": 7})
-    sources = units(sub, "M_PA", "M_PB", "M_PL", "M_PN")
+    ladder_copy = units(sub, "M_PL")
+    sources = [ladder_copy[0]] + units(sub, "M_PA") + ladder_copy[1:3] + units(sub, "M_PB") + [ladder_copy[3]]
     return [
         row("pnp", pnp_units(sub, "Q_1", "Q_2", 5) + mim_units(sub, "C_C")),
         row("rcore", dummies(res_units(sub, "R_1A") + res_units(sub, "R_1B"))),
-        row("rbias", res_units(sub, "R_0") + res_units(sub, "R_T") + res_units(sub, "R_PCB") + dummies(ladder)),
+        row("rbias", dummies(res_units(sub, "R_0") + res_units(sub, "R_T") + res_units(sub, "R_PCB"))
+            + dummies(ladder)),
         row("nfet", units(sub, "M_ND", "M_NCB") + dummies(pair_units(sub, "M_OA", "M_OB"))
             + units(sub, "M_SUD", "M_SUI", "M_SUI2")),
-        row("psrc1", dummies(sources[:4])),
-        row("psrc2", dummies(sources[4:]) + units(sub, "M_PCB")),
+        row("psrc", dummies(sources)),
+        row("pcopy", dummies(units(sub, "M_PN")) + units(sub, "M_PCB")),
         row("pcas", units(sub, "M_PAC", "M_PBC", "M_PLC", "M_PNC", "M_SUP")),
         row("pload", dummies(units(sub, "M_OL1", "M_OL2"))),
     ]

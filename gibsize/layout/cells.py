@@ -37,6 +37,10 @@ def _kind(sub, role, want):
     kind = devices.KIND.get(dev["model"])
     if kind not in want:
         raise NetlistError(f"{_where(sub, dev)}: X{role} is a {dev['model']}, the plan places a {'/'.join(want)}")
+    for name in ("w", "l") if kind in ("nfet", "pfet", "mim") else ():
+        if not devices.on_size_grid(dev[name]):
+            raise NetlistError(f"{_where(sub, dev)}: X{role} {name.upper()}={dev[name]:g} is off the "
+                               f"{devices.SIZE_GRID:g} um grid that the generator draws")
     return dev
 
 
@@ -153,13 +157,13 @@ def pair_units(sub, a, b):
 
     With an odd m each unit is split into two fingers of W/2 (LVS adds parallel widths), so
     that the row still has an even number of units of each."""
-    da, db = device(sub, a), device(sub, b)
+    da, db = _kind(sub, a, ("nfet", "pfet")), _kind(sub, b, ("nfet", "pfet"))
     if (da["model"], da["w"], da["l"], da["m"]) != (db["model"], db["w"], db["l"], db["m"]):
         raise NetlistError(f"{sub['file']}:{db['line']}: X{b} differs from X{a} in model, W, L or m; "
                            "a common-centroid pair needs equal units")
     count, w = da["m"], da["w"]
     if count % 2:
-        count, w = 2 * count, devices.snap(w / 2)
+        count, w = 2 * count, devices.snap_size(w / 2)
     order = abba(a, b, count)
     out = []
     seen = {}
@@ -195,7 +199,7 @@ def check_plan(sub, rows):
                 raise NetlistError(f"{_where(sub, dev)}: X{u['role']} is drawn with l = {u['geom']['length']:g} "
                                    f"({u['geom']['nseg']} x {u['geom']['l']:g}), the netlist has L={dev['l']:g}")
     # a unit split into two fingers of W/2 is snapped to the grid, so the drawn width may differ from
-    # the netlist's by a grid step: allowed within the 1 % to which signoff's lvs compares sizes
+    # the netlist's by a grid step (allowed here; signoff's lvs compares sizes to 1 %)
     for role, dev in sub["devices"].items():
         want = 1 if devices.KIND[dev["model"]] == "res" else dev["m"]
         if abs(placed.get(role, 0) - want) > 0.01 * want:

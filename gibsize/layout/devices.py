@@ -15,6 +15,10 @@ the layout's grid is 0.005 um."""
 import math
 
 GRID = 0.005
+# The generators centre what they draw, so a drawn W, L or resistor segment lands on twice the grid:
+# a W of 1.72447 um is drawn 1.72, and a segment an odd number of 0.005 um steps long extracts up
+# to 0.12 um longer a bend.
+SIZE_GRID = 0.01
 GATE_GAP = {"nfet": 0.19, "pfet": 0.235}
 RES_PITCH = 0.83        # centre to centre of xhigh_po 0p35 segments with nx > 1
 VIA = 0.26              # a via1 as Magic draws it (cut 0.15 + 2 x 0.055 of metal)
@@ -97,15 +101,11 @@ def junction(model, w, l):
 
 
 # res_xhigh_po_0p35 drawn by the generator with snake 1: one device whose extracted l is
-# N*s + BEND*(N - 1) + ENDS for N segments of s (Magic 8.3.629, N = 2 ... 42, s = 10.65 ... 25).
-# The generator centres each segment, so s is kept on a 0.01 um grid: with s an odd number of
-# 0.005 um steps the extraction read up to 0.12 um more a bend.
+# N*s + BEND*(N - 1) + ENDS for N segments of s (Magic 8.3.629, N = 2 ... 42, s = 10.37 ... 25)
 BEND = 0.13
 ENDS = 1.20
-SEGMENT_GRID = 0.01
 MOST_SEGMENT = 25.0     # longest segment the layout draws
-LEAST_SEGMENT = 2.0
-MORE_SEGMENTS = 10      # segment counts past the fewest that a drawn length may use
+LEAST_SEGMENT = 10.0
 
 
 def bent_length(n, s):
@@ -113,8 +113,13 @@ def bent_length(n, s):
     return round(n * s + BEND * (n - 1) + ENDS, 4)
 
 
-def snap_segment(value):
-    return round(round(value / SEGMENT_GRID) * SEGMENT_GRID, 3)
+def snap_size(value):
+    """Nearest point of the grid of drawn sizes (SIZE_GRID)."""
+    return round(round(value / SIZE_GRID) * SIZE_GRID, 3)
+
+
+def on_size_grid(value):
+    return abs(value - snap_size(value)) < 1e-6
 
 
 def fewest_segments(length):
@@ -124,15 +129,15 @@ def fewest_segments(length):
 
 def bent_segments(length):
     """(N, s) of the bent device whose extracted l is exactly LENGTH, with the fewest segments that
-    give s on the segment grid; None when no such device exists."""
-    first = fewest_segments(length)
-    for n in range(first, first + MORE_SEGMENTS + 1):
+    give s on the size grid and at least LEAST_SEGMENT; None when no such device exists."""
+    n = fewest_segments(length)
+    while True:
         s = (length - ENDS - BEND * (n - 1)) / n
-        if s < LEAST_SEGMENT:
-            break
-        if abs(s - snap_segment(s)) < 1e-6 and s <= MOST_SEGMENT + 1e-9:
-            return n, snap_segment(s)
-    return None
+        if s < LEAST_SEGMENT - 1e-9:
+            return None
+        if on_size_grid(s) and s <= MOST_SEGMENT + 1e-9:
+            return n, snap_size(s)
+        n += 1
 
 
 def drawn_length(length):
@@ -143,7 +148,7 @@ def drawn_length(length):
     if bent_segments(length):
         return round(length, 4)
     n = fewest_segments(length)
-    return bent_length(n, snap_segment((length - ENDS - BEND * (n - 1)) / n))
+    return bent_length(n, snap_size((length - ENDS - BEND * (n - 1)) / n))
 
 
 def res_unit(w, s, n):

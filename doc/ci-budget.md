@@ -10,8 +10,31 @@ made it.
 |---|---|---|---|
 | schematic `vco` at tt 27 °C, VCTRL = 0.9 V, 200 µs of `tran 5n` | 21.1 s of analysis, 0.105 s per simulated µs | a deck of the tt header (gibsize.corners), cells/*.spice and `tran 5n 200u` with `rusage time`, `ngspice -b`, while `gibsize size` ran 7 ngspice processes on the same 8 cores | cells of 3b99b21 |
 
-The plan assumed 0.3 s/µs until the first whole layout; the extracted rate is not measured yet (there is
-no layout of the whole oscillator).
+The plan assumed 0.3 s/µs until the first whole layout.
+
+## Simulation rate on the extracted cells
+
+We took signoff's extracted netlists of the four drawn cells (`signoff extract signoff/vco.toml vco_ota
+vco_cmp vco_bias vco_vi`, 1.7 s, C only) and put them in place of their schematics under the schematic
+top cell `vco`, which still holds C_T and the output buffer with no wiring of its own. Both decks are
+the tune bench's deck as `signoff sim signoff/vco.toml tune --corner tt --at temp=27 --schematic -j 1`
+writes it, with its analysis replaced by `tran 5n 200u` at VCTRL = 0.9 V and `rusage everything`; each
+ran as `ngspice -b` with one thread on one pinned core, back to back, twice.
+
+| deck | analysis time, first pair | analysis time, second pair | f at 0.9 V (100 … 200 µs) |
+|---|---|---|---|
+| schematic cells | 28.8 s | 28.1 s | 129.69 kHz |
+| extracted cells | 49.7 s | 45.0 s | 130.61 kHz |
+| ratio | 1.73 | 1.60 | +0.71 % |
+
+The cells are those of commit 637e295 (bent resistors, M_TAIL in vco_vi). The extracted cells hold 141
+devices against 76 device lines of the schematics (20 of them shorted dummies, the rest fingers of
+devices given as m or split for common centroid) and 352 wiring capacitors (1 453 fF, 333 fF of it
+between vdd and vss). The resistors stay 12 devices plus four shorted dummies, each at its schematic
+length. The iteration count is the same in both decks (111 948 and 110 624); each step costs more
+because the circuit grows from 397 to 664 equations. At 1.67 × the benches' 147.9 core-minutes of the
+CI run of 60a7481 would become about 250 on extracted cells, which is the figure that the shorter
+segments of a later issue must bring down.
 
 ## Core-minutes of each bench in `signoff run`
 
