@@ -581,3 +581,99 @@ and the output inverter (5654e9a), outside CI.
        stopped after their second candidate; their run folders were not kept in the repository
      - tests/test_optimize.py (the supply current's factor at a point, the loss by hand in both
        senses, a model with no f0); the sizing run of 3b43815 (*Sizing the oscillator*)
+
+Review of the layout of the bias core and the V-to-I
+====================================================
+
+One reviewer read the specification, *gibsize — architecture* and the change of commit 637e295 (floor
+plans in designs/vco/layout.py, vco_bias and vco_vi drawn, bent resistors, M_TAIL in vco_vi, the fault
+bias_l_cut, ``gibsize render``), and ran each case on a copy of that commit: ``make views``,
+``signoff run signoff/vco.toml --only drc,lvs``, ``signoff extract``, ``signoff sim`` of the tune and
+mismatch benches (10 samples) at tt and ss, and the layout tests with planted changes. The fixes are in
+commits 526e727 and dc11dcd.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 22 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - **Y1** the drawn sizes differed from the cells' by less than the 1 % that lvs allows
+     - mir_l 5.61086 was drawn 5.61, M_LD1/M_LD2 1.72447 × 15.6953 as 1.72 × 15.7, cmp_pair_w 2.7032
+       as 2.70 (``signoff extract``); a schematic with R_L4 +0.94 % and M_TAIL's L +0.9 % against the
+       same GDS passed lvs. In benches/bias.sp 1 % more current in M_PL moves V_os by +1.7 mV
+     - medium
+     - 526e727: the renderer puts every mosfet's W and L and every MiM's W and L on the 0.01 µm grid
+       that the generators draw, and the layout writer refuses a size off that grid. Two fingers of
+       W/2 for an odd m in a common-centroid pair may still differ by a grid step, which the sizer's
+       own grid (a later issue) removes
+     - tests/test_layout.py (a W or L off the grid fails), tests/test_render.py (the committed cells
+       are the renderer's output); the extracted W and L of vco_ota, vco_vi and vco_cmp at dc11dcd
+       equal the cells' (``signoff extract signoff/vco.toml vco_ota vco_cmp vco_vi``)
+   * - **Y2** M_TAIL left M_REF, its partner in the duty ratio
+     - vco_ota's nfet row was ``DUM_L M_TAIL M_REF DUM_R``, now ``DUM_L M_REF DUM_R``, with M_TAIL in
+       another cell. I_up comes from M_REF, so half of the copy of I_T is still outside the
+       common-centroid pair, and mismatch sampling cannot see a gradient between cells
+     - medium
+     - none yet. The plan puts M_TAIL with M_SINK only; drawing M_SINK, M_TAIL and M_REF as one
+       interleaved group (M_REF moved into vco_vi) is a change of the cells' partition to be reviewed
+       with the top cell's floor plan
+     - open (pending row gibsize:miss:ref_apart)
+   * - **Y3** the bias sources that set V_os were not matched
+     - ``psrc1: DUM_L M_PA M_PB M_PL M_PL DUM_R``, ``psrc2: DUM_L M_PL M_PL M_PN DUM_R M_PCB``; the
+       tests passed with the bias dummies dropped and with M_OA/M_OB placed A B
+     - medium
+     - 526e727: ``DUM_L M_PL M_PA M_PL M_PL M_PB M_PL DUM_R``, so M_PA, M_PB and M_PL share a centroid;
+       M_PN between dummies
+     - tests/test_layout.py (the bias rows' orders, centroids and dummies)
+   * - **Y4** nothing checked that Q_1 is the centre unit of the pnp array
+     - the emitter vias shifted by one row: tests, drc and lvs all passed with Q_1 on row 3
+     - medium
+     - 526e727: a test reads the array's via1 boxes
+     - tests/test_layout.py (net a's only via on the centre unit, 24 e2 vias elsewhere; fails with the
+       shifted vias)
+   * - **Y5** the cells were re-rendered but the sizing report describes the cells of 3b43815
+     - tune at tt 27 °C: f at 1.3 V 220.89 → 219.61 kHz (−0.6 %, the ladder's wider window), at ss
+       −40 °C 171.32 → 170.30 kHz; the M_TAIL move reorders the mismatch draws
+     - medium
+     - the cell headers name ``gibsize render`` and the report whose sizes they carry; the rows of the
+       committed cells are those of the CI run in *The oscillator vco*, section "Where each row
+       stands". The sizing report is not re-made until the next sizing run
+     - the CI run of the landing commit
+   * - **Y6** the sizer's area estimate is 4.5 times below the drawn cells
+     - drawn 25 996 µm² for the four cells at 637e295 (26 029 µm² in the CI run of dc11dcd, signoff's
+       CELL.area_um2) against 5 754 µm² from the sizer's device area × 1.33; vco_vi (4 088 µm²) is
+       over its 4 000 µm² budget
+     - medium
+     - none yet: the estimate is the sizer's, and sizing on drawn cells is a later issue
+     - open (pending row gibsize:miss:area_estimate)
+   * - **Y7** ``gibsize render`` filled a variable missing from the report with the template's default
+     - a report without its r_vi_l row gave R_VI = 247.97 µm (the default) against 282.35, exit 0
+     - medium
+     - 526e727: every variable that the spec searches must be in the report
+     - tests/test_render.py (a report without r_vi_l fails and writes nothing)
+   * - **Y8** the ladder's ratio is not a count of equal units, and the matched resistors are not
+       interleaved
+     - each bent device carries its own ends and bends: the ladder's fractions differ from 5 : 5 : 4 : 7
+       by +0.10, +0.10, +0.65 and −0.52 %; R_1A/R_1B and the ladder are side by side; R_0 had no dummy
+     - low
+     - the notes give the ratio as that of the extracted l, which the cells and the simulation carry;
+       the generator draws no interleaved pair of bent devices. 526e727: dummies beside R_0, R_T and
+       R_PCB. The dummies are two segments, the fewest that a bent device has
+     - tests/test_layout.py (the ladder's segments, its dummies and R_0's)
+   * - **Y9** the drawn-length rule could pick many short segments
+     - 51.34 µm was drawn as 11 segments of 4.44 µm, outside the measured 10 … 25 µm
+     - low
+     - 526e727: segments of 10 … 25 µm only; a length that no such device extracts is moved to the
+       nearest with the fewest segments
+     - tests/test_layout.py (51.34 µm keeps 3 segments; 21.32 µm is refused)
+   * - **Y10** the GDS rule did not depend on the netlist reader and the plan loader
+     - ``make -q build/gds/vco_vi.gds`` said up to date after gibsize/netlist.py and gibsize/design.py
+       changed
+     - low
+     - 526e727: both are prerequisites of build/gds/%.gds
+     - tests/test_make.py (``make -q`` finds the GDS stale after each of the cell, the plan, the
+       netlist reader and the plan loader changes)

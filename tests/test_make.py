@@ -93,3 +93,20 @@ def test_views_with_everything_present_passes_the_guards(tree, fake_pdk, tmp_pat
     assert "make views:" not in result.stderr
     assert "/nonexistent/python -m gibsize.layout --design vco vco_" in result.stdout
     assert "stand-in magic must not run" not in result.stderr
+
+
+@pytest.mark.parametrize("source", ["cells/vco_vi.spice", "designs/vco/layout.py", "gibsize/netlist.py",
+                                    "gibsize/design.py"])
+def test_gds_is_remade_when_what_draws_it_changes(tree, source):
+    gds = tree / "build" / "gds" / "vco_vi.gds"
+    gds.parent.mkdir(parents=True)
+    gds.write_text("stand-in\n")
+    old = gds.stat().st_mtime - 100
+    for path in [tree / "cells" / "vco_vi.spice", tree / "designs/vco/layout.py", tree / "gibsize/netlist.py",
+                 tree / "gibsize/design.py"]:
+        os.utime(path, (old, old))
+    up_to_date = subprocess.run([MAKE, "-C", str(tree), "-q", "build/gds/vco_vi.gds"], capture_output=True)
+    assert up_to_date.returncode == 0
+    os.utime(tree / source, None)
+    stale = subprocess.run([MAKE, "-C", str(tree), "-q", "build/gds/vco_vi.gds"], capture_output=True)
+    assert stale.returncode == 1

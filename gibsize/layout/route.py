@@ -1,8 +1,8 @@
 """Place rows of units and route them: metal2 columns, metal1 tracks, metal2 spines.
 
 The floor plan, bottom to top, is a stack of rows.  Each row of units sits inside a guard
-ring (p+ taps for nfets and resistors, n+ taps in an n-well for pfets), and has two channels
-of horizontal metal1 tracks, one below its ring and one above it:
+ring (p+ taps for nfets and resistors, n+ taps in an n-well for pfets; none for MiM and pnp
+arrays), and has two channels of horizontal metal1 tracks, one below its ring and one above it:
 
     ... above-tracks of row i  |  below-tracks of row i+1 ...
     ---- ring of row i+1 ----
@@ -10,8 +10,8 @@ of horizontal metal1 tracks, one below its ring and one above it:
     ---- ring of row i+1 ----
     above-tracks of row i+1 ...
 
-A unit's terminal rises (drain, source, a resistor's top pad) or falls (gate, bottom pad) in
-a metal2 column from a via1 on the terminal to a via1 on its net's track in that channel.
+A unit's terminal rises (drain, source, a resistor's top pad, a pnp array's columns) or falls
+(gate, bottom pad, a MiM's plates) in a metal2 column to a via1 on its net's track in that channel.
 The track nearest the ring carries the ring's net and joins the ring at its left corner
 (mcon on the ring's li).  A net with tracks in more than one channel gets a metal2 spine
 right of everything, with a via1 on each of its tracks.  Metal1 runs only along x and
@@ -363,8 +363,8 @@ def pnp_block(u):
     lines = ["# the kit's pnp, placed by its generator as one array (lower left at the box)",
              rect_cmd(x0, y0, x0, y0),
              f"magic::gencell sky130::{PNP} {u['name']} nx {g['columns']} ny {g['rows']}",
-             f"# centre units {', '.join(r for r in u['roles'])}: "
-             + "; ".join(" ".join(emitter[role][:6].ljust(6) for role in line) for line in grid)]
+             "# emitter nets, top row first:"]
+    lines += ["#   " + " ".join(f"{emitter[role]:<4}" for role in line).rstrip() for line in reversed(grid)]
     columns = _pnp_columns(u)
     top = u["y"] + _pnp_top(u)
     for (c, net), dx in columns.items():

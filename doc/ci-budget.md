@@ -78,3 +78,4 @@ b672ee1, on other cells, so the share of the options in the rise is not separate
 | wall time of `.ci/run`, 8 cores | 1234 s (benches 124.7 core-minutes) | same, while up to six other ngspice processes ran on the machine | a300fb6 |
 | wall time of `.ci/run`, 8 cores | 1133 s (install 2, setup 26, tests 74, views 2, lut 10, signoff 1018; benches 110.6 core-minutes: tune 20.2, supply 37.4, startup 6.5, mismatch 30.0, transition 16.6) | same, with nothing else running | b672ee1 |
 | wall time of `.ci/run`, 8 cores | 1569 s (install 3, setup 36, tests 156, views 2, lut 30, signoff 1342; benches 147.9 core-minutes: tune 33.5, supply 49.4, startup 8.0, mismatch 35.6, transition 21.4) | same, with two one-thread check-model runs on the machine for its first 8 minutes | 60a7481 |
+| wall time of `.ci/run`, 8 cores | 1529 s (install 3, setup 32, tests 124, views 2, lut 18, signoff 1350, of which faults 241; benches 144.6 core-minutes: tune 25.2, supply 49.4, startup 8.6, mismatch 39.5, transition 21.9) | same, with nothing else running | dc11dcd |

@@ -120,6 +120,9 @@ vhi pulls vbp and vbpc low while vhi is low.
 ### Hand calculation
 
 We take a 0p35 res_xhigh_po at 7.37 kΩ per µm of L (2000 Ω/sq, read from the ladder's operating point).
+The lengths below are those the calculation was made with. Since the layout, the cells carry the
+lengths of the bent devices as drawn (R_1A and R_1B 1046.45 µm, R_0 142.67 µm, the ladder 53.57, 53.57,
+43.07 and 74.57 µm), which moves the taps by less than 0.6 %.
 
 - pnp: V_EB of one pnp_05v5 at 0.1 µA is 0.757, 0.619 and 0.494 V at −40, 27 and 85 °C (kit model, tt),
   and dV_EB/dT = −2.0 mV/K at a PTAT current.
@@ -270,7 +273,7 @@ settles 0.1 … 0.6 µs later than the committed vco_bias's in the same probe. T
   at the upper decision and q made extra edges there (supply_shift 54.1 % at ss −40 °C and 98.3 % at
   ff_highrc −40 °C, *Review table*, section "Found by the sizing run of ba1f4fa and its CI run", finding
   S1). This is why the ladder now carries 4·I_B through half the lengths (R_L1 … R_L4 = 53.25, 53.25,
-  42.6 and 74.55 µm). The tap voltages stay, and the segments and the strip's own capacitance to the
+  42.6 and 74.55 µm then, 53.57, 53.57, 43.07 and 74.57 µm as drawn). The tap voltages stay, and the segments and the strip's own capacitance to the
   substrate halve. In a probe of the cell alone, with the committed divider's lower end moved from vhi to
   vlo and back by ideal switches in 1 ns, vmid, vlo and vhi settle within 1 mV in 0.24 … 0.41 µs against
   0.53 … 0.85 µs on the committed vco_bias (tt 27 °C, ss −40 °C and ff_highrc −40 °C, run as the tables
@@ -752,21 +755,30 @@ and metal2 columns from every terminal. The pnp array and the MiM capacitors tak
 
 | cell | rows, bottom to top | area |
 |---|---|---|
-| vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it; R_1A and R_1B between dummies; R_0, R_T, R_PCB and the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; two rows of pfet sources between dummies; cascodes and start-up; M_OL1 and M_OL2 between dummies | AREA_BIAS µm² |
-| vco_vi | R_VI; M_SINK and M_TAIL ABBA between dummies, the amplifier's mirror; M_EATAIL, the pair M_EAP/M_EAN ABBA between dummies; C_C | AREA_VI µm² |
-| vco_ota | M_REF between dummies, the down switches; the up mirror ABBA between dummies, the up switches | AREA_OTA µm² |
-| vco_cmp | R_HYS1 and R_HYS2; the nfets with the lvt pair between the halves of the tail; the pfets | AREA_CMP µm² |
+| vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it; R_1A and R_1B between dummies; R_0, R_T and R_PCB between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid); M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 13 917 µm² |
+| vco_vi | R_VI; M_SINK and M_TAIL ABBA between dummies, the amplifier's mirror; M_EATAIL, the pair M_EAP/M_EAN ABBA between dummies; C_C | 4 088 µm² |
+| vco_ota | M_REF between dummies, the down switches; the up mirror ABBA between dummies, the up switches | 2 073 µm² |
+| vco_cmp | R_HYS1 and R_HYS2; the nfets with the lvt pair between the halves of the tail; the pfets | 5 952 µm² |
 
-The areas are signoff's CELLNAME.area_um2 from RUN. vco_bias is more than twice the 6 000 µm² of the
-plan's budget. Its rows are as wide as the pair of 1 046 µm resistors (42 segments each), and the long
-pfets (L = 8 … 20 µm) fill four rows; we leave the compaction to the assembly of the top cell.
+The areas are signoff's CELL.area_um2 in the CI run of dc11dcd, 26 029 µm² for the four cells. vco_bias
+is more than twice the 6 000 µm² of the plan's budget, and vco_vi is 2 % over its 4 000 µm². The bias
+core's rows are as wide as the pair of 1 046 µm resistors (42 segments each), and the long pfets
+(L = 8 … 20 µm) fill four rows. The four cells already pass the plan's 20 000 µm² for the whole
+oscillator, though not the specification's 40 000 µm², and the sizer's estimate of their area is 4.5
+times too small (signoff/pending, gibsize:miss:area_estimate). We leave the compaction to the assembly
+of the top cell.
 
 Each res_xhigh_po is one device bent by the generator (`snake 1`). Magic extracts it with
 l = N·s + 0.13·(N − 1) + 1.20 µm for N segments of s, and the segment is kept on a 0.01 µm grid,
 because with s an odd number of 0.005 µm steps the extraction read up to 0.12 µm more a bend. The
 renderer writes that l into the cells, so the schematic and the extraction carry the same length
-(the ladder 5 : 5 : 4 : 7 segments of 10.37 µm, R_1A and R_1B 42 of 24.76 µm). Segments are at most
-25 µm.
+(the ladder 5 : 5 : 4 : 7 segments of 10.37 µm, R_1A and R_1B 42 of 24.76 µm). Segments are 10 … 25 µm
+long. Because each device carries its own ends and bends, the ladder's ratio is that of its extracted
+lengths (53.57 : 53.57 : 43.07 : 74.57), not exactly 5 : 5 : 4 : 7. The generator draws no
+interleaved pair of bent devices, so matched resistors stand side by side between dummies of two
+segments. The renderer also puts every mosfet's and MiM's W and L on the 0.01 µm grid that the
+generators draw (a W of 1.72447 µm comes out as 1.72), so lvs compares equal sizes, except where a
+common-centroid pair with odd m splits each unit into two fingers of W/2.
 
 The pnp array is the generator's own 5 × 5 array of the kit's cell at its 6.44 µm pitch, where the
 collector rings are shared. A via1 on each emitter's metal1 joins it to a metal2 column of its net, so
@@ -780,42 +792,46 @@ is a common-centroid pair with dummies; vco_ota takes the tail current through i
 
 ## Where each row stands
 
-`signoff run signoff/vco.toml` in `CI=true bash .ci/run` on a clean clone of commit 60a7481, whose cells
-come from the sizing run of 3b43815 (SIGNOFF OPEN). signoff judges the kit reading on the schematic at
-tt, ss and ff and at the crossings ss_lowrc and ff_highrc, each at −40, 27 and 85 °C. Every binding row
-and every crossing row is met on the schematic. They all stay open because the whole oscillator has
-no layout.
+`signoff run signoff/vco.toml` in `CI=true bash .ci/run` on a clean clone of commit dc11dcd (SIGNOFF
+OPEN, exit 0, 1529 s). Its cells carry the sizes of the sizing run of 3b43815, re-rendered with the
+drawn resistor lengths, the drawn grid of W and L, and M_TAIL in vco_vi. signoff judges the kit reading
+on the schematic at tt, ss and ff and at the crossings ss_lowrc and ff_highrc, each at −40, 27 and 85 °C.
+Every binding row and every crossing row is met on the schematic. They all stay open because the whole
+oscillator has no layout. The last column gives the same row in the CI run of 60a7481, on the cells as
+the sizing run wrote them. Most rows moved by less than 1 %. f at 0.5 V and 1.3 V fell by 0.7 % and
+0.6 %, because the drawn ladder widens the window. The mismatch rows moved by more, because moving M_TAIL
+changes the order of the mismatch draws, so sample 19 and sample 6 are other devices than before.
 
-| row | limit | worst on the schematic | where |
-|---|---|---|---|
-| supply_current | ≤ 10 µA | 8.33 µA | ff 85 °C |
-| f_at_vctrl_min | ≤ 60 kHz | 50.27 kHz | ff 85 °C |
-| f_at_vctrl_max | ≥ 140 kHz | 171.2 kHz | ss 27 °C |
-| linearity | ≤ 2 % | 0.53 % | ss_lowrc 85 °C |
-| duty_min | ≥ 45 % | 49.78 % | ff_highrc 85 °C |
-| duty_max | ≤ 55 % | 50.37 % | ss −40 °C |
-| supply_shift | ≤ 3 % | 0.83 % | ss −40 °C |
-| duty_mc_min (30 samples, tt) | ≥ 45 % | 47.57 % | sample 19 |
-| duty_mc_max (30 samples, tt) | ≤ 55 % | 51.26 % | sample 8 |
-| startup | ≤ 200 µs | 103.5 µs | ss −40 °C |
-| area | ≤ 40 000 µm² | not measured: no layout of the whole oscillator | — |
-| mc_sigma (stretch) | ≤ 0.03 | 0.0477: not met | tt, 30 samples |
-| temp_drift (stretch) | ≤ 100 ppm/°C | not measured: no drift bench | — |
-| period_jitter (stretch) | ≤ 1000 ppm | not measured: no jitter bench | — |
-| own_supply_current | ≤ 10 µA | 8.12 µA | ss_lowrc 85 °C |
-| own_f_at_vctrl_min | ≤ 60 kHz | 50.18 kHz | ss_lowrc 85 °C |
-| own_f_at_vctrl_max | ≥ 140 kHz | 171.6 kHz | ff_highrc −40 °C |
-| own_linearity | ≤ 2 % | 0.53 % | ss_lowrc 85 °C |
-| own_duty_min | ≥ 45 % | 49.78 % | ff_highrc 85 °C |
-| own_duty_max | ≤ 55 % | 50.35 % | ss_lowrc −40 °C |
-| own_supply_shift | ≤ 3 % | 0.80 % | ff_highrc −40 °C |
-| own_startup | ≤ 200 µs | 100.5 µs | ff_highrc −40 °C |
-| own_transition_loss | ≤ 5 % | 4.23 % | ss_lowrc 85 °C |
+| row | limit | worst on the schematic, dc11dcd | where | 60a7481 |
+|---|---|---|---|---|
+| supply_current | ≤ 10 µA | 8.33 µA | ff 85 °C | 8.33 µA |
+| f_at_vctrl_min | ≤ 60 kHz | 49.91 kHz | ff 85 °C | 50.27 kHz |
+| f_at_vctrl_max | ≥ 140 kHz | 170.1 kHz | ss 27 °C | 171.2 kHz |
+| linearity | ≤ 2 % | 0.52 % | ss_lowrc 85 °C | 0.53 % |
+| duty_min | ≥ 45 % | 49.78 % | ff_highrc 85 °C | 49.78 % |
+| duty_max | ≤ 55 % | 50.37 % | ss −40 °C | 50.37 % |
+| supply_shift | ≤ 3 % | 0.84 % | ss −40 °C | 0.83 % |
+| duty_mc_min (30 samples, tt) | ≥ 45 % | 47.33 % | sample 19 | 47.57 % |
+| duty_mc_max (30 samples, tt) | ≤ 55 % | 52.31 % | sample 6 | 51.26 % |
+| startup | ≤ 200 µs | 103.9 µs | ss −40 °C | 103.5 µs |
+| area | ≤ 40 000 µm² | not measured: no layout of the whole oscillator | — | — |
+| mc_sigma (stretch) | ≤ 0.03 | 0.0469: not met | tt, 30 samples | 0.0477 |
+| temp_drift (stretch) | ≤ 100 ppm/°C | not measured: no drift bench | — | — |
+| period_jitter (stretch) | ≤ 1000 ppm | not measured: no jitter bench | — | — |
+| own_supply_current | ≤ 10 µA | 8.11 µA | ss_lowrc 85 °C | 8.12 µA |
+| own_f_at_vctrl_min | ≤ 60 kHz | 49.82 kHz | ss_lowrc 85 °C | 50.18 kHz |
+| own_f_at_vctrl_max | ≥ 140 kHz | 170.6 kHz | ff_highrc −40 °C | 171.6 kHz |
+| own_linearity | ≤ 2 % | 0.52 % | ss_lowrc 85 °C | 0.53 % |
+| own_duty_min | ≥ 45 % | 49.78 % | ff_highrc 85 °C | 49.78 % |
+| own_duty_max | ≤ 55 % | 50.36 % | ss_lowrc −40 °C | 50.35 % |
+| own_supply_shift | ≤ 3 % | 0.81 % | ff_highrc −40 °C | 0.80 % |
+| own_startup | ≤ 200 µs | 100.9 µs | ff_highrc −40 °C | 100.5 µs |
+| own_transition_loss | ≤ 5 % | 4.21 % | ss_lowrc 85 °C | 4.23 % |
 
-At VCTRL = 1.3 V the transition bench gives t_dr 8.7 … 19.6 ns and t_df 44.5 … 86.5 ns over the 15
+At VCTRL = 1.3 V the transition bench gives t_dr 8.7 … 19.5 ns and t_df 44.5 … 86.5 ns over the 15
 corner-temperatures. t_dr is longest at ss −40 °C, and t_df at ss and ff_highrc 85 °C. The time lost is
-2.76 … 4.23 % of the period, and the pump settles within 1.4 ns of each edge (ota_settle_ns). At tt 27 °C
-the figures are 12.1 ns, 62.9 ns and 3.41 %.
+2.74 … 4.21 % of the period, and the pump settles within 1.4 ns of each edge (ota_settle_ns). At tt 27 °C
+the figures are 12.0 ns, 63.0 ns and 3.39 %.
 
 In the silicon reading (the resistors' card slope restored, which signoff does not simulate) the sizing
 run of reports/size-vco.md finds every binding row met. The tightest rows read f_at_vctrl_max 145.6 kHz at
