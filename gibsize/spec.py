@@ -28,6 +28,7 @@ from pathlib import Path
 import yaml
 
 from gibsize import render
+from gibsize.layout import devices
 from gibsize.corners import KIT, CornerError, read_corners, read_own_corners, spec_temps
 from gibsize.netlist import TERMINALS, NetlistError, read_subckt
 from gibsize.worstcase import LimitsError, rows_from_config
@@ -39,8 +40,11 @@ ENGINES = ("optuna", "pymoo")
 OBJECTIVES = ("worst_margin",)
 COUNTS = ("model_trials", "candidates", "mismatch_samples")
 MISMATCH_SAMPLES = (20, 60)
-VARIABLE_KEYS = ("low", "high", "type", "unit", "about", "default")
+VARIABLE_KEYS = ("low", "high", "type", "unit", "about", "default", "draw")
 TYPES = ("float", "int")
+# what a float variable sizes, so that each value snaps to what the layout can draw: a mosfet's W or L
+# or a MiM unit's side on the generators' grid, or a bent resistor's extracted l
+DRAWS = ("w", "l", "mim", "res")
 ROW_WAYS = ("bench", "estimate", "not_run")
 ESTIMATES = ("device_area",)
 READINGS = ("kit", "silicon")
@@ -409,8 +413,23 @@ def load(path, root=None):
         unit, about = entry.get("unit", ""), entry.get("about", "")
         if not isinstance(unit, str) or not isinstance(about, str):
             spec.fail(keys, f"variable {name}: unit and about are text")
+        draw = entry.get("draw")
+        if kind == "int" and draw is not None:
+            spec.fail(keys + ("draw",), f"variable {name}: an int variable counts whole units and takes no draw")
+        if kind == "float":
+            if draw not in DRAWS:
+                spec.fail(keys + ("draw",) if "draw" in entry else keys,
+                          f"variable {name}: draw is {' or '.join(DRAWS)} (what it sizes, so that it snaps to "
+                          f"what the layout draws), not {draw!r}")
+            least = drawable_least(draw)
+            if entry["low"] < least:
+                spec.fail(keys + ("low",), f"variable {name}: low = {entry['low']} um is under the least "
+                                           f"{draw} the layout draws, {least:g} um")
+            if draw == "mim" and entry["high"] > devices.MIM_MOST:
+                spec.fail(keys + ("high",), f"variable {name}: high = {entry['high']} um is over the largest "
+                                            f"MiM unit, {devices.MIM_MOST:g} um")
         variables[name] = {"low": entry["low"], "high": entry["high"], "type": kind, "unit": unit,
-                           "about": about, "default": default}
+                           "about": about, "default": default, "draw": draw}
 
     # readings and the area allowance
     readings = data.get("readings", ["kit"])
@@ -523,5 +542,21 @@ def sizes(spec, chosen=None):
             value = int(value)
         if not var["low"] <= value <= var["high"]:
             raise SpecError(f"{spec['path']}: {name} = {value} is outside {var['low']} .. {var['high']}")
-        values[name] = value
+        values[name] = drawn(var, value)
     return values
+
+
+def drawable_least(draw):
+    """The least value (um) that the layout draws for a variable of kind DRAW."""
+    return {"w": devices.MIN_W, "l": devices.LEAST_L, "mim": devices.MIM_LEAST,
+            "res": devices.bent_length(2, devices.LEAST_SEGMENT)}[draw]
+
+
+def drawn(var, value):
+    """VALUE of a variable snapped to what the layout draws: W, L and MiM sides on the generators'
+    grid, a resistor at the l of its bent device; an int as it is."""
+    if var["type"] == "int":
+        return value
+    if var["draw"] == "res":
+        return devices.drawn_length(value)
+    return devices.snap_size(value)

@@ -44,7 +44,7 @@ def test_good_spec_loads():
     assert s["rows"]["area"]["estimate"] == "device_area"
     assert s["rows"]["period_jitter"]["obtain"] == "not_run" and s["rows"]["period_jitter"]["stretch"]
     assert s["variables"]["c_t_m"] == {"low": 1, "high": 8, "type": "int", "unit": "1",
-                                       "about": "units of C_T (vco)", "default": 4}
+                                       "about": "units of C_T (vco)", "default": 4, "draw": None}
     assert spec.sizes(s, {"c_t_m": 6.0})["c_t_m"] == 6
     with pytest.raises(SpecError, match="outside 1 .. 8"):
         spec.sizes(s, {"c_t_m": 9})
@@ -129,4 +129,39 @@ def test_bad_settings(tmp_path, old, new, says):
     with pytest.raises(SpecError) as err:
         spec.load(path, root=REPO)
     assert str(err.value).startswith(f"{path}:{line_of(path, new.strip())}: ")
+    assert says in str(err.value)
+
+
+# SIZES ON WHAT THE LAYOUT DRAWS
+
+@pytest.mark.parametrize("name, value, drawn", [
+    ("cmp_pair_w", 2.7032, 2.7),        # a mosfet's W on the generators' 0.01 um grid
+    ("ota_ld_w", 1.72447, 1.72),
+    ("ota_ld_l", 15.6953, 15.7),        # a mosfet's L
+    ("mir_l", 5.61086, 5.61),
+    ("c_t_w", 20.0356, 20.04),          # a MiM unit's side
+    ("r_vi_l", 282.313, 282.35),        # a bent resistor's extracted l: 12 x 23.31 + 11 x 0.13 + 1.20
+    ("r_hys2_l", 79.1073, 79.11),       # 4 x 19.38 + 3 x 0.13 + 1.20
+    ("ota_ld_m", 3, 3),                 # whole units stay as they are
+])
+def test_each_kind_of_variable_snaps_to_what_is_drawn(name, value, drawn):
+    s = spec.load(GOOD, root=REPO)
+    assert spec.sizes(s, {name: value})[name] == pytest.approx(drawn, abs=1e-9)
+
+
+@pytest.mark.parametrize("line, says", [
+    ("  cmp_pair_w: {low: 0.4, high: 6, draw: w, unit: um}", "low = 0.4 um is under the least w the layout draws, 0.42 um"),
+    ("  ota_ld_l:   {low: 0.1, high: 16, draw: l, unit: um}", "low = 0.1 um is under the least l the layout draws, 0.15 um"),
+    ("  c_t_w:      {low: 12, high: 31, draw: mim, unit: um}", "high = 31 um is over the largest MiM unit, 30 um"),
+    ("  r_hys1_l:   {low: 20, high: 300, draw: res, unit: um}", "low = 20 um is under the least res the layout draws, 21.33 um"),
+    ("  mir_l:      {low: 4, high: 16, unit: um}", "variable mir_l: draw is w or l or mim or res"),
+    ("  mir_l:      {low: 4, high: 16, draw: width, unit: um}", "not 'width'"),
+    ("  c_t_m:      {low: 1, high: 8, type: int, draw: w}", "an int variable counts whole units and takes no draw"),
+])
+def test_variable_that_cannot_be_drawn_is_refused_by_name(tmp_path, line, says):
+    name = line.split(":")[0].strip()
+    path = changed(tmp_path, f"  {name}:", line)
+    with pytest.raises(SpecError) as err:
+        spec.load(path, root=REPO)
+    assert str(err.value).startswith(f"{path}:{line_of(path, line.strip()[:10])}: ")
     assert says in str(err.value)

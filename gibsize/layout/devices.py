@@ -42,7 +42,9 @@ MOSFETS = (
     "sky130_fd_pr__pfet_01v8_lvt",
 )
 MIN_W = 0.42
-MIN_L = {"sky130_fd_pr__pfet_01v8_lvt": 0.35}     # lmin of the kit's generator; 0.15 for the others
+LEAST_L = 0.15
+MIN_L = {"sky130_fd_pr__pfet_01v8_lvt": 0.35}     # lmin of the kit's generator; LEAST_L for the others
+MIM_LEAST, MIM_MOST = 2.0, 30.0                    # side of a square MiM unit
 DIFF_EXTENSION = 0.29   # gate edge to the outer edge of each diffusion strip (sky130A.tcl diff_extension)
 
 
@@ -52,7 +54,7 @@ def snap(value):
 
 
 def check_size(model, w, l):
-    least = MIN_L.get(model, 0.15)
+    least = MIN_L.get(model, LEAST_L)
     if w < MIN_W or l < least:
         raise ValueError(f"{model} W={w:g} L={l:g} is under the kit's minimum {MIN_W:g} x {least:g}")
 
@@ -202,8 +204,8 @@ def pnp_array(grid):
 def mim_unit(w, l):
     if abs(w - l) > 1e-9:
         raise ValueError(f"MiM of {w:g} x {l:g} um: only square units are drawn")
-    if w < 2 or w > 30:
-        raise ValueError(f"MiM of {w:g} um: a unit is 2 ... 30 um on a side")
+    if w < MIM_LEAST or w > MIM_MOST:
+        raise ValueError(f"MiM of {w:g} um: a unit is {MIM_LEAST:g} ... {MIM_MOST:g} um on a side")
     h = w / 2
     return {
         "kind": "mim", "w": w, "l": l,

@@ -8,5 +8,5 @@ engine: optuna
 seed: 1
 counts: {model_trials: 300, candidates: 3, mismatch_samples: 30}
 variables:
-  w_in: {low: 1, high: 4, unit: um}
+  w_in: {low: 1, high: 4, draw: w, unit: um}
 rows: {}

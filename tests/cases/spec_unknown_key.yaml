@@ -8,5 +8,5 @@ enginee: optuna
 seed: 1
 counts: {model_trials: 300, candidates: 3, mismatch_samples: 30}
 variables:
-  r_vi_l: {low: 150, high: 400, unit: um}
+  r_vi_l: {low: 150, high: 400, draw: res, unit: um}
 rows: {}
