@@ -34,7 +34,8 @@ from gibsize.netlist import TERMINALS, NetlistError, read_subckt
 from gibsize.worstcase import LimitsError, rows_from_config
 
 KNOWN = ("design", "kit", "limits", "signoff", "template", "cells", "model", "engine", "objective", "seed",
-         "counts", "variables", "rows", "readings", "area_allowance")
+         "counts", "variables", "rows", "readings", "area_allowance", "layout")
+LAYOUT_KEYS = ("plans", "drawn", "ground", "route_allowance_fF")
 REQUIRED = ("design", "kit", "limits", "template", "cells", "engine", "seed", "counts", "variables", "rows")
 ENGINES = ("optuna", "pymoo")
 OBJECTIVES = ("worst_margin",)
@@ -282,6 +283,40 @@ def _check_devices(spec, template, full, rendered, cells):
                 raise SpecError(f"{message} (cell {cell} rendered with the defaults; {where[1:-1]})") from err
 
 
+def _layout(spec, data, cells):
+    """The layout section: stages 2 and 3 judge each candidate on its drawn cells as extracted."""
+    entry = data["layout"]
+    keys = ("layout",)
+    if not isinstance(entry, dict):
+        spec.fail(keys, "layout: a mapping {plans, drawn, ground, route_allowance_fF}")
+    spec.known(entry, keys, LAYOUT_KEYS, " in layout")
+    for key in LAYOUT_KEYS:
+        if key not in entry:
+            spec.fail(keys, f"layout: {key} is missing")
+    plans = entry["plans"]
+    if not isinstance(plans, str) or not (spec.root / plans).is_file():
+        spec.fail(keys + ("plans",), f"layout: plans {plans!r}: no such file (paths are from {spec.root})")
+    names = [name for name, _ in cells]
+    drawn = entry["drawn"]
+    if not isinstance(drawn, list) or not drawn:
+        spec.fail(keys + ("drawn",), "layout: drawn is a list of the template's cells")
+    for k, cell in enumerate(drawn):
+        if cell not in names or cell == data["cells"][-1]:
+            spec.fail(keys + ("drawn", k), f'layout: drawn cell "{cell}" is not a cell under the top '
+                                           f"{data['cells'][-1]} (cells: {', '.join(names)})")
+    if not isinstance(entry["ground"], str) or not entry["ground"]:
+        spec.fail(keys + ("ground",), "layout: ground is the net that the route allowance returns to")
+    allowance = entry["route_allowance_fF"]
+    if not isinstance(allowance, dict):
+        spec.fail(keys + ("route_allowance_fF",), "layout: route_allowance_fF is a mapping NET: fF")
+    for net, femto in allowance.items():
+        if not _is_number(femto) or femto <= 0:
+            spec.fail(keys + ("route_allowance_fF", net), f"layout: route allowance of {net} = {femto!r}: "
+                                                         "a positive number of fF")
+    return {"plans": str(spec.root / plans), "drawn": list(drawn), "ground": entry["ground"],
+            "route_allowance_fF": dict(allowance)}
+
+
 def load(path, root=None):
     """The spec of designs/NAME/spec.yaml as a plain dict (see the module's doc); SpecError on a fault."""
     spec = _Spec(path, root)
@@ -492,6 +527,8 @@ def load(path, root=None):
         rows[row["name"]] = {"obtain": "bench", "figure": row["figure"], "stretch": row["stretch"],
                              "limits": row, "bench": row["figure"].split(".")[0], "own": True}
 
+    layout = _layout(spec, data, cells) if "layout" in data else None
+
     full_defaults = {name: row["value"] for name, row in table.items()}
     full_defaults.update({name: v["default"] for name, v in variables.items()})
     return {
@@ -513,6 +550,7 @@ def load(path, root=None):
         "rows": rows,
         "readings": list(readings),
         "area_allowance": allowance,
+        "layout": layout,
         "corners": corners,
         "temps": spec_temps(limits_full),
         "signoff": config,

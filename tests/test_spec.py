@@ -165,3 +165,19 @@ def test_variable_that_cannot_be_drawn_is_refused_by_name(tmp_path, line, says):
         spec.load(path, root=REPO)
     assert str(err.value).startswith(f"{path}:{line_of(path, line.strip()[:10])}: ")
     assert says in str(err.value)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("  drawn:", "  drawn: [vco_bias, vco]", 'drawn cell "vco" is not a cell under the top vco'),
+    ("  drawn:", "  drawn: [vco_bias, vco_buf]", 'drawn cell "vco_buf" is not a cell under the top vco'),
+    ("  route_allowance_fF:", "  route_allowance_fF: {vcap: 0}", "route allowance of vcap = 0: a positive number of fF"),
+    ("  plans:", "  plans: designs/vco/plans.py", "layout: plans 'designs/vco/plans.py': no such file"),
+    ("  ground:", None, "layout: ground is missing"),
+])
+def test_bad_layout_section(tmp_path, old, new, says):
+    path = changed(tmp_path, old, new)
+    with pytest.raises(SpecError) as err:
+        spec.load(path, root=REPO)
+    assert says in str(err.value)
+    if new is not None:
+        assert str(err.value).startswith(f"{path}:{line_of(path, new.strip())}: ")

@@ -21,7 +21,8 @@ Other targets: `make lut` (the gm/ID and pnp tables in `build/lut`), `make check
 model against transistor-level `.tran` at tt, ss and ff), `make views` (every layout from source),
 `make signoff` (views, then `signoff run signoff/vco.toml`, which CI runs too).
 
-`make setup` makes a venv in `.venv` and installs gibsize with its test extra. `make views` builds
+`make setup` makes a venv in `.venv` and installs gibsize with its test extra. `make size` draws
+and extracts every candidate of its second stage, so it needs `magic`, `signoff` and `PDK_ROOT` too. `make views` builds
 each cell's GDS (`build/gds/CELL.gds`) from Python-written Magic Tcl and the floor plans of
 `designs/vco/layout.py`; it needs `PDK_ROOT` (sky130A) and `magic` on PATH and stops naming whichever
 is missing. After a change to the netlist template, `gibsize render designs/vco/spec.yaml

@@ -65,5 +65,21 @@ shift at most 0.90 %, start-up within 119.1 µs, and the 30 mismatch samples kee
   model stage against optuna driving ngspice directly, same seed and counts — was not run: one
   transistor-level candidate costs 120 runs and about 135 core-minutes, and a fair comparison needs
   several full sizing runs. Only the engines' stage 1 is compared above.
-- Sizes are not snapped to the kit's grid (the layouts of vco_ota and vco_cmp drawn from the sized
-  cells passed signoff's drc and lvs as they are).
+- Since commit 9629473 every float variable of the spec names what it sizes (`draw: w`, `l`, `mim` or
+  `res`) and snaps, before any run, to the 0.01 µm grid that the generators draw or to the l of the
+  bent resistor. The committed run above predates it; its cells were re-rendered on that grid
+  (*The oscillator vco*, section "Layouts").
+
+## Stages 2 and 3 on extracted cells
+
+With the spec's `layout` section, each stage-2 candidate is drawn from the floor plans, drawn by Magic
+and extracted by `signoff extract` (gibsize/extract.py). Its tune, supply, startup and transition runs,
+and stage 3's mismatch runs on the best, include the four drawn cells as extracted, under the schematic
+top cell. The top's wiring is an allowance to vss written in the spec (10 fF on vcap and q, 5 fF on fout
+and vsw). A candidate whose drawing or extraction fails is reported and never ranked. Drawing and
+extracting the four committed cells takes 12 s (tests/test_extract.py runs it).
+
+No sizing run has been made with this stage yet, so the committed cells and reports/size-vco.md are
+still those of the schematic run. The extracted cells simulate 1.67 times slower (*CI budget*), so a
+run at three candidates would take about 3 hours on 8 cores, against the 30 minutes of *gibsize —
+architecture* §7. Shorter bench segments and fewer proven candidates must come first.
