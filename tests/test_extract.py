@@ -1,6 +1,7 @@
 """gibsize.extract: the route allowance on the extracted cells, and a candidate whose drawing or
 extraction fails in stage 2."""
 
+import os
 import re
 import shutil
 from pathlib import Path
@@ -80,13 +81,17 @@ def test_config_lists_the_drawn_cells_and_leaves_the_rest_unlaid():
     assert text.count('layout = ""') == 1 and 'name = "vco"' in text
 
 
-def test_candidate_that_cannot_be_extracted_is_never_ranked(tmp_path, monkeypatch):
-    import os
-    os.chdir(ROOT)
-    spec = load(ROOT / "designs/vco/spec.yaml", root=ROOT)
-    spec = dict(spec, model=str(ROOT / "tests/cases/optimize_model.py"),
-                counts=dict(spec["counts"], model_trials=6, candidates=2, mismatch_samples=20))
+def small_run(tmp_path, monkeypatch, trials, candidates):
+    """The oscillator's spec on the toy model of tests/cases, with few trials and candidates."""
+    monkeypatch.chdir(ROOT)
     monkeypatch.setattr(optimize, "RUN_ROOT", tmp_path / "size")
+    spec = load(ROOT / "designs/vco/spec.yaml", root=ROOT)
+    return dict(spec, model=str(ROOT / "tests/cases/optimize_model.py"),
+                counts=dict(spec["counts"], model_trials=trials, candidates=candidates, mismatch_samples=20))
+
+
+def test_candidate_that_cannot_be_extracted_is_never_ranked(tmp_path, monkeypatch):
+    spec = small_run(tmp_path, monkeypatch, 6, 2)
     seen = []
 
     def bench_cells(spec_, cells_dir, folder):
@@ -108,12 +113,7 @@ def test_candidate_that_cannot_be_extracted_is_never_ranked(tmp_path, monkeypatc
 
 
 def test_no_candidate_extracted_stops_the_run(tmp_path, monkeypatch):
-    import os
-    os.chdir(ROOT)
-    spec = load(ROOT / "designs/vco/spec.yaml", root=ROOT)
-    spec = dict(spec, model=str(ROOT / "tests/cases/optimize_model.py"),
-                counts=dict(spec["counts"], model_trials=4, candidates=1, mismatch_samples=20))
-    monkeypatch.setattr(optimize, "RUN_ROOT", tmp_path / "size")
+    spec = small_run(tmp_path, monkeypatch, 4, 1)
 
     def bench_cells(spec_, cells_dir, folder):
         raise extract.ExtractError("draw vco_cmp: Magic wrote no gds")
