@@ -642,7 +642,9 @@ commits 526e727 and dc11dcd.
      - the cell headers name ``gibsize render`` and the report whose sizes they carry; the rows of the
        committed cells are those of the CI run in *The oscillator vco*, section "Where each row
        stands". The sizing report is not re-made until the next sizing run
-     - the CI run of the landing commit
+     - the CI run of dc11dcd (kit reading) and the silicon-reading run on the cells of dc11dcd, both in
+       *The oscillator vco*, section "Where each row stands": every binding row met, the tightest
+       f_at_vctrl_max at 144.6 kHz (+3.3 %) against the report's 145.6 kHz
    * - **Y6** the sizer's area estimate is 4.5 times below the drawn cells
      - drawn 25 996 µm² for the four cells at 637e295 (26 029 µm² in the CI run of dc11dcd, signoff's
        CELL.area_um2) against 5 754 µm² from the sizer's device area × 1.33; vco_vi (4 088 µm²) is

@@ -833,6 +833,19 @@ corner-temperatures. t_dr is longest at ss −40 °C, and t_df at ss and ff_high
 2.74 … 4.21 % of the period, and the pump settles within 1.4 ns of each edge (ota_settle_ns). At tt 27 °C
 the figures are 12.0 ns, 63.0 ns and 3.39 %.
 
-In the silicon reading (the resistors' card slope restored, which signoff does not simulate) the sizing
-run of reports/size-vco.md finds every binding row met. The tightest rows read f_at_vctrl_max 145.6 kHz at
-ss −40 °C, supply_current 9.59 µA at ff 85 °C and f_at_vctrl_min 57.11 kHz at ff 85 °C.
+The silicon reading (the resistors' card slope restored, which signoff does not simulate) was run on
+the committed cells of dc11dcd outside CI. A script called gibsize.optimize's transistor_records on
+cells/ with the tune, supply, startup and transition benches at the 15 corner-temperatures in both
+readings (120 runs, 6 at a time, 3 141 s on a loaded machine; the script is not kept in the
+repository). Every binding and crossing row is met in both readings, and no run failed. The tightest
+rows in the silicon reading are listed below, with the sizing run of reports/size-vco.md on the cells
+as it wrote them.
+
+| row | silicon reading, dc11dcd | where | sizing run of 3b43815 |
+|---|---|---|---|
+| f_at_vctrl_max | 144.6 kHz (+3.3 %) | ss −40 °C | 145.6 kHz (+4.0 %) |
+| supply_current | 9.61 µA (+3.9 %) | ff 85 °C | 9.59 µA (+4.1 %) |
+| f_at_vctrl_min | 56.70 kHz (+5.5 %) | ff 85 °C | 57.11 kHz (+4.8 %) |
+| own_f_at_vctrl_max | 145.0 kHz (+3.6 %) | ff_highrc −40 °C | 145.9 kHz |
+| startup | 119.6 µs | ss −40 °C | 119.1 µs |
+| own_transition_loss | 4.26 % | ss_lowrc 85 °C | 4.28 % |
