@@ -290,8 +290,8 @@ def run_many(jobs, workers, timeout_s=GUARD_S, ngspice="ngspice", progress=None)
     naming the same folder is a ValueError), one thread each. Each run is
     judged by run_deck's rules on both logs (the module docstring); a run
     that fails, or cannot start, is reported by its message, never as a
-    number. After each finished run a line `runs: k/N` goes to progress
-    (default sys.stderr).
+    number. After each finished run a line `runs: k/N, L left, about M min left` goes to
+    progress (default sys.stderr).
     """
     import sys
     import time
@@ -311,12 +311,16 @@ def run_many(jobs, workers, timeout_s=GUARD_S, ngspice="ngspice", progress=None)
 
     results = [None] * len(jobs)
     done = 0
+    start = time.monotonic()
 
     def report(k, result):
         nonlocal done
         results[k] = result
         done += 1
-        print(f"runs: {done}/{len(jobs)}", file=progress, flush=True)
+        left = len(jobs) - done
+        # the time left is the mean time a run so far, times the runs left
+        estimate = (time.monotonic() - start) / done * left
+        print(f"runs: {done}/{len(jobs)}, {left} left, about {estimate / 60:.1f} min left", file=progress, flush=True)
 
     exe = shutil.which(ngspice)
     if exe is None:

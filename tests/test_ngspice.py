@@ -4,6 +4,7 @@ Tests marked `ngspice` run the real ngspice; when it is not on PATH they fail
 (the fixture asserts), they never skip.
 """
 
+import io
 import math
 import shutil
 from pathlib import Path
@@ -149,7 +150,9 @@ def test_run_many_reports_figures_and_failures(ngspice, tmp_path, capsys):
     assert str(tmp_path / "run" / "b") in failed  # names the run folder's log
     assert (tmp_path / "run" / "a" / "rc_good.sp").is_file()  # the deck, in its own run folder
     lines = capsys.readouterr().err.splitlines()
-    assert [line for line in lines if line.startswith("runs: ")] == ["runs: 1/3", "runs: 2/3", "runs: 3/3"]
+    counted = [line for line in lines if line.startswith("runs: ")]
+    assert [line.split(", about")[0] for line in counted] == ["runs: 1/3, 2 left", "runs: 2/3, 1 left", "runs: 3/3, 0 left"]
+    assert counted[-1].endswith("about 0.0 min left")
 
 
 @pytest.mark.ngspice
@@ -196,3 +199,16 @@ def test_missing_kit_init_fails(ngspice, tmp_path, monkeypatch):
         run_deck(CASES / "rc_good.sp", tmp_path / "run", figures=["vout_1us_mv"])
     (result,) = run_many([(CASES / "rc_good.sp", tmp_path / "many", ["vout_1us_mv"])], workers=1)
     assert isinstance(result, str) and "ngspice init is missing" in result
+
+
+def test_progress_gives_runs_left_and_the_time_left_by_hand(tmp_path, monkeypatch):
+    # runs that end 60 s apart: after the first, 2 left at 60 s a run is 2.0 min; after the second, 1.0
+    clock = iter([0.0, 60.0, 120.0, 180.0])
+    monkeypatch.setattr("time.monotonic", lambda: next(clock))
+    jobs = [(tmp_path / f"d{k}.sp", tmp_path / f"r{k}", ("f",)) for k in range(3)]
+    out = io.StringIO()
+    results = run_many(jobs, 1, ngspice="no_such_ngspice", progress=out)
+    assert all("not found on PATH" in r for r in results)
+    assert out.getvalue().splitlines() == ["runs: 1/3, 2 left, about 2.0 min left",
+                                           "runs: 2/3, 1 left, about 1.0 min left",
+                                           "runs: 3/3, 0 left, about 0.0 min left"]
