@@ -79,7 +79,15 @@ top cell. The top's wiring is an allowance to vss written in the spec (10 fF on 
 and vsw). A candidate whose drawing or extraction fails is reported and never ranked. Drawing and
 extracting the four committed cells takes 12 s (tests/test_extract.py runs it).
 
-No sizing run has been made with this stage yet, so the committed cells and reports/size-vco.md are
-still those of the schematic run. The extracted cells simulate 1.67 times slower (*CI budget*), so a
+No complete sizing run has been made with this stage yet, so the committed cells and
+reports/size-vco.md are still those of the schematic run. One trial run, `gibsize size` on a copy of the
+spec with 100 model trials and one candidate, in a clean worktree of a890abb with `--jobs 8`, drew and
+extracted its candidate and was stopped after 23 of its 120 stage-2 runs, to free the machine for CI.
+Its tune runs in the kit reading put f at 0.5 V at 29.9 … 52.8 kHz and f at 1.3 V at 165.0 … 278.3 kHz,
+and in the silicon reading f at 1.3 V at 140.9 kHz at ss −40 °C. `signoff sim signoff/vco.toml tune
+--corner tt --at temp=27 --schematic -j 1`, run on a copy of that candidate's extracted cells with the
+route allowance, gives f at 0.5 V 37.8419 kHz, f at 1.3 V 206.392 kHz and 5.94583 µA, the same digits as
+the stage-2 run at that point. The same run reads the duty at 45.65 … 46.19 % at tt 27 °C, close to the
+45 % row, which the schematic sizing never came near. The extracted cells simulate 1.67 times slower (*CI budget*), so a
 run at three candidates would take about 3 hours on 8 cores, against the 30 minutes of *gibsize —
 architecture* §7. Shorter bench segments and fewer proven candidates must come first.
