@@ -87,7 +87,8 @@ Its tune runs in the kit reading put f at 0.5 V at 29.9 … 52.8 kHz and f at 1.
 and in the silicon reading f at 1.3 V at 140.9 kHz at ss −40 °C. `signoff sim signoff/vco.toml tune
 --corner tt --at temp=27 --schematic -j 1`, run on a copy of that candidate's extracted cells with the
 route allowance, gives f at 0.5 V 37.8419 kHz, f at 1.3 V 206.392 kHz and 5.94583 µA, the same digits as
-the stage-2 run at that point. The same run reads the duty at 45.65 … 46.19 % at tt 27 °C, close to the
-45 % row, which the schematic sizing never came near. The extracted cells simulate 1.67 times slower (*CI budget*), so a
+the stage-2 run at that point. The same run reads that candidate's duty at 45.65 … 46.19 % at tt
+27 °C, within 0.7 % of the 45 % row. Its sizes differ from the committed ones, so the run does not
+separate the layout's share of that from the sizes'. The extracted cells simulate 1.67 times slower (*CI budget*), so a
 run at three candidates would take about 3 hours on 8 cores, against the 30 minutes of *gibsize —
 architecture* §7. Shorter bench segments and fewer proven candidates must come first.
