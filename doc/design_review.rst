@@ -619,8 +619,8 @@ commits 526e727 and dc11dcd.
        common-centroid pair, and mismatch sampling cannot see a gradient between cells
      - medium
      - none yet. The plan puts M_TAIL with M_SINK only; drawing M_SINK, M_TAIL and M_REF as one
-       interleaved group (M_REF moved into vco_vi) is a change of the cells' partition to be reviewed
-       with the top cell's floor plan
+       interleaved group (M_REF moved into vco_vi) changes the cells' partition, which we leave for
+       the top cell's floor plan
      - open (pending row gibsize:miss:ref_apart)
    * - **Y3** the bias sources that set V_os were not matched
      - ``psrc1: DUM_L M_PA M_PB M_PL M_PL DUM_R``, ``psrc2: DUM_L M_PL M_PL M_PN DUM_R M_PCB``; the

@@ -391,7 +391,7 @@ def test_mim_top_plate_is_the_netlists_first_terminal(tmp_path):
 
 
 def test_bias_l_cut_patch_draws_m_pa_at_half_its_l(tmp_path):
-    # the fault's patch applied to a copy of the plans; signoff's faults check runs lvs on the result
+    # the fault's patch applied to a copy of designs/vco/layout.py; signoff's faults check runs lvs on it
     patch = Path(__file__).parent / "faults" / "bias_l_cut.patch"
     assert patch.read_text().startswith("# deliberate test bug")
     plans = tmp_path / "designs" / "vco" / "layout.py"

@@ -108,6 +108,14 @@ def test_binding_row_not_run_or_wrong_bench(tmp_path):
     ("  c_t_m:      {low: 1.5, high: 8, type: int}", "low = 1.5 is not an int"),
     ("  r_vi_l:     {low: 150, high: 400, unit: um, defualt: 200}", 'unknown key "defualt" in variable r_vi_l'),
     ("  r_vi_x:     {low: 150, high: 400, unit: um}", 'unknown variable "r_vi_x"'),
+    # a range that the layout cannot draw, refused by the variable's name
+    ("  cmp_pair_w: {low: 0.4, high: 6, draw: w, unit: um}", "low = 0.4 um is under the least w the layout draws, 0.42 um"),
+    ("  ota_ld_l:   {low: 0.1, high: 16, draw: l, unit: um}", "low = 0.1 um is under the least l the layout draws, 0.15 um"),
+    ("  c_t_w:      {low: 12, high: 31, draw: mim, unit: um}", "high = 31 um is over the largest MiM unit, 30 um"),
+    ("  r_hys1_l:   {low: 20, high: 300, draw: res, unit: um}", "low = 20 um is under the least res the layout draws, 21.33 um"),
+    ("  mir_l:      {low: 4, high: 16, unit: um}", "variable mir_l: draw is w or l or mim or res"),
+    ("  mir_l:      {low: 4, high: 16, draw: width, unit: um}", "not 'width'"),
+    ("  c_t_m:      {low: 1, high: 8, type: int, draw: w}", "an int variable counts whole units and takes no draw"),
 ])
 def test_bad_bounds(tmp_path, line, says):
     name = line.split(":")[0].strip()
@@ -147,24 +155,6 @@ def test_bad_settings(tmp_path, old, new, says):
 def test_each_kind_of_variable_snaps_to_what_is_drawn(name, value, drawn):
     s = spec.load(GOOD, root=REPO)
     assert spec.sizes(s, {name: value})[name] == pytest.approx(drawn, abs=1e-9)
-
-
-@pytest.mark.parametrize("line, says", [
-    ("  cmp_pair_w: {low: 0.4, high: 6, draw: w, unit: um}", "low = 0.4 um is under the least w the layout draws, 0.42 um"),
-    ("  ota_ld_l:   {low: 0.1, high: 16, draw: l, unit: um}", "low = 0.1 um is under the least l the layout draws, 0.15 um"),
-    ("  c_t_w:      {low: 12, high: 31, draw: mim, unit: um}", "high = 31 um is over the largest MiM unit, 30 um"),
-    ("  r_hys1_l:   {low: 20, high: 300, draw: res, unit: um}", "low = 20 um is under the least res the layout draws, 21.33 um"),
-    ("  mir_l:      {low: 4, high: 16, unit: um}", "variable mir_l: draw is w or l or mim or res"),
-    ("  mir_l:      {low: 4, high: 16, draw: width, unit: um}", "not 'width'"),
-    ("  c_t_m:      {low: 1, high: 8, type: int, draw: w}", "an int variable counts whole units and takes no draw"),
-])
-def test_variable_that_cannot_be_drawn_is_refused_by_name(tmp_path, line, says):
-    name = line.split(":")[0].strip()
-    path = changed(tmp_path, f"  {name}:", line)
-    with pytest.raises(SpecError) as err:
-        spec.load(path, root=REPO)
-    assert str(err.value).startswith(f"{path}:{line_of(path, line.strip()[:10])}: ")
-    assert says in str(err.value)
 
 
 @pytest.mark.parametrize("old, new, says", [
