@@ -147,10 +147,10 @@ def render_text(template_path, values):
         raise RenderError(f"{template_path}: {err.message}") from err
     except jinja2.TemplateError as err:
         raise RenderError(f"{template_path}: {err}") from err
-    return draw_resistors(add_junctions(rendered, template_path), template_path)
+    return drawn_sizes(add_junctions(rendered, template_path), template_path)
 
 
-def draw_resistors(text, where):
+def drawn_sizes(text, where):
     """TEXT with the L of every res_xhigh_po_0p35 instance replaced by the l that the bent device
     drawn for it extracts (devices.drawn_length), and the W and L of every MiM on the grid of drawn
     sizes, so that the schematic and the extraction agree."""

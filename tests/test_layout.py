@@ -463,3 +463,16 @@ def test_q1_emitter_via_sits_on_the_centre_unit(tmp_path):
     centre = (array["x"] + 0.8, array["y"])      # the a column runs 0.8 um right of the unit's centre
     assert vias["a"] == [pytest.approx(centre, abs=1e-6)]
     assert len(vias["e2"]) == 24 and all(abs(x - centre[0]) + abs(y - centre[1]) > 1 for x, y in vias["e2"])
+
+
+def test_ladder_of_a_segment_off_the_drawn_grid_fails(tmp_path):
+    # 10.365 um segments extract up to 0.12 um long a bend, so the ladder's unit must be on 0.01 um
+    path = rendered(tmp_path, "vco_bias")
+    text = path.read_text()
+    for role, old, new in (("R_L1", "53.57", "53.545"), ("R_L2", "53.57", "53.545"), ("R_L3", "43.07", "43.05"),
+                           ("R_L4", "74.57", "74.535")):
+        line = next(x for x in text.splitlines() if x.startswith(f"X{role} "))
+        text = text.replace(line, line.replace(f"L={old}", f"L={new}"))
+    path.write_text(text)
+    with pytest.raises(NetlistError, match=r"XR_L1 is drawn with l = 53.52 \(5 x 10.36\), the netlist has L=53.545"):
+        cells.tcl("vco_bias", path, PLANS)

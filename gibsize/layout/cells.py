@@ -82,7 +82,7 @@ def res_matched(sub, counts):
     first = next(iter(counts))
     dev = _resistor(sub, first)
     n = counts[first]
-    segment = devices.snap((dev["l"] - devices.ENDS - devices.BEND * (n - 1)) / n)
+    segment = devices.snap_size((dev["l"] - devices.ENDS - devices.BEND * (n - 1)) / n)
     return [_res_unit(role, _resistor(sub, role), counts[role], segment) for role in counts]
 
 
@@ -97,19 +97,19 @@ def mim_units(sub, role):
 def pnp_units(sub, centre, outer, side):
     """A SIDE x SIDE array of the kit's pnp with CENTRE's units in the middle and OUTER's around them;
     every base and collector on one net, which the array's own wiring joins."""
-    for role in (centre, outer):
-        dev = _kind(sub, role, ("pnp",))
-        if dev["nets"]["b"] != dev["nets"]["c"]:
-            raise NetlistError(f"{_where(sub, dev)}: X{role} base {dev['nets']['b']} and collector "
-                               f"{dev['nets']['c']}: the array ties both to one net")
-    nets = {role: device(sub, role)["nets"] for role in (centre, outer)}
+    devs = {role: _kind(sub, role, ("pnp",)) for role in (centre, outer)}
+    nets = {role: dev["nets"] for role, dev in devs.items()}
+    for role, dev in devs.items():
+        if nets[role]["b"] != nets[role]["c"]:
+            raise NetlistError(f"{_where(sub, dev)}: X{role} base {nets[role]['b']} and collector "
+                               f"{nets[role]['c']}: the array ties both to one net")
     if nets[centre]["b"] != nets[outer]["b"]:
-        raise NetlistError(f"{_where(sub, device(sub, outer))}: X{outer} base {nets[outer]['b']}, X{centre} "
+        raise NetlistError(f"{_where(sub, devs[outer])}: X{outer} base {nets[outer]['b']}, X{centre} "
                            f"base {nets[centre]['b']}: the array ties every base to one net")
-    middle = device(sub, centre)["m"]
+    middle = devs[centre]["m"]
     core = round(middle ** 0.5)
     if core * core != middle or (side - core) % 2:
-        raise NetlistError(f"{_where(sub, device(sub, centre))}: X{centre} m={middle} is no square that sits "
+        raise NetlistError(f"{_where(sub, devs[centre])}: X{centre} m={middle} is no square that sits "
                            f"at the centre of a {side} x {side} array")
     low, high = (side - core) // 2, (side + core) // 2
     grid = [[centre if low <= r < high and low <= c < high else outer for c in range(side)] for r in range(side)]
@@ -119,11 +119,9 @@ def pnp_units(sub, centre, outer, side):
 
 
 def dummy(like, name):
-    """A dummy of the same size as the unit LIKE with every terminal on the row's ring net: a
+    """A dummy of the same size as the mosfet unit LIKE with every terminal on the row's ring net: a
     shorted dummy, which LVS drops."""
     net = ROW_RING[like["geom"]["kind"]][1]
-    if like["geom"]["kind"] == "res":
-        return {"name": name, "role": None, "geom": like["geom"], "nets": {"p": net, "n": net}}
     return {"name": name, "role": None, "geom": like["geom"],
             "nets": {"left": net, "right": net, "gate": net}}
 

@@ -77,7 +77,8 @@ and extracted by `signoff extract` (gibsize/extract.py). Its tune, supply, start
 and stage 3's mismatch runs on the best, include the four drawn cells as extracted, under the schematic
 top cell. The top's wiring is an allowance to vss written in the spec (10 fF on vcap and q, 5 fF on fout
 and vsw). A candidate whose drawing or extraction fails is reported and never ranked. Drawing and
-extracting the four committed cells takes 12 s (tests/test_extract.py runs it).
+extracting the four cells of dc11dcd took 12 s in one call of `gibsize.extract.bench_cells` while CI
+ran on the same machine (tests/test_extract.py makes the same call).
 
 No complete sizing run has been made with this stage yet, so the committed cells and
 reports/size-vco.md are still those of the schematic run. One trial run, `gibsize size` on a copy of the

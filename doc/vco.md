@@ -122,7 +122,8 @@ vhi pulls vbp and vbpc low while vhi is low.
 We take a 0p35 res_xhigh_po at 7.37 kΩ per µm of L (2000 Ω/sq, read from the ladder's operating point).
 The lengths below are those the calculation was made with. Since the layout, the cells carry the
 lengths of the bent devices as drawn (R_1A and R_1B 1046.45 µm, R_0 142.67 µm, the ladder 53.57, 53.57,
-43.07 and 74.57 µm), which moves the taps by less than 0.6 %.
+43.07 and 74.57 µm), which moves the taps by less than 0.6 % (the ratio of the summed lengths
+below each tap).
 
 - pnp: V_EB of one pnp_05v5 at 0.1 µA is 0.757, 0.619 and 0.494 V at −40, 27 and 85 °C (kit model, tt),
   and dV_EB/dT = −2.0 mV/K at a PTAT current.
