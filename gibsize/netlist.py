@@ -1,5 +1,6 @@
 """Read one .subckt of a cell's SPICE file: its ports and, for each kit device, the model,
-the terminal nets and W, L, m (lengths in um, as the kit's subcircuits take them).
+the terminal nets and W, L, m (lengths in um, as the kit's subcircuits take them).  A device of m > 1
+units must carry the same count in the parameter that scales the kit's mismatch (mult, mf on a MiM).
 
 Used by the layout writer and by the equation model. Every error names the file and the line, so
 that a garbled netlist never gives a layout or a prediction."""
@@ -22,6 +23,10 @@ TERMINALS = {
 # the fixed-geometry pnp has neither W nor L
 NO_SIZE = ("sky130_fd_pr__pnp_05v5_W3p40L3p40",)
 
+# the parameter by which the kit scales a device's mismatch with its unit count
+MISMATCH_COUNT = {model: "mult" for model in TERMINALS if "fet" in model or "pnp" in model}
+MISMATCH_COUNT["sky130_fd_pr__cap_mim_m3_1"] = "mf"
+
 # SPICE suffix -> factor to um; a plain number is already um (the kit's scale)
 _TO_UM = {"": 1.0, "u": 1.0, "n": 1e-3}
 
@@ -38,6 +43,16 @@ def _um(text, where):
         return float(match.group(1)) * _TO_UM[match.group(2) or ""]
     except ValueError:
         raise NetlistError(f"{where}: '{text}' is not a length in um") from None
+
+
+def _count(text, key, where):
+    try:
+        value = int(text)
+    except ValueError:
+        raise NetlistError(f"{where}: {key}='{text}' is not a whole number") from None
+    if value < 1:
+        raise NetlistError(f"{where}: {key}={value} is below 1")
+    return value
 
 
 def _lines(path):
@@ -125,13 +140,11 @@ def read_subckt(path, cell, subcells=()):
             raise NetlistError(f"{where}: {words[0]} has no W")
         if model not in NO_SIZE:
             length = _um(params["l"], where)
-        mult = params.get("m", params.get("mult", "1"))
-        try:
-            m = int(mult)
-        except ValueError:
-            raise NetlistError(f"{where}: m='{mult}' is not a whole number") from None
-        if m < 1:
-            raise NetlistError(f"{where}: m={m} is below 1")
+        m = _count(params.get("m", "1"), "m", where)
+        key = MISMATCH_COUNT.get(model)
+        if key and m > 1 and _count(params.get(key, "1"), key, where) != m:
+            raise NetlistError(f"{where}: {words[0]} has m={m} but {key}={params.get(key, '1')}: the kit scales "
+                               f"mismatch by {key}, so m units need {key}={m} too")
         if params.get("nf", "1") != "1":
             raise NetlistError(f"{where}: nf={params['nf']}: the layout draws one finger a unit; use m")
         result["devices"][role] = {

@@ -227,7 +227,7 @@ def stage1(spec, model, rows, engine, trials, seed, study_path, progress=sys.std
             for n in names:
                 var = spec["variables"][n]
                 if var["type"] == "int":
-                    chosen[n] = trial.suggest_int(n, int(var["low"]), int(var["high"]))
+                    chosen[n] = trial.suggest_int(n, int(var["low"]), int(var["high"]), step=var["step"])
                 else:
                     chosen[n] = trial.suggest_float(n, var["low"], var["high"])
             v = score(spec_sizes(spec, chosen))
@@ -257,7 +257,11 @@ def stage1(spec, model, rows, engine, trials, seed, study_path, progress=sys.std
             def _evaluate(self, x, out, *args, **kwargs):
                 chosen = {}
                 for n, value in zip(names, x):
-                    chosen[n] = int(round(value)) if spec["variables"][n]["type"] == "int" else float(value)
+                    var = spec["variables"][n]
+                    if var["type"] == "int":
+                        chosen[n] = var["low"] + var["step"] * int(round((value - var["low"]) / var["step"]))
+                    else:
+                        chosen[n] = float(value)
                 v = score(spec_sizes(spec, chosen))
                 margin = -1e9 if v is None else _finite(v["binding_margin"])
                 area = 1e12 if v is None else v["area_um2"]

@@ -10,7 +10,9 @@ where there is one).  Jinja comments render as blank lines, so a line of the ren
 line of a template that uses only {{ }} (block tags would shift them: "rendered line" says which).
 Every mosfet instance gets its W and L on the layout's grid and the ad, as, pd and ps of one layout
 unit of its W, so the template leaves them out, and every res_xhigh_po_0p35 the l of the bent device
-that the layout draws: the cells carry the sizes that are drawn."""
+that the layout draws: the cells carry the sizes that are drawn.  A mosfet or pnp of m = N units also
+gets mult = N, and a MiM of N units mf = N: the kit divides a device's mismatch by the square root of
+mult (mf), never by m, so without it N drawn units would show the mismatch of one."""
 
 import re
 from pathlib import Path
@@ -19,6 +21,7 @@ import jinja2
 import jinja2.meta
 
 from gibsize.layout import devices
+from gibsize.netlist import MISMATCH_COUNT
 
 
 class RenderError(Exception):
@@ -147,7 +150,7 @@ def render_text(template_path, values):
         raise RenderError(f"{template_path}: {err.message}") from err
     except jinja2.TemplateError as err:
         raise RenderError(f"{template_path}: {err}") from err
-    return drawn_sizes(add_junctions(rendered, template_path), template_path)
+    return add_counts(drawn_sizes(add_junctions(rendered, template_path), template_path), template_path)
 
 
 def drawn_sizes(text, where):
@@ -187,12 +190,9 @@ def _length(text, name, what):
     return float(match.group(1))
 
 
-def add_junctions(text, where):
-    """TEXT with every mosfet's W and L on the grid of drawn sizes and ad, as, pd and ps appended,
-    for one unit of that W and L as the layout draws it (devices.junction); m is left to multiply them.
-
-    A mosfet that already gives any of them, or lacks W or L, is a RenderError."""
-    lines = text.split("\n")
+def _instances(lines, models):
+    """(line indices, instance name, model, {parameter: value}) of every X line of LINES whose model
+    is one of MODELS, '+' continuations included."""
     k = 0
     while k < len(lines):
         last = k
@@ -206,14 +206,25 @@ def add_junctions(text, where):
             continue
         plain = [w for w in words[1:] if "=" not in w]
         model = plain[-1] if plain else ""
-        if model not in devices.MOSFETS:
+        if model not in models:
             continue
-        what = f"{where}: rendered line {group[0] + 1}: {words[0]} ({model})"
         params = {}
         for word in words[1:]:
             if "=" in word:
                 key, _, value = word.partition("=")
                 params[key.lower()] = value
+        yield group, words[0], model, params
+
+
+def add_junctions(text, where):
+    """TEXT with every mosfet's W and L on the grid of drawn sizes and ad, as, pd and ps appended,
+    for one unit of that W and L as the layout draws it (devices.junction); m is left to multiply them.
+
+    A mosfet that already gives any of them, or lacks W or L, is a RenderError."""
+    lines = text.split("\n")
+    for group, name, model, params in _instances(lines, devices.MOSFETS):
+        last = group[-1]
+        what = f"{where}: rendered line {group[0] + 1}: {name} ({model})"
         given = [key for key in JUNCTION if key in params]
         if given:
             raise RenderError(f"{what} already gives {', '.join(given)}; the renderer writes ad, as, pd "
@@ -237,6 +248,29 @@ def add_junctions(text, where):
         code, mark, comment = lines[last].partition("$ ")
         added = " ".join(f"{key}={sizes[key]:.6g}" for key in JUNCTION)
         lines[last] = f"{code.rstrip()} {added}" + (f" {mark}{comment}" if mark else "")
+    return "\n".join(lines)
+
+
+def add_counts(text, where):
+    """TEXT with mult = m (mf = m on a MiM) appended to every kit device of more than one unit, so that
+    the kit draws the mismatch of all m units.  A template that gives mult or mf itself, or an m that is
+    no whole number of at least 1, is a RenderError."""
+    lines = text.split("\n")
+    for group, name, model, params in _instances(lines, MISMATCH_COUNT):
+        last = group[-1]
+        what = f"{where}: rendered line {group[0] + 1}: {name} ({model})"
+        key = MISMATCH_COUNT[model]
+        for given in ("mult", "mf"):
+            if given in params:
+                raise RenderError(f"{what} gives {given}; the renderer writes {key} from m, so leave it out "
+                                  "of the template")
+        count = params.get("m", "1")
+        if not re.fullmatch(r"[0-9]+", count) or int(count) < 1:
+            raise RenderError(f"{what}: m={count} is not a whole number of units")
+        if int(count) == 1:
+            continue
+        code, mark, comment = lines[last].partition("$ ")
+        lines[last] = f"{code.rstrip()} {key}={int(count)}" + (f" {mark}{comment}" if mark else "")
     return "\n".join(lines)
 
 

@@ -41,7 +41,7 @@ ENGINES = ("optuna", "pymoo")
 OBJECTIVES = ("worst_margin",)
 COUNTS = ("model_trials", "candidates", "mismatch_samples")
 MISMATCH_SAMPLES = (20, 60)
-VARIABLE_KEYS = ("low", "high", "type", "unit", "about", "default", "draw")
+VARIABLE_KEYS = ("low", "high", "type", "unit", "about", "default", "draw", "step")
 TYPES = ("float", "int")
 # what a float variable sizes, so that each value snaps to what the layout can draw: a mosfet's W or L
 # or a MiM unit's side on the generators' grid, or a bent resistor's extracted l
@@ -448,6 +448,15 @@ def load(path, root=None):
         unit, about = entry.get("unit", ""), entry.get("about", "")
         if not isinstance(unit, str) or not isinstance(about, str):
             spec.fail(keys, f"variable {name}: unit and about are text")
+        step = entry.get("step", 1)
+        if kind != "int" and "step" in entry:
+            spec.fail(keys + ("step",), f"variable {name}: step counts whole units; only an int variable takes it")
+        if not _is_int(step) or step < 1:
+            spec.fail(keys + ("step",), f"variable {name}: step = {step!r} is not a whole number of at least 1")
+        for key, value in (("low", entry["low"]), ("high", entry["high"]), ("default", default)):
+            if kind == "int" and (value - entry["low"]) % step:
+                spec.fail(keys + (key,) if key in entry else keys,
+                          f"variable {name}: {key} = {value} is off the step of {step} from low = {entry['low']}")
         draw = entry.get("draw")
         if kind == "int" and draw is not None:
             spec.fail(keys + ("draw",), f"variable {name}: an int variable counts whole units and takes no draw")
@@ -464,7 +473,7 @@ def load(path, root=None):
                 spec.fail(keys + ("high",), f"variable {name}: high = {entry['high']} um is over the largest "
                                             f"MiM unit, {devices.MIM_MOST:g} um")
         variables[name] = {"low": entry["low"], "high": entry["high"], "type": kind, "unit": unit,
-                           "about": about, "default": default, "draw": draw}
+                           "about": about, "default": default, "draw": draw, "step": step}
 
     # readings and the area allowance
     readings = data.get("readings", ["kit"])
@@ -578,6 +587,9 @@ def sizes(spec, chosen=None):
             if value != int(value):
                 raise SpecError(f"{spec['path']}: {name} = {value} is an int variable")
             value = int(value)
+            if (value - var["low"]) % var["step"]:
+                raise SpecError(f"{spec['path']}: {name} = {value} is off the step of {var['step']} from "
+                                f"{var['low']}")
         if not var["low"] <= value <= var["high"]:
             raise SpecError(f"{spec['path']}: {name} = {value} is outside {var['low']} .. {var['high']}")
         values[name] = drawn(var, value)

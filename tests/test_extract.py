@@ -132,7 +132,8 @@ def test_committed_cells_draw_and_extract(tmp_path):
     for cell in spec["layout"]["drawn"]:
         text = (out / f"{cell}.spice").read_text()
         assert text.startswith(f"* {cell}, extracted by Magic") and "Cw" in text
-    assert caps(out / "vco.spice") == ["Croute_vcap vcap vss 10f", "Croute_q q vss 10f", "Croute_fout fout vss 5f"]
+    assert caps(out / "vco.spice") == ["Croute_vcap vcap vss 10f", "Croute_q q vss 10f", "Croute_fout fout vss 5f",
+                                       "Croute_tail tail vss 10f", "Croute_iref iref vss 10f"]
     assert caps(out / "vco_cmp.spice") == ["Croute_vsw vsw vss 5f"]
 
 

@@ -3,7 +3,10 @@
 These test the generator's own code; DRC and LVS of what Magic draws from it are signoff's
 (`signoff run signoff/vco.toml --only drc,lvs`)."""
 
+import os
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -73,6 +76,16 @@ def test_abba_centroids_on_the_same_x():
         cells.abba("A", "B", 3)
 
 
+def test_three_devices_share_one_centroid():
+    for m in (2, 4):
+        order = cells.mirrored(("A", "B", "C"), m)
+        assert order[:6] == ["A", "B", "C", "C", "B", "A"]
+        assert {order.count(role) for role in "ABC"} == {m}
+        assert cells.centroid(order, "A") == cells.centroid(order, "B") == cells.centroid(order, "C")
+    with pytest.raises(ValueError, match="even m"):
+        cells.mirrored(("A", "B", "C"), 1)
+
+
 def rendered(tmp_path, cell, **values):
     """CELL of the template rendered with its defaults and VALUES, as gibsize size writes it."""
     render.render(TEMPLATE, {**render.defaults(TEMPLATE), **values}, tmp_path, "* test_layout")
@@ -90,12 +103,12 @@ def roles(row):
     return [u["role"] or u["name"] for u in row["units"]]
 
 
-@pytest.mark.parametrize("m", [1, 2, 3, 4])
+@pytest.mark.parametrize("m", [2, 4])
 def test_ota_mirror_shares_a_centroid_between_dummies(tmp_path, m):
     nfets, pfets = placed(rendered(tmp_path, "vco_ota", ota_ld_m=m), "vco_ota")
     xa = [u["x"] for u in pfets["units"] if u["role"] == "M_LD1"]
     xb = [u["x"] for u in pfets["units"] if u["role"] == "M_LD2"]
-    assert len(xa) == len(xb) == (m if m % 2 == 0 else 2 * m)
+    assert len(xa) == len(xb) == m
     assert sum(xa) / len(xa) == pytest.approx(sum(xb) / len(xb), abs=1e-9)
     count = len(xa) + len(xb)
     assert roles(pfets)[0] == "DUM_L" and roles(pfets)[count + 1] == "DUM_R"
@@ -105,13 +118,17 @@ def test_ota_mirror_shares_a_centroid_between_dummies(tmp_path, m):
         assert dummy["geom"] == pfets["units"][1]["geom"]
 
 
-def test_ota_sink_between_dummies(tmp_path):
-    nfets, pfets = placed(rendered(tmp_path, "vco_ota", mir_l=11.2345), "vco_ota")
-    assert roles(nfets) == ["DUM_L", "M_REF", "DUM_R", "M_DNON", "M_DNOFF"]
-    sinks = nfets["units"][:3]
-    assert len({repr(u["geom"]) for u in sinks}) == 1
-    assert sinks[1]["geom"]["l"] == 11.23      # the renderer puts L on the grid of drawn sizes
-    assert set(sinks[0]["nets"].values()) == set(sinks[2]["nets"].values()) == {"vss"}
+@pytest.mark.parametrize("m", [1, 3])
+def test_odd_mirror_is_refused_not_split(tmp_path, m):
+    # two fingers of W/2 carry less than one of W, so the layout never draws a device split
+    with pytest.raises(NetlistError, match=rf"vco_ota\.spice:\d+: XM_LD1 has m={m}: a common-centroid row of "
+                                           r"M_LD1/M_LD2 needs an even m, and the layout splits no device"):
+        placed(rendered(tmp_path, "vco_ota", ota_ld_m=m), "vco_ota")
+
+
+def test_ota_switches_and_rings(tmp_path):
+    nfets, pfets = placed(rendered(tmp_path, "vco_ota"), "vco_ota")
+    assert roles(nfets) == ["M_DNON", "M_DNOFF"]
     assert (nfets["ring"], pfets["ring"]) == ("p", "n")
 
 
@@ -176,20 +193,19 @@ def test_unit_at_the_kit_minimum_and_unknown_model():
 
 
 def test_sizes_off_the_grid_place_on_the_grid(tmp_path):
-    # the sizer writes 6 significant digits; an odd m splits each unit into two snapped fingers
-    path = rendered(tmp_path, "vco_ota", ota_ld_w=3.76043, ota_ld_l=7.83217, ota_ld_m=3)
+    # the sizer writes 6 significant digits; the renderer snaps W and L to the drawn grid
+    path = rendered(tmp_path, "vco_ota", ota_ld_w=3.76043, ota_ld_l=7.83217, ota_ld_m=4)
     _, pfets = placed(path, "vco_ota")
     fingers = [u for u in pfets["units"] if u["role"] == "M_LD1"]
-    assert [u["geom"]["w"] for u in fingers] == [1.88] * 6
-    assert sum(u["weight"] for u in fingers) == pytest.approx(3, rel=0.01)
+    assert [(u["geom"]["w"], u["geom"]["l"]) for u in fingers] == [(3.76, 7.83)] * 4
     for row in placed(path, "vco_ota") + placed(rendered(tmp_path / "cmp", "vco_cmp", r_hys1_l=123.457), "vco_cmp"):
         for value in [u["x"] for u in row["units"]] + [row["y"], *row["ring_box"]]:
             assert value == devices.snap(value)
 
 
 @pytest.mark.parametrize("cell, ports, units", [
-    ("vco_ota", ["vdd", "vss", "vgn", "tail", "q", "qb", "out"],
-     ["DUM_L", "M_REF_1", "DUM_R", "M_DNON_1", "M_DNOFF_1",
+    ("vco_ota", ["vdd", "vss", "iref", "tail", "q", "qb", "out"],
+     ["M_DNON_1", "M_DNOFF_1",
       "DUM_L", "M_LD1_1", "M_LD2_1", "M_LD2_2", "M_LD1_2", "DUM_R", "M_UPON_1", "M_UPOFF_1"]),
     ("vco_cmp", ["vdd", "vss", "vcap", "vmid", "vhi", "vlo", "vbn", "q", "qb"],
      ["R_HYS1", "R_HYS2",
@@ -206,12 +222,12 @@ def test_tcl_labels_ports_in_order_and_draws_every_unit(cell, ports, units):
     assert f"gds write ../gds/{cell}.gds" in text
 
 
-def test_ota_without_m_ref_fails(tmp_path):
-    path = tmp_path / "vco_ota.spice"
-    path.write_text("".join(line for line in rendered(tmp_path, "vco_ota").read_text().splitlines(True)
+def test_vi_without_m_ref_fails(tmp_path):
+    path = tmp_path / "vco_vi.spice"
+    path.write_text("".join(line for line in rendered(tmp_path, "vco_vi").read_text().splitlines(True)
                             if not line.startswith("XM_REF ")))
-    with pytest.raises(NetlistError, match=r"vco_ota\.spice:\d+: .*no device XM_REF"):
-        cells.tcl("vco_ota", path, PLANS)
+    with pytest.raises(NetlistError, match=r"vco_vi\.spice:\d+: .*no device XM_REF"):
+        cells.tcl("vco_vi", path, PLANS)
 
 
 def test_device_the_plan_leaves_out_fails(tmp_path):
@@ -219,7 +235,8 @@ def test_device_the_plan_leaves_out_fails(tmp_path):
     text = path.read_text().replace(".ends vco_cmp",
                                     "XM_SPARE q o2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1\n.ends vco_cmp")
     path.write_text(text)
-    with pytest.raises(NetlistError, match=r"XM_SPARE is placed 0 times by the vco_cmp plan, not 1"):
+    with pytest.raises(NetlistError, match=r"XM_SPARE is 1 x W=1 L=1 in the netlist, but the vco_cmp plan draws "
+                                           r"nothing"):
         cells.tcl("vco_cmp", path, PLANS)
 
 
@@ -240,7 +257,7 @@ def test_plan_placing_a_device_twice_fails(tmp_path, cell):
     cells.check_plan(sub, rows)
     home, unit = next((r, u) for r in rows for u in r["units"] if u["role"])
     home["units"].append(dict(unit, name=unit["name"] + "_again"))
-    with pytest.raises(NetlistError, match=rf"X{unit['role']} is placed .* times by the {cell} plan, not"):
+    with pytest.raises(NetlistError, match=rf"X{unit['role']} is .* in the netlist, but the {cell} plan draws"):
         cells.check_plan(sub, rows)
 
 
@@ -278,8 +295,9 @@ def test_device_in_a_ring_of_another_body_net_fails(tmp_path, cell, kind):
 @pytest.mark.parametrize("m", [23, 25])
 def test_pnp_array_whose_count_differs_from_the_netlist_fails(tmp_path, m):
     path = rendered(tmp_path, "vco_bias")
-    path.write_text(path.read_text().replace("sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24", f"sky130_fd_pr__pnp_05v5_W3p40L3p40 m={m}"))
-    with pytest.raises(NetlistError, match=rf"XQ_2 is placed 24 times by the vco_bias plan, not {m}"):
+    path.write_text(path.read_text().replace("sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24 mult=24",
+                                             f"sky130_fd_pr__pnp_05v5_W3p40L3p40 m={m} mult={m}"))
+    with pytest.raises(NetlistError, match=rf"XQ_2 is {m} units in the netlist, but the vco_bias plan draws 24 units"):
         cells.tcl("vco_bias", path, PLANS)
 
 
@@ -333,14 +351,14 @@ def test_drawn_length_keeps_the_fewest_segments_of_the_measured_range():
     assert devices.bent_segments(devices.drawn_length(51.34))[0] == devices.fewest_segments(51.34) == 3
 
 
-@pytest.mark.parametrize("line", ["XM_REF d1 vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=5.615 m=1",
-                                  "XM_REF d1 vgn vss vss sky130_fd_pr__nfet_01v8 W=2.005 L=5.61 m=1"])
+@pytest.mark.parametrize("line", ["XM_LD1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8.005 m=2 mult=2",
+                                  "XM_LD1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=2.005 L=8 m=2 mult=2"])
 def test_mosfet_off_the_drawn_grid_fails(tmp_path, line):
     path = rendered(tmp_path, "vco_ota")
     text = path.read_text()
-    old = next(x for x in text.splitlines() if x.startswith("XM_REF "))
+    old = next(x for x in text.splitlines() if x.startswith("XM_LD1 "))
     path.write_text(text.replace(old, line))
-    with pytest.raises(NetlistError, match=r"XM_REF [WL]=[0-9.]+ is off the 0.01 um grid that the generator draws"):
+    with pytest.raises(NetlistError, match=r"XM_LD1 [WL]=[0-9.]+ is off the 0.01 um grid that the generator draws"):
         cells.tcl("vco_ota", path, PLANS)
 
 
@@ -372,12 +390,17 @@ def test_ladder_is_one_unit_segment_between_dummies(tmp_path):
     assert roles(rows["rcore"]) == ["DUM_L", "R_1A", "R_1B", "DUM_R"]
 
 
-def test_vi_sink_and_tail_common_centroid_between_dummies(tmp_path):
-    rows = {r["name"]: r for r in placed(rendered(tmp_path, "vco_vi"), "vco_vi")}
+def test_vi_sink_tail_and_ref_common_centroid_between_dummies(tmp_path):
+    rows = {r["name"]: r for r in placed(rendered(tmp_path, "vco_vi", mir_l=11.2345), "vco_vi")}
     nfets = rows["nfet"]["units"]
-    assert roles(rows["nfet"])[:6] == ["DUM_L", "M_SINK", "M_TAIL", "M_TAIL", "M_SINK", "DUM_R"]
-    xs = {role: [u["x"] for u in nfets if u["role"] == role] for role in ("M_SINK", "M_TAIL")}
+    assert roles(rows["nfet"])[:8] == ["DUM_L", "M_SINK", "M_TAIL", "M_REF", "M_REF", "M_TAIL", "M_SINK", "DUM_R"]
+    xs = {role: [u["x"] for u in nfets if u["role"] == role] for role in ("M_SINK", "M_TAIL", "M_REF")}
     assert sum(xs["M_SINK"]) / 2 == pytest.approx(sum(xs["M_TAIL"]) / 2, abs=1e-9)
+    assert sum(xs["M_REF"]) / 2 == pytest.approx(sum(xs["M_TAIL"]) / 2, abs=1e-9)
+    copies = nfets[:8]
+    assert len({repr(u["geom"]) for u in copies}) == 1
+    assert copies[1]["geom"]["l"] == 11.23      # the renderer puts L on the grid of drawn sizes
+    assert set(copies[0]["nets"].values()) == set(copies[7]["nets"].values()) == {"vss"}
     assert roles(rows["pfet"])[1:7] == ["DUM_L", "M_EAP", "M_EAN", "M_EAN", "M_EAP", "DUM_R"]
     cap = rows["cap"]["units"][0]
     assert cap["nets"] == {"top": "vgn", "bottom": "vx"} and rows["cap"]["ring"] is None
@@ -391,16 +414,20 @@ def test_mim_top_plate_is_the_netlists_first_terminal(tmp_path):
 
 
 def test_bias_l_cut_patch_draws_m_pa_at_half_its_l(tmp_path):
-    # the fault's patch applied to a copy of designs/vco/layout.py; signoff's faults check runs lvs on it
+    # the fault's patch applied to a copy of the package; signoff's faults check runs lvs on what it draws
     patch = Path(__file__).parent / "faults" / "bias_l_cut.patch"
     assert patch.read_text().startswith("# deliberate test bug")
-    plans = tmp_path / "designs" / "vco" / "layout.py"
-    plans.parent.mkdir(parents=True)
-    plans.write_text((Path(__file__).parents[1] / "designs" / "vco" / "layout.py").read_text())
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, check=True, capture_output=True)
+    repo = Path(__file__).parents[1]
+    copy = tmp_path / "copy"
+    shutil.copytree(repo / "gibsize", copy / "gibsize", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
     path = rendered(tmp_path, "vco_bias")
     clean = cells.tcl("vco_bias", path, PLANS)
-    cut = cells.tcl("vco_bias", path, cells.load_plans(plans))
+    script = ("import sys; from gibsize.layout import cells; "
+              "sys.stdout.write(cells.tcl('vco_bias', sys.argv[1], cells.load_plans(sys.argv[2])))")
+    cut = subprocess.run([sys.executable, "-c", script, str(path), str(repo / "designs" / "vco" / "layout.py")],
+                         cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, check=True, capture_output=True,
+                         text=True).stdout
     assert "# ---- M_PA_1: pfet W=2 L=8," in clean and "# ---- M_PA_1: pfet W=2 L=4," in cut
     assert [line for line in cut.splitlines() if "M_PB_1: pfet W=2 L=8," in line]
 
@@ -476,3 +503,52 @@ def test_ladder_of_a_segment_off_the_drawn_grid_fails(tmp_path):
     path.write_text(text)
     with pytest.raises(NetlistError, match=r"XR_L1 is drawn with l = 53.52 \(5 x 10.36\), the netlist has L=53.545"):
         cells.tcl("vco_bias", path, PLANS)
+
+
+# EVERY DEVICE DRAWN AS THE NETLIST WRITES IT
+
+COMMITTED = Path(__file__).parents[1] / "cells"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_cells_draw_the_schematics_fingers(cell):
+    sub = read_subckt(COMMITTED / f"{cell}.spice", cell)
+    rows = PLANS[cell](sub)
+    drawn = cells.drawn_fingers(rows)
+    assert drawn == cells.schematic_fingers(sub)
+    mosfets = {key: count for key, count in drawn.items() if key[1] in devices.MOSFETS}
+    assert mosfets == {(role, d["model"], d["w"], d["l"]): d["m"] for role, d in sub["devices"].items()
+                       if d["model"] in devices.MOSFETS}
+
+
+def test_drawn_fingers_counts_a_split_device_apart():
+    unit = {"role": "M_A", "geom": devices.mos_unit("sky130_fd_pr__nfet_01v8", 1.0, 4.0)}
+    half = {"role": "M_A", "geom": devices.mos_unit("sky130_fd_pr__nfet_01v8", 0.5, 4.0)}
+    whole = cells.drawn_fingers([{"units": [unit, unit]}])
+    split = cells.drawn_fingers([{"units": [half] * 4}])
+    assert whole == {("M_A", "sky130_fd_pr__nfet_01v8", 1.0, 4.0): 2}
+    assert split == {("M_A", "sky130_fd_pr__nfet_01v8", 0.5, 4.0): 4}
+
+
+@pytest.mark.parametrize("cell, role", [("vco_vi", "M_EAN"), ("vco_ota", "M_LD1"), ("vco_bias", "M_OA"),
+                                        ("vco_cmp", None)])
+def test_writer_that_splits_a_device_is_refused(tmp_path, cell, role):
+    patch = CASES / "split_fingers.patch"
+    assert patch.read_text().startswith("# deliberate test bug")
+    repo = Path(__file__).parents[1]
+    copy = tmp_path / "copy"
+    shutil.copytree(repo / "gibsize", copy / "gibsize", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True, capture_output=True)
+    script = ("import sys; from gibsize.layout import cells; "
+              "cells.tcl(sys.argv[1], sys.argv[2], cells.load_plans(sys.argv[3]))")
+    out = subprocess.run([sys.executable, "-c", script, cell, str(COMMITTED / f"{cell}.spice"),
+                          str(repo / "designs" / "vco" / "layout.py")],
+                         cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, capture_output=True, text=True)
+    if role is None:
+        assert out.returncode == 0, out.stderr      # no common-centroid row in this cell
+        return
+    dev = read_subckt(COMMITTED / f"{cell}.spice", cell)["devices"][role]
+    half = f"{2 * dev['m']} x W={devices.snap_size(dev['w'] / 2):g} L={dev['l']:g}"
+    assert out.returncode != 0 and "NetlistError" in out.stderr
+    assert (f"X{role} is {dev['m']} x W={dev['w']:g} L={dev['l']:g} in the netlist, but the {cell} plan "
+            f"draws {half}") in out.stderr, out.stderr

@@ -22,7 +22,9 @@ NOTE = render.note_line("designs/vco/spec.yaml", "designs/vco/vco.spice.j2", "00
 # what each variable sizes: (cell, device, field)
 MOVES = {
     "r_vi_l": {("vco_vi", "R_VI", "l")},
-    "mir_l": {("vco_vi", "M_SINK", "l"), ("vco_vi", "M_TAIL", "l"), ("vco_ota", "M_REF", "l")},
+    "mir_w": {("vco_vi", "M_SINK", "w"), ("vco_vi", "M_TAIL", "w"), ("vco_vi", "M_REF", "w")},
+    "mir_m": {("vco_vi", "M_SINK", "m"), ("vco_vi", "M_TAIL", "m"), ("vco_vi", "M_REF", "m")},
+    "mir_l": {("vco_vi", "M_SINK", "l"), ("vco_vi", "M_TAIL", "l"), ("vco_vi", "M_REF", "l")},
     "ota_ld_w": {("vco_ota", "M_LD1", "w"), ("vco_ota", "M_LD2", "w")},
     "ota_ld_l": {("vco_ota", "M_LD1", "l"), ("vco_ota", "M_LD2", "l")},
     "ota_ld_m": {("vco_ota", "M_LD1", "m"), ("vco_ota", "M_LD2", "m")},

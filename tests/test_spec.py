@@ -44,7 +44,7 @@ def test_good_spec_loads():
     assert s["rows"]["area"]["estimate"] == "device_area"
     assert s["rows"]["period_jitter"]["obtain"] == "not_run" and s["rows"]["period_jitter"]["stretch"]
     assert s["variables"]["c_t_m"] == {"low": 1, "high": 8, "type": "int", "unit": "1",
-                                       "about": "units of C_T (vco)", "default": 4, "draw": None}
+                                       "about": "units of C_T (vco)", "default": 4, "draw": None, "step": 1}
     assert spec.sizes(s, {"c_t_m": 6.0})["c_t_m"] == 6
     with pytest.raises(SpecError, match="outside 1 .. 8"):
         spec.sizes(s, {"c_t_m": 9})
@@ -150,11 +150,34 @@ def test_bad_settings(tmp_path, old, new, says):
     ("c_t_w", 20.0356, 20.04),          # a MiM unit's side
     ("r_vi_l", 282.313, 282.35),        # a bent resistor's extracted l: 12 x 23.31 + 11 x 0.13 + 1.20
     ("r_hys2_l", 79.1073, 79.11),       # 4 x 19.38 + 3 x 0.13 + 1.20
-    ("ota_ld_m", 3, 3),                 # whole units stay as they are
+    ("ota_ld_m", 4, 4),                 # whole units stay as they are
 ])
 def test_each_kind_of_variable_snaps_to_what_is_drawn(name, value, drawn):
     s = spec.load(GOOD, root=REPO)
     assert spec.sizes(s, {name: value})[name] == pytest.approx(drawn, abs=1e-9)
+
+
+@pytest.mark.parametrize("value", [3, 5])
+def test_count_off_its_step_is_refused(value):
+    # ota_ld_m counts the fingers of a common-centroid pair: 2 or 4, never an odd count
+    s = spec.load(GOOD, root=REPO)
+    assert spec.sizes(s, {"ota_ld_m": 2})["ota_ld_m"] == 2
+    with pytest.raises(SpecError, match=rf"ota_ld_m = {value} is off the step of 2 from 2"):
+        spec.sizes(s, {"ota_ld_m": value})
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("  ota_ld_m:   {low: 2, high: 4, step: 2,", "  ota_ld_m:   {low: 2, high: 5, step: 2,", "high = 5 is off the step of 2 from low = 2"),
+    ("  ota_ld_m:   {low: 2, high: 4, step: 2,", "  ota_ld_m:   {low: 2, high: 4, step: 0,", "step = 0 is not a whole number of at least 1"),
+    ("  ota_ld_w:   {low: 1, high: 6, draw: w,", "  ota_ld_w:   {low: 1, high: 6, step: 2, draw: w,", "step counts whole units; only an int variable takes it"),
+])
+def test_bad_step(tmp_path, old, new, says):
+    path = tmp_path / "spec.yaml"
+    assert GOOD.read_text().count(old) == 1
+    path.write_text(GOOD.read_text().replace(old, new))
+    with pytest.raises(SpecError) as err:
+        spec.load(path, root=REPO)
+    assert says in str(err.value)
 
 
 @pytest.mark.parametrize("old, new, says", [

@@ -4,12 +4,11 @@ from gibsize.layout.cells import dummies, mim_units, mos_units, pair_units, pnp_
 
 
 def plan_vco_ota(sub):
-    """M_REF between dummies, then the down switches, in a p+ ring; the up mirror ABBA between
-    dummies, then the up switches, in an n+ ring."""
-    sink = dummies(mos_units(sub, "M_REF"))
+    """The down switches in a p+ ring; the up mirror ABBA between dummies, then the up switches, in an
+    n+ ring."""
     mirror = dummies(pair_units(sub, "M_LD1", "M_LD2"))
     return [
-        row("nfet", sink + mos_units(sub, "M_DNON") + mos_units(sub, "M_DNOFF")),
+        row("nfet", mos_units(sub, "M_DNON") + mos_units(sub, "M_DNOFF")),
         row("pfet", mirror + mos_units(sub, "M_UPON") + mos_units(sub, "M_UPOFF")),
     ]
 
@@ -65,11 +64,11 @@ def plan_vco_bias(sub):
 
 
 def plan_vco_vi(sub):
-    """R_VI; M_SINK and M_TAIL ABBA between dummies, then the error amplifier's mirror; the error
-    amplifier's tail, then its pair ABBA between dummies; C_C on top."""
+    """R_VI; M_SINK, M_TAIL and M_REF common-centroid between dummies, then the error amplifier's
+    mirror; the error amplifier's tail, then its pair ABBA between dummies; C_C on top."""
     return [
         row("res", res_units(sub, "R_VI")),
-        row("nfet", dummies(pair_units(sub, "M_SINK", "M_TAIL")) + units(sub, "M_EAL1", "M_EAL2")),
+        row("nfet", dummies(pair_units(sub, "M_SINK", "M_TAIL", "M_REF")) + units(sub, "M_EAL1", "M_EAL2")),
         row("pfet", units(sub, "M_EATAIL") + dummies(pair_units(sub, "M_EAP", "M_EAN"))),
         row("cap", mim_units(sub, "C_C")),
     ]

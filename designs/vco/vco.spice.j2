@@ -3,10 +3,12 @@
 
 defaults:
     r_vi_l     = 248    um, L of R_VI (res_xhigh_po_0p35, vco_vi)
-    mir_l      = 8      um, L of M_SINK and M_TAIL (vco_vi) and of M_REF (vco_ota), nfet W=2
-    ota_ld_w   = 2      um, W of the pfet mirror M_LD1, M_LD2 (vco_ota)
+    mir_w      = 1      um, finger width of M_SINK, M_TAIL and M_REF (vco_vi), nfet
+    mir_m      = 2      fingers each of M_SINK, M_TAIL and M_REF, even (common centroid)
+    mir_l      = 8      um, L of M_SINK, M_TAIL and M_REF
+    ota_ld_w   = 2      um, finger width of the pfet mirror M_LD1, M_LD2 (vco_ota)
     ota_ld_l   = 8      um, L of M_LD1, M_LD2
-    ota_ld_m   = 2      units each of M_LD1 and M_LD2
+    ota_ld_m   = 2      fingers each of M_LD1 and M_LD2, even (common centroid)
     cmp_pair_w = 2      um, W of M_INP and M_INN (vco_cmp), L = 1
     cmp_tail_m = 4      unit sinks (nfet W=1 L=4 on vbn) of M_CTAIL (vco_cmp)
     cmp_out_m  = 2      units each of M_OUTA and M_OUTB (vco_cmp), copies of the first stage's diodes
@@ -35,8 +37,8 @@ XM_PNC vbn vbpc pn vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM_ND vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 * CORE AMPLIFIER
 XR_T tail vss vss sky130_fd_pr__res_xhigh_po_0p35 L=277
-XM_OA od b tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 m=1
-XM_OB vbp a tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 m=1
+XM_OA od b tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 m=2
+XM_OB vbp a tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 m=2
 XM_OL1 od od vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=16 m=1
 XM_OL2 vbp od vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=16 m=1
 XC_C vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=1
@@ -56,18 +58,20 @@ XM_SUI vbp su vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
 XM_SUI2 vbpc su vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
 .ends vco_bias
 
-* vco_vi -- resistor-first voltage-to-current stage; M_SINK's gate vgn is the output
-.subckt vco_vi vdd vss vctrl vos vbp vgn tail
+* vco_vi -- resistor-first voltage-to-current stage; its copies of the V-to-I current are tail and iref
+.subckt vco_vi vdd vss vctrl vos vbp tail iref
 * V-TO-I RESISTOR AND SINK
 XR_VI vctrl vx vss sky130_fd_pr__res_xhigh_po_0p35 L={{ r_vi_l }}
-XM_SINK vx vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L={{ mir_l }} m=1
-* CHARGE PUMP TAIL
-* The 1:1 copy of M_SINK that sets the charge current; it lives here so the pair can be common-centroid.
-XM_TAIL tail vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L={{ mir_l }} m=1
+XM_SINK vx vgn vss vss sky130_fd_pr__nfet_01v8 W={{ mir_w }} L={{ mir_l }} m={{ mir_m }}
+* CHARGE PUMP COPIES
+* M_TAIL sets the down current and M_REF the up mirror's reference.  Both are 1:1 copies of M_SINK and
+* sit here with it so that the three are common-centroid, since their ratios set f and the duty.
+XM_TAIL tail vgn vss vss sky130_fd_pr__nfet_01v8 W={{ mir_w }} L={{ mir_l }} m={{ mir_m }}
+XM_REF iref vgn vss vss sky130_fd_pr__nfet_01v8 W={{ mir_w }} L={{ mir_l }} m={{ mir_m }}
 * ERROR AMPLIFIER
 XM_EATAIL ea vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 m=1
-XM_EAP d1 vx ea vdd sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
-XM_EAN vgn vos ea vdd sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
+XM_EAP d1 vx ea vdd sky130_fd_pr__pfet_01v8 W=1 L=2 m=2
+XM_EAN vgn vos ea vdd sky130_fd_pr__pfet_01v8 W=1 L=2 m=2
 XM_EAL1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 XM_EAL2 vgn d1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 * MILLER CAPACITOR
@@ -75,12 +79,10 @@ XC_C vgn vx sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 .ends vco_vi
 
 * vco_ota -- current-steering charge pump on the timing capacitor
-.subckt vco_ota vdd vss vgn tail q qb out
-* SINK ON THE V-TO-I GATE
-XM_REF d1 vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L={{ mir_l }} m=1
+.subckt vco_ota vdd vss iref tail q qb out
 * UP MIRROR
-XM_LD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W={{ ota_ld_w }} L={{ ota_ld_l }} m={{ ota_ld_m }}
-XM_LD2 up d1 vdd vdd sky130_fd_pr__pfet_01v8 W={{ ota_ld_w }} L={{ ota_ld_l }} m={{ ota_ld_m }}
+XM_LD1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 W={{ ota_ld_w }} L={{ ota_ld_l }} m={{ ota_ld_m }}
+XM_LD2 up iref vdd vdd sky130_fd_pr__pfet_01v8 W={{ ota_ld_w }} L={{ ota_ld_l }} m={{ ota_ld_m }}
 * STEERING
 * Both currents always flow. q high sends the up current into out and the down current to vdd; q low
 * sends the up current to vss and takes the down current from out.
@@ -141,8 +143,8 @@ XM_SWLP vsw q vlo vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=1
 * vco -- voltage-controlled relaxation oscillator
 .subckt vco vdd vss vctrl fout
 Xbias vdd vss vbp vbn vos vlo vmid vhi vco_bias
-Xvi vdd vss vctrl vos vbp vgn tail vco_vi
-Xota vdd vss vgn tail q qb vcap vco_ota
+Xvi vdd vss vctrl vos vbp tail iref vco_vi
+Xota vdd vss iref tail q qb vcap vco_ota
 Xcmp vdd vss vcap vmid vhi vlo vbn q qb vco_cmp
 * TIMING CAPACITOR
 XC_T vcap vss sky130_fd_pr__cap_mim_m3_1 W={{ c_t_w }} L={{ c_t_w }} m={{ c_t_m }}

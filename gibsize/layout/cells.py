@@ -2,8 +2,9 @@
 
 A design's layout.py holds PLANS, {cell: plan(sub) -> rows}.  Sizes and nets come from the
 cell's .subckt (netlist.read_subckt); a plan only says which device goes in which row and in
-what order.  Every device of the .subckt must be placed, m units of W x L each (LVS merges
-parallel units), and no plan may name a device that the .subckt lacks."""
+what order.  Every device of the .subckt must be drawn exactly as it is written, m fingers of
+W x L each: LVS merges parallel fingers, but the kit's models give a narrow finger less current per
+um.  No plan may name a device that the .subckt lacks."""
 
 from pathlib import Path
 
@@ -17,9 +18,15 @@ ROW_RING = {"nfet": ("p", "vss"), "res": ("p", "vss"), "pfet": ("n", "vdd"), "mi
 
 def abba(a, b, m):
     """Common-centroid order of two devices of m units each in one row: A B B A, repeated."""
+    return mirrored((a, b), m)
+
+
+def mirrored(roles, m):
+    """Common-centroid order of matched devices of m units each in one row: the roles, then the
+    roles reversed (A B C C B A), repeated m/2 times."""
     if m % 2:
-        raise ValueError(f"{a}/{b}: m={m}; a one-row ABBA needs an even m")
-    return [a, b, b, a] * (m // 2)
+        raise ValueError(f"{'/'.join(roles)}: m={m}; a one-row common centroid needs an even m")
+    return (list(roles) + list(reversed(roles))) * (m // 2)
 
 
 def centroid(order, name, pitch=1.0):
@@ -48,7 +55,7 @@ def mos_units(sub, role):
     """The m units of a mosfet, each a one-finger W x L, source on the left strip."""
     dev = _kind(sub, role, ("nfet", "pfet"))
     nets = dev["nets"]
-    return [{"name": f"{role}_{k + 1}", "role": role, "weight": 1.0,
+    return [{"name": f"{role}_{k + 1}", "role": role,
              "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"]),
              "nets": {"left": nets["s"], "right": nets["d"], "gate": nets["g"]}}
             for k in range(dev["m"])]
@@ -62,7 +69,7 @@ def _resistor(sub, role):
 
 
 def _res_unit(role, dev, n, s):
-    return {"name": role, "role": role, "weight": 1.0, "geom": devices.res_unit(dev["w"], s, n),
+    return {"name": role, "role": role, "geom": devices.res_unit(dev["w"], s, n),
             "nets": {"p": dev["nets"]["p"], "n": dev["nets"]["n"]}}
 
 
@@ -89,7 +96,7 @@ def res_matched(sub, counts):
 def mim_units(sub, role):
     """The m square units of a MiM capacitor, top plate (the netlist's first terminal) and bottom plate."""
     dev = _kind(sub, role, ("mim",))
-    return [{"name": f"{role}_{k + 1}", "role": role, "weight": 1.0, "geom": devices.mim_unit(dev["w"], dev["l"]),
+    return [{"name": f"{role}_{k + 1}", "role": role, "geom": devices.mim_unit(dev["w"], dev["l"]),
              "nets": {"top": dev["nets"]["c0"], "bottom": dev["nets"]["c1"]}}
             for k in range(dev["m"])]
 
@@ -150,45 +157,74 @@ def row(name, units):
     return {"name": name, "ring": ring, "ring_net": net, "units": units}
 
 
-def pair_units(sub, a, b):
-    """Units of two matched devices A and B, common-centroid in one row (A B B A ...).
-
-    With an odd m each unit is split into two fingers of W/2 (LVS adds parallel widths), so
-    that the row still has an even number of units of each."""
-    da, db = _kind(sub, a, ("nfet", "pfet")), _kind(sub, b, ("nfet", "pfet"))
-    if (da["model"], da["w"], da["l"], da["m"]) != (db["model"], db["w"], db["l"], db["m"]):
-        raise NetlistError(f"{sub['file']}:{db['line']}: X{b} differs from X{a} in model, W, L or m; "
-                           "a common-centroid pair needs equal units")
-    count, w = da["m"], da["w"]
-    if count % 2:
-        count, w = 2 * count, devices.snap_size(w / 2)
-    order = abba(a, b, count)
+def pair_units(sub, *roles):
+    """Units of matched devices, common-centroid in one row (A B B A ..., or A B C C B A ... for
+    three).  Every device must have the same model, W, L and an even m: a device is never split
+    into narrower fingers, because the kit's models give a narrow finger less current per um."""
+    devs = [_kind(sub, role, ("nfet", "pfet")) for role in roles]
+    first = devs[0]
+    for role, dev in zip(roles[1:], devs[1:]):
+        if (dev["model"], dev["w"], dev["l"], dev["m"]) != (first["model"], first["w"], first["l"], first["m"]):
+            raise NetlistError(f"{_where(sub, dev)}: X{role} differs from X{roles[0]} in model, W, L or m; "
+                               "a common-centroid row needs equal units")
+    if first["m"] % 2:
+        raise NetlistError(f"{_where(sub, first)}: X{roles[0]} has m={first['m']}: a common-centroid row "
+                           f"of {'/'.join(roles)} needs an even m, and the layout splits no device")
+    order = mirrored(roles, first["m"])
     out = []
     seen = {}
     for k, role in enumerate(order):
         seen[role] = seen.get(role, 0) + 1
-        dev = da if role == a else db
+        dev = devs[roles.index(role)]
         nets = dev["nets"]
         # the right half of the row mirrored, so that the row is symmetric about its centre
         left, right = ("d", "s") if k >= len(order) / 2 else ("s", "d")
-        out.append({"name": f"{role}_{seen[role]}", "role": role, "weight": w / dev["w"],
-                    "geom": devices.mos_unit(dev["model"], w, dev["l"]),
+        out.append({"name": f"{role}_{seen[role]}", "role": role,
+                    "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"]),
                     "nets": {"left": nets[left], "right": nets[right], "gate": nets["g"]}})
     return out
 
 
-def check_plan(sub, rows):
-    """Every device placed m times (a resistor once, at its netlist's L), with its body on the
-    ring's net."""
-    placed = {}
+def drawn_fingers(rows):
+    """{(role, model, W, L): count} of what the rows draw: a mosfet unit is one finger, a resistor
+    one bent device at its extracted l, a MiM one square unit, a pnp array its units of each role."""
+    found = {}
     for r in rows:
         for u in r["units"]:
+            geom = u["geom"]
             for role, count in u.get("roles", {}).items():
-                placed[role] = placed.get(role, 0) + count
+                key = (role, devices.PNP, 0.0, 0.0)
+                found[key] = found.get(key, 0) + count
+            if u["role"] is None:
+                continue
+            if geom["kind"] == "res":
+                key = (u["role"], "sky130_fd_pr__res_xhigh_po_0p35", geom["w"], geom["length"])
+            elif geom["kind"] == "mim":
+                key = (u["role"], "sky130_fd_pr__cap_mim_m3_1", geom["w"], geom["l"])
+            else:
+                key = (u["role"], geom["model"], geom["w"], geom["l"])
+            key = key[:2] + (round(key[2], 4), round(key[3], 4))
+            found[key] = found.get(key, 0) + 1
+    return found
+
+
+def schematic_fingers(sub):
+    """{(role, model, W, L): m} of the .subckt's devices, a resistor counted once at its L."""
+    out = {}
+    for role, dev in sub["devices"].items():
+        resistor = devices.KIND[dev["model"]] == "res"
+        out[(role, dev["model"], round(dev["w"], 4), round(dev["l"], 4))] = 1 if resistor else dev["m"]
+    return out
+
+
+def check_plan(sub, rows):
+    """Every device drawn exactly as the netlist writes it (m fingers of its W and L, a resistor once
+    at its L), with its body on the ring's net."""
+    for r in rows:
+        for u in r["units"]:
             if u["role"] is None:
                 continue
             dev = sub["devices"][u["role"]]
-            placed[u["role"]] = placed.get(u["role"], 0) + u["weight"]
             body = dev["nets"].get("b")
             if r["ring"] and body != r["ring_net"]:
                 raise NetlistError(f"{_where(sub, dev)}: X{u['role']} body {body}, but row {r['name']}'s ring "
@@ -196,13 +232,21 @@ def check_plan(sub, rows):
             if u["geom"]["kind"] == "res" and abs(u["geom"]["length"] - dev["l"]) > 1e-6:
                 raise NetlistError(f"{_where(sub, dev)}: X{u['role']} is drawn with l = {u['geom']['length']:g} "
                                    f"({u['geom']['nseg']} x {u['geom']['l']:g}), the netlist has L={dev['l']:g}")
-    # a unit split into two fingers of W/2 is snapped to the grid, so the drawn width may differ from
-    # the netlist's by a grid step (allowed here; signoff's lvs compares sizes to 1 %)
-    for role, dev in sub["devices"].items():
-        want = 1 if devices.KIND[dev["model"]] == "res" else dev["m"]
-        if abs(placed.get(role, 0) - want) > 0.01 * want:
-            raise NetlistError(f"{_where(sub, dev)}: X{role} is placed {placed.get(role, 0):g} times "
-                               f"by the {sub['name']} plan, not {want}")
+    drawn = drawn_fingers(rows)
+    want = schematic_fingers(sub)
+    for key in sorted(set(drawn) | set(want), key=str):
+        if drawn.get(key, 0) == want.get(key, 0):
+            continue
+        role = key[0]
+        dev = sub["devices"][role]
+        shown = ", ".join(_units(n, w, l) for (r, _, w, l), n in sorted(drawn.items(), key=str) if r == role)
+        raise NetlistError(f"{_where(sub, dev)}: X{role} is {_units(want.get(key, 0) or dev['m'], dev['w'], dev['l'])} "
+                           f"in the netlist, but the {sub['name']} plan draws {shown or 'nothing'}")
+
+
+def _units(count, w, l):
+    """'2 x W=1 L=5.61', or '24 units' for a device of fixed geometry."""
+    return f"{count} x W={w:g} L={l:g}" if w or l else f"{count} units"
 
 
 def load_plans(path):

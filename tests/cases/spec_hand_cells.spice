@@ -2,9 +2,10 @@
 * gibsize size wrote any, except the ladder of vco_bias, which carries twice that current (M_PL, M_PLC m=4)
 * through half those lengths; vco_ota, vco_cmp and vco as designs/vco/vco.spice.j2 renders them with its defaults
 * (the current-steering charge pump and the diode-load comparator).  Since the OTA's tail moved into vco_vi,
-* M_TAIL sits there; every resistor carries the l of the bent device that the layout draws, and the ladder is
-* 5 : 5 : 4 : 7 segments of one unit.  The template rendered with its defaults must give these devices
-* (tests/test_render.py).
+* M_TAIL sits there, and M_REF beside it; every resistor carries the l of the bent device that the layout
+* draws, and the ladder is 5 : 5 : 4 : 7 segments of one unit.  Every mosfet is written as it is drawn (the
+* finger width and count, with mult equal to m).  The template rendered with its defaults must give these
+* devices (tests/test_render.py).
 
 * vco_bias -- pnp_05v5 bias core of the oscillator: a Banba reference current, the res_xhigh_po ladder
 *             (vos, vlo, vmid, vhi) and the gate voltages vbp, vbn of the unit current sources
@@ -109,7 +110,7 @@
 .subckt vco_bias vdd vss vbp vbn vos vlo vmid vhi
 * --- pnp core: Q_1 (1x) at a, Q_2 (24x) under R_0 at b, R_1A / R_1B carry the CTAT part
 XQ_1 vss vss a sky130_fd_pr__pnp_05v5_W3p40L3p40 m=1
-XQ_2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24
+XQ_2 vss vss e2 sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24 mult=24
 XR_0 b e2 vss sky130_fd_pr__res_xhigh_po_0p35 L=142.67
 XR_1A a vss vss sky130_fd_pr__res_xhigh_po_0p35 L=1046.45
 XR_1B b vss vss sky130_fd_pr__res_xhigh_po_0p35 L=1046.45
@@ -118,15 +119,15 @@ XM_PA pa vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=1
 XM_PAC a vbpc pa vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM_PB pb vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=1
 XM_PBC b vbpc pb vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
-XM_PL pl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=4
-XM_PLC vhi vbpc pl vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=4
+XM_PL pl vbp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=4 mult=4
+XM_PLC vhi vbpc pl vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=4 mult=4
 XM_PN pn vbp vdd vdd sky130_fd_pr__pfet_01v8 W=3.5 L=8 m=1
 XM_PNC vbn vbpc pn vdd sky130_fd_pr__pfet_01v8 W=1 L=4 m=1
 XM_ND vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 * --- OTA (resistor tail R_T): inp = b on the diode side, inn = a on the output side; output vbp (b high -> vbp up -> less I_B)
 XR_T tail vss vss sky130_fd_pr__res_xhigh_po_0p35 L=276.95
-XM_OA od b tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 m=1
-XM_OB vbp a tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=4 m=1
+XM_OA od b tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 m=2 mult=2
+XM_OB vbp a tail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=4 m=2 mult=2
 XM_OL1 od od vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=16 m=1
 XM_OL2 vbp od vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=16 m=1
 XC_C vbp vdd sky130_fd_pr__cap_mim_m3_1 W=30 L=30 m=1
@@ -150,7 +151,7 @@ XM_SUI2 vbpc su vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
 *
 * Purpose: VCTRL touches only R_VI (res_xhigh_po).  A pfet-input error amplifier holds R_VI's far end vx
 * at vos from the bias core by driving the nfet sink M_SINK, so VCTRL sinks I_VI = (VCTRL - V_os)/R_VI.
-* M_SINK's gate vgn is the output: M_TAIL of vco_ota (same W/L) copies I_VI 1:1 into the OTA's tail.
+* M_TAIL and M_REF (same W/L as M_SINK) copy I_VI 1:1 into the OTA's tail and its up mirror.
 * C_C (MiM, vgn to vx) is the Miller capacitor of the two-stage loop (error amplifier, then M_SINK with
 * R_VI as its load).
 *
@@ -169,17 +170,18 @@ XM_SUI2 vbpc su vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1
 *   ss -40 C 1.62 V: pair inputs at 0.35 V; V_SG ~ 1.05 V puts the pair's sources at 1.40 V, leaving
 *     0.22 V for the tail M_EATAIL (needs ~0.15 V in weak inversion).  M_SINK runs with V_DS = V_os = 0.35 V.
 *   ff 85 C 1.98 V: V_SG ~ 0.8 V, sources at 1.15 V, 0.83 V across the tail.
-.subckt vco_vi vdd vss vctrl vos vbp vgn tail
+.subckt vco_vi vdd vss vctrl vos vbp tail iref
 * the voltage-to-current resistor
 XR_VI vctrl vx vss sky130_fd_pr__res_xhigh_po_0p35 L=247.97
 * the sink that V_os holds at vx; its gate is copied into the OTA tail
-XM_SINK vx vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1
-* the OTA's tail, a 1:1 copy of M_SINK beside it
-XM_TAIL tail vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1
+XM_SINK vx vgn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=2 mult=2
+* the OTA's tail and the up mirror's reference, 1:1 copies of M_SINK beside it
+XM_TAIL tail vgn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=2 mult=2
+XM_REF iref vgn vss vss sky130_fd_pr__nfet_01v8 W=1 L=8 m=2 mult=2
 * error amplifier: pfet pair, nfet mirror load, output vgn
 XM_EATAIL ea vbp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 m=1
-XM_EAP d1 vx ea vdd sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
-XM_EAN vgn vos ea vdd sky130_fd_pr__pfet_01v8 W=2 L=2 m=1
+XM_EAP d1 vx ea vdd sky130_fd_pr__pfet_01v8 W=1 L=2 m=2 mult=2
+XM_EAN vgn vos ea vdd sky130_fd_pr__pfet_01v8 W=1 L=2 m=2 mult=2
 XM_EAL1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 XM_EAL2 vgn d1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
 * Miller capacitor across the second stage
@@ -187,12 +189,10 @@ XC_C vgn vx sky130_fd_pr__cap_mim_m3_1 W=22 L=22 m=1
 .ends vco_vi
 
 * vco_ota -- current-steering charge pump on the timing capacitor
-.subckt vco_ota vdd vss vgn tail q qb out
-* SINK ON THE V-TO-I GATE
-XM_REF d1 vgn vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.subckt vco_ota vdd vss iref tail q qb out
 * UP MIRROR
-XM_LD1 d1 d1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM_LD2 up d1 vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM_LD1 iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2
+XM_LD2 up iref vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2
 * STEERING
 * Both currents always flow. q high sends the up current into out and the down current to vdd; q low
 * sends the up current to vss and takes the down current from out.
@@ -210,7 +210,7 @@ XR_HYS2 x vsw vss sky130_fd_pr__res_xhigh_po_0p35 L=146.99
 * INPUT STAGE
 * The pair is lvt: at the lower threshold (x near 0.6 V) a standard pair would leave the tail in
 * triode at -40 C. The bleed sinks keep both diodes conducting, so dp and dn never rest near vdd.
-XM_CTAIL ctail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_CTAIL ctail vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=4
 XM_INP dp x ctail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM_INN dn vcap ctail vss sky130_fd_pr__nfet_01v8_lvt W=2 L=1 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XM_LDP dp dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -218,8 +218,8 @@ XM_LDN dn dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58
 XM_BLP dp vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_BLN dn vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * OUTPUT STAGE
-XM_OUTA na dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM_OUTB o2 dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_OUTA na dp vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2
+XM_OUTB o2 dn vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=1 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2
 XM_MRA na na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_MRB o2 na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * REGENERATION
@@ -228,7 +228,7 @@ XM_MRB o2 na vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 m=1 ad=0.29 as=0.29 pd=2.58
 * passes its threshold, so the hold is gone before the next decision.
 XM_FB o2 q fb2 vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM_FB2 fb2 qdb fb vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM_FBS fb vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM_FBS fb vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=2
 XM_DLP qdb q vdd vdd sky130_fd_pr__pfet_01v8 W=0.5 L=1 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM_DLN qdb q dls vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XM_DLS dls vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -253,11 +253,11 @@ XM_SWLP vsw q vlo vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 m=1 ad=0.145 as=0
 * vco -- voltage-controlled relaxation oscillator
 .subckt vco vdd vss vctrl fout
 Xbias vdd vss vbp vbn vos vlo vmid vhi vco_bias
-Xvi vdd vss vctrl vos vbp vgn tail vco_vi
-Xota vdd vss vgn tail q qb vcap vco_ota
+Xvi vdd vss vctrl vos vbp tail iref vco_vi
+Xota vdd vss iref tail q qb vcap vco_ota
 Xcmp vdd vss vcap vmid vhi vlo vbn q qb vco_cmp
 * TIMING CAPACITOR
-XC_T vcap vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=4
+XC_T vcap vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=4 mf=4
 * OUTPUT BUFFER
 XM_BUF1P qb2 q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_BUF1N qb2 q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
