@@ -16,7 +16,7 @@ save @m.xdut.xvi.xm_sink.msky130_fd_pr__nfet_01v8[id] @m.xdut.xvi.xm_sink.msky13
 save @m.xdut.xvi.xm_eatail.msky130_fd_pr__pfet_01v8[id] @m.xdut.xvi.xm_eatail.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xvi.xm_sink.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xvi.xm_eap.msky130_fd_pr__pfet_01v8[gm]
 save @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[id] @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xota.xm_ref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xota.xm_ref.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xvi.xm_ref.msky130_fd_pr__nfet_01v8[id] @m.xdut.xvi.xm_ref.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xota.xm_ld1.msky130_fd_pr__pfet_01v8[id]
 save @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[id] @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[gm] @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[gm]
@@ -59,7 +59,7 @@ foreach vc 0.5 1.3
   let i_sink = @m.xdut.xvi.xm_sink.msky130_fd_pr__nfet_01v8[id]
   let i_eatail = @m.xdut.xvi.xm_eatail.msky130_fd_pr__pfet_01v8[id]
   let i_tail = @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[id]
-  let i_ref = @m.xdut.xota.xm_ref.msky130_fd_pr__nfet_01v8[id]
+  let i_ref = @m.xdut.xvi.xm_ref.msky130_fd_pr__nfet_01v8[id]
   let i_up = @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[id]
   let i_pump = @m.xdut.xota.xm_ld1.msky130_fd_pr__pfet_01v8[id] + i_up + @m.xdut.xota.xm_dnoff.msky130_fd_pr__nfet_01v8[id]
   let i_ctail = @m.xdut.xcmp.xm_ctail.msky130_fd_pr__nfet_01v8[id]
@@ -104,17 +104,17 @@ foreach vc 0.5 1.3
   meas tran vbn_h find v(xdut.vbn) at=$&th
   meas tran vbp_h find v(xdut.vbp) at=$&th
   meas tran vx_h find v(xdut.xvi.vx) at=$&th
-  meas tran vgn_h find v(xdut.vgn) at=$&th
-  meas tran vgn_l find v(xdut.vgn) at=$&tl
-  meas tran vgn_pp pp v(xdut.vgn) from=$&tq0 to=$&tq2
+  meas tran vgn_h find v(xdut.xvi.vgn) at=$&th
+  meas tran vgn_l find v(xdut.xvi.vgn) at=$&tl
+  meas tran vgn_pp pp v(xdut.xvi.vgn) from=$&tq0 to=$&tq2
   meas tran ea_h find v(xdut.xvi.ea) at=$&th
   meas tran ead1_h find v(xdut.xvi.d1) at=$&th
   meas tran up_vh find v(xdut.xota.up) at=$&th
   meas tran up_vl find v(xdut.xota.up) at=$&tl
   meas tran dn_vh find v(xdut.tail) at=$&th
   meas tran dn_vl find v(xdut.tail) at=$&tl
-  meas tran d1_vh find v(xdut.xota.d1) at=$&th
-  meas tran d1_vl find v(xdut.xota.d1) at=$&tl
+  meas tran iref_vh find v(xdut.iref) at=$&th
+  meas tran iref_vl find v(xdut.iref) at=$&tl
   meas tran vcap_h find v(xdut.vcap) at=$&th
   meas tran vcap_l find v(xdut.vcap) at=$&tl
   meas tran x_h find v(xdut.xcmp.x) at=$&th
@@ -139,7 +139,7 @@ foreach vc 0.5 1.3
   meas tran eatail_sat find sat at=$&th
   let sat = @m.xdut.xvi.xm_tail.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran tail_sat find sat at=$&th
-  let sat = @m.xdut.xota.xm_ref.msky130_fd_pr__nfet_01v8[vdsat]
+  let sat = @m.xdut.xvi.xm_ref.msky130_fd_pr__nfet_01v8[vdsat]
   meas tran ref_sat find sat at=$&th
   let sat = @m.xdut.xota.xm_ld2.msky130_fd_pr__pfet_01v8[vdsat]
   meas tran ld2_sat find sat at=$&th
@@ -228,15 +228,15 @@ foreach vc 0.5 1.3
   echo $tag{}_ota_up_qlow_v = $&up_vl
   echo $tag{}_ota_dn_qhigh_v = $&dn_vh
   echo $tag{}_ota_dn_qlow_v = $&dn_vl
-  echo $tag{}_ota_d1_qhigh_v = $&d1_vh
-  echo $tag{}_ota_d1_qlow_v = $&d1_vl
+  echo $tag{}_ota_iref_qhigh_v = $&iref_vh
+  echo $tag{}_ota_iref_qlow_v = $&iref_vl
   echo $tag{}_ota_vcap_qhigh_v = $&vcap_h
   echo $tag{}_ota_vcap_qlow_v = $&vcap_l
   echo $tag{}_ota_tail_vdsat_v = $&tail_sat
   let x = tail_gm/tail_l
   echo $tag{}_ota_tail_gm_id_per_v = $&x
   echo $tag{}_ota_ref_vdsat_v = $&ref_sat
-  let x = vdd_v - d1_vh
+  let x = vdd_v - iref_vh
   echo $tag{}_ota_ld1_vsd_v = $&x
   let x = vdd_v - up_vh
   echo $tag{}_ota_ld2_vsd_qhigh_v = $&x

@@ -38,12 +38,12 @@ Vac_lo vac_lo 0 dc 0.65 ac 1
 
 * CHARGE PUMP
 * One copy steers each way, its output held at the middle of the window; each has its own V-to-I,
-* which holds its tail.
-Xvi_up vdd 0 vctrl vos_hi vbp_hi vgn_up tail_up vco_vi
-Xpump_up vdd 0 vgn_up tail_up vdd 0 out_up vco_ota
+* which holds its tail and the up mirror's reference.
+Xvi_up vdd 0 vctrl vos_hi vbp_hi tail_up iref_up vco_vi
+Xpump_up vdd 0 iref_up tail_up vdd 0 out_up vco_ota
 Vout_up out_up 0 dc 0.76
-Xvi_dn vdd 0 vctrl vos_hi vbp_hi vgn_dn tail_dn vco_vi
-Xpump_dn vdd 0 vgn_dn tail_dn 0 vdd out_dn vco_ota
+Xvi_dn vdd 0 vctrl vos_hi vbp_hi tail_dn iref_dn vco_vi
+Xpump_dn vdd 0 iref_dn tail_dn 0 vdd out_dn vco_ota
 Vout_dn out_dn 0 dc 0.76
 
 .control

@@ -3,16 +3,18 @@
 * follow VCTRL; the headroom is tightest at ss -40 degC 1.62 V and ff 85 degC 1.98 V).  The deck sets
 * the temperature itself (`set temp`), so one run per process corner covers both ends; it is the
 * project's own bench and feeds no row of the specification.
-* The OTA's tail (M_TAIL of vco_vi), held at V_DS = 0.35 V, reads the current that the OTA would get.  Prints, over the eight points, the largest offset of vx from vos (mV) and the
-* largest error of the copied current against (VCTRL - V_os)/R_VI taken from the current that VCTRL
-* itself sinks (percent).
+* The two copies of the V-to-I current stand in for the charge pump's loads: M_TAIL's drain is held at
+* 0.35 V and M_REF's at 0.55 V, where the up mirror's diode puts it at tt 27 degC, VCTRL = 1.3 V.
+* Prints, over the eight points, the largest offset of vx from vos (mV) and the largest error of either
+* copy against (VCTRL - V_os)/R_VI taken from the current that VCTRL itself sinks (percent).
 * The first Newton pass from all-zero drives the kit's res_xhigh_po body expression out of range
 * ('Error: ..., 2 out of range for ^', seen at ff 85 degC); ngspice then recovers by gmin stepping,
 * but an Error line voids the run.  noopiter starts the operating point at gmin stepping.
 .option noopiter
 Xbias vdd 0 vbp vbn vos vlo vmid vhi vco_bias
-Xvi vdd 0 vctrl vos vbp vgn tcopy vco_vi
+Xvi vdd 0 vctrl vos vbp tcopy rcopy vco_vi
 Vtcopy tcopy 0 dc 0.35
+Vrcopy rcopy 0 dc 0.55
 .param vsc=1
 Vdd vdd 0 {vdd*vsc}
 Vctrl vctrl 0 dc 0.5
@@ -31,10 +33,14 @@ foreach tc -40 85
     alter vctrl dc = $vc
     op
     let off_mv = 1e3*(v(xvi.vx) - v(vos))
-    let err_pct = 100*(i(vtcopy) - i(vctrl))/i(vctrl)
-    echo "point $tc degC supply x $sc vctrl = $vc vx - vos = $&off_mv mV, I_vi = $&i(vctrl) A, copy error = $&err_pct %"
+    let err_tail_pct = 100*(i(vtcopy) - i(vctrl))/i(vctrl)
+    let err_ref_pct = 100*(i(vrcopy) - i(vctrl))/i(vctrl)
+    echo "point $tc degC supply x $sc vctrl = $vc vx - vos = $&off_mv mV, I_vi = $&i(vctrl) A, copy error tail = $&err_tail_pct %, ref = $&err_ref_pct %"
     let const.offs[k] = abs(off_mv)
-    let const.errs[k] = abs(err_pct)
+    let const.errs[k] = abs(err_tail_pct)
+    if abs(err_ref_pct) > abs(err_tail_pct)
+      let const.errs[k] = abs(err_ref_pct)
+    end
     let const.k = const.k + 1
   end
  end

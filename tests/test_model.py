@@ -12,6 +12,7 @@ Hand values:
   R1 = R2 the divider's midpoint is the unloaded tap voltage.)
 """
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -70,6 +71,7 @@ def test_sizes_are_read_from_the_cells():
     sizes = model.sizes_from_cells(ROOT / "cells")
     assert sizes["vco_vi"]["R_VI"]["l"] > 0 and sizes["vco"]["C_T"]["m"] >= 1
     assert sizes["vco_bias"]["Q_2"]["m"] > sizes["vco_bias"]["Q_1"]["m"]
+    assert {"M_SINK", "M_TAIL", "M_REF"} <= set(sizes["vco_vi"]) and "M_REF" not in sizes["vco_ota"]
 
 
 def test_missing_tables_fail_naming_them(tmp_path):
@@ -91,3 +93,60 @@ def test_each_device_is_looked_up_in_its_own_family():
     sizes = model.sizes_from_cells(ROOT / "cells")
     assert model._family(tables, sizes["vco_cmp"]["M_SWHP"]) == "PL"
     assert model._family(tables, sizes["vco_cmp"]["M_INN"]) == "NL"
+
+
+# FINGERS
+# Stand-in tables: the current per um is flat in V_DS and grows as exp(V_GS / 40 mV), and the W = 2 um
+# table carries 20 % more per um than the W = 1 um one, as a binned kit's may.
+PER_UM = {1.0: 1e-7, 2.0: 1.2e-7}
+
+
+def fake_tables(monkeypatch):
+    def at_vgs(table, name, vgs, l_um, vds, vsb):
+        assert name == "id_w"
+        return table["per_um"] * math.exp(vgs / 0.04)
+
+    def table(per_um):
+        return {"l_um": [0.15, 8.0], "vsb": [0.0, 1.0], "vgs": [0.0, 0.01, 1.8], "per_um": per_um}
+
+    monkeypatch.setattr(model.lut, "at_vgs", at_vgs)
+    tables = {kind: {w: table(per_um) for w, per_um in PER_UM.items()} for kind in ("nfet", "pfet")}
+    monkeypatch.setattr(model, "_tables", lambda *args, **kwargs: tables)
+    return tables
+
+
+def fet(kind, w, l, m):
+    return {"model": f"sky130_fd_pr__{kind}_01v8", "w": w, "l": l, "m": m}
+
+
+def test_fingers_take_the_table_of_their_own_width(monkeypatch):
+    """Two fingers of W = 1 um carry 2 x 1e-7 A at V_GS = 0, one finger of W = 2 um 2 x 1.2e-7 A."""
+    tables = fake_tables(monkeypatch)["nfet"]
+    assert model._id_at(tables, fet("nfet", 1.0, 5.61, 2), 0.0, 0.35) == pytest.approx(2.0e-7, rel=1e-9)
+    assert model._id_at(tables, fet("nfet", 2.0, 5.61, 1), 0.0, 0.35) == pytest.approx(2.4e-7, rel=1e-9)
+
+
+def pump_sizes(ref_m):
+    return {
+        "vco_vi": {"M_SINK": fet("nfet", 1.0, 5.61, 2), "M_TAIL": fet("nfet", 1.0, 5.61, 2),
+                   "M_REF": fet("nfet", 1.0, 5.61, ref_m)},
+        "vco_ota": {"M_LD1": fet("pfet", 1.72, 15.7, 2), "M_LD2": fet("pfet", 1.72, 15.7, 2)},
+    }
+
+
+@pytest.mark.parametrize("ref_m, up_over_vi", [(2, 1.0), (4, 2.0)])
+def test_pump_copies_follow_m_ref_of_vco_vi(monkeypatch, ref_m, up_over_vi):
+    """With the stand-in tables every copy of M_SINK's fingers carries I_VI; M_REF of twice the fingers
+    doubles the up current and leaves the down current alone."""
+    fake_tables(monkeypatch)
+    up, down = model.pump_currents(pump_sizes(ref_m), CORNERS["tt"], 27, {"v_os": 0.35}, 0.4e-6, 1.8)
+    assert up == pytest.approx(up_over_vi * 0.4e-6, rel=1e-6)
+    assert down == pytest.approx(0.4e-6, rel=1e-6)
+
+
+def test_m_ref_left_in_vco_ota_fails_naming_vco_vi(monkeypatch):
+    fake_tables(monkeypatch)
+    sizes = pump_sizes(2)
+    sizes["vco_ota"]["M_REF"] = sizes["vco_vi"].pop("M_REF")
+    with pytest.raises(KeyError, match="XM_REF of cell vco_vi"):
+        model.pump_currents(sizes, CORNERS["tt"], 27, {"v_os": 0.35}, 0.4e-6, 1.8)

@@ -17,16 +17,17 @@ between vmid and vsw (vhi with q high, vlo with q low), so
     x_hi = I_L * (R_L2 + R_L3 + R_L4) + I_L * (R_L1 || R_D) * R_HYS1 / R_D
     x_lo = I_L * (R_L3 + R_L4)        + I_L * (R_L2 || R_D) * R_HYS2 / R_D        W = x_hi - x_lo
 
-V-to-I (vco_vi): I_VI = (VCTRL - V_os)/R_VI, V_os = I_L * R_L4, copied by the ratio of M_TAIL (down)
-and of M_REF times the pfet mirror M_LD2/M_LD1 (up) to M_SINK (W*m/L).  Comparator delay (vco_cmp):
-the input ramps at s = I/C past the threshold; the diode-loaded input stage passes gm*s*t, and the
-output stage's copies (ratio k) charge o2 to the inverter's threshold, VDD/2, one time constant
-r_o2*C_o2 late, or from its rail, t_d = sqrt(2*C_o2*(VDD/2)/(k*gm*s)), whichever is shorter.  The
-regeneration hold acts only for a pulse after q rises and is over before the next decision.  Supply
-current: the core's copies, the error amplifier's tail, the comparator's tail, bleeds and output
-stage, the charge pump's copies (M_LD1 and M_LD2 all the time, the down copy from vdd while q is
-high: 2.5 * I on average), and C*VDD*f of the switching nodes.  VCTRL's own current (I_VI) flows
-from the VCTRL source, not from vdd.
+V-to-I (vco_vi): I_VI = (VCTRL - V_os)/R_VI, V_os = I_L * R_L4, copied by the ratio of M_TAIL (down) and
+of M_REF times the pfet mirror M_LD2/M_LD1 (up) to M_SINK (W*m/L).  A device of m fingers is looked up
+at the width of one finger and its current scaled by m, because the kit's models are binned in W.
+Comparator delay (vco_cmp): the input ramps at s = I/C past the threshold; the diode-loaded input stage
+passes gm*s*t, and the output stage's copies (ratio k) charge o2 to the inverter's threshold, VDD/2, one
+time constant r_o2*C_o2 late, or from its rail, t_d = sqrt(2*C_o2*(VDD/2)/(k*gm*s)), whichever is
+shorter.  The regeneration hold acts only for a pulse after q rises and is over before the next
+decision.  Supply current: the core's copies, the error amplifier's tail, the comparator's tail, bleeds
+and output stage, the charge pump's copies (M_LD1 and M_LD2 all the time, the down copy from vdd while q
+is high: 2.5 * I on average), and C*VDD*f of the switching nodes.  VCTRL's own current (I_VI) flows from
+the VCTRL source, not from vdd.
 """
 
 import math
@@ -373,7 +374,7 @@ def pump_currents(sizes, corner, temp_c, bias, i_vi, vdd, lut_dir=LUT_DIR):
     vgs = _vgs_for_current(_family(t, sink), sink, i_vi, bias["v_os"])
     ratio = i_vi / _id_at(_family(t, sink), sink, vgs, bias["v_os"])
     i_dn = ratio * _id_at(_family(t, d := _dev(sizes, "vco_vi", "M_TAIL")), d, vgs, max(vdd - 0.75, 0.3))
-    i_ref = ratio * _id_at(_family(t, d := _dev(sizes, "vco_ota", "M_REF")), d, vgs, max(vdd - 1.0, 0.3))
+    i_ref = ratio * _id_at(_family(t, d := _dev(sizes, "vco_vi", "M_REF")), d, vgs, max(vdd - 1.0, 0.3))
     mirror = _wl(_dev(sizes, "vco_ota", "M_LD2")) / _wl(_dev(sizes, "vco_ota", "M_LD1"))
     return i_ref * mirror, i_dn
 
