@@ -607,9 +607,8 @@ commits 526e727 and dc11dcd.
        same GDS passed lvs. In benches/bias.sp 1 % more current in M_PL moves V_os by +1.7 mV
      - medium
      - 526e727: the renderer puts every mosfet's W and L and every MiM's W and L on the 0.01 µm grid
-       that the generators draw, and the layout writer refuses a size off that grid. Two fingers of
-       W/2 for an odd m in a common-centroid pair may still differ by a grid step, which the sizer's
-       own grid (a later issue) removes
+       that the generators draw, and the layout writer refuses a size off that grid. 01d2477: no device
+       is split any more (row F1), so every drawn finger has the netlist's W exactly
      - tests/test_layout.py (a W or L off the grid fails), tests/test_render.py (the committed cells
        are the renderer's output); the extracted W and L of vco_ota, vco_vi and vco_cmp at dc11dcd
        equal the cells' (``signoff extract signoff/vco.toml vco_ota vco_cmp vco_vi``)
@@ -618,10 +617,14 @@ commits 526e727 and dc11dcd.
        another cell. I_up comes from M_REF, so half of the copy of I_T is still outside the
        common-centroid pair, and mismatch sampling cannot see a gradient between cells
      - medium
-     - none yet. The plan puts M_TAIL with M_SINK only; drawing M_SINK, M_TAIL and M_REF as one
-       interleaved group (M_REF moved into vco_vi) changes the cells' partition, which we leave for
-       the top cell's floor plan
-     - open (pending row gibsize:miss:ref_apart)
+     - 01d2477: M_REF moved into vco_vi (its drain is the new port iref, the up mirror's reference),
+       and M_SINK, M_TAIL and M_REF of two W = 1 fingers each share one centroid in the row
+       ``DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK DUM_R``. The iref net joins tail in the spec's
+       route allowance (10 fF each) until the top cell is drawn; it carries a constant current, so its
+       wiring adds no charge to vcap
+     - tests/test_layout.py (the three share a centroid between dummies); ``signoff run
+       signoff/vco.toml --only drc,lvs`` on the cells of 647a9cd (PASS); the extracted-cells runs of
+       row F1
    * - **Y3** the bias sources that set V_os were not matched
      - ``psrc1: DUM_L M_PA M_PB M_PL M_PL DUM_R``, ``psrc2: DUM_L M_PL M_PL M_PN DUM_R M_PCB``; the
        tests passed with the bias dummies dropped and with M_OA/M_OB placed A B

@@ -11,10 +11,12 @@ The signal path, cell by cell:
 
 - vco_bias makes the reference current, the ladder taps vos, vlo, vmid and vhi, and the gate lines vbp
   and vbn of the unit current sources.
-- vco_vi sinks I_VI = (VCTRL − V_os)/R_VI from VCTRL through the resistor R_VI. The gate of its sink,
-  vgn, is an output, and M_TAIL beside the sink copies I_VI into the output tail as the down current.
-- vco_ota takes the down current at its port tail and copies I_VI from vgn through M_REF and a pfet
-  mirror as the up current. While q is high the up current charges vcap, while q is low the down current discharges it.
+- vco_vi sinks I_VI = (VCTRL − V_os)/R_VI from VCTRL through the resistor R_VI. Two copies of its sink
+  M_SINK sit beside it on the same gate: M_TAIL sinks the down current from the port tail, and M_REF
+  sinks the up mirror's reference current from the port iref.
+- vco_ota takes the down current at its port tail and mirrors the reference at iref through a pfet
+  mirror as the up current. While q is high the up current charges vcap, while q is low the down
+  current discharges it.
 - vco_cmp compares vcap with the threshold x. The divider R_HYS1, R_HYS2 places x between vmid and vsw,
   and vsw is vhi while q is high and vlo while q is low, so x sits at x_hi while vcap rises and at x_lo
   while it falls. q is high while vcap is below x.
@@ -54,15 +56,15 @@ vco_vi
 | vctrl | in | VCTRL, 0.5 … 1.3 V, drives I_VI into R_VI |
 | vos | in | reference for vx, from vco_bias |
 | vbp | in | gate of the error amplifier's tail |
-| vgn | out | gate of M_SINK, which carries I_VI (copied by M_REF of vco_ota) |
 | tail | out | drain of M_TAIL, a copy of M_SINK: the down current of vco_ota |
+| iref | out | drain of M_REF, a copy of M_SINK: the reference current of vco_ota's up mirror |
 
 vco_ota
 
 | port | direction | what |
 |---|---|---|
 | vdd, vss | supply | |
-| vgn | in | gate line of the V-to-I sink |
+| iref | in | diode node of the up mirror (M_LD1), fed by M_REF of vco_vi |
 | tail | in | the down current, from M_TAIL of vco_vi |
 | q, qb | in | with q high the up current flows into out, with q low the down current out of it |
 | out | in/out | the timing capacitor (vcap) |
@@ -90,7 +92,7 @@ vco
 The tables in the cell sections below are generated from the committed cells by benches/op_tables.py,
 which runs benches/op.sp on the schematic (ngspice 45) at ss −40 °C 1.62 V, tt 27 °C 1.8 V and ff 85 °C
 1.98 V, each with its process corner's own R and C, at VCTRL = 0.5 and 1.3 V, each VCTRL in its own
-ngspice run.
+ngspice run. Every run reads the kit's ngspice init, as signoff's runs do.
 
 The deck ramps the supply from 0 V in 10 µs with no initial condition, waits 120 µs (0.5 V) or 100 µs
 (1.3 V), and samples every node in the middle of the next q-high and q-low half periods, where vcap is
@@ -145,8 +147,8 @@ below each tap).
 - OTA: R_T = 2.04 MΩ (L = 277 µm) gives a tail of (V(a) − V_GS,lvt)/R_T = 0.2 V / 2.04 MΩ = 0.10 µA,
   independent of the core current. A tail on vbn was tried first and let an over-current state starve the
   OTA (vbn high, tail large, od and vbp collapsing onto the tail node, seen at tt −40 °C in a 0 … 1.98 V
-  dc sweep). The pair (W=4 L=4) runs at 50 nA a side and the loads are W=4 L=16. A 0.5 nA step into vbp
-  overshoots by 3 … 18 % (ss, tt, ff at −40 and 85 °C). A 0.36 V supply step in 50 ns lifts vos by 40 …
+  dc sweep). The pair (two fingers of W=2 L=4 each) runs at 50 nA a side and the loads are W=4 L=16. A
+  0.5 nA step into vbp overshoots by 3 … 18 % (ss, tt, ff at −40 and 85 °C). A 0.36 V supply step in 50 ns lifts vos by 40 …
   54 mV, back within 0.3 mV after 3 µs and 0.02 mV after 8 µs.
 - Supply: 2·I_B (core) + 4·I_B (ladder) + 1.37·I_B (vbn) + 0.126 µA (cascode line) + 0.10 µA (OTA) = 7.37
   · 0.158 + 0.226 = 1.39 µA at tt 27 °C (simulated 1.39 µA).
@@ -164,9 +166,9 @@ rendered from the template, run as
 of signoff/vco.toml. Under signoff's ngspice settings (ngbehavior=hsa) ngspice 45 solves every point of a
 dc sweep as a new operating point, so the sweep loses the continuation from the dead state that the bench
 relies on. 14 of the 15 runs ended on non-physical points (node voltages of kV and more), for this cell
-and for the committed vco_bias alike. We therefore ran the decks that signoff wrote again with ngspice 45
+and for the earlier vco_bias (before c7a832c) alike. We therefore ran the decks that signoff wrote again with ngspice 45
 alone, from signoff's .spiceinit less the line ngbehavior=hsa. This route gives the earlier bench figures
-of the committed vco_bias digit for digit, and where a run under hsa converged at 1.8 V (12 of 15) the
+of the earlier vco_bias (before c7a832c) digit for digit, and where a run under hsa converged at 1.8 V (12 of 15) the
 taps agree within 0.02 mV and the unit currents within 3 nA. The branch currents come from a probe deck
 of our own run the same way, the bench's fixture with zero-volt meters in the branches of a copy of the
 cell.
@@ -185,7 +187,7 @@ At tt 27 °C, 1.8 V, with the comparator's 2 + 2 MΩ divider across vmid and vhi
 | vbp, vbn | VDD − 1.124 V, 0.628 V |
 | unit pfet W=1 L=4 on vbp, unit nfet W=1 L=4 on vbn | 0.263 µA, 0.231 µA |
 
-Against the committed vco_bias (2·I_B through 447.3 µm) in the same runs, the taps are lower by 0.07
+Against the earlier vco_bias (before c7a832c) (2·I_B through 447.3 µm) in the same runs, the taps are lower by 0.07
 (vos), 0.14 (vlo), 0.21 (vmid) and 0.28 mV (vhi unloaded) at every corner-temperature, and the cell
 draws 0.27 … 0.37 µA more.
 
@@ -230,7 +232,7 @@ c7a832c):
 At ss −40 °C the unit pfet's V_SG is 1.22 V, the lvt pair's V_GS 0.50 V and the diodes M_PCB, M_OL1 take
 1.23 and 1.18 V. The tightest margin is M_NCB's, 61 mV above V_DSsat. At ff 85 °C the unit pfet's V_SG is
 1.04 V and the lvt pair's V_GS 0.33 V. M_PL has the core source's V_SD, and M_PLC has 20 and 16 mV less
-than on the committed vco_bias, because the divider now pulls vhi down by half as much.
+than on the earlier vco_bias (before c7a832c), because the divider now pulls vhi down by half as much.
 
 ### Start-up
 
@@ -252,21 +254,22 @@ not start from a lucky operating point. These runs were made at commit c81f7eb, 
 carried drain and source areas and before the ladder carried 4·I_B, and were not repeated. On the working
 tree of c7a832c a probe of the cell alone (the bench's divider, the same 10 µs ramps and 18 points, under
 signoff's ngspice settings) starts at every point and stays dead without M_SUI and M_SUI2, and its vos
-settles 0.1 … 0.6 µs later than the committed vco_bias's in the same probe. The oscillator's startup row
+settles 0.1 … 0.6 µs later than the earlier vco_bias (before c7a832c) in the same probe. The oscillator's startup row
 (benches/startup.sp) covers the cell as it is now.
 
 ### Open points
 
 - A 2 + 2 MΩ divider across vmid and vhi (the load of benches/bias.sp, 57 nA) pulls vhi down by 19 … 25
-  mV, and with q low it pulls vmid down as much. That is about half of the 35 … 46 mV of the committed
-  vco_bias, because each segment has half the resistance. Less than 5 mV would need a ladder segment of
+  mV, and with q low it pulls vmid down as much. That is about half of the 35 … 46 mV of the earlier vco_bias
+  (before c7a832c), because each segment has half the resistance. Less than 5 mV would need a ladder segment of
   80 kΩ (3 µA) or buffers. vos and vlo move by less than 0.01 mV, and with R_HYS1 = R_HYS2 the threshold
   window equals (vhi − vlo)/2 of the unloaded ladder within 0.1 mV at every corner (benches/bias.sp,
   vhi_load_mv and thr_window_v), because the ladder is fed by a current and the divider only re-shares
   the current of the segment it bridges. For other ratios the model's window() gives x_hi and x_lo with
-  the loading. The committed divider is smaller (R_HYS1 + R_HYS2 = 1.53 MΩ at tt) and pulls vhi with q
-  high and vmid with q low down by 51 mV at tt (0.994 and 0.745 V against 1.045 and 0.796 V unloaded),
-  where the committed vco_bias loses 84 mV (probe deck of our own with the kit's R_HYS1 and R_HYS2 of
+  the loading. The divider of the cells of e595bd0 is smaller (R_HYS1 + R_HYS2 = 1.53 MΩ at tt) and
+  pulls vhi with q high and vmid with q low down by 51 mV at tt (0.994 and 0.745 V against 1.045 and
+  0.796 V unloaded),
+  where the earlier vco_bias (before c7a832c) loses 84 mV (probe deck of our own with the kit's R_HYS1 and R_HYS2 of
   vco_cmp, run as the tables above).
 - The divider's current reverses at every edge of q, because its lower end moves between vhi (q high) and
   vlo (q low). In a slow decision q also lingers near VDD/2, where both transmission gates conduct and
@@ -275,9 +278,9 @@ settles 0.1 … 0.6 µs later than the committed vco_bias's in the same probe. T
   ff_highrc −40 °C, *Review table*, section "Found by the sizing run of ba1f4fa and its CI run", finding
   S1). This is why the ladder now carries 4·I_B through half the lengths (R_L1 … R_L4 = 53.25, 53.25,
   42.6 and 74.55 µm then, 53.57, 53.57, 43.07 and 74.57 µm as drawn). The tap voltages stay, and the segments and the strip's own capacitance to the
-  substrate halve. In a probe of the cell alone, with the committed divider's lower end moved from vhi to
+  substrate halve. In a probe of the cell alone, with the divider's lower end moved from vhi to
   vlo and back by ideal switches in 1 ns, vmid, vlo and vhi settle within 1 mV in 0.24 … 0.41 µs against
-  0.53 … 0.85 µs on the committed vco_bias (tt 27 °C, ss −40 °C and ff_highrc −40 °C, run as the tables
+  0.53 … 0.85 µs on the earlier vco_bias (before c7a832c) (tt 27 °C, ss −40 °C and ff_highrc −40 °C, run as the tables
   above). The first kick of vlo, charge from the switched node, is larger (162 against 123 mV) and decays
   within the same times. Whether the extra edges are gone is for the supply_shift rows of the whole
   oscillator, which we did not run.
@@ -295,157 +298,170 @@ settles 0.1 … 0.6 µs later than the committed vco_bias's in the same probe. T
 
 VCTRL touches nothing but R_VI. A pfet-input error amplifier (M_EAP on vx, M_EAN on vos, tail M_EATAIL on
 vbp, nfet mirror M_EAL1 and M_EAL2) holds R_VI's far end vx at vos by driving the sink M_SINK, so VCTRL
-sinks I_VI = (VCTRL − V_os)/R_VI. The amplifier's output vgn is M_SINK's gate, which the charge pump
-copies. C_C (MiM, vgn to vx) is the Miller capacitor of the two-stage loop: the amplifier, then M_SINK
-with R_VI as its load.
+sinks I_VI = (VCTRL − V_os)/R_VI. The amplifier's output vgn, a node inside the cell, is the gate of
+M_SINK and of its two copies for the charge pump, M_TAIL (drain at the port tail) and M_REF (drain at
+the port iref). C_C (MiM, vgn to vx) is the Miller capacitor of the two-stage loop: the amplifier, then
+M_SINK with R_VI as its load.
+
+M_SINK, M_TAIL and M_REF are equal, two fingers of W = mir_w = 1 µm at L = mir_l each (mir_m = 2), and
+are placed as one common-centroid group in a single row, DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK
+DUM_R. Their ratios set f and the duty, so a gradient across the row must drop out of both.
 
 ### Hand calculation
 
-The sizes are those of the committed cell (r_vi_l 165.975 µm, mir_l 4.5977 µm), and the simulated figures
-are from the op table below.
+The sizes are those of the cells of 647a9cd (R_VI L = 282.35 µm, M_SINK two fingers of W=1 L=5.61 µm,
+M_EAP and M_EAN two fingers of W=1 L=2 µm each), and the simulated figures are from the op table below.
 
-- R_VI = 2000 Ω/sq · (L − 0.059)/0.271 µm (the 0p35 strip's effective width) + heads = 1.224 MΩ at tt for
-  L = 165.975 µm, so I_VI = (1.3 − 0.348)/1.224 MΩ = 0.778 µA at VCTRL = 1.3 V and 0.124 µA at 0.5 V
-  (simulated 0.7776 and 0.1237 µA).
+- R_VI = 2000 Ω/sq · (L − 0.059)/0.271 µm (the 0p35 strip's effective width) + heads = 2.083 MΩ at tt for
+  L = 282.35 µm, so I_VI = (1.3 − 0.348)/2.083 MΩ = 0.457 µA at VCTRL = 1.3 V and 0.073 µA at 0.5 V
+  (simulated 0.4567 and 0.0727 µA).
 - M_EATAIL is W=1 L=20 on vbp, a fifth of a unit: 0.050 µA at tt, so each input carries 25 nA in weak
   inversion and gm_ea = 0.44 µS.
-- M_SINK (W=2, L = mir_l = 4.60 µm) has gm_sink = 11.2 µS at 1.3 V and 2.6 µS at 0.5 V, so the second
-  stage's gain gm_sink·R_VI is 13.7 and 3.2.
+- M_SINK (two fingers of W=1 µm, L = mir_l = 5.61 µm) has gm_sink = 7.0 µS at 1.3 V and 1.6 µS at 0.5 V,
+  so the second stage's gain gm_sink·R_VI is 14.6 and 3.2.
 - C_C = 22 × 22 µm of MiM = 0.98 pF. Unity gain falls at gm_ea/(2π·C_C) = 71 kHz. The right-half-plane
-  zero gm_sink/(2π·C_C) lies at 1.8 MHz (1.3 V) and 0.42 MHz (0.5 V), where it costs about 2° and 10° at
+  zero gm_sink/(2π·C_C) lies at 1.14 MHz (1.3 V) and 0.25 MHz (0.5 V), where it costs about 4° and 16° at
   unity gain. The output pole gm_sink/(2π·C_vx), with C_vx a few tens of fF (M_EAP's gate and R_VI's own
   capacitance), lies in the MHz, far above unity gain.
-- The loop is slower than the oscillator at 1.3 V (157 … 274 kHz). Each q edge steps the drains of M_TAIL
-  and M_REF, and the kick reaches vgn through their gate-drain capacitance (3.9 … 6.6 mV peak to peak in
-  the table). By mid-ramp vgn is back within 0.2 mV of its level in the other half.
+- The loop is slower than the oscillator at 1.3 V (169 … 295 kHz). Each q edge steps dn, the drain of
+  M_TAIL, by up to 0.5 V, against 0.1 mV on iref, the drain of M_REF, and the kick reaches vgn through
+  the gate-drain capacitance (3.6 … 6.0 mV peak to peak in the table). By mid-ramp vgn is back within
+  0.02 mV of its level in the other half.
 
 ### Operating point and headroom
 
-At ss −40 °C 1.62 V the pair's sources sit 0.18 V below vdd, 53 mV above M_EATAIL's V_DSsat, the cell's
-tightest margin. M_SINK runs at V_DS = V_os = 0.35 V at every corner, at least 0.19 V above its V_DSsat.
+At ss −40 °C 1.62 V the pair's sources sit 0.215 V below vdd, 86 mV above M_EATAIL's V_DSsat, the
+cell's tightest margin. M_SINK runs at V_DS = V_os = 0.35 V at every corner, at least 0.21 V above its
+V_DSsat. The headroom of M_TAIL and M_REF is set by the charge pump and is given with it.
 
 <!-- op table VCO_VI -->
-Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit e595bd0 with gibsize of commit a300fb6, whose runs did not yet read the kit's ngspice init (5eb9d52) (ngspice 45, schematic).
+Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit 647a9cd with gibsize of commit 51e365d (ngspice 45, schematic).
 
 | | ss -40 °C 1.62 V, 0.5 V | ss -40 °C 1.62 V, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt 27 °C 1.8 V, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff 85 °C 1.98 V, 1.3 V |
 |---|---|---|---|---|---|---|
-| I_VI (µA) | 0.1072 | 0.6757 | 0.1237 | 0.7776 | 0.1475 | 0.9169 |
-| vx − vos (mV) | 0.11 | -0.77 | 0.05 | -0.53 | -0.02 | -0.06 |
-| vgn (V) | 0.623 | 0.708 | 0.561 | 0.663 | 0.511 | 0.630 |
-| vgn, q low − q high (mV) | 0.00 | -0.07 | -0.03 | -0.12 | -0.07 | -0.19 |
-| vgn, kick at the edges, peak to peak (mV) | 6.3 | 3.9 | 6.4 | 4.2 | 6.6 | 3.9 |
-| error amplifier tail (µA) | 0.0399 | 0.0399 | 0.0495 | 0.0495 | 0.0599 | 0.0599 |
-| gm of M_EAP (µS) | 0.436 | 0.441 | 0.439 | 0.441 | 0.474 | 0.475 |
-| gm of M_SINK (µS) | 2.739 | 11.675 | 2.619 | 11.158 | 2.666 | 11.216 |
-| M_SINK V_DS = vx (V) | 0.349 | 0.348 | 0.348 | 0.348 | 0.346 | 0.346 |
-| M_SINK V_DSsat (V) | 0.049 | 0.093 | 0.064 | 0.122 | 0.078 | 0.151 |
-| M_EATAIL V_SD (V) | 0.181 | 0.182 | 0.438 | 0.439 | 0.679 | 0.679 |
-| M_EATAIL V_DSsat (V) | 0.128 | 0.128 | 0.163 | 0.163 | 0.197 | 0.197 |
-| M_EAP V_SD (V) | 0.849 | 0.848 | 0.840 | 0.840 | 0.838 | 0.837 |
-| M_EAN V_SD (V) | 0.816 | 0.730 | 0.801 | 0.698 | 0.790 | 0.671 |
-| M_EAL1 V_DS (V) | 0.589 | 0.590 | 0.522 | 0.522 | 0.464 | 0.464 |
+| I_VI (µA) | 0.0630 | 0.3969 | 0.0727 | 0.4567 | 0.0867 | 0.5384 |
+| vx − vos (mV) | 0.10 | -0.03 | 0.07 | 0.03 | 0.03 | 0.13 |
+| vgn (V) | 0.614 | 0.697 | 0.549 | 0.647 | 0.495 | 0.608 |
+| vgn, q low − q high (mV) | 0.02 | 0.02 | 0.01 | 0.01 | -0.00 | -0.01 |
+| vgn, kick at the edges, peak to peak (mV) | 6.0 | 3.6 | 5.8 | 3.6 | 5.7 | 3.6 |
+| error amplifier tail (µA) | 0.0400 | 0.0400 | 0.0495 | 0.0495 | 0.0589 | 0.0589 |
+| gm of M_EAP (µS) | 0.437 | 0.438 | 0.438 | 0.438 | 0.465 | 0.465 |
+| gm of M_SINK (µS) | 1.613 | 7.170 | 1.557 | 7.031 | 1.595 | 7.210 |
+| M_SINK V_DS = vx (V) | 0.349 | 0.349 | 0.348 | 0.348 | 0.346 | 0.346 |
+| M_SINK V_DSsat (V) | 0.047 | 0.087 | 0.060 | 0.111 | 0.072 | 0.134 |
+| M_EATAIL V_SD (V) | 0.215 | 0.215 | 0.473 | 0.473 | 0.717 | 0.717 |
+| M_EATAIL V_DSsat (V) | 0.129 | 0.129 | 0.163 | 0.163 | 0.194 | 0.194 |
+| M_EAP V_SD (V) | 0.815 | 0.815 | 0.805 | 0.805 | 0.802 | 0.802 |
+| M_EAN V_SD (V) | 0.792 | 0.708 | 0.778 | 0.680 | 0.768 | 0.655 |
+| M_EAL1 V_DS (V) | 0.590 | 0.590 | 0.522 | 0.522 | 0.462 | 0.462 |
 
 ## Charge pump (vco_ota)
 
 ### How it works
 
-M_TAIL (in vco_vi, beside M_SINK) and M_REF are copies (W=2, L = mir_l) of M_SINK on vgn, so each carries
-I_VI. M_REF feeds the pfet diode M_LD1, and M_LD2 mirrors it into the node up: that is the up current.
-M_TAIL sinks the down current from the node tail, which the OTA takes through its port. Four switches steer the two currents, and neither ever stops:
+M_TAIL and M_REF sit in vco_vi with M_SINK and are copies of it on vgn (two fingers of W=1 µm at
+L = mir_l), so each carries I_VI. M_REF sinks the reference current from the port iref, the node of the
+pfet diode M_LD1, and M_LD2 mirrors it into the node up: that is the up current. M_TAIL sinks the down
+current from the port tail. Four switches steer the two currents, and neither ever stops:
 
 | q | up current (from vdd through M_LD2) | down current (into M_TAIL) |
 |---|---|---|
 | high | through M_UPON (pfet, gate qb = 0) into out | from vdd through M_DNOFF (nfet, gate q = vdd) |
 | low | through M_UPOFF (pfet, gate q = 0) to vss | from out through M_DNON (nfet, gate qb = vdd) |
 
-Because M_LD1 always carries I_ref and M_LD2 always carries I_up, the mirror's gate d1 never moves (it
-stays within 0.6 mV between the halves) and no gate capacitance has to be recharged at an edge. The
+Because M_LD1 always carries I_ref and M_LD2 always carries I_up, the mirror's gate iref never moves (it
+stays within 0.1 mV between the halves) and no gate capacitance has to be recharged at an edge. The
 former cell steered an nfet pair whose pfet mirror turned off in every half period and took time to turn
 back on.
 
 The up switches work as cascodes. Whichever of M_UPON and M_UPOFF conducts has its gate at 0 V, so up
-sits one V_SG of a switch above ground in both halves (0.97 … 1.21 V) and moves by only 3.5 … 5.9 mV, so
+sits one V_SG of a switch above ground in both halves (0.94 … 1.18 V) and moves by only 3.2 … 5.9 mV, so
 M_LD2 sees the same V_SD in both halves. At the top of the ramp M_UPON has up − x_hi across it, least
-where up is lowest: 64 mV at ff 85 °C, 0.5 V, and 0.13 … 0.29 V at the other points (up at mid-ramp, x
+where up is lowest: 18 mV at ff 85 °C, 0.5 V, and 0.09 … 0.25 V at the other points (up at mid-ramp, x
 with q high). When M_UPON runs short of V_SD, up follows vcap, which M_LD2, still saturated, does not
 notice. The down side is not symmetric. With q high M_DNOFF is a source follower that holds dn one V_GS
 below vdd, but with q low M_DNON's drain (vcap, 0.6 … 0.9 V) is below its gate minus V_T, so it conducts
-in triode and dn follows vcap within a few mV. dn therefore moves by 0.04 … 0.50 V between the halves,
-and M_TAIL's current changes by 0.3 … 3.3 % with it (most at ff 85 °C, 0.5 V). Only the q-low value sets
+in triode and dn follows vcap within a few mV. dn therefore moves by 0.03 … 0.50 V between the halves,
+and M_TAIL's current changes by 0.1 … 3.3 % with it (most at ff 85 °C, 0.5 V). Only the q-low value sets
 the period, because with q high the down current goes to vdd.
 
 ### Hand calculation
 
 - Currents: I_dn = I_VI·(W/L)_TAIL/(W/L)_SINK and I_up =
   I_VI·((W/L)_REF/(W/L)_SINK)·((W·m/L)_LD2/(W·m/L)_LD1), both 1:1. The copies do not run at M_SINK's V_DS
-  (0.35 V). M_TAIL sits at vcap with q low, so channel-length modulation puts I_dn 1.7 … 4.3 % above
-  I_VI. M_REF sits at d1, one V_SG of the pfet diode below vdd, and the narrow, long M_LD1 (W=1.07
-  L=14.63 µm) needs 1.04 … 1.43 V, so d1 ranges from 0.19 V (ss −40 °C, 1.3 V) to 0.94 V (ff 85 °C, 0.5
-  V). I_ref is therefore 1.7 % below I_VI at ss −40 °C, 1.3 V and up to 4.2 % above it at ff 85 °C, 0.5
-  V, and M_LD2, at a smaller V_SD than its diode, passes 0.1 … 0.7 % less than I_ref. I_up ends 2.4 %
-  below to 4.2 % above I_VI, and I_dn/(I_up + I_dn) is 49.66 … 51.16 % (table), highest at ss −40 °C, 1.3
-  V, where the two errors part most.
+  (0.35 V). M_TAIL sits at vcap with q low, so channel-length modulation puts I_dn 1.9 … 4.6 % above
+  I_VI. M_REF sits at iref, one V_SG of the pfet diode below vdd, and the long M_LD1 (two fingers of
+  W=1.72 L=15.70 µm) needs 0.98 … 1.32 V, so iref ranges from 0.30 V (ss −40 °C, 1.3 V) to 1.00 V
+  (ff 85 °C, 0.5 V). I_ref is therefore 0.4 % below I_VI at ss −40 °C, 1.3 V and up to 4.7 % above it at
+  ff 85 °C, 0.5 V. M_LD2 sits at a smaller V_SD than its diode except at ff 85 °C, 0.5 V, and passes up
+  to 0.5 % less than I_ref (ss −40 °C) and 0.03 % more at that point. I_up ends 0.8 % below to 4.7 %
+  above I_VI, and I_dn/(I_up + I_dn) is 49.62 … 50.98 % (table), highest at ss −40 °C, 0.5 V, where the
+  two errors part most.
 - Up current's path: vdd, M_LD2, up, then M_UPON into vcap (q high) or M_UPOFF into vss (q low).
 - Supply: M_LD1 carries I_ref all the time, M_LD2 carries I_up all the time, and M_DNOFF draws I_dn from
   vdd only while q is high (with q low the down current comes out of C_T). The cell therefore draws I_ref
-  + I_up + I_dn/2 = 2.5·I on average, and the table gives 2.48 … 2.61·I_VI.
+  + I_up + I_dn/2 = 2.5·I on average, and the table gives 2.51 … 2.62·I_VI.
 - Duty: t_high = C·W/I_up and t_low = C·W/I_dn, so duty = I_dn/(I_up + I_dn). M_SINK's own error is
   common to both currents and drops out.
 
 What is left of the duty error is the mismatch of M_TAIL against M_REF and of M_LD2 against M_LD1: duty −
-50 % = (ε_dn − ε_up)/4 with ε_dn − ε_up = ε(M_TAIL : M_REF) − ε(M_LD2 : M_LD1). Each pair's σ(ΔI/I) is
-(gm/I_D)·A_VT/√(W·L·m), and we take A_VT ≈ 5.9 mV·µm for both kinds, with gm/I_D from the op table:
+50 % = (ε_dn − ε_up)/4 with ε_dn − ε_up = ε(M_TAIL : M_REF) − ε(M_LD2 : M_LD1). M_SINK, M_TAIL and M_REF
+are now one common-centroid group in vco_vi, and M_LD1 and M_LD2 an ABBA pair in vco_ota, so a linear
+gradient drops out of both ratios and the random mismatch is what remains. Each pair's σ(ΔI/I) is
+(gm/I_D)·A_VT/√(W·L·m), and we take A_VT ≈ 5.9 mV·µm for both kinds, with gm/I_D from the op table. Every
+one of these devices carries mult equal to its finger count, so the kit's mismatch samples count every
+finger, as W·L·m does here:
 
 | pair | √(W·L·m) | σ(ΔV_T) | gm/I_D at 0.5 / 1.3 V (tt) | σ(ΔI/I) at 0.5 / 1.3 V |
 |---|---|---|---|---|
-| M_TAIL : M_REF (2/4.60 µm) | 3.03 µm | 1.95 mV | 21.0 / 14.3 /V | 4.1 / 2.8 % |
-| M_LD2 : M_LD1 (1.07/14.63 µm × 2) | 5.59 µm | 1.06 mV | 10.7 / 4.8 /V | 1.13 / 0.51 % |
+| M_TAIL : M_REF (1/5.61 µm × 2) | 3.35 µm | 1.76 mV | 21.2 / 15.3 /V | 3.7 / 2.7 % |
+| M_LD2 : M_LD1 (1.72/15.70 µm × 2) | 7.35 µm | 0.80 mV | 14.1 / 7.5 /V | 1.13 / 0.60 % |
 
-So σ(duty) = √(4.1² + 1.13²)/4 = 1.06 points at 0.5 V and √(2.8² + 0.51²)/4 = 0.71 point at 1.3 V. The
-nfet pair dominates, and its gm/I_D, higher at low current, makes 0.5 V the worse end. The pfet mirror
-runs in strong inversion at 1.3 V (gm/I_D 4.8 /V) and adds little. The rows duty_mc_min and duty_mc_max
+So σ(duty) = √(3.7² + 1.13²)/4 = 0.97 point at 0.5 V and √(2.7² + 0.60²)/4 = 0.69 point at 1.3 V. The
+nfet pair dominates, and its gm/I_D, higher at low current, makes 0.5 V the worse end. The pfet mirror has
+nearly five times the nfet pair's gate area and adds little. The rows duty_mc_min and duty_mc_max
 (benches/mismatch.sp, 30 samples) are the check.
 
 ### Operating point and headroom
 
-Every current source stays saturated at the three points. The tightest is M_REF at ss −40 °C, 1.3 V,
-where d1 is 0.194 V against a V_DSsat of 0.093 V, because the pfet diode above it takes 1.43 V. M_LD2
-follows at the same point with V_SD 0.415 V against 0.282 V. M_TAIL sits at dn ≈ vcap with q low, at
-least x_lo (0.59 V) less M_DNON's drop, against a V_DSsat of at most 0.151 V. M_DNON is a closed switch
-with at most 28 mV across it (ss −40 °C, 1.3 V).
+Every current source stays saturated at the three points. The tightest is M_REF (in vco_vi) at ss
+−40 °C, 1.3 V, where iref is 0.303 V against a V_DSsat of 0.087 V, because the pfet diode above it takes
+1.32 V. M_LD2 follows at the same point with V_SD 0.439 V against 0.181 V. M_TAIL sits at dn ≈ vcap with
+q low, at least x_lo (0.62 V) less M_DNON's drop, against a V_DSsat of at most 0.134 V. M_DNON is a
+closed switch with at most 26 mV across it (ss −40 °C, 1.3 V).
 
 <!-- op table VCO_OTA -->
-Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit e595bd0 with gibsize of commit a300fb6, whose runs did not yet read the kit's ngspice init (5eb9d52) (ngspice 45, schematic).
+Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit 647a9cd with gibsize of commit 51e365d (ngspice 45, schematic).
 
 | | ss -40 °C 1.62 V, 0.5 V | ss -40 °C 1.62 V, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt 27 °C 1.8 V, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff 85 °C 1.98 V, 1.3 V |
 |---|---|---|---|---|---|---|
-| I_ref, M_REF (µA) | 0.1078 | 0.6644 | 0.1273 | 0.7814 | 0.1537 | 0.9305 |
-| I_up, q high (µA) | 0.1072 | 0.6597 | 0.1270 | 0.7795 | 0.1536 | 0.9296 |
-| I_up, q low (µA) | 0.1072 | 0.6590 | 0.1269 | 0.7780 | 0.1534 | 0.9271 |
-| I_dn, q high (µA) | 0.1126 | 0.6933 | 0.1308 | 0.8018 | 0.1566 | 0.9488 |
-| I_dn, q low (µA) | 0.1117 | 0.6911 | 0.1279 | 0.7926 | 0.1516 | 0.9324 |
-| I_up/I_VI − 1, q high (%) | 0.03 | -2.36 | 2.65 | 0.25 | 4.18 | 1.39 |
-| I_dn/I_VI − 1, q low (%) | 4.25 | 2.28 | 3.37 | 1.94 | 2.78 | 1.69 |
-| I_dn/(I_up + I_dn) (%) | 51.03 | 51.16 | 50.18 | 50.42 | 49.66 | 50.07 |
-| charge-pump supply (µA) | 0.2723 | 1.6770 | 0.3197 | 1.9626 | 0.3846 | 2.3311 |
-| same, over I_VI | 2.541 | 2.482 | 2.584 | 2.524 | 2.608 | 2.542 |
-| gm/I_D of M_TAIL (1/V) | 25.3 | 17.2 | 21.0 | 14.3 | 18.0 | 12.2 |
-| gm/I_D of M_LD2 (1/V) | 13.3 | 5.8 | 10.7 | 4.8 | 8.9 | 4.0 |
-| d1, q high (V) | 0.4024 | 0.1944 | 0.6838 | 0.4270 | 0.9447 | 0.6418 |
-| d1, q low (V) | 0.4024 | 0.1946 | 0.6839 | 0.4274 | 0.9449 | 0.6424 |
-| up, q high (V) | 1.1283 | 1.2053 | 1.0411 | 1.1363 | 0.9717 | 1.0808 |
-| up, q low (V) | 1.1248 | 1.2015 | 1.0367 | 1.1314 | 0.9663 | 1.0749 |
-| dn, q high (V) | 0.827 | 0.764 | 1.046 | 0.973 | 1.252 | 1.171 |
-| dn, q low (V) | 0.749 | 0.728 | 0.755 | 0.750 | 0.753 | 0.751 |
-| M_TAIL V_DSsat (V) | 0.049 | 0.093 | 0.064 | 0.122 | 0.078 | 0.151 |
-| M_REF V_DSsat (V) | 0.049 | 0.093 | 0.064 | 0.122 | 0.078 | 0.151 |
-| M_LD1 V_SD (V) | 1.218 | 1.426 | 1.116 | 1.373 | 1.035 | 1.338 |
-| M_LD2 V_SD, q high (V) | 0.492 | 0.415 | 0.759 | 0.664 | 1.008 | 0.899 |
-| M_LD2 V_DSsat (V) | 0.123 | 0.282 | 0.153 | 0.351 | 0.184 | 0.419 |
-| M_UPON V_SD, q high (V) | 0.372 | 0.449 | 0.284 | 0.378 | 0.217 | 0.325 |
-| M_UPOFF V_SD, q low (V) | 1.125 | 1.201 | 1.037 | 1.131 | 0.966 | 1.075 |
-| M_DNOFF V_DS, q high (V) | 0.793 | 0.856 | 0.754 | 0.827 | 0.728 | 0.809 |
-| M_DNON V_DS, q low (mV) | 5.4 | 27.7 | 1.1 | 6.6 | 0.8 | 5.0 |
+| I_ref, M_REF (µA) | 0.0637 | 0.3955 | 0.0751 | 0.4619 | 0.0907 | 0.5494 |
+| I_up, q high (µA) | 0.0633 | 0.3938 | 0.0750 | 0.4611 | 0.0908 | 0.5492 |
+| I_up, q low (µA) | 0.0634 | 0.3940 | 0.0750 | 0.4611 | 0.0907 | 0.5489 |
+| I_dn, q high (µA) | 0.0663 | 0.4077 | 0.0771 | 0.4715 | 0.0923 | 0.5577 |
+| I_dn, q low (µA) | 0.0659 | 0.4071 | 0.0754 | 0.4668 | 0.0894 | 0.5488 |
+| I_up/I_VI − 1, q high (%) | 0.55 | -0.77 | 3.13 | 0.98 | 4.69 | 2.00 |
+| I_dn/I_VI − 1, q low (%) | 4.59 | 2.57 | 3.71 | 2.22 | 3.11 | 1.94 |
+| I_dn/(I_up + I_dn) (%) | 50.98 | 50.83 | 50.14 | 50.31 | 49.62 | 49.98 |
+| charge-pump supply (µA) | 0.1608 | 0.9959 | 0.1888 | 1.1596 | 0.2272 | 1.3763 |
+| same, over I_VI | 2.552 | 2.509 | 2.596 | 2.539 | 2.621 | 2.556 |
+| gm/I_D of M_TAIL (1/V) | 25.3 | 17.9 | 21.2 | 15.3 | 18.3 | 13.3 |
+| gm/I_D of M_LD2 (1/V) | 17.7 | 9.3 | 14.1 | 7.5 | 11.9 | 6.3 |
+| iref, q high (V) | 0.4430 | 0.3029 | 0.7307 | 0.5574 | 0.9998 | 0.7959 |
+| iref, q low (V) | 0.4430 | 0.3029 | 0.7307 | 0.5574 | 0.9998 | 0.7960 |
+| up, q high (V) | 1.1083 | 1.1812 | 1.0162 | 1.1055 | 0.9439 | 1.0459 |
+| up, q low (V) | 1.1051 | 1.1780 | 1.0116 | 1.1016 | 0.9380 | 1.0405 |
+| dn, q high (V) | 0.844 | 0.784 | 1.065 | 0.996 | 1.274 | 1.196 |
+| dn, q low (V) | 0.772 | 0.752 | 0.777 | 0.775 | 0.775 | 0.774 |
+| M_TAIL V_DSsat (V) | 0.047 | 0.087 | 0.060 | 0.111 | 0.072 | 0.134 |
+| M_REF V_DSsat (V) | 0.047 | 0.087 | 0.060 | 0.111 | 0.072 | 0.134 |
+| M_LD1 V_SD (V) | 1.177 | 1.317 | 1.069 | 1.243 | 0.980 | 1.184 |
+| M_LD2 V_SD, q high (V) | 0.512 | 0.439 | 0.784 | 0.695 | 1.036 | 0.934 |
+| M_LD2 V_DSsat (V) | 0.083 | 0.181 | 0.104 | 0.224 | 0.123 | 0.266 |
+| M_UPON V_SD, q high (V) | 0.330 | 0.402 | 0.238 | 0.326 | 0.167 | 0.268 |
+| M_UPOFF V_SD, q low (V) | 1.105 | 1.178 | 1.012 | 1.102 | 0.938 | 1.041 |
+| M_DNOFF V_DS, q high (V) | 0.776 | 0.836 | 0.735 | 0.804 | 0.706 | 0.784 |
+| M_DNON V_DS, q low (mV) | 5.1 | 25.7 | 0.7 | 4.3 | 0.5 | 3.4 |
 
 ## Comparator (vco_cmp)
 
@@ -480,22 +496,23 @@ overcome it. A hold without M_FB2 stayed on for the whole q-high half and held o
 
 ### Hand calculation
 
-The sizes are those of the committed cell (cmp_pair_w 3.67 µm, cmp_tail_m 4, cmp_out_m 2, r_hys1_l
-147.127 µm, r_hys2_l 60.663 µm), and the simulated figures are from the op table below.
+The sizes are those of the cells of 647a9cd (cmp_pair_w 2.70 µm, cmp_tail_m 6, cmp_out_m 2, R_HYS1 L =
+148.19 µm, R_HYS2 L = 79.11 µm as drawn), and the simulated figures are from the op table below.
 
-- Thresholds: R_HYS1/(R_HYS1 + R_HYS2) = 147.07/207.67 = 0.708, so x sits 71 % of the way from vmid to
-  vsw. The divider (1.53 MΩ at tt) loads the ladder, and the table gives x_hi = 0.906 … 0.912 V and x_lo
-  = 0.591 … 0.596 V, a window of 0.315 … 0.317 V.
+- Thresholds: R_HYS1/(R_HYS1 + R_HYS2) = 148.13/227.18 = 0.652, so x sits 65 % of the way from vmid to
+  vsw. The divider (1.68 MΩ at tt) loads the ladder, and the table gives x_hi = 0.926 … 0.932 V and x_lo
+  = 0.615 … 0.621 V, a window of 0.310 … 0.312 V.
 - Diodes with bleed: with the tail wholly on one side, the other diode still carries the bleed, so dp and
-  dn stay one V_SG below vdd and swing only between V_SG at I_tail + I_bleed and at I_bleed: 98 … 131 mV
-  (table, dn − dp with q high). Without the bleed, the far side's diode would carry only the off input's
-  leakage, its node would rise toward vdd, and the next decision would first have to pull it back down.
+  dn stay one V_SG below vdd and swing only between V_SG at I_tail + I_bleed and at I_bleed: 124 … 161
+  mV (table, dn − dp with q high). Without the bleed, the far side's diode would carry only the off
+  input's leakage, its node would rise toward vdd, and the next decision would first have to pull it back
+  down.
   The diodes are low-impedance nodes, so the input stage has no memory and passes gm·(vcap − x) straight
   to the output stage.
 - o2 rests at a rail. With q high (vcap below x) the tail is on dp's side: M_OUTA carries k·(I_tail +
   I_bleed), so M_MRB could sink that much, while M_OUTB sources only k·I_bleed. By mid-ramp the hold is
-  over (M_FBS carries nothing) and o2 sits 16 … 26 mV above vss with M_MRB in triode. With q low it is
-  the mirror image and o2 sits 22 … 35 mV below vdd.
+  over (M_FBS carries nothing) and o2 sits 13 … 23 mV above vss with M_MRB in triode. With q low it is
+  the mirror image and o2 sits 18 … 31 mV below vdd.
 - Delay while o2 tracks the ramp: near the crossing both output devices are saturated, the input stage
   delivers G = k·gm_1 (gm_1 of one input device at I_tail/2) into r_o2 = 1/(gds_OUTB + gds_MRB) in
   parallel with C_o2. For a ramp of slope s, o2 follows its static curve one time constant late, t_d =
@@ -504,7 +521,7 @@ The sizes are those of the committed cell (cmp_pair_w 3.67 µm, cmp_tail_m 4, cm
   integrate, t_d = √(2·C_o2·(VDD/2)/(G·s)). The shorter of the two holds. C_o2 is the inverter's gates
   (M_I2P, M_I2N) and the drains of M_OUTB, M_MRB and M_FB (junction and overlap). The inverter's
   gate-drain overlap adds its Miller share near the trip, where the inverter's gain is about 12 (11.7 in
-  the stand-in estimate below), and M_FB's gate-drain overlap from o2 to q counts the same way. The hold
+  a stand-in estimate that an earlier version of this note carried, on older cells), and M_FB's gate-drain overlap from o2 to q counts the same way. The hold
   itself is off at both decisions: M_FB is off before q rises, and qdb is down before q falls.
 - Hold length: qdb falls at one unit current (0.23 µA at tt) from vdd to below M_FB2's threshold. Its
   load is M_FB2's 4 µm² of gate at about 8.3 fF/µm² (the kit's oxide of 4.15 nm) plus the drains of M_DLP
@@ -513,76 +530,76 @@ The sizes are those of the committed cell (cmp_pair_w 3.67 µm, cmp_tail_m 4, cm
   1.98 V, against a shortest q-high time of 1751 ns (*Review table*, section "Review of the pulse hold",
   finding H1). Those runs were made on the sized cells of that review, not on the committed ones, but the
   hold's devices are fixed in the template and no sizing variable acts on them. While it lasts, the two
-  sinks carry up to 0.45 … 0.67 µA (table, greatest in the period).
+  sinks carry up to 0.44 … 0.67 µA (table, greatest in the period).
 - Static offset: the trip (q at VDD/2) lies a few mV from x because M_OUTB and M_MRB see other V_DS than
-  the devices they copy. The offset is nearly the same at both thresholds (2.7 and 3.7 mV in the stand-in
-  estimate below), so it shifts x_hi and x_lo together: it lengthens one delay and shortens the other,
+  the devices they copy. The offset is nearly the same at both thresholds (2.7 and 3.7 mV in the same
+  earlier stand-in estimate), so it shifts x_hi and x_lo together: it lengthens one delay and shortens the other,
   and only the difference between the two offsets reaches the period.
 - Supply current: the tail and both bleeds always flow through the diodes. In each half one output branch
   carries k·(I_tail + I_bleed) from vdd and the other k·I_bleed, and M_MRB, on its rail, passes what
   M_OUTB gives it or M_OUTB what M_MRB takes, so over a period the cell draws I_tail + 2·I_bleed +
-  k·(I_tail/2 + 2·I_bleed), 3.00 µA at tt. The table is 5.0 … 7.2 % above this. The mid-ramp currents of
-  the table account for 1.2 … 3.3 %, because the output devices run at other V_DS than the devices they
-  copy (M_OUTB with q low carries 0.544 µA at tt against k·I_bleed = 0.436 µA). The other 3.5 … 4.3 % is
-  drawn away from the mid-ramp samples and is not broken down here. The inverter M_I2P/M_I2N adds its
-  crowbar current, because o2 crosses its threshold slowly: 0.27 µA at tt, 1.3 V and 0.85 µA at ff 85 °C,
-  1.3 V, growing with f.
+  k·(I_tail/2 + 2·I_bleed), 3.85 µA at tt. The table is 5.8 … 8.5 % above this. The mid-ramp currents of
+  the table account for 1.2 … 4.0 %, because the output devices run at other V_DS than the devices they
+  copy (M_OUTB with q low carries 0.578 µA at tt, 0.5 V against k·I_bleed = 0.436 µA). The other 4.1 …
+  5.0 % is drawn away from the mid-ramp samples and is not broken down here. The inverter M_I2P/M_I2N
+  adds its crowbar current, because o2 crosses its threshold slowly: 0.13 µA at tt, 1.3 V and 0.65 µA at
+  ff 85 °C, 1.3 V, growing with f.
 
 ### Operating point and headroom
 
 The input stage's tail is the tight spot. Its node ctail sits one V_GS of the conducting input below the
-higher of vcap and x, so it is lowest at the lower threshold, where vcap and x both sit at x_lo ≈ 0.59 V.
+higher of vcap and x, so it is lowest at the lower threshold, where vcap and x both sit at x_lo ≈ 0.62 V.
 A standard-Vt pair there left M_CTAIL in triode and the tail at a fraction of its current at −40 °C
 (ctail 20 … 30 mV at ss and ss_lowrc, the tail down from 0.89 to 0.34 µA, *Review table*, section "Review
 of the transition change", finding T1), and that is why the pair is lvt. With the lvt pair M_CTAIL's V_DS
-at the lower threshold is 75 mV against a V_DSsat of 76 mV at ss −40 °C (74 against 75 mV at 1.3 V). That
-is the comparator's tightest point: the tail sits at the edge of saturation and carries 0.645 … 0.652 µA,
-87 … 88 % of its mid-ramp value. At tt the margin is 38 … 39 mV and at ff 68 … 72 mV, where the tail
-stays within 5 % of its mid-ramp value.
+at the lower threshold is 71 mV against a V_DSsat of 76 mV at ss −40 °C, at both VCTRL. That is the
+comparator's tightest point: the tail sits 5 mV below the edge of saturation and carries 0.950 … 0.962
+µA, 86 … 87 % of its mid-ramp value. At tt the margin is 31 … 32 mV and at ff 58 … 61 mV, and at both
+the tail stays within 6 % of its mid-ramp value.
 
-The input that carries the tail with q high, M_INP, has 98 … 99 mV across it at ss −40 °C, because dp
-sits one diode V_SG (1.21 V) below vdd. That is about five thermal voltages at −40 °C, enough for a
-device near weak inversion, though the bench does not report its V_DSsat. At the other points it has 0.32
-V or more, and M_INN with q low 0.23 V or more.
+The input that carries the tail with q high, M_INP, has 84 mV across it at ss −40 °C, because dp sits
+one diode V_SG (1.23 V) below vdd. That is about four thermal voltages at −40 °C, enough for a device
+near weak inversion, though the bench does not report its V_DSsat. At the other points it has 0.30 V or
+more, and M_INN with q low 0.21 V or more.
 
 In the review's runs qdb overshoots vdd by up to 0.38 V for at most 6.4 ns after each rise of q at 1.98
 V, from the coupling of q through M_DLP. The overshoot on M_FB2's gate has not been checked against the
 kit's voltage ratings (*Review table*, section "Review of the pulse hold", finding H6).
 
 <!-- op table VCO_CMP -->
-Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit e595bd0 with gibsize of commit a300fb6, whose runs did not yet read the kit's ngspice init (5eb9d52) (ngspice 45, schematic).
+Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit 647a9cd with gibsize of commit 51e365d (ngspice 45, schematic).
 
 | | ss -40 °C 1.62 V, 0.5 V | ss -40 °C 1.62 V, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt 27 °C 1.8 V, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff 85 °C 1.98 V, 1.3 V |
 |---|---|---|---|---|---|---|
-| tail, mid-ramp (µA) | 0.739 | 0.739 | 0.849 | 0.848 | 0.998 | 0.998 |
-| tail, at the lower threshold (µA) | 0.652 | 0.645 | 0.816 | 0.806 | 1.044 | 0.966 |
+| tail, mid-ramp (µA) | 1.109 | 1.108 | 1.271 | 1.271 | 1.494 | 1.494 |
+| tail, at the lower threshold (µA) | 0.962 | 0.950 | 1.215 | 1.198 | 1.485 | 1.439 |
 | one bleed (µA) | 0.188 | 0.188 | 0.218 | 0.218 | 0.259 | 0.259 |
 | hold sink M_FBS, q high (µA) | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
-| hold sink M_FBS, greatest in the period (µA) | 0.451 | 0.448 | 0.579 | 0.553 | 0.662 | 0.666 |
-| M_LDP, q high (µA) | 0.920 | 0.919 | 1.050 | 1.049 | 1.220 | 1.217 |
-| M_LDP, q low (µA) | 0.193 | 0.192 | 0.232 | 0.230 | 0.286 | 0.283 |
-| M_OUTA, q high (µA) | 1.828 | 1.826 | 2.099 | 2.096 | 2.452 | 2.446 |
-| M_OUTB, q high (µA) | 0.391 | 0.390 | 0.473 | 0.473 | 0.595 | 0.597 |
-| M_OUTA, q low (µA) | 0.385 | 0.382 | 0.465 | 0.462 | 0.578 | 0.572 |
-| M_OUTB, q low (µA) | 0.447 | 0.444 | 0.544 | 0.540 | 0.679 | 0.672 |
-| diodes and output stage, average (µA) | 2.737 | 2.742 | 3.189 | 3.198 | 3.793 | 3.805 |
-| inverter M_I2P/M_I2N, average (µA) | 0.015 | 0.079 | 0.087 | 0.274 | 0.349 | 0.850 |
-| x, q high (V) | 0.9124 | 0.9121 | 0.9119 | 0.9113 | 0.9073 | 0.9058 |
-| x, q low (V) | 0.5964 | 0.5952 | 0.5952 | 0.5940 | 0.5918 | 0.5906 |
-| dp, q high (V) | 0.413 | 0.413 | 0.697 | 0.697 | 0.965 | 0.965 |
-| dn, q high (V) | 0.511 | 0.511 | 0.815 | 0.815 | 1.096 | 1.096 |
-| na, q high (V) | 0.767 | 0.767 | 0.715 | 0.715 | 0.675 | 0.675 |
-| na, q low (V) | 0.684 | 0.684 | 0.619 | 0.619 | 0.570 | 0.570 |
-| o2, q high (V) | 0.016 | 0.016 | 0.020 | 0.021 | 0.026 | 0.026 |
-| o2, q low (V) | 1.598 | 1.598 | 1.772 | 1.772 | 1.945 | 1.946 |
-| M_CTAIL V_DS, mid-ramp q high (V) | 0.314 | 0.314 | 0.375 | 0.375 | 0.421 | 0.419 |
-| M_CTAIL V_DS, mid-ramp q low (V) | 0.182 | 0.183 | 0.243 | 0.244 | 0.290 | 0.291 |
-| M_CTAIL V_DS, at the upper threshold (V) | 0.337 | 0.338 | 0.401 | 0.402 | 0.449 | 0.451 |
-| M_CTAIL V_DS, at the lower threshold (V) | 0.075 | 0.074 | 0.135 | 0.133 | 0.189 | 0.182 |
+| hold sink M_FBS, greatest in the period (µA) | 0.460 | 0.435 | 0.559 | 0.559 | 0.636 | 0.668 |
+| M_LDP, q high (µA) | 1.281 | 1.280 | 1.454 | 1.453 | 1.683 | 1.680 |
+| M_LDP, q low (µA) | 0.200 | 0.198 | 0.247 | 0.244 | 0.314 | 0.308 |
+| M_OUTA, q high (µA) | 2.543 | 2.541 | 2.905 | 2.902 | 3.379 | 3.374 |
+| M_OUTB, q high (µA) | 0.407 | 0.407 | 0.508 | 0.508 | 0.663 | 0.665 |
+| M_OUTA, q low (µA) | 0.399 | 0.395 | 0.495 | 0.489 | 0.633 | 0.623 |
+| M_OUTB, q low (µA) | 0.464 | 0.459 | 0.578 | 0.571 | 0.740 | 0.728 |
+| diodes and output stage, average (µA) | 3.540 | 3.544 | 4.122 | 4.134 | 4.905 | 4.924 |
+| inverter M_I2P/M_I2N, average (µA) | 0.014 | 0.096 | 0.054 | 0.130 | 0.239 | 0.651 |
+| x, q high (V) | 0.9315 | 0.9313 | 0.9306 | 0.9306 | 0.9261 | 0.9260 |
+| x, q low (V) | 0.6212 | 0.6204 | 0.6199 | 0.6190 | 0.6163 | 0.6150 |
+| dp, q high (V) | 0.386 | 0.386 | 0.663 | 0.664 | 0.926 | 0.926 |
+| dn, q high (V) | 0.510 | 0.510 | 0.810 | 0.810 | 1.087 | 1.087 |
+| na, q high (V) | 0.791 | 0.791 | 0.742 | 0.742 | 0.705 | 0.705 |
+| na, q low (V) | 0.687 | 0.687 | 0.623 | 0.622 | 0.576 | 0.575 |
+| o2, q high (V) | 0.013 | 0.013 | 0.018 | 0.017 | 0.023 | 0.023 |
+| o2, q low (V) | 1.602 | 1.602 | 1.776 | 1.776 | 1.949 | 1.950 |
+| M_CTAIL V_DS, mid-ramp q high (V) | 0.302 | 0.302 | 0.360 | 0.360 | 0.402 | 0.402 |
+| M_CTAIL V_DS, mid-ramp q low (V) | 0.173 | 0.174 | 0.230 | 0.231 | 0.274 | 0.275 |
+| M_CTAIL V_DS, at the upper threshold (V) | 0.327 | 0.328 | 0.388 | 0.388 | 0.433 | 0.434 |
+| M_CTAIL V_DS, at the lower threshold (V) | 0.071 | 0.071 | 0.127 | 0.126 | 0.176 | 0.171 |
 | M_CTAIL V_DSsat, mid-ramp (V) | 0.076 | 0.076 | 0.095 | 0.095 | 0.114 | 0.114 |
-| M_CTAIL V_DSsat, at the lower threshold (V) | 0.076 | 0.075 | 0.096 | 0.095 | 0.117 | 0.114 |
-| M_INP V_DS, q high (V) | 0.098 | 0.099 | 0.322 | 0.322 | 0.544 | 0.546 |
-| M_INN V_DS, q low (V) | 0.232 | 0.231 | 0.455 | 0.454 | 0.676 | 0.674 |
+| M_CTAIL V_DSsat, at the lower threshold (V) | 0.076 | 0.076 | 0.095 | 0.095 | 0.115 | 0.114 |
+| M_INP V_DS, q high (V) | 0.084 | 0.084 | 0.303 | 0.303 | 0.524 | 0.524 |
+| M_INN V_DS, q low (V) | 0.214 | 0.213 | 0.434 | 0.433 | 0.653 | 0.651 |
 
 ### Open points
 
@@ -603,31 +620,32 @@ C_T is 3.26 pF at tt. The buffer is two inverters, the last (W = 2/1 µm) drivin
 in under 1 ns.
 
 <!-- op table TOP -->
-Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit e595bd0 with gibsize of commit a300fb6, whose runs did not yet read the kit's ngspice init (5eb9d52) (ngspice 45, schematic).
+Generated by `python benches/op_tables.py --write doc/vco.md` from the cells of commit 647a9cd with gibsize of commit 51e365d (ngspice 45, schematic).
 
 | | ss -40 °C 1.62 V, 0.5 V | ss -40 °C 1.62 V, 1.3 V | tt 27 °C 1.8 V, 0.5 V | tt 27 °C 1.8 V, 1.3 V | ff 85 °C 1.98 V, 0.5 V | ff 85 °C 1.98 V, 1.3 V |
 |---|---|---|---|---|---|---|
-| f (kHz) | 26.4 | 157.4 | 34.6 | 204.8 | 47.2 | 274.3 |
-| duty of q (%) | 50.85 | 51.01 | 50.02 | 50.33 | 49.48 | 49.94 |
-| supply current (µA) | 4.01 | 5.43 | 4.69 | 6.40 | 5.92 | 8.14 |
-| vos (V) | 0.3490 | 0.3489 | 0.3484 | 0.3482 | 0.3464 | 0.3458 |
-| vlo, q low (V) | 0.5481 | 0.5472 | 0.5472 | 0.5461 | 0.5440 | 0.5431 |
-| vmid, q low (V) | 0.7129 | 0.7120 | 0.7117 | 0.7106 | 0.7075 | 0.7067 |
-| vhi, q high (V) | 0.9635 | 0.9631 | 0.9612 | 0.9606 | 0.9553 | 0.9537 |
-| vbn (V) | 0.682 | 0.682 | 0.628 | 0.628 | 0.585 | 0.585 |
+| f (kHz) | 28.0 | 169.1 | 36.8 | 219.9 | 50.3 | 294.5 |
+| duty of q (%) | 50.84 | 50.68 | 50.00 | 50.18 | 49.46 | 49.85 |
+| supply current (µA) | 4.98 | 5.83 | 5.79 | 6.82 | 7.18 | 8.55 |
+| vos (V) | 0.3490 | 0.3489 | 0.3484 | 0.3484 | 0.3464 | 0.3463 |
+| vlo, q low (V) | 0.5504 | 0.5498 | 0.5494 | 0.5488 | 0.5462 | 0.5451 |
+| vmid, q low (V) | 0.7532 | 0.7527 | 0.7519 | 0.7511 | 0.7475 | 0.7465 |
+| vhi, q high (V) | 1.0045 | 1.0044 | 1.0026 | 1.0025 | 0.9964 | 0.9962 |
+| vbn (V) | 0.683 | 0.683 | 0.628 | 0.628 | 0.583 | 0.583 |
 | V_SG on vbp (V) | 1.222 | 1.222 | 1.124 | 1.124 | 1.042 | 1.042 |
 
-The frequency runs from 26.4 kHz (ss −40 °C 1.62 V, 0.5 V) to 274.3 kHz (ff 85 °C 1.98 V, 1.3 V). At tt,
-C_T alone with the window and the pump currents of the tables gives f0 = 1/(C·W·(1/I_up + 1/I_dn)) = 34.8
-kHz at 0.5 V and 214.0 kHz at 1.3 V. The table's f lies 0.5 % and 4.3 % below, and at 1.3 V the 0.21 µs a
-period left over is taken by the comparator's delays, the parasitics on vcap and the settling of the
-ramps, which this check does not separate. The spread over the corners follows f ∝ 1/(R_VI·C_T). ss (2300
-Ω/sq, 2.23 fF/µm², dW 0.245 µm) and ff (1700 Ω/sq, 1.77 fF/µm², dW 0.055 µm) give 0.773 and 1.341 times
-the tt value, 158.3 and 274.6 kHz at 1.3 V against 157.4 and 274.3 kHz in the table.
+The frequency runs from 28.0 kHz (ss −40 °C 1.62 V, 0.5 V) to 294.5 kHz (ff 85 °C 1.98 V, 1.3 V). At tt,
+C_T alone (3.26 pF) with the window and the pump currents of the tables gives f0 = 1/(C·W·(1/I_up +
+1/I_dn)) = 37.1 kHz at 0.5 V and 228.3 kHz at 1.3 V. The table's f lies 0.8 % and 3.7 % below, and at
+1.3 V the 0.17 µs a period left over is taken by the comparator's delays, the parasitics on vcap and the
+settling of the ramps, which this check does not separate. The spread over the corners follows f ∝
+1/(R_VI·C_T). ss (2300 Ω/sq, 2.23 fF/µm², dW 0.245 µm) and ff (1700 Ω/sq, 1.77 fF/µm², dW 0.055 µm) give
+0.773 and 1.342 times the tt value, 169.9 and 295.1 kHz at 1.3 V against 169.1 and 294.5 kHz in the
+table.
 
-The supply current runs from 4.0 µA (ss −40 °C 1.62 V, 0.5 V) to 8.1 µA (ff 85 °C 1.98 V, 1.3 V). Most of
-it is the comparator's diodes and output stage (2.7 … 3.8 µA) and the charge pump (2.5·I_VI, up to 2.3
-µA), and the comparator's inverter adds up to 0.85 µA at ff 85 °C, 1.3 V. I_VI itself comes from VCTRL,
+The supply current runs from 5.0 µA (ss −40 °C 1.62 V, 0.5 V) to 8.6 µA (ff 85 °C 1.98 V, 1.3 V). Most of
+it is the comparator's diodes and output stage (3.5 … 4.9 µA) and the charge pump (2.5·I_VI, up to 1.4
+µA), and the comparator's inverter adds up to 0.65 µA at ff 85 °C, 1.3 V. I_VI itself comes from VCTRL,
 not from vdd. The op bench averages over one period. The supply row judges the tune bench's figure, which
 is averaged over two periods with a 5 ns step.
 
@@ -741,9 +759,10 @@ threshold by then, so this only shows the size of the kick.
 
 VCTRL drives R_VI into vx, which the error amplifier holds at V_os ≈ 0.35 V. The amplifier that drives
 VCTRL therefore sees R_VI of cells/vco_vi.spice to a source at about 0.35 V, plus the resistor's
-capacitance to the substrate, and supplies (VCTRL − V_os)/R_VI. With L = 165.975 µm, R_VI is 1.22 MΩ at
-tt (2000 Ω/sq, the formula of the V-to-I hand calculation). It is lowest at the ff corner (1700 Ω/sq),
-1.04 MΩ, where the amplifier supplies 0.92 µA at VCTRL = 1.3 V (VCO_VI op table, ff 85 °C).
+capacitance to the substrate, and supplies (VCTRL − V_os)/R_VI. With L = 282.35 µm (cells of 647a9cd),
+R_VI is 2.08 MΩ at tt (2000 Ω/sq, the formula of the V-to-I hand calculation). It is lowest at the ff
+corner (1700 Ω/sq), 1.77 MΩ, where the amplifier supplies 0.54 µA at VCTRL = 1.3 V (VCO_VI op table,
+ff 85 °C).
 
 ## Layouts
 
@@ -757,17 +776,20 @@ and metal2 columns from every terminal. The pnp array and the MiM capacitors tak
 | cell | rows, bottom to top | area |
 |---|---|---|
 | vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it; R_1A and R_1B between dummies; R_0, R_T and R_PCB between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid); M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 13 917 µm² |
-| vco_vi | R_VI; M_SINK and M_TAIL ABBA between dummies, the amplifier's mirror; M_EATAIL, the pair M_EAP/M_EAN ABBA between dummies; C_C | 4 088 µm² |
-| vco_ota | M_REF between dummies, the down switches; the up mirror ABBA between dummies, the up switches | 2 073 µm² |
-| vco_cmp | R_HYS1 and R_HYS2; the nfets with the lvt pair between the halves of the tail; the pfets | 5 952 µm² |
+| vco_vi | R_VI; M_SINK, M_TAIL and M_REF common-centroid between dummies (DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK DUM_R), the amplifier's mirror; M_EATAIL, the pair M_EAP/M_EAN ABBA between dummies; C_C | 5 122.4 µm² |
+| vco_ota | the down switches M_DNON and M_DNOFF; the up mirror ABBA between dummies, the up switches | 1 853.2 µm² |
+| vco_cmp | R_HYS1 and R_HYS2; the nfets with the lvt pair between the halves of the tail; the pfets | 5 951.6 µm² |
 
-The areas are signoff's CELL.area_um2 in the CI run of dc11dcd, 26 029 µm² for the four cells. vco_bias
-is more than twice the 6 000 µm² of the plan's budget, and vco_vi is 2 % over its 4 000 µm². The bias
-core's rows are as wide as the pair of 1 046 µm resistors (42 segments each), and the long pfets
-(L = 8 … 20 µm) fill four rows. The four cells already pass the plan's 20 000 µm² for the whole
-oscillator, though not the specification's 40 000 µm², and the sizer's estimate of their area is 4.5
-times too small (signoff/pending, gibsize:miss:area_estimate). We leave the compaction to the assembly
-of the top cell.
+The areas are signoff's CELL.area_um2 from `signoff run signoff/vco.toml --only drc,lvs` on the cells of
+647a9cd, where DRC and LVS pass on all four cells. The four add up to 26 844 µm². Against the CI run of
+dc11dcd (vco_vi 4 088 µm², vco_ota 2 073 µm²), vco_vi, which now holds M_REF, is 1 034 µm² larger and
+vco_ota 220 µm² smaller. vco_bias and vco_cmp kept their areas. vco_bias is more than twice the
+6 000 µm² of the plan's budget, and vco_vi is 28 % over its 4 000 µm². The bias core's rows are as wide
+as the pair of 1 046 µm resistors (42 segments each), and the long pfets (L = 8 … 20 µm) fill four rows.
+The four cells already exceed the plan's 20 000 µm² for the whole oscillator, though not the
+specification's 40 000 µm², and the sizer's estimate of their area (device area × 1.33, 5 754 µm² on the
+cells of 647a9cd as on those of dc11dcd) is 4.7 times too small (signoff/pending,
+gibsize:miss:area_estimate). We leave the compaction to the assembly of the top cell.
 
 Each res_xhigh_po is one device bent by the generator (`snake 1`). Magic extracts it with
 l = N·s + 0.13·(N − 1) + 1.20 µm for N segments of s, and the segment is kept on a 0.01 µm grid,
@@ -778,8 +800,11 @@ long. Because each device carries its own ends and bends, the ladder's ratio is 
 lengths (53.57 : 53.57 : 43.07 : 74.57), not exactly 5 : 5 : 4 : 7. The generator draws no
 interleaved pair of bent devices, so matched resistors stand side by side between dummies of two
 segments. The renderer also puts every mosfet's and MiM's W and L on the 0.01 µm grid that the
-generators draw (a W of 1.72447 µm comes out as 1.72), so lvs compares equal sizes, except where a
-common-centroid pair with odd m splits each unit into two fingers of W/2.
+generators draw (a W of 1.72447 µm comes out as 1.72), so lvs compares equal sizes. Every mosfet is
+written as it is drawn, m fingers of the netlist's W, and every device of m > 1 carries mult = m (mf = m
+on a MiM), so that the kit draws the mismatch of every finger or unit. A common-centroid row needs an
+even m. The layout writer splits no device and refuses a drawn finger that differs from the netlist,
+because the kit's models give a narrow finger less current per µm.
 
 The pnp array is the generator's own 5 × 5 array of the kit's cell at its 6.44 µm pitch, where the
 collector rings are shared. A via1 on each emitter's metal1 joins it to a metal2 column of its net, so
@@ -788,8 +813,9 @@ rings ties them to vss. The MiM's plates leave on the south side (the top plate 
 to a metal3 island 1.4 µm off the capm), because a metal4 wire leaving east merges with the bottom
 plate's own metal4 strip and shorts the plates without a DRC error.
 
-M_TAIL, the OTA's tail, now sits in vco_vi beside M_SINK, so the 1 : 1 copy that sets the charge current
-is a common-centroid pair with dummies; vco_ota takes the tail current through its port `tail`.
+M_TAIL and M_REF, the copies of I_VI that set the down and the up current, sit in vco_vi with M_SINK,
+so the three share one centroid between dummies. vco_ota takes the two currents through its ports
+`tail` and `iref`, and its nfet row holds only the down switches.
 
 ## Where each row stands
 
