@@ -1,6 +1,6 @@
 """Read one .subckt of a cell's SPICE file: its ports and, for each kit device, the model,
-the terminal nets and W, L, m (lengths in um, as the kit's subcircuits take them).  A device of m > 1
-units must carry the same count in the parameter that scales the kit's mismatch (mult, mf on a MiM).
+the terminal nets and W, L, m (lengths in um, as the kit's subcircuits take them).  The parameter that
+scales the kit's mismatch (mult, mf on a MiM) must count the same units as m.
 
 Used by the layout writer and by the equation model. Every error names the file and the line, so
 that a garbled netlist never gives a layout or a prediction."""
@@ -142,9 +142,12 @@ def read_subckt(path, cell, subcells=()):
             length = _um(params["l"], where)
         m = _count(params.get("m", "1"), "m", where)
         key = MISMATCH_COUNT.get(model)
-        if key and m > 1 and _count(params.get(key, "1"), key, where) != m:
+        if key and _count(params.get(key, "1"), key, where) != m:
             raise NetlistError(f"{where}: {words[0]} has m={m} but {key}={params.get(key, '1')}: the kit scales "
-                               f"mismatch by {key}, so m units need {key}={m} too")
+                               f"mismatch by {key}, so it must count the same {m} units as m")
+        for other in ("mult", "mf"):
+            if other in params and other != key:
+                raise NetlistError(f"{where}: {words[0]} gives {other}, which {model} does not take")
         if params.get("nf", "1") != "1":
             raise NetlistError(f"{where}: nf={params['nf']}: the layout draws one finger a unit; use m")
         result["devices"][role] = {

@@ -48,6 +48,12 @@ def test_missing_device_names_file_and_line():
     ("XM_N y a vss vss sky130_fd_pr__nfet_01v8 W=half L=0.15", r"'half' is not a length"),
     ("XM_N y a vss vss sky130_fd_pr__nfet_01v8 W=0.5", r"has no L"),
     ("XM_N y a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=2.5", r"m='2.5' is not a whole number"),
+    ("XM_N y a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=2", r"m=2 but mult=1: the kit scales mismatch"),
+    ("XM_N y a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=2 mult=3", r"m=2 but mult=3"),
+    ("XM_N y a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 mult=4", r"m=1 but mult=4"),
+    ("XM_N y a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1 mf=1", r"gives mf, which .* does not take"),
+    ("XC y vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=4 mult=4", r"m=4 but mf=1"),
+    ("XQ vss vss y sky130_fd_pr__pnp_05v5_W3p40L3p40 m=24", r"m=24 but mult=1"),
     ("XM_N y a vss vss nfet_made_up W=0.5 L=0.15", r"model 'nfet_made_up'"),
     ("M1 y a vss vss nmos W=0.5 L=0.15", r"only kit subcircuits"),
 ])
@@ -429,7 +435,15 @@ def test_bias_l_cut_patch_draws_m_pa_at_half_its_l(tmp_path):
                          cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, check=True, capture_output=True,
                          text=True).stdout
     assert "# ---- M_PA_1: pfet W=2 L=8," in clean and "# ---- M_PA_1: pfet W=2 L=4," in cut
+    # the row is placed around the shorter device, so the routes meet its strips
+    assert centre(clean, "M_PB_1") != centre(cut, "M_PB_1")
     assert [line for line in cut.splitlines() if "M_PB_1: pfet W=2 L=8," in line]
+
+
+def centre(text, unit):
+    """(x, y) of UNIT's centre from the comment line of its block in a cell's Magic Tcl."""
+    line = next(x for x in text.splitlines() if x.startswith(f"# ---- {unit}: "))
+    return line.rsplit("centre at ", 1)[1]
 
 
 @pytest.mark.parametrize("text, message", [
@@ -552,3 +566,33 @@ def test_writer_that_splits_a_device_is_refused(tmp_path, cell, role):
     assert out.returncode != 0 and "NetlistError" in out.stderr
     assert (f"X{role} is {dev['m']} x W={dev['w']:g} L={dev['l']:g} in the netlist, but the {cell} plan "
             f"draws {half}") in out.stderr, out.stderr
+
+
+# EVERY COPY OF A MIRROR OF ONE FINGER WIDTH
+
+def test_copies_of_unequal_finger_width_are_found(tmp_path):
+    path = tmp_path / "copies.spice"
+    path.write_text("* copies\n.subckt copies vdd vss g a b c\n"
+                    "XM_A a g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=1\n"
+                    "XM_B b g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=8 m=4 mult=4\n"
+                    "XM_C c g vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=4 m=1\n"
+                    ".ends copies\n")
+    sub = read_subckt(path, "copies")
+    assert cells.unequal_copies(sub) == []          # equal fingers; another L is no copy
+    for wide in ("XM_A", "XM_B"):
+        text = path.read_text().replace(f"{wide} ", f"{wide}X ")
+        line = next(x for x in text.splitlines() if x.startswith(f"{wide}X "))
+        path.write_text(text.replace(line, line.replace("W=2", "W=3.5")))
+        found = cells.unequal_copies(read_subckt(path, "copies"))
+        assert len(found) == 1 and found[0][:3] == ("g", "vdd", 8.0)
+        assert found[0][3][wide[1:] + "X"] == 3.5
+        path.write_text(text.replace(f"{wide}X ", f"{wide} "))
+
+
+MIRROR_MISS = pytest.mark.xfail(strict=True, reason="listed miss gibsize:miss:mirror_finger_width: M_PN (W=3.5) "
+                                                    "copies vbp beside M_PA, M_PB and M_PL (W=2)")
+
+
+@pytest.mark.parametrize("cell", [pytest.param("vco_bias", marks=MIRROR_MISS), "vco_ota", "vco_cmp", "vco_vi"])
+def test_committed_copies_share_a_finger_width(cell):
+    assert cells.unequal_copies(read_subckt(COMMITTED / f"{cell}.spice", cell)) == []

@@ -217,6 +217,20 @@ def schematic_fingers(sub):
     return out
 
 
+def unequal_copies(sub):
+    """Copies of one mirror drawn with different finger widths: [(gate, source, L, {role: W})] for every
+    group of mosfets of one model that share gate, source and L but not W.  A narrow finger carries
+    less current per um, so such a ratio is not the ratio of the widths."""
+    groups = {}
+    for role, dev in sub["devices"].items():
+        if dev["model"] not in devices.MOSFETS:
+            continue
+        key = (dev["model"], dev["nets"]["g"], dev["nets"]["s"], round(dev["l"], 4))
+        groups.setdefault(key, {})[role] = dev["w"]
+    return [(gate, source, length, widths) for (_, gate, source, length), widths in sorted(groups.items())
+            if len(set(widths.values())) > 1]
+
+
 def check_plan(sub, rows):
     """Every device drawn exactly as the netlist writes it (m fingers of its W and L, a resistor once
     at its L), with its body on the ring's net."""
