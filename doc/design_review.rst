@@ -2,9 +2,10 @@
 Review table
 ============
 
-We keep one row for each finding of *Design review of the plan* (R1 … R12, and L1 … L5 of its
-review of the layout plan) and for each case of the second review of the plan (the issue "Cases from
-a second review of the plan"). A row gives the failing case, its severity, the fix and the test or run
+We keep one row for each finding of *Design review of the plan* (R1 … R12, L1 … L5 of its review of
+the layout plan, and W1 … W5 of its review of the layout rules), for each case of the second review of
+the plan (the issue "Cases from a second review of the plan"), and for each finding of the later
+reviews, which have a section each below. A row gives the failing case, its severity, the fix and the test or run
 that covers it. A bench that exists but has not been run is not counted, and a row that nothing in
 the repository covers yet is marked open, with the pending row that holds it where there is one.
 "The CI run of 99d0e9c" is ``CI=true bash .ci/run`` on a clean clone of commit 99d0e9c, ``make test``
@@ -55,8 +56,12 @@ Design review of the plan
        pfet-input loop holds at V_os
      - benches/vi.sp at VCTRL 0.5 and 1.3 V, 0.9 and 1.1 × 1.8 V, −40 and 85 °C, run outside CI on
        the cells of 3b99b21: vx within 1.12 mV (ss) and 1.25 mV (ff) of vos at the eight points, the
-       OTA tail's copy within 0.02 % of the current VCTRL sinks. No run on the sized cells of 99d0e9c
-       is recorded, and CI does not run it because signoff runs a bench only when a row reads it
+       OTA tail's copy within 0.02 % of the current VCTRL sinks. On the cells of 647a9cd with the bench
+       of 91c0ff9, which loads M_REF with the charge pump's own diode (``signoff sim signoff/vco.toml vi
+       --corner ss --schematic -j 1``, and ``--corner ff``): vx within 1.00 mV (ss) and 1.04 mV (ff) of
+       vos, the tail's copy within 0.03 %, M_REF's copy within 4.95 % (ss) and 4.66 % (ff), most at
+       1.1 × 1.8 V and VCTRL = 0.5 V where iref is near 1.0 V, and iref at least 0.303 V (ss) and
+       0.294 V (ff). CI does not run the bench because signoff runs a bench only when a row reads it
    * - **R4** a 1 mV move of V_os is 1 % of f(0.5 V)
      - a pfet_01v8 mirror at L = 0.5 µm moves V_os by 8.2 mV for +10 % supply, which makes
        supply_shift 8 % at VCTRL = 0.5 V (limit 3 %)
@@ -682,3 +687,68 @@ commits 526e727 and dc11dcd.
      - 526e727: both are prerequisites of build/gds/%.gds
      - tests/test_make.py (``make -q`` finds the GDS stale after each of the cell, the plan, the
        netlist reader and the plan loader changes)
+
+Review of the layout rules
+==========================
+
+One reviewer of *Design review of the plan* read the committed cells of 0fe062a and their extracted
+netlists and ran transition benches with capacitors added on the comparator's nodes and two mismatch
+decks. Severity is the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 22 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - **W1** 10 fF of wiring a comparator node leaves the transition loss over 5 %
+     - transition bench at VCTRL = 1.3 V: +10 fF on o2 gives 5.42 % at tt 27 °C and 6.49 % at
+       ss_lowrc 85 °C, +10 fF on each of nine nodes 6.92 %, against 3.39 and 4.21 % on the schematic
+     - high
+     - open: node budgets from a sensitivity run and the loss judged on the extracted cells belong to
+       the repairs of compact cells and of the comparator, which are not built yet
+     - open
+   * - **W2** o2 cannot be drawn small enough, and current cannot buy it back
+     - o2 has seven terminals on both rows; absorbing 10 fF needs cmp_out_m ≥ 4, which takes the supply
+       current from 8.33 to about 10.4 µA at ff 85 °C
+     - high
+     - open: the comparator change that makes o2 fast in the circuit is not built yet
+     - open
+   * - **W3** m on a kit mosfet does not reach the kit's mult
+     - tt_mm, W = 1 L = 5.61: σ(I)/I 3.95 % with m = 2, 2.59 % for two instances, 2.76 % with m = 2
+       mult = 2; every m > 1 device of the schematic showed one finger's mismatch
+     - medium
+     - 01d2477: the renderer writes mult = m on every mosfet and pnp of more than one unit and mf = m
+       on a MiM, and refuses a template that writes them itself; the netlist reader refuses a device
+       whose mult (mf) does not count m's units, m = 1 included (91c0ff9)
+     - tests/test_mismatch_count.py: 100 fixed-seed copies of each case in one ``op`` at tt with the
+       mismatch switch on (seed 5): an nfet of m = 4 as rendered has σ/mean 1.81 % against 1.74 % for
+       four instances (ratio 1.04), m = 4 alone 3.58 % (ratio 2.06, √4 = 2); a pnp of m = 24 0.054 %
+       against 0.054 % (ratio 1.00), m = 24 alone 0.234 % (ratio 4.36); the band is ±3/√99 on the
+       ratio. tests/test_layout.py (the reader's refusals). The mismatch bench before and after: row F1
+   * - **W4** the no-split rule breaks the template and leaves M_REF on another finger
+     - M_SINK/M_TAIL, M_EAP/M_EAN and M_OA/M_OB were split, ota_ld_m = 1 or 3 could only be drawn
+       split; M_SINK/M_TAIL at W = 1 m = 2 beside M_REF at W = 2 m = 1 gave nominal duty 46.1 %
+     - medium
+     - 01d2477: the variables of a mirror are a finger width on the 0.01 µm grid and a finger count
+       (mir_w, mir_m; ota_ld_m takes the step 2 of the spec), M_SINK, M_TAIL and M_REF are two W = 1
+       fingers each in one common-centroid row, M_EAP/M_EAN two W = 1 and M_OA/M_OB two W = 2 fingers;
+       the layout writer refuses an odd m in a common-centroid row and any drawn finger that differs
+       from the netlist
+     - tests/test_layout.py (the committed cells draw exactly the schematic's fingers; a patch to a
+       copy of the writer that splits each finger of a common-centroid row is refused in vco_vi,
+       vco_ota and vco_bias; an odd ota_ld_m is refused), tests/test_spec.py (a count off its step is
+       refused); the extracted-cells runs of row F1
+   * - **W5** the tail net crosses cells and dumps a supply-dependent charge on vcap
+     - V_tail 0.76 … 1.25 V over 1.62 … 1.98 V; the period moves C_tail·0.3 V/(2·C_T·W), 0.15 % per
+       10 fF; a 150 µm route (29 fF) takes 0.45 % of supply shift (hand estimate)
+     - medium
+     - 01d2477: tail and iref are in the spec's route allowance, 10 fF each (about 50 µm at 0.2 fF/µm
+       from vco_vi to vco_ota beside it); the placement of vco_vi beside vco_ota belongs to the top
+       cell, which is not drawn yet
+     - tests/test_extract.py (the allowance lands on tail and iref in the top); the extracted supply
+       run of row F1
+

@@ -92,6 +92,11 @@ supply current is 3 … 7 % low. The goal of 3 % is met for f at 27 °C. It is m
 … 3.7 %), for f at 1.3 V at −40 °C (3.3 … 3.5 %) and for the supply current. Stage 2 of the sizer
 calibrates these errors point by point.
 
+On the cells of 647a9cd (every device written as drawn, M_REF in vco_vi) with the model of 51e365d,
+`make check-model` gives a worst error of 6.9 % (ff, idd at 1.3 V) and f within +0.35 … +2.69 %, and
+`--temp -40` a worst error of 4.8 % (ff, idd at 1.3 V), both PASS. The 27 °C figures moved by at most
+0.06 points from those of the cells of 0fe062a run the same way.
+
 Until c5ab216 the model looked the low-Vt devices up in the standard tables. On the cells of 5441fd3 it
 then put the window at 0.182 V at ss −40 °C against 0.232 V in the transition bench and f at 1.3 V 32 %
 high, while the check at 27 °C read at most 8.3 % (*Review table*, finding S6). The fault model_half_c
