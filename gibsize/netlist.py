@@ -1,6 +1,6 @@
 """Read one .subckt of a cell's SPICE file: its ports and, for each kit device, the model,
-the terminal nets and W, L, m (lengths in um, as the kit's subcircuits take them).  The parameter that
-scales the kit's mismatch (mult, mf on a MiM) must count the same units as m.
+the terminal nets and W, L, m (lengths in um, as the kit's subcircuits take them).  A mosfet, pnp or
+MiM must give mult equal to m, which is what scales the kit's mismatch.
 
 Used by the layout writer and by the equation model. Every error names the file and the line, so
 that a garbled netlist never gives a layout or a prediction."""
@@ -23,9 +23,8 @@ TERMINALS = {
 # the fixed-geometry pnp has neither W nor L
 NO_SIZE = ("sky130_fd_pr__pnp_05v5_W3p40L3p40",)
 
-# the parameter by which the kit scales a device's mismatch with its unit count
-MISMATCH_COUNT = {model: "mult" for model in TERMINALS if "fet" in model or "pnp" in model}
-MISMATCH_COUNT["sky130_fd_pr__cap_mim_m3_1"] = "mf"
+# devices whose mismatch the kit's combined models divide by sqrt(mult), never by the instance's m
+MULT_MODELS = tuple(model for model in TERMINALS if "res_" not in model)
 
 # SPICE suffix -> factor to um; a plain number is already um (the kit's scale)
 _TO_UM = {"": 1.0, "u": 1.0, "n": 1e-3}
@@ -141,13 +140,11 @@ def read_subckt(path, cell, subcells=()):
         if model not in NO_SIZE:
             length = _um(params["l"], where)
         m = _count(params.get("m", "1"), "m", where)
-        key = MISMATCH_COUNT.get(model)
-        if key and _count(params.get(key, "1"), key, where) != m:
-            raise NetlistError(f"{where}: {words[0]} has m={m} but {key}={params.get(key, '1')}: the kit scales "
-                               f"mismatch by {key}, so it must count the same {m} units as m")
-        for other in ("mult", "mf"):
-            if other in params and other != key:
-                raise NetlistError(f"{where}: {words[0]} gives {other}, which {model} does not take")
+        if "mf" in params:
+            raise NetlistError(f"{where}: {words[0]} gives mf, which no device of the kit's combined models takes")
+        if (model in MULT_MODELS or "mult" in params) and _count(params.get("mult", "1"), "mult", where) != m:
+            raise NetlistError(f"{where}: {words[0]} has m={m} but mult={params.get('mult', '1')}: the kit scales "
+                               f"mismatch by mult, so it must count the same {m} units as m")
         if params.get("nf", "1") != "1":
             raise NetlistError(f"{where}: nf={params['nf']}: the layout draws one finger a unit; use m")
         result["devices"][role] = {

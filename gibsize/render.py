@@ -10,9 +10,9 @@ where there is one).  Jinja comments render as blank lines, so a line of the ren
 line of a template that uses only {{ }} (block tags would shift them: "rendered line" says which).
 Every mosfet instance gets its W and L on the layout's grid and the ad, as, pd and ps of one layout
 unit of its W, so the template leaves them out, and every res_xhigh_po_0p35 the l of the bent device
-that the layout draws: the cells carry the sizes that are drawn.  A mosfet or pnp of m = N units also
-gets mult = N, and a MiM of N units mf = N: the kit divides a device's mismatch by the square root of
-mult (mf), never by m, so without it N drawn units would show the mismatch of one."""
+that the layout draws: the cells carry the sizes that are drawn.  A mosfet, pnp or MiM of m = N units
+also gets mult = N: the kit's combined models divide a device's mismatch by the square root of mult,
+never by m, so without it N drawn units would show the mismatch of one."""
 
 import re
 from pathlib import Path
@@ -21,7 +21,7 @@ import jinja2
 import jinja2.meta
 
 from gibsize.layout import devices
-from gibsize.netlist import MISMATCH_COUNT
+from gibsize.netlist import MULT_MODELS
 
 
 class RenderError(Exception):
@@ -252,17 +252,16 @@ def add_junctions(text, where):
 
 
 def add_counts(text, where):
-    """TEXT with mult = m (mf = m on a MiM) appended to every kit device of more than one unit, so that
-    the kit draws the mismatch of all m units.  A template that gives mult or mf itself, or an m that is
-    no whole number of at least 1, is a RenderError."""
+    """TEXT with mult = m appended to every mosfet, pnp and MiM of more than one unit, so that the kit
+    draws the mismatch of all m units.  A template that gives mult or mf itself, or an m that is no whole
+    number of at least 1, is a RenderError."""
     lines = text.split("\n")
-    for group, name, model, params in _instances(lines, MISMATCH_COUNT):
+    for group, name, model, params in _instances(lines, MULT_MODELS):
         last = group[-1]
         what = f"{where}: rendered line {group[0] + 1}: {name} ({model})"
-        key = MISMATCH_COUNT[model]
         for given in ("mult", "mf"):
             if given in params:
-                raise RenderError(f"{what} gives {given}; the renderer writes {key} from m, so leave it out "
+                raise RenderError(f"{what} gives {given}; the renderer writes mult from m, so leave it out "
                                   "of the template")
         count = params.get("m", "1")
         if not re.fullmatch(r"[0-9]+", count) or int(count) < 1:
@@ -270,7 +269,7 @@ def add_counts(text, where):
         if int(count) == 1:
             continue
         code, mark, comment = lines[last].partition("$ ")
-        lines[last] = f"{code.rstrip()} {key}={int(count)}" + (f" {mark}{comment}" if mark else "")
+        lines[last] = f"{code.rstrip()} mult={int(count)}" + (f" {mark}{comment}" if mark else "")
     return "\n".join(lines)
 
 

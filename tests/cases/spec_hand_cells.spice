@@ -257,7 +257,7 @@ Xvi vdd vss vctrl vos vbp tail iref vco_vi
 Xota vdd vss iref tail q qb vcap vco_ota
 Xcmp vdd vss vcap vmid vhi vlo vbn q qb vco_cmp
 * TIMING CAPACITOR
-XC_T vcap vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=4 mf=4
+XC_T vcap vss sky130_fd_pr__cap_mim_m3_1 W=23 L=23 m=4 mult=4
 * OUTPUT BUFFER
 XM_BUF1P qb2 q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM_BUF1N qb2 q vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
