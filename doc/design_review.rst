@@ -721,9 +721,10 @@ decks. Severity is the review's own.
      - tt_mm, W = 1 L = 5.61: σ(I)/I 3.95 % with m = 2, 2.59 % for two instances, 2.76 % with m = 2
        mult = 2; every m > 1 device of the schematic showed one finger's mismatch
      - medium
-     - 01d2477: the renderer writes mult = m on every mosfet and pnp of more than one unit and mf = m
-       on a MiM, and refuses a template that writes them itself; the netlist reader refuses a device
-       whose mult (mf) does not count m's units, m = 1 included (91c0ff9)
+     - 01d2477: the renderer writes mult = m on every mosfet and pnp of more than one unit, and
+       refuses a template that writes it itself; 77b98cb: the MiM C_T too, with mult = m in place of the
+       mf of 01d2477, which the kit's combined models do not read; the netlist reader refuses mf and a
+       mult that does not count m's units, m = 1 included (91c0ff9, 77b98cb)
      - tests/test_mismatch_count.py: 100 fixed-seed copies of each case in one ``op`` at tt with the
        mismatch switch on (seed 5): an nfet of m = 4 as rendered has σ/mean 1.81 % against 1.74 % for
        four instances (ratio 1.04), m = 4 alone 3.58 % (ratio 2.06, √4 = 2); a pnp of m = 24 0.054 %
@@ -752,3 +753,68 @@ decks. Severity is the review's own.
      - tests/test_extract.py (the allowance lands on tail and iref in the top); the extracted supply
        run of row F1
 
+
+Repair of the drawn fingers
+===========================
+
+F1 is the finding of the repair issue, tried at review on the committed cells of 0fe062a. F2 … F6 are
+the findings of one reviewer who read the specification, *gibsize — architecture* and the change of
+commits 01d2477, 647a9cd and 51e365d, and ran ``make views``, ``signoff run signoff/vco.toml --only
+drc,lvs``, the fault's patch by hand, ``signoff sim`` of the vi bench and small ngspice decks on a copy
+of 51e365d. The extracted-cells runs are those of *The oscillator vco*, section "Fingers as drawn".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 22 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - **F1** the schematic simulated other fingers than the layout drew (duty 43 % on the drawn cells)
+     - the four cells of 0fe062a extracted under the schematic top, tune at 15 corner-temperatures:
+       duty_min 43.34 % at ss_lowrc 85 °C, 6 of 15 below 45 %, 45.69 … 46.13 % at tt 27 °C against
+       49.78 … 50.37 % on the schematic; M_SINK and M_TAIL drawn as two W = 1 fingers, M_REF as one
+       W = 2 finger
+     - high
+     - 01d2477: every device written as drawn (rows W3, W4), M_REF beside M_SINK and M_TAIL (row Y2)
+     - the extracted-cells tune and supply runs on the drawn cells of 647a9cd: duty 49.20 … 49.99 %,
+       within 0.61 point of the schematic at every corner-temperature, every binding and crossing row
+       met; tests/test_layout.py (the committed cells draw the schematic's fingers exactly)
+   * - **F2** M_PN and M_EATAIL break the rule of one finger width a mirror
+     - M_PN (W = 3.5) copies vbp beside M_PA, M_PB and M_PL (W = 2, L = 8): I(M_PN)/I(M_PA) is 1.36 …
+       1.38 against the width ratio of 1.75; M_EATAIL (W = 1, L = 20) is on vbp too
+     - low
+     - none: both are drawn as simulated, and the model and the note take M_PN's ratio as 1.37.
+       M_EATAIL has another L, so it is no copy in the matching sense. Making M_PN two W = 2 fingers
+       would raise vbn's current by about 46 %, which the supply-current row cannot take unsized
+     - tests/test_layout.py (copies of unequal finger width are found; the committed vco_bias is a
+       strict expected failure); listed miss gibsize:miss:mirror_finger_width
+   * - **F3** bias_l_cut was caught by opens, not by the shorter L
+     - the patch of 01d2477 shortened only the generator call, so placement and routes stayed those of
+       L = 8 and lvs failed on unmatched nets (pa, pb, pl)
+     - medium
+     - 91c0ff9: the patch shortens M_PA_1 right after the plan check, so the row is placed around the
+       shorter device; lvs of vco_bias then fails with "XM_PA is pfet_01v8 W=2 L=8 in the schematic
+       and W=2 L=4 in the layout" (run by hand on a copy)
+     - tests/test_layout.py (the patched writer draws L = 4 and moves the next unit); signoff's
+       faults check in CI
+   * - **F4** the netlist reader took mult without a matching m
+     - ``W=1 L=1 m=1 mult=4`` and ``mult=2`` with no m read as m = 1 with no error, so ngspice would
+       draw four units' mismatch for one drawn finger
+     - low
+     - 91c0ff9, 77b98cb: mult must count m's units on every device that gives it, and mf is refused
+     - tests/test_layout.py (the reader's refusals)
+   * - **F5** vco_vi grows past its area budget
+     - vco_vi 4 088 → 5 122 µm² with M_REF and its second finger in the nfet row, against the plan's
+       4 000 µm²; the four cells 26 844 µm² against the plan's 20 000 µm² for the whole oscillator
+     - low
+     - none here: compact cells are the next repair
+     - listed miss gibsize:miss:area_estimate (the areas of 647a9cd)
+   * - **F6** the vi bench held M_REF's drain at a fixed 0.55 V
+     - with the pump's own diode on iref, iref is 0.30 V at ss −40 °C 1.62 V, VCTRL 1.3 V and 1.00 V
+       at ff 85 °C 1.98 V, 0.5 V, where M_REF's copy is 4.7 % high; the bench printed 2.2 % at most
+     - medium
+     - 91c0ff9: the bench loads M_REF with vco_ota's up-mirror diode and prints the lowest iref
+     - benches/vi.sp at ss and ff outside CI (row R3)
