@@ -881,49 +881,50 @@ unmet (gibsize:stretch:mc_sigma).
 
 ## Where each row stands
 
-`signoff run signoff/vco.toml` in `CI=true bash .ci/run` on a clean clone of commit dc11dcd (SIGNOFF
-OPEN, exit 0, 1529 s). Its cells carry the sizes of the sizing run of 3b43815, re-rendered with the
-drawn resistor lengths, the drawn grid of W and L, and M_TAIL in vco_vi. signoff judges the kit reading
-on the schematic at tt, ss and ff and at the crossings ss_lowrc and ff_highrc, each at −40, 27 and 85 °C.
-Every binding row and every crossing row is met on the schematic. They all stay open because the whole
-oscillator has no layout. The last column gives the same row in the CI run of 60a7481, on the cells as
-the sizing run wrote them. Most rows moved by less than 1 %. f at 0.5 V and 1.3 V fell by 0.7 % and
-0.6 %, because the drawn ladder widens the window. The mismatch rows moved by more, because moving M_TAIL
-changes the order of the mismatch draws, so sample 19 and sample 6 are other devices than before.
+`signoff run signoff/vco.toml` in `CI=true HOME= bash .ci/run` on a clean clone of commit fdce5e4 (SIGNOFF
+OPEN, exit 0, 1767 s, benches 165.2 core-minutes). Its cells carry the sizes of the sizing run of
+3b43815, re-rendered with every device written as drawn (section "Fingers as drawn"). signoff judges the
+kit reading on the schematic at tt, ss and ff and at the crossings ss_lowrc and ff_highrc, each at −40,
+27 and 85 °C. Every binding row and every crossing row is met on the schematic. They all stay open
+because the whole oscillator has no layout. The last column gives the same row in the CI run of dc11dcd,
+before the fingers were written as drawn. Frequencies, duty and supply current moved by less than
+0.4 %, linearity and supply shift by at most 0.06 points, because M_SINK and its copies changed together. The mismatch rows moved by more, because new devices and mult
+change the mismatch draws, so samples 27 and 2 are other devices than samples 19 and 6 before.
 
-| row | limit | worst on the schematic, dc11dcd | where | 60a7481 |
+| row | limit | worst on the schematic, fdce5e4 | where | dc11dcd |
 |---|---|---|---|---|
-| supply_current | ≤ 10 µA | 8.33 µA | ff 85 °C | 8.33 µA |
-| f_at_vctrl_min | ≤ 60 kHz | 49.91 kHz | ff 85 °C | 50.27 kHz |
-| f_at_vctrl_max | ≥ 140 kHz | 170.1 kHz | ss 27 °C | 171.2 kHz |
-| linearity | ≤ 2 % | 0.52 % | ss_lowrc 85 °C | 0.53 % |
-| duty_min | ≥ 45 % | 49.78 % | ff_highrc 85 °C | 49.78 % |
-| duty_max | ≤ 55 % | 50.37 % | ss −40 °C | 50.37 % |
-| supply_shift | ≤ 3 % | 0.84 % | ss −40 °C | 0.83 % |
-| duty_mc_min (30 samples, tt) | ≥ 45 % | 47.33 % | sample 19 | 47.57 % |
-| duty_mc_max (30 samples, tt) | ≤ 55 % | 52.31 % | sample 6 | 51.26 % |
-| startup | ≤ 200 µs | 103.9 µs | ss −40 °C | 103.5 µs |
+| supply_current | ≤ 10 µA | 8.34 µA | ff 85 °C | 8.33 µA |
+| f_at_vctrl_min | ≤ 60 kHz | 50.07 kHz | ff 85 °C | 49.91 kHz |
+| f_at_vctrl_max | ≥ 140 kHz | 170.3 kHz | ss 27 °C | 170.1 kHz |
+| linearity | ≤ 2 % | 0.53 % | ss_lowrc 85 °C | 0.52 % |
+| duty_min | ≥ 45 % | 49.77 % | ff_highrc 85 °C | 49.78 % |
+| duty_max | ≤ 55 % | 50.39 % | ss −40 °C | 50.37 % |
+| supply_shift | ≤ 3 % | 0.90 % | ss −40 °C | 0.84 % |
+| duty_mc_min (30 samples, tt) | ≥ 45 % | 47.02 % | sample 27 | 47.33 % |
+| duty_mc_max (30 samples, tt) | ≤ 55 % | 51.43 % | sample 2 | 52.31 % |
+| startup | ≤ 200 µs | 103.8 µs | ss −40 °C | 103.9 µs |
 | area | ≤ 40 000 µm² | not measured: no layout of the whole oscillator | — | — |
-| mc_sigma (stretch) | ≤ 0.03 | 0.0469: not met | tt, 30 samples | 0.0477 |
+| mc_sigma (stretch) | ≤ 0.03 | 0.0461: not met | tt, 30 samples | 0.0469 |
 | temp_drift (stretch) | ≤ 100 ppm/°C | not measured: no drift bench | — | — |
 | period_jitter (stretch) | ≤ 1000 ppm | not measured: no jitter bench | — | — |
-| own_supply_current | ≤ 10 µA | 8.11 µA | ss_lowrc 85 °C | 8.12 µA |
-| own_f_at_vctrl_min | ≤ 60 kHz | 49.82 kHz | ss_lowrc 85 °C | 50.18 kHz |
-| own_f_at_vctrl_max | ≥ 140 kHz | 170.6 kHz | ff_highrc −40 °C | 171.6 kHz |
-| own_linearity | ≤ 2 % | 0.52 % | ss_lowrc 85 °C | 0.53 % |
-| own_duty_min | ≥ 45 % | 49.78 % | ff_highrc 85 °C | 49.78 % |
-| own_duty_max | ≤ 55 % | 50.36 % | ss_lowrc −40 °C | 50.35 % |
-| own_supply_shift | ≤ 3 % | 0.81 % | ff_highrc −40 °C | 0.80 % |
-| own_startup | ≤ 200 µs | 100.9 µs | ff_highrc −40 °C | 100.5 µs |
-| own_transition_loss | ≤ 5 % | 4.21 % | ss_lowrc 85 °C | 4.23 % |
+| own_supply_current | ≤ 10 µA | 8.10 µA | ss_lowrc 85 °C | 8.11 µA |
+| own_f_at_vctrl_min | ≤ 60 kHz | 49.98 kHz | ss_lowrc 85 °C | 49.82 kHz |
+| own_f_at_vctrl_max | ≥ 140 kHz | 170.7 kHz | ff_highrc −40 °C | 170.6 kHz |
+| own_linearity | ≤ 2 % | 0.53 % | ss_lowrc 85 °C | 0.52 % |
+| own_duty_min | ≥ 45 % | 49.77 % | ff_highrc 85 °C | 49.78 % |
+| own_duty_max | ≤ 55 % | 50.37 % | ss_lowrc −40 °C | 50.36 % |
+| own_supply_shift | ≤ 3 % | 0.87 % | ff_highrc −40 °C | 0.81 % |
+| own_startup | ≤ 200 µs | 100.5 µs | ff_highrc −40 °C | 100.9 µs |
+| own_transition_loss | ≤ 5 % | 4.21 % | ss_lowrc 85 °C | 4.21 % |
 
-At VCTRL = 1.3 V the transition bench gives t_dr 8.7 … 19.5 ns and t_df 44.5 … 86.5 ns over the 15
-corner-temperatures. t_dr is longest at ss −40 °C, and t_df at ss and ff_highrc 85 °C. The time lost is
+At VCTRL = 1.3 V the transition bench of the CI run of fdce5e4 gives t_dr 8.7 … 19.5 ns and t_df 44.5 …
+86.5 ns over the 15 corner-temperatures, as at dc11dcd. t_dr is longest at ss −40 °C, and t_df at ss and ff_highrc 85 °C. The time lost is
 2.74 … 4.21 % of the period, and the pump settles within 1.4 ns of each edge (ota_settle_ns). At tt 27 °C
 the figures are 12.0 ns, 63.0 ns and 3.39 %.
 
 The silicon reading (the resistors' card slope restored, which signoff does not simulate) was run on
-the committed cells of dc11dcd outside CI. A script called gibsize.optimize's transistor_records on
+the cells of dc11dcd outside CI, and was not repeated on the cells of d4433ca, whose kit-reading rows moved
+as the table above shows. A script called gibsize.optimize's transistor_records on
 cells/ with the tune, supply, startup and transition benches at the 15 corner-temperatures in both
 readings (120 runs, 6 at a time, 3 141 s on a loaded machine; the script is not kept in the
 repository). Every binding and crossing row is met in both readings, and no run failed. The tightest
