@@ -1,4 +1,5 @@
-"""Place rows of units and route them: metal2 columns, metal1 tracks, metal2 spines.
+"""Place rows of units and route them: metal2 columns, metal1 trunks shared by the left-edge rule,
+and short metal2 jumpers between channels.
 
 The floor plan, bottom to top, is a stack of rows.  Each row of units sits inside a guard
 ring (p+ taps for nfets and resistors, n+ taps in an n-well for pfets; none for MiM and pnp
@@ -11,11 +12,13 @@ arrays), and has two channels of horizontal metal1 tracks, one below its ring an
     above-tracks of row i+1 ...
 
 A unit's terminal rises (drain, source, a resistor's top pad, a pnp array's columns) or falls
-(gate, bottom pad, a MiM's plates) in a metal2 column to a via1 on its net's track in that channel.
-The track nearest the ring carries the ring's net and joins the ring at its left corner
-(mcon on the ring's li).  A net with tracks in more than one channel gets a metal2 spine
-right of everything, with a via1 on each of its tracks.  Metal1 runs only along x and
-metal2 only along y outside the units, so wires of different nets cross but never touch.
+(gate, bottom pad, a MiM's plates) in a metal2 column to a via1 on its net's trunk in that channel.
+A trunk runs only from the first to the last pin of its net in the channel, and nets whose trunks
+do not overlap share a track.  The track nearest the ring carries the ring's net and joins the ring
+at its left corner (mcon on the ring's li).  A net with trunks in more than one channel joins
+them by a metal2 jumper within its span, at an x that no other net's metal2 uses between them.
+Metal1 runs only along x and metal2 only along y outside the units, so wires of different nets
+cross but never touch.
 
 All numbers are um on the 0.005 um grid; Magic reads them with the 'um' suffix."""
 
@@ -31,8 +34,11 @@ RING_TRACK = 0.55    # ring centre line to the nearest track
 SET_GAP = 0.6        # between the last track of one channel and the first of the next
 UNIT_GAP = {"nfet": 0.6, "pfet": 0.6, "res": 0.48, "mim": 1.5, "pnp": 1.5}   # outline to outline in a row
 NWELL_GROW = 0.4     # n-well beyond the n+ ring's centre line
-SPINE_GAP = 0.8      # ring or track end to the first spine
-SPINE_PITCH = 0.6
+TRUNK_END = VIA / 2 + VIA_EXT + 0.05   # a trunk's metal1 beyond its outermost via
+TRUNK_GAP = 2 * TRUNK_END + 0.15       # span end to span start of two trunks on one track
+CLEAR = 0.45         # a jumper's centre line to another net's metal2 column
+CLEAR_PAD = 0.5      # ... to a MiM plate's metal2 pad (0.4 um wide)
+JUMP_STEP = 0.05     # search step of a jumper's x
 
 
 def um(v):
@@ -43,41 +49,144 @@ def rect_cmd(x0, y0, x1, y1):
     return f"box values {um(x0)} {um(y0)} {um(x1)} {um(y1)}"
 
 
+def level(key):
+    """Height order of a channel (row index, 'down' or 'up'); row i itself is at 3 i + 1."""
+    i, side = key
+    return 3 * i + (0 if side == "down" else 2)
+
+
 def place_rows(rows):
-    """Give every unit its centre (x, y) and every row its ring and channel positions.
+    """Give every unit its centre (x, y), every row its ring and every channel its trunks.
 
     rows: bottom-to-top list of {'name', 'ring': 'p'|'n', 'ring_net', 'units': [unit]},
-    each unit {'name', 'geom' (from devices), 'nets'}.  Returns the same rows, filled in."""
-    cursor = 0.3
+    each unit {'name', 'geom' (from devices), 'nets'}.  Returns the same rows, filled in:
+    'below_y' and 'above_y' map a net to its track's y, 'spans' maps 'down' and 'up' to
+    {net: [x_min, x_max]}, and 'jumpers' lists the jumpers that leave the row's channels upwards."""
+    # units side by side, centred on x = 0
     for row in rows:
         units = row["units"]
+        if not units:
+            raise ValueError(f"row {row.get('name', '?')} has no units")
         widths = [2 * u["geom"]["half_x"] for u in units]
         gaps = [UNIT_GAP[u["geom"]["kind"]] for u in units[1:]]
-        total = sum(widths) + sum(gaps)
-        x = -total / 2
+        x = -(sum(widths) + sum(gaps)) / 2
         for k, u in enumerate(units):
             u["x"] = snap(x + widths[k] / 2)
             x += widths[k] + (gaps[k] if k < len(gaps) else 0)
-        half_y = max(u["geom"]["half_y"] for u in units)
-        row["terms"] = terminals(row)
-        row["below"] = track_order(row, "down")
-        row["above"] = track_order(row, "up")
-        ring_bot = snap(cursor + (len(row["below"]) - 1) * PITCH + RING_TRACK)
-        gap_y = RING_GAP_Y.get(units[0]["geom"]["kind"], RING_GAP)
+        row["x_lo"] = snap(min(u["x"] - u["geom"]["half_x"] for u in units) - RING_GAP)
+        row["x_hi"] = snap(max(u["x"] + u["geom"]["half_x"] for u in units) + RING_GAP)
+        row["terms"] = [(net, snap(x + row_x), y, side, unit, via)
+                        for net, x, y, side, unit, row_x, via in terminals(row)]
+
+    # trunks: from the first to the last pin of each net in each channel
+    spans = {}
+    for i, row in enumerate(rows):
+        for side in ("down", "up"):
+            spans[(i, side)] = {row["ring_net"]: [row["x_lo"], row["x_lo"]]} if row["ring"] else {}
+        for net, x, _y, side, *_rest in row["terms"]:
+            span = spans[(i, side)].setdefault(net, [x, x])
+            span[0], span[1] = min(span[0], x), max(span[1], x)
+    jumpers = plan_jumpers(rows, spans)
+    tracks = {key: left_edge(span, rows[key[0]]["ring_net"] if rows[key[0]]["ring"] else None)
+              for key, span in spans.items()}
+
+    # rows and channels bottom to top
+    cursor = 0.3
+    for i, row in enumerate(rows):
+        below, above = tracks[(i, "down")], tracks[(i, "up")]
+        half_y = max(u["geom"]["half_y"] for u in row["units"])
+        gap_y = RING_GAP_Y.get(row["units"][0]["geom"]["kind"], RING_GAP)
+        ring_bot = snap(cursor + (count(below) - 1) * PITCH + RING_TRACK)
         row["y"] = snap(ring_bot + gap_y + half_y)
-        for u in units:
+        for u in row["units"]:
             u["y"] = row["y"]
         ring_top = snap(row["y"] + half_y + gap_y)
-        x_lo = min(u["x"] - u["geom"]["half_x"] for u in units) - RING_GAP
-        x_hi = max(u["x"] + u["geom"]["half_x"] for u in units) + RING_GAP
-        row["ring_box"] = (snap(x_lo), ring_bot, snap(x_hi), ring_top)   # the outline's box when ring-less
-        row["below_y"] = {net: snap(ring_bot - RING_TRACK - k * PITCH) for k, net in enumerate(row["below"])}
-        row["above_y"] = {net: snap(ring_top + RING_TRACK + k * PITCH) for k, net in enumerate(row["above"])}
-        cursor = snap(ring_top + RING_TRACK + (len(row["above"]) - 1) * PITCH + SET_GAP)
-        # terminals now in absolute coordinates
-        row["terms"] = [(net, snap(x + row_x), snap(y + row["y"]), side, unit, via)
-                        for net, x, y, side, unit, row_x, via in row["terms"]]
+        row["ring_box"] = (row["x_lo"], ring_bot, row["x_hi"], ring_top)   # the outline's box when ring-less
+        row["below_y"] = {net: snap(ring_bot - RING_TRACK - k * PITCH) for net, k in below.items()}
+        row["above_y"] = {net: snap(ring_top + RING_TRACK + k * PITCH) for net, k in above.items()}
+        row["spans"] = {"down": spans[(i, "down")], "up": spans[(i, "up")]}
+        row["jumpers"] = [j for j in jumpers if j[2][0] == i]
+        cursor = snap(ring_top + RING_TRACK + (count(above) - 1) * PITCH + SET_GAP)
+        row["terms"] = [(net, x, snap(y + row["y"]), side, unit, via) for net, x, y, side, unit, via in row["terms"]]
     return rows
+
+
+def count(tracks):
+    return max(tracks.values()) + 1 if tracks else 0
+
+
+def left_edge(spans, first=None):
+    """{net: track index} for trunks SPANS {net: [x_min, x_max]} of one channel, index 0 nearest the
+    ring: leftmost trunk first, each on the lowest track whose last trunk ends TRUNK_GAP before it
+    starts.  FIRST (the ring's net) takes track 0 ahead of the others."""
+    order = sorted(spans, key=lambda net: (net != first, spans[net][0], spans[net][1], net))
+    ends = []
+    out = {}
+    for net in order:
+        start, end = spans[net]
+        if end < start:
+            raise ValueError(f"trunk of {net} ends at {end:g} before it starts at {start:g}")
+        k = next((k for k, last in enumerate(ends) if start - last >= TRUNK_GAP - 1e-9), len(ends))
+        if k == len(ends):
+            ends.append(end)
+        ends[k] = end
+        out[net] = k
+    return out
+
+
+def plan_jumpers(rows, spans):
+    """[(net, x, low channel, high channel)]: one metal2 jumper between each two channels of a net
+    that follow each other upwards, except across a row whose ring carries the net.  Each trunk
+    is stretched to its jumpers."""
+    keys = {}
+    for key in sorted(spans, key=level):
+        for net in spans[key]:
+            keys.setdefault(net, []).append(key)
+    jumpers = []
+    for net, chain in keys.items():
+        for low, high in zip(chain, chain[1:]):
+            if low[0] == high[0] and rows[low[0]]["ring"] and rows[low[0]]["ring_net"] == net:
+                continue
+            x = jumper_x(rows, spans, jumpers, net, low, high)
+            for key in (low, high):
+                span = spans[key][net]
+                span[0], span[1] = min(span[0], x), max(span[1], x)
+            jumpers.append((net, x, low, high))
+    return jumpers
+
+
+def jumper_x(rows, spans, jumpers, net, low, high):
+    """The x of NET's jumper from channel LOW to HIGH: clear of every metal2 column in the rows that
+    those channels belong to (or exactly on one of the net's own), of the MiM and pnp arrays that
+    it crosses and of other nets' jumpers beside it, and the one that stretches the two trunks least
+    (nearest the middle of their overlap)."""
+    bottom, top = level(low), level(high)
+    blocked = []
+    own = set()
+    for i in range(low[0], high[0] + 1):
+        for other, x, _y, _side, _unit, via in rows[i]["terms"]:
+            clear = CLEAR_PAD if via == "m2" else CLEAR
+            blocked.append((x - clear, x + clear, x if other == net and via != "m2" else None))
+        if bottom < 3 * i + 1 < top:
+            blocked += [(u["x"] - u["geom"]["half_x"] - CLEAR, u["x"] + u["geom"]["half_x"] + CLEAR, None)
+                        for u in rows[i]["units"] if u["geom"]["kind"] in ("mim", "pnp")]
+    for other, x, a, b in jumpers:
+        if level(a) <= top and level(b) >= bottom:
+            blocked.append((x - CLEAR, x + CLEAR, x if other == net else None))
+    (a0, a1), (b0, b1) = spans[low][net], spans[high][net]
+    middle = (max(a0, b0) + min(a1, b1)) / 2
+
+    def stretch(x):
+        return (round(max(0, a0 - x) + max(0, x - a1) + max(0, b0 - x) + max(0, x - b1), 3), abs(x - middle))
+
+    left = min(a0, b0) - 20
+    grid = [snap(left + k * JUMP_STEP) for k in range(int((max(a1, b1) + 20 - left) / JUMP_STEP) + 1)]
+    grid += [same for *_, same in blocked if same is not None]
+    free = [x for x in grid if not any(p < x < q and x != same for p, q, same in blocked)]
+    if not free:
+        raise ValueError(f"no free x for a jumper of {net} from row {rows[low[0]]['name']} to row "
+                         f"{rows[high[0]]['name']}")
+    return min(free, key=stretch)
 
 
 def terminals(row):
@@ -109,38 +218,17 @@ def terminals(row):
     return out
 
 
-def track_order(row, side):
-    """Nets of one channel of a row, nearest the ring first: the ring's net, then the others
-    in the order of their leftmost terminal."""
-    nets = [row["ring_net"]] if row["ring"] else []
-    for net, x, *_rest in sorted((t for t in row["terms"] if t[3] == side), key=lambda t: t[1] + t[5]):
-        if net not in nets:
-            nets.append(net)
-    return nets
-
-
 def route(rows):
-    """The wiring of placed rows: one block per net (its columns, tracks, spine and vias),
-    then one block per ring (its taps to the ring's net track).
+    """The wiring of placed rows: one block per net (its columns, trunks, jumpers and vias),
+    then one block per ring (its taps to the ring net's track).
 
     Returns (blocks, tracks): blocks is a list of (comment, [Tcl lines]); tracks maps a net
-    to its metal1 track rectangles, for the port labels."""
-    spans = {}      # (row index, side) -> {net: [x_min, x_max, y]}
+    to its metal1 trunk rectangles, for the port labels."""
     columns = {}    # net -> Tcl lines of its columns
     vias = {}       # net -> [(x, y)]
-    for i, row in enumerate(rows):
-        for side, ys in (("down", row["below_y"]), ("up", row["above_y"])):
-            span = spans.setdefault((i, side), {})
-            for net, y in ys.items():
-                span[net] = [None, None, y]
-            if row["ring"]:
-                x_ring = row["ring_box"][0]
-                span[row["ring_net"]][0] = span[row["ring_net"]][1] = x_ring
+    for row in rows:
         for net, x, y, side, unit, via in row["terms"]:
             y_t = (row["above_y"] if side == "up" else row["below_y"])[net]
-            span = spans[(i, side)][net]
-            span[0] = x if span[0] is None else min(span[0], x)
-            span[1] = x if span[1] is None else max(span[1], x)
             lo, hi = min(y, y_t), max(y, y_t)
             lines = columns.setdefault(net, [])
             lines += [f"# {unit}: metal2 column from ({x:g}, {y:g}) to the track at y = {y_t:g}",
@@ -157,28 +245,21 @@ def route(rows):
                 vias.setdefault(net, []).append((x, y))
             vias.setdefault(net, []).append((x, y_t))
 
-    # spines: nets whose tracks lie in more than one channel, right of everything else
-    channels = {}
-    for key, span in spans.items():
-        for net in span:
-            channels.setdefault(net, []).append(key)
-    spine_nets = sorted((n for n, c in channels.items() if len(c) > 1),
-                        key=lambda n: min(spans[c][n][2] for c in channels[n]))
-    x_right = max(r["ring_box"][2] for r in rows)
-    for span in spans.values():
-        for net, (xa, xb, y) in span.items():
-            if net not in spine_nets:
-                x_right = max(x_right, xb + VIA / 2 + VIA_EXT)
-    spine_x = {net: snap(x_right + SPINE_GAP + k * SPINE_PITCH) for k, net in enumerate(spine_nets)}
-    for net in spine_nets:
-        for c in channels[net]:
-            spans[c][net][1] = spine_x[net]
-            vias[net].append((spine_x[net], spans[c][net][2]))
+    jumps = {}      # net -> Tcl lines of its jumpers
+    for row in rows:
+        for net, x, low, high in row["jumpers"]:
+            y_low = (rows[low[0]]["above_y"] if low[1] == "up" else rows[low[0]]["below_y"])[net]
+            y_high = (rows[high[0]]["above_y"] if high[1] == "up" else rows[high[0]]["below_y"])[net]
+            jumps.setdefault(net, []).extend([
+                f"# metal2 jumper at x = {x:g} from the track at y = {y_low:g} to y = {y_high:g}",
+                rect_cmd(x - TRACK / 2, y_low - VIA / 2 - VIA_EXT, x + TRACK / 2, y_high + VIA / 2 + VIA_EXT),
+                "paint metal2"])
+            vias.setdefault(net, []).extend([(x, y_low), (x, y_high)])
 
     blocks = []
     tracks = {}
     order = []
-    for i, row in enumerate(rows):
+    for row in rows:
         for net, *_rest in row["terms"]:
             if net not in order:
                 order.append(net)
@@ -186,22 +267,19 @@ def route(rows):
             order.append(row["ring_net"])
     for net in order:
         lines = list(columns.get(net, []))
-        for (i, side), span in sorted(spans.items()):
-            if net not in span:
-                continue
-            xa, xb, y = span[net]
-            where = "below" if side == "down" else "above"
-            box = (xa - VIA / 2 - VIA_EXT - 0.05, y - TRACK / 2, xb + VIA / 2 + VIA_EXT + 0.05, y + TRACK / 2)
-            tracks.setdefault(net, []).append(box)
-            lines += [f"# metal1 track {where} row {rows[i]['name']}, x = {xa:g} .. {xb:g} at y = {y:g}",
-                      rect_cmd(*box), "paint metal1"]
-        if net in spine_x:
-            x = spine_x[net]
-            ys = [spans[c][net][2] for c in channels[net]]
-            lines += [f"# metal2 spine at x = {x:g} joining the tracks from y = {min(ys):g} to {max(ys):g}",
-                      rect_cmd(x - TRACK / 2, min(ys) - VIA / 2 - VIA_EXT, x + TRACK / 2,
-                               max(ys) + VIA / 2 + VIA_EXT), "paint metal2"]
-        lines.append("# via1 (0.26 um: the cut and its metal) at each column end and spine crossing")
+        for row in rows:
+            for side, ys in (("down", row["below_y"]), ("up", row["above_y"])):
+                if net not in ys:
+                    continue
+                xa, xb = row["spans"][side][net]
+                y = ys[net]
+                where = "below" if side == "down" else "above"
+                box = (xa - TRUNK_END, y - TRACK / 2, xb + TRUNK_END, y + TRACK / 2)
+                tracks.setdefault(net, []).append(box)
+                lines += [f"# metal1 trunk {where} row {row['name']}, x = {xa:g} .. {xb:g} at y = {y:g}",
+                          rect_cmd(*box), "paint metal1"]
+        lines += jumps.get(net, [])
+        lines.append("# via1 (0.26 um: the cut and its metal) at each column end and jumper end")
         lines += [rect_cmd(x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2) + "; paint via1"
                   for x, y in sorted(set(vias.get(net, [])))]
         blocks.append((f"net {net}", lines))
