@@ -143,25 +143,39 @@ def test_ota_switches_and_rings(tmp_path):
 @pytest.mark.parametrize("tail_m", [2, 3, 4, 5, 6])
 @pytest.mark.parametrize("out_m", [1, 2, 3])
 def test_cmp_tail_split_around_the_pair(tmp_path, tail_m, out_m):
-    hys, nfets, pfets = placed(rendered(tmp_path, "vco_cmp", cmp_tail_m=tail_m, cmp_out_m=out_m), "vco_cmp")
-    assert [r["ring"] for r in (hys, nfets, pfets)] == ["p", "p", "n"]
+    hys, pair, pfets, nfets = placed(rendered(tmp_path, "vco_cmp", cmp_tail_m=tail_m, cmp_out_m=out_m), "vco_cmp")
+    assert [r["ring"] for r in (hys, pair, pfets, nfets)] == ["p", "p", "n", "p"]
     assert roles(hys) == ["R_HYS1", "R_HYS2"]
     left, right = tail_m // 2, tail_m - tail_m // 2
-    assert roles(nfets) == (["M_BLP"] + ["M_CTAIL"] * left + ["M_INP", "M_INN"] + ["M_CTAIL"] * right
-                            + ["M_BLN", "M_MRA", "M_MRB", "M_FB", "M_FB2", "M_FBS", "M_FBS", "M_DLN", "M_DLS"]
-                            + ["M_I2NF", "M_I2NT", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN"])
-    assert roles(pfets) == (["M_LDP", "M_LDN"] + ["M_OUTA"] * out_m + ["M_OUTB"] * out_m
-                            + ["M_DLP", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP"])
+    assert roles(pair) == ["M_BLP"] + ["M_CTAIL"] * left + ["M_INP", "M_INN"] + ["M_CTAIL"] * right + ["M_BLN"]
+    # the right half mirrored: every tail drain faces the pair
+    assert {u["nets"]["right" if u["x"] < 0 else "left"] for u in pair["units"] if u["role"] == "M_CTAIL"} == {"ctail"}
+    assert roles(nfets) == ["M_FBS", "M_FBS", "M_DLS", "M_DLN", "M_MRA", "M_FB2", "M_FB", "M_MRB", "M_I2NT", "M_I2N",
+                            "M_I2NF", "M_SWLN", "M_SWHN", "M_I3N"]
+    assert roles(pfets) == (["M_LDP"] + ["M_OUTA"] * out_m + ["M_LDN"] + ["M_OUTB"] * out_m
+                            + ["M_I2P", "M_DLP", "M_I3P", "M_SWLP", "M_SWHP"])
+
+
+def test_cmp_resistors_turned_with_x_below_the_pair(tmp_path):
+    hys, pair, *_ = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
+    assert [u["geom"]["turn"] for u in hys["units"]] == [270, 90]
+    sides = {net: side for net, _x, _y, side, *_rest in hys["terms"]}
+    assert sides == {"vmid": "down", "x": "up", "vsw": "down"}
+    gate = next(t for t in pair["terms"] if t[4] == "M_INP_1" and t[0] == "x")
+    assert gate[3] == "down"
+    # x crosses no row: one jumper between the two halves of the channel under the pair
+    assert [j[2:] for j in hys["jumpers"] + pair["jumpers"] if j[0] == "x"] == [((0, "up"), (1, "down"))]
 
 
 def test_cmp_lvt_devices_side_by_side_with_their_own_generator(tmp_path):
-    _, nfets, pfets = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
+    _, pair, pfets, nfets = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
     lvt = {"M_INP": "sky130_fd_pr__nfet_01v8_lvt", "M_INN": "sky130_fd_pr__nfet_01v8_lvt",
            "M_SWHP": "sky130_fd_pr__pfet_01v8_lvt", "M_SWLP": "sky130_fd_pr__pfet_01v8_lvt"}
-    for row in (nfets, pfets):
+    for row in (pair, pfets):
         models = [u["geom"]["model"] for u in row["units"]]
         where = [k for k, model in enumerate(models) if model.endswith("_lvt")]
         assert where == [where[0], where[0] + 1]
+    for row in (pair, pfets, nfets):
         for u in row["units"]:
             assert u["geom"]["model"] == lvt.get(u["role"], f"sky130_fd_pr__{u['geom']['kind']}_01v8")
     switch = next(u for u in pfets["units"] if u["role"] == "M_SWHP")
@@ -218,9 +232,10 @@ def test_sizes_off_the_grid_place_on_the_grid(tmp_path):
     ("vco_cmp", ["vdd", "vss", "vcap", "vmid", "vhi", "vlo", "vbn", "q", "qb"],
      ["R_HYS1", "R_HYS2",
       "M_BLP_1", "M_CTAIL_1", "M_CTAIL_2", "M_INP_1", "M_INN_1", "M_CTAIL_3", "M_CTAIL_4", "M_BLN_1",
-      "M_MRA_1", "M_MRB_1", "M_FB_1", "M_FB2_1", "M_FBS_1", "M_FBS_2", "M_DLN_1", "M_DLS_1", "M_I2NF_1", "M_I2NT_1", "M_I2N_1", "M_I3N_1", "M_SWHN_1", "M_SWLN_1",
-      "M_LDP_1", "M_LDN_1", "M_OUTA_1", "M_OUTA_2", "M_OUTB_1", "M_OUTB_2",
-      "M_DLP_1", "M_I2P_1", "M_I3P_1", "M_SWHP_1", "M_SWLP_1"]),
+      "M_LDP_1", "M_OUTA_1", "M_OUTA_2", "M_LDN_1", "M_OUTB_1", "M_OUTB_2",
+      "M_I2P_1", "M_DLP_1", "M_I3P_1", "M_SWLP_1", "M_SWHP_1",
+      "M_FBS_1", "M_FBS_2", "M_DLS_1", "M_DLN_1", "M_MRA_1", "M_FB2_1", "M_FB_1", "M_MRB_1", "M_I2NT_1", "M_I2N_1",
+      "M_I2NF_1", "M_SWLN_1", "M_SWHN_1", "M_I3N_1"]),
 ])
 def test_tcl_labels_ports_in_order_and_draws_every_unit(cell, ports, units):
     # the fixture's cells, not cells/, which gibsize size rewrites

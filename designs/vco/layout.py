@@ -1,6 +1,6 @@
 """Floor plans of the oscillator's cells, read by gibsize.layout (python -m gibsize.layout --design vco)."""
 
-from gibsize.layout.cells import dummies, mim_units, mos_units, pair_units, pnp_units, res_matched, res_units, row
+from gibsize.layout.cells import dummies, flipped, mim_units, mos_units, pair_units, pnp_units, res_matched, res_units, row
 
 
 def plan_vco_ota(sub):
@@ -14,24 +14,21 @@ def plan_vco_ota(sub):
 
 
 def plan_vco_cmp(sub):
-    """Hysteresis resistors at the bottom; then the nfets (the lvt pair between the halves of the
-    tail, a bleed sink at each end, output mirror, regeneration hold and its delay, inverters with
-    the output inverter's feedback, transmission gates) in a p+ ring; then the pfets (diode loads,
-    output sources, the delay's pull-up, inverters, the lvt transmission gates side by side at the
-    end) in an n+ ring."""
+    """From the bottom: the regeneration hold, output mirror, bleed sinks, delay, inverters and
+    threshold switches in a p+ ring, under the pfets whose gates they drive; the pfets (output
+    sources, diode loads in the middle, inverters, the lvt transmission gates) in an n+ ring; the lvt
+    pair between the halves of the tail, drains up, under the loads; on top the hysteresis resistors,
+    turned so that both reach x from below."""
     ctail = mos_units(sub, "M_CTAIL")
     half = len(ctail) // 2
-    input_stage = (mos_units(sub, "M_BLP") + ctail[:half] + mos_units(sub, "M_INP") + mos_units(sub, "M_INN")
-                   + ctail[half:] + mos_units(sub, "M_BLN"))
-    rest = ("M_MRA", "M_MRB", "M_FB", "M_FB2", "M_FBS", "M_DLN", "M_DLS", "M_I2NF", "M_I2NT", "M_I2N", "M_I3N",
-            "M_SWHN", "M_SWLN")
-    nrow = input_stage + [unit for role in rest for unit in mos_units(sub, role)]
-    prow = [unit for role in ("M_LDP", "M_LDN", "M_OUTA", "M_OUTB", "M_DLP", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP")
-            for unit in mos_units(sub, role)]
+    input_stage = (units(sub, "M_BLP") + ctail[:half] + units(sub, "M_INP")
+                   + flipped(units(sub, "M_INN") + ctail[half:] + units(sub, "M_BLN")))
     return [
-        row("hys", res_units(sub, "R_HYS1") + res_units(sub, "R_HYS2")),
-        row("ncore", nrow),
-        row("pcore", prow),
+        row("hys", res_units(sub, "R_HYS1", 19, turn=270) + res_units(sub, "R_HYS2", turn=90)),
+        row("input", input_stage),
+        row("pcore", units(sub, "M_LDP", "M_OUTA", "M_LDN", "M_OUTB", "M_I2P", "M_DLP", "M_I3P", "M_SWLP", "M_SWHP")),
+        row("ncore", units(sub, "M_FBS", "M_DLS", "M_DLN", "M_MRA", "M_FB2", "M_FB", "M_MRB", "M_I2NT", "M_I2N",
+                           "M_I2NF", "M_SWLN", "M_SWHN", "M_I3N")),
     ]
 
 

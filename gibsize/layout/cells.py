@@ -61,6 +61,11 @@ def mos_units(sub, role):
             for k in range(dev["m"])]
 
 
+def flipped(units):
+    """UNITS with source and drain strips swapped, so that a row's right half can face its left."""
+    return [dict(u, nets=dict(u["nets"], left=u["nets"]["right"], right=u["nets"]["left"])) for u in units]
+
+
 def _resistor(sub, role):
     dev = _kind(sub, role, ("res",))
     if dev["m"] != 1:
@@ -68,19 +73,20 @@ def _resistor(sub, role):
     return dev
 
 
-def _res_unit(role, dev, n, s):
-    return {"name": role, "role": role, "geom": devices.res_unit(dev["w"], s, n),
+def _res_unit(role, dev, n, s, turn=0):
+    return {"name": role, "role": role, "geom": devices.res_unit(dev["w"], s, n, turn),
             "nets": {"p": dev["nets"]["p"], "n": dev["nets"]["n"]}}
 
 
-def res_units(sub, role):
-    """A resistor as one bent device whose extracted l is the netlist's L."""
+def res_units(sub, role, longest=devices.MOST_SEGMENT, turn=0):
+    """A resistor as one bent device whose extracted l is the netlist's L, turned clockwise by TURN;
+    its segments at most LONGEST where some such device extracts L, else the fewest that do."""
     dev = _resistor(sub, role)
-    found = devices.bent_segments(dev["l"])
+    found = devices.bent_segments(dev["l"], longest) or devices.bent_segments(dev["l"])
     if not found:
         raise NetlistError(f"{_where(sub, dev)}: X{role} L={dev['l']:g} is no length the bent generator draws "
                            f"(nearest {devices.drawn_length(dev['l']):g})")
-    return [_res_unit(role, dev, *found)]
+    return [_res_unit(role, dev, *found, turn)]
 
 
 def res_matched(sub, counts):

@@ -129,15 +129,16 @@ def fewest_segments(length):
     return max(2, math.ceil((length - ENDS + BEND) / (MOST_SEGMENT + BEND) - 1e-9))
 
 
-def bent_segments(length):
+def bent_segments(length, longest=MOST_SEGMENT):
     """(N, s) of the bent device whose extracted l is exactly LENGTH, with the fewest segments that
-    give s on the size grid and at least LEAST_SEGMENT; None when no such device exists."""
+    give s on the size grid, at least LEAST_SEGMENT and at most LONGEST; None when no such device
+    exists."""
     n = fewest_segments(length)
     while True:
         s = (length - ENDS - BEND * (n - 1)) / n
         if s < LEAST_SEGMENT - 1e-9:
             return None
-        if on_size_grid(s) and s <= MOST_SEGMENT + 1e-9:
+        if on_size_grid(s) and s <= longest + 1e-9:
             return n, snap_size(s)
         n += 1
 
@@ -153,12 +154,15 @@ def drawn_length(length):
     return bent_length(n, snap_size((length - ENDS - BEND * (n - 1)) / n))
 
 
-def res_unit(w, s, n):
+def res_unit(w, s, n, turn=0):
     """Outline and terminal pads of a bent xhigh_po of N segments of S um, centred on its origin.
 
     pads: [(x, y)] of the li1 contact strips' centres, first segment then last; each gets an mcon
     and metal1 from the layout.  With an odd N the ends land bottom left and top right, with an
-    even N both at the bottom."""
+    even N both at the bottom.  TURN 90 or 270 places the device turned clockwise by that angle
+    (Magic's getcell orientation), its segments along x."""
+    if turn not in (0, 90, 270):
+        raise ValueError(f"bent resistor turned by {turn}: only 0, 90 and 270 are drawn")
     if abs(w - 0.35) > 1e-9:
         raise ValueError(f"res_xhigh_po width {w}: only the 0p35 generator is drawn")
     if n < 2:
@@ -169,9 +173,14 @@ def res_unit(w, s, n):
         pads, half_y = [(-edge, -(h + 1.6)), (edge, h + 1.6)], h + 2.68
     else:
         pads, half_y = [(-edge, -(h + 0.26)), (edge, -(h + 0.26))], h + 1.34
+    half_x = edge + 0.175
+    if turn == 90:
+        pads, half_x, half_y = [(y, -x) for x, y in pads], half_y, half_x
+    elif turn == 270:
+        pads, half_x, half_y = [(-y, x) for x, y in pads], half_y, half_x
     return {
-        "kind": "res", "w": w, "l": s, "nseg": n, "length": bent_length(n, s),
-        "half_x": snap(edge + 0.175), "half_y": snap(half_y),
+        "kind": "res", "w": w, "l": s, "nseg": n, "length": bent_length(n, s), "turn": turn,
+        "half_x": snap(half_x), "half_y": snap(half_y),
         "pads": [(snap(x), snap(y)) for x, y in pads],
     }
 

@@ -28,17 +28,21 @@ PITCH = 0.5          # track to track (metal1 0.26 wide, 0.24 apart)
 TRACK = VIA          # metal1 track and metal2 column width
 RING_GAP = 0.7       # unit outline to the ring's contact centre line
 # A bent resistor's psdm reaches 0.2 um past its outline at the ends, which leaves 0.375 um to the
-# ring's psdm at RING_GAP; KLayout's psdm.1 asks 0.38, so resistor rows sit further in along y.
-RING_GAP_Y = {"res": 0.75}
+# ring's psdm at RING_GAP; KLayout's psdm.1 asks 0.38, so rows with resistors sit further in on
+# both axes (a turned resistor's ends face along x).
+RING_GAP_KIND = {"res": 0.75}
 RING_TRACK = 0.55    # ring centre line to the nearest track
 SET_GAP = 0.6        # between the last track of one channel and the first of the next
-UNIT_GAP = {"nfet": 0.6, "pfet": 0.6, "res": 0.48, "mim": 1.5, "pnp": 1.5}   # outline to outline in a row
+UNIT_GAP = {"nfet": 0.35, "pfet": 0.35, "res": 0.48, "mim": 1.5, "pnp": 1.5}   # outline to outline in a row
+MIXED_GAP = 1.0      # between units of two kinds (a resistor beside an nfet)
+END_GAP = 1.3        # between a turned resistor's ends and its neighbour (urpm.2 asks 0.84 um of urpm)
 NWELL_GROW = 0.4     # n-well beyond the n+ ring's centre line
 TRUNK_END = VIA / 2 + VIA_EXT + 0.05   # a trunk's metal1 beyond its outermost via
 TRUNK_GAP = 2 * TRUNK_END + 0.15       # span end to span start of two trunks on one track
 CLEAR = 0.45         # a jumper's centre line to another net's metal2 column
 CLEAR_PAD = 0.5      # ... to a MiM plate's metal2 pad (0.4 um wide)
 JUMP_STEP = 0.05     # search step of a jumper's x
+RAIL_RUN = 10.0      # a trunk running longer than this beside the ring net's rail is moved one track out
 
 
 def um(v):
@@ -62,19 +66,20 @@ def place_rows(rows):
     each unit {'name', 'geom' (from devices), 'nets'}.  Returns the same rows, filled in:
     'below_y' and 'above_y' map a net to its track's y, 'spans' maps 'down' and 'up' to
     {net: [x_min, x_max]}, and 'jumpers' lists the jumpers that leave the row's channels upwards."""
+    check_rows(rows)
+
     # units side by side, centred on x = 0
     for row in rows:
         units = row["units"]
-        if not units:
-            raise ValueError(f"row {row.get('name', '?')} has no units")
         widths = [2 * u["geom"]["half_x"] for u in units]
-        gaps = [UNIT_GAP[u["geom"]["kind"]] for u in units[1:]]
+        gaps = [unit_gap(a["geom"], b["geom"]) for a, b in zip(units, units[1:])]
         x = -(sum(widths) + sum(gaps)) / 2
         for k, u in enumerate(units):
             u["x"] = snap(x + widths[k] / 2)
             x += widths[k] + (gaps[k] if k < len(gaps) else 0)
-        row["x_lo"] = snap(min(u["x"] - u["geom"]["half_x"] for u in units) - RING_GAP)
-        row["x_hi"] = snap(max(u["x"] + u["geom"]["half_x"] for u in units) + RING_GAP)
+        gap_x = max(RING_GAP_KIND.get(u["geom"]["kind"], RING_GAP) for u in units)
+        row["x_lo"] = snap(min(u["x"] - u["geom"]["half_x"] for u in units) - gap_x)
+        row["x_hi"] = snap(max(u["x"] + u["geom"]["half_x"] for u in units) + gap_x)
         row["terms"] = [(net, snap(x + row_x), y, side, unit, via)
                         for net, x, y, side, unit, row_x, via in terminals(row)]
 
@@ -95,7 +100,7 @@ def place_rows(rows):
     for i, row in enumerate(rows):
         below, above = tracks[(i, "down")], tracks[(i, "up")]
         half_y = max(u["geom"]["half_y"] for u in row["units"])
-        gap_y = RING_GAP_Y.get(row["units"][0]["geom"]["kind"], RING_GAP)
+        gap_y = max(RING_GAP_KIND.get(u["geom"]["kind"], RING_GAP) for u in row["units"])
         ring_bot = snap(cursor + (count(below) - 1) * PITCH + RING_TRACK)
         row["y"] = snap(ring_bot + gap_y + half_y)
         for u in row["units"]:
@@ -109,6 +114,35 @@ def place_rows(rows):
         cursor = snap(ring_top + RING_TRACK + (count(above) - 1) * PITCH + SET_GAP)
         row["terms"] = [(net, x, snap(y + row["y"]), side, unit, via) for net, x, y, side, unit, via in row["terms"]]
     return rows
+
+
+def check_rows(rows):
+    """ValueError naming the row (by name, else by its place from the bottom) of a floor plan that
+    is no list of rows of placeable units."""
+    if not isinstance(rows, list) or not rows:
+        raise ValueError("the floor plan is no list of rows")
+    for k, row in enumerate(rows):
+        name = row.get("name") if isinstance(row, dict) else None
+        where = f"row {name}" if name else f"row {k + 1} from the bottom"
+        if not isinstance(row, dict) or not name or not isinstance(row.get("units"), list):
+            raise ValueError(f"{where}: no name or no list of units")
+        if not row["units"]:
+            raise ValueError(f"{where} has no units")
+        if row.get("ring") not in (None, "p", "n") or (row.get("ring") and not row.get("ring_net")):
+            raise ValueError(f"{where}: ring {row.get('ring')!r} with net {row.get('ring_net')!r}")
+        for unit in row["units"]:
+            geom = unit.get("geom") if isinstance(unit, dict) else None
+            if not isinstance(geom, dict) or geom.get("kind") not in UNIT_GAP or not isinstance(unit.get("nets"), dict):
+                raise ValueError(f"{where}: unit {unit.get('name') if isinstance(unit, dict) else unit!r} "
+                                 "has no geometry or nets")
+
+
+def unit_gap(left, right):
+    if left["kind"] != right["kind"]:
+        return MIXED_GAP
+    if left.get("turn") or right.get("turn"):
+        return END_GAP
+    return UNIT_GAP[left["kind"]]
 
 
 def count(tracks):
@@ -131,7 +165,15 @@ def left_edge(spans, first=None):
             ends.append(end)
         ends[k] = end
         out[net] = k
+
+    # a long signal trunk beside the ring's rail gets one track of air
+    if first in spans and any(out[net] == 1 and overlap(spans[first], spans[net]) > RAIL_RUN for net in out):
+        out = {net: k + (k > 0) for net, k in out.items()}
     return out
+
+
+def overlap(a, b):
+    return min(a[1], b[1]) - max(a[0], b[0])
 
 
 def plan_jumpers(rows, spans):
@@ -164,7 +206,9 @@ def jumper_x(rows, spans, jumpers, net, low, high):
     blocked = []
     own = set()
     for i in range(low[0], high[0] + 1):
-        for other, x, _y, _side, _unit, via in rows[i]["terms"]:
+        for other, x, _y, side, _unit, via in rows[i]["terms"]:
+            if level((i, side)) < bottom and 3 * i + 1 < bottom or level((i, side)) > top and 3 * i + 1 > top:
+                continue    # a column that ends short of the jumper's channels
             clear = CLEAR_PAD if via == "m2" else CLEAR
             blocked.append((x - clear, x + clear, x if other == net and via != "m2" else None))
         if bottom < 3 * i + 1 < top:
@@ -200,7 +244,7 @@ def terminals(row):
         g = u["geom"]
         if g["kind"] == "res":
             (xa, ya), (xb, yb) = g["pads"]
-            out.append((u["nets"]["p"], xa, ya, "down", u["name"], u["x"], "li"))
+            out.append((u["nets"]["p"], xa, ya, "up" if ya > 0 else "down", u["name"], u["x"], "li"))
             out.append((u["nets"]["n"], xb, yb, "up" if yb > 0 else "down", u["name"], u["x"], "li"))
         elif g["kind"] == "mim":
             for plate in ("top", "bottom"):
@@ -343,13 +387,14 @@ def unit_blocks(rows):
                 lines.append(f"set {made[call]} [magic::gencell_makecell {call}]")
             if g["kind"] == "res":
                 what = (f"xhigh_po 0p35 bent into {g['nseg']} segments of {g['l']:g} um (l = {g['length']:g}), "
-                        f"{u['nets']['p']} .. {u['nets']['n']}")
+                        f"{u['nets']['p']} .. {u['nets']['n']}" + (f", turned {g['turn']}" if g["turn"] else ""))
             elif g["kind"] == "mim":
                 what = f"MiM {g['w']:g} x {g['l']:g} um, top plate {u['nets']['top']}, bottom {u['nets']['bottom']}"
             else:
                 what = (f"{g['kind']} W={g['w']:g} L={g['l']:g}, left strip {u['nets']['left']}, "
                         f"right strip {u['nets']['right']}, gate {u['nets']['gate']}")
-            lines += [f"getcell ${made[call]} child 0 0 parent {um(u['x'])} {um(u['y'])}",
+            turn = f" {g['turn']}" if g.get("turn") else ""
+            lines += [f"getcell ${made[call]}{turn} child 0 0 parent {um(u['x'])} {um(u['y'])}",
                       f"identify {u['name']}"]
             if g["kind"] == "mim":
                 lines += mim_stubs(u)
