@@ -1,0 +1,121 @@
+"""gibsize.layout.route: the channel assignment, trunks, jumpers and the floor plan's rows."""
+
+import copy
+
+import pytest
+
+from gibsize.layout import devices, route
+
+NFET = "sky130_fd_pr__nfet_01v8"
+
+
+def nfet(name, left, gate, right, l=1.0):
+    return {"name": name, "role": None, "geom": devices.mos_unit(NFET, 1.0, l),
+            "nets": {"left": left, "right": right, "gate": gate}}
+
+
+def nrow(name, units):
+    return {"name": name, "ring": "p", "ring_net": "vss", "units": units}
+
+
+# LEFT-EDGE ASSIGNMENT
+
+@pytest.mark.parametrize("spans", [
+    {"a": [0.0, 5.0], "b": [4.0, 9.0]},
+    {"b": [4.0, 9.0], "a": [0.0, 5.0]},
+    {"a": [0.0, 9.0], "b": [4.0, 5.0]},
+    {"b": [4.0, 5.0], "a": [0.0, 9.0]},
+])
+def test_overlapping_trunks_never_share_a_track(spans):
+    tracks = route.left_edge(spans)
+    assert tracks["a"] != tracks["b"]
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_trunks_share_a_track_just_past_the_gap_only(order):
+    gap = route.TRUNK_GAP
+    apart = {"a": [0.0, 2.0], "b": [2.0 + gap, 6.0]}
+    close = {"a": [0.0, 2.0], "b": [2.0 + gap - 0.005, 6.0]}
+    assert len(set(route.left_edge({net: apart[net] for net in order}).values())) == 1
+    assert len(set(route.left_edge({net: close[net] for net in order}).values())) == 2
+
+
+def test_ring_net_takes_the_track_next_to_the_ring():
+    tracks = route.left_edge({"a": [-5.0, 0.0], "vss": [-4.0, -4.0], "b": [1.0, 3.0]}, first="vss")
+    assert tracks["vss"] == 0 and tracks["a"] == 1 and tracks["b"] == 0
+
+
+def test_long_trunk_beside_the_rail_moves_one_track_out():
+    long = route.RAIL_RUN + 1
+    assert route.left_edge({"vss": [0.0, long + 5], "a": [1.0, 1.0 + long]}, first="vss")["a"] == 2
+    assert route.left_edge({"vss": [0.0, long + 5], "a": [1.0, route.RAIL_RUN]}, first="vss")["a"] == 1
+
+
+def test_backward_span_fails():
+    with pytest.raises(ValueError, match="trunk of a ends at 1 before it starts at 2"):
+        route.left_edge({"a": [2.0, 1.0]})
+
+
+# TRUNKS AND JUMPERS OF PLACED ROWS
+
+def test_net_with_one_pin_gets_no_trunk():
+    rows = route.place_rows([nrow("solo", [nfet("M_A", "vss", "a", "y"), nfet("M_B", "vss", "b", "y")])])
+    gate = next(x for net, x, *_ in rows[0]["terms"] if net == "a")
+    assert rows[0]["spans"]["down"]["a"] == [gate, gate]
+    blocks, tracks = route.route(rows)
+    (x0, _, x1, _), = tracks["a"]
+    assert x1 - x0 == pytest.approx(2 * route.TRUNK_END)
+    # y has two pins: its trunk runs from the one to the other
+    ys = sorted(x for net, x, *_ in rows[0]["terms"] if net == "y")
+    assert rows[0]["spans"]["up"]["y"] == ys
+
+
+def test_net_in_two_rows_joins_by_a_jumper_within_its_span():
+    rows = route.place_rows([nrow("low", [nfet("M_A", "vss", "g", "n1"), nfet("M_B", "vss", "g", "n2")]),
+                             nrow("high", [nfet("M_C", "vss", "n1", "z"), nfet("M_D", "vss", "n2", "z")])])
+    jumpers = {net: (x, low, high) for row in rows for net, x, low, high in row["jumpers"]}
+    assert set(jumpers) == {"n1", "n2", "vss"}
+    for net in ("n1", "n2"):
+        x, low, high = jumpers[net]
+        assert (low, high) == ((0, "up"), (1, "down"))
+        pins = [t[1] for row in rows for t in row["terms"] if t[0] == net]
+        assert min(pins) - route.CLEAR <= x <= max(pins) + route.CLEAR
+    # no other net's column between the rows within CLEAR of a jumper
+    columns = [t for t in rows[0]["terms"] if t[3] == "up"] + [t for t in rows[1]["terms"] if t[3] == "down"]
+    for net, (x, *_rest) in jumpers.items():
+        assert all(abs(x - t[1]) >= route.CLEAR - 1e-9 for t in columns if t[0] != net)
+    xs = sorted(x for x, *_rest in jumpers.values())
+    assert all(b - a >= route.CLEAR - 1e-9 for a, b in zip(xs, xs[1:]))
+
+
+def test_ring_joins_its_own_channels_without_a_jumper():
+    rows = route.place_rows([nrow("only", [nfet("M_A", "vss", "vss", "y")])])
+    assert rows[0]["jumpers"] == []
+
+
+# GARBLED FLOOR PLANS
+
+def good_rows():
+    return [nrow("first", [nfet("M_A", "vss", "a", "y")]), nrow("second", [nfet("M_B", "vss", "y", "z")])]
+
+
+@pytest.mark.parametrize("garble, message", [
+    (lambda rows: rows[1].update(units=[]), "row second has no units"),
+    (lambda rows: rows[1].pop("units"), "row second: no name or no list of units"),
+    (lambda rows: rows[1].pop("name"), "row 2 from the bottom: no name or no list of units"),
+    (lambda rows: rows[0].update(ring="x"), "row first: ring 'x'"),
+    (lambda rows: rows[0].update(ring_net=None), "row first: ring 'p' with net None"),
+    (lambda rows: rows[1]["units"][0].pop("geom"), "row second: unit 'M_B' has no geometry or nets"),
+    (lambda rows: rows[1]["units"][0]["geom"].update(kind="bjt"), "row second: unit 'M_B' has no geometry or nets"),
+    (lambda rows: rows[0]["units"].append("M_C"), "row first: unit 'M_C' has no geometry or nets"),
+])
+def test_garbled_floor_plan_fails_naming_its_row(garble, message):
+    rows = copy.deepcopy(good_rows())
+    garble(rows)
+    with pytest.raises(ValueError, match=message):
+        route.place_rows(rows)
+
+
+def test_empty_floor_plan_fails():
+    with pytest.raises(ValueError, match="no list of rows"):
+        route.place_rows([])
