@@ -45,12 +45,6 @@ def test_ring_net_takes_the_track_next_to_the_ring():
     assert tracks["vss"] == 0 and tracks["a"] == 1 and tracks["b"] == 0
 
 
-def test_long_trunk_beside_the_rail_moves_one_track_out():
-    long = route.RAIL_RUN + 1
-    assert route.left_edge({"vss": [0.0, long + 5], "a": [1.0, 1.0 + long]}, first="vss")["a"] == 2
-    assert route.left_edge({"vss": [0.0, long + 5], "a": [1.0, route.RAIL_RUN]}, first="vss")["a"] == 1
-
-
 def test_backward_span_fails():
     with pytest.raises(ValueError, match="trunk of a ends at 1 before it starts at 2"):
         route.left_edge({"a": [2.0, 1.0]})

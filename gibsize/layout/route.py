@@ -42,7 +42,6 @@ TRUNK_GAP = 2 * TRUNK_END + 0.15       # span end to span start of two trunks on
 CLEAR = 0.45         # a jumper's centre line to another net's metal2 column
 CLEAR_PAD = 0.5      # ... to a MiM plate's metal2 pad (0.4 um wide)
 JUMP_STEP = 0.05     # search step of a jumper's x
-RAIL_RUN = 10.0      # a trunk running longer than this beside the ring net's rail is moved one track out
 
 
 def um(v):
@@ -165,15 +164,7 @@ def left_edge(spans, first=None):
             ends.append(end)
         ends[k] = end
         out[net] = k
-
-    # a long signal trunk beside the ring's rail gets one track of air
-    if first in spans and any(out[net] == 1 and overlap(spans[first], spans[net]) > RAIL_RUN for net in out):
-        out = {net: k + (k > 0) for net, k in out.items()}
     return out
-
-
-def overlap(a, b):
-    return min(a[1], b[1]) - max(a[0], b[0])
 
 
 def plan_jumpers(rows, spans):
