@@ -61,11 +61,12 @@ def plan_vco_bias(sub):
 
 
 def plan_vco_vi(sub):
-    """R_VI; M_SINK, M_TAIL and M_REF common-centroid between dummies, then the error amplifier's
-    mirror; the error amplifier's tail, then its pair ABBA between dummies; C_C on top."""
+    """R_VI turned, its vx end up, beside the error amplifier's mirror; M_SINK, M_TAIL and M_REF
+    common-centroid between dummies; the error amplifier's tail, then its pair ABBA between dummies;
+    C_C on top."""
     return [
-        row("res", res_units(sub, "R_VI")),
-        row("nfet", dummies(pair_units(sub, "M_SINK", "M_TAIL", "M_REF")) + units(sub, "M_EAL1", "M_EAL2")),
+        row("res", res_units(sub, "R_VI", 24, turn=270) + units(sub, "M_EAL1", "M_EAL2")),
+        row("nfet", dummies(pair_units(sub, "M_SINK", "M_TAIL", "M_REF"))),
         row("pfet", units(sub, "M_EATAIL") + dummies(pair_units(sub, "M_EAP", "M_EAN"))),
         row("cap", mim_units(sub, "C_C")),
     ]
