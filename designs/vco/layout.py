@@ -47,9 +47,9 @@ def plan_vco_bias(sub):
     ladder_copy = units(sub, "M_PL")
     sources = [ladder_copy[0]] + units(sub, "M_PA") + ladder_copy[1:3] + units(sub, "M_PB") + [ladder_copy[3]]
     return [
-        row("pnp", pnp_units(sub, "Q_1", "Q_2", 5) + mim_units(sub, "C_C")),
+        row("pnp", pnp_units(sub, "Q_1", "Q_2", 5) + mim_units(sub, "C_C", turn=180)),
         row("rcore", dummies(res_units(sub, "R_1A") + res_units(sub, "R_1B"))),
-        row("rbias", dummies(res_units(sub, "R_0") + res_units(sub, "R_T") + res_units(sub, "R_PCB"))
+        row("rbias", dummies(res_units(sub, "R_0", 12) + res_units(sub, "R_T", 12.5) + res_units(sub, "R_PCB", 12))
             + dummies(ladder)),
         row("nfet", units(sub, "M_ND", "M_NCB") + dummies(pair_units(sub, "M_OA", "M_OB"))
             + units(sub, "M_SUD", "M_SUI", "M_SUI2")),

@@ -99,10 +99,11 @@ def res_matched(sub, counts):
     return [_res_unit(role, _resistor(sub, role), counts[role], segment) for role in counts]
 
 
-def mim_units(sub, role):
-    """The m square units of a MiM capacitor, top plate (the netlist's first terminal) and bottom plate."""
+def mim_units(sub, role, turn=0):
+    """The m square units of a MiM capacitor, top plate (the netlist's first terminal) and bottom plate,
+    turned by TURN."""
     dev = _kind(sub, role, ("mim",))
-    return [{"name": f"{role}_{k + 1}", "role": role, "geom": devices.mim_unit(dev["w"], dev["l"]),
+    return [{"name": f"{role}_{k + 1}", "role": role, "geom": devices.mim_unit(dev["w"], dev["l"], turn),
              "nets": {"top": dev["nets"]["c0"], "bottom": dev["nets"]["c1"]}}
             for k in range(dev["m"])]
 

@@ -210,17 +210,21 @@ def pnp_array(grid):
 
 # cap_mim_m3_1 of W = L = S: metal3 bottom plate, capm and its metal4 top plate centred on the
 # origin; the bottom plate's own metal4 strip lies east, so every wire leaves west or south
-def mim_unit(w, l):
+def mim_unit(w, l, turn=0):
+    """TURN 180 places the unit turned half a turn, its terminals to the north."""
+    if turn not in (0, 180):
+        raise ValueError(f"MiM turned by {turn}: only 0 and 180 are drawn")
     if abs(w - l) > 1e-9:
         raise ValueError(f"MiM of {w:g} x {l:g} um: only square units are drawn")
     if w < MIM_LEAST or w > MIM_MOST:
         raise ValueError(f"MiM of {w:g} um: a unit is {MIM_LEAST:g} ... {MIM_MOST:g} um on a side")
     h = w / 2
+    sign = -1 if turn else 1
     return {
-        "kind": "mim", "w": w, "l": l,
+        "kind": "mim", "w": w, "l": l, "turn": turn,
         "half_x": snap(h + 0.93), "half_y": snap(h + 2.9),
-        "top": (snap(h / 2), snap(-(h + 1.75))),       # via2 under a metal3 island, via3 to the top plate
-        "bottom": (snap(-h / 2), snap(-(h + 0.85))),   # via2 on a metal3 tongue of the bottom plate
+        "top": (snap(sign * h / 2), snap(-sign * (h + 1.75))),       # via2 under a metal3 island, via3 to the top plate
+        "bottom": (snap(-sign * h / 2), snap(-sign * (h + 0.85))),   # via2 on a metal3 tongue of the bottom plate
     }
 
 

@@ -240,7 +240,7 @@ def terminals(row):
         elif g["kind"] == "mim":
             for plate in ("top", "bottom"):
                 x, y = g[plate]
-                out.append((u["nets"][plate], x, y, "down", u["name"], u["x"], "m2"))
+                out.append((u["nets"][plate], x, y, "up" if y > 0 else "down", u["name"], u["x"], "m2"))
         elif g["kind"] == "pnp":
             for net, x, y in pnp_terminals(u):
                 out.append((net, x, y, "up", u["name"], u["x"], "m2"))
@@ -405,23 +405,33 @@ def gate_patch(u):
 
 
 def mim_stubs(u):
-    """Both plates down to metal2 on the south side.  The top plate leaves on metal4 (never east,
-    where it would merge with the bottom plate's own metal4 strip) onto a metal3 island kept
-    1.4 um off the capm; the bottom plate leaves on a metal3 tongue."""
+    """Both plates down to metal2 on the south side (north when the unit is turned 180).  The top
+    plate leaves on metal4 (never east, where it would merge with the bottom plate's own metal4
+    strip) onto a metal3 island kept 1.4 um off the capm; the bottom plate leaves on a metal3 tongue."""
     h = u["geom"]["w"] / 2
     x, y = u["x"], u["y"]
-    xt, xb = x + u["geom"]["top"][0], x + u["geom"]["bottom"][0]
+    xt, xb = u["geom"]["top"][0], u["geom"]["bottom"][0]
+    turn = u["geom"].get("turn", 0)
+    if turn:
+        xt, xb = -xt, -xb
+
+    def box(x0, y0, x1, y1):
+        # offsets drawn for the unturned unit, turned with it about its centre
+        if turn:
+            x0, y0, x1, y1 = -x1, -y1, -x0, -y0
+        return rect_cmd(x + x0, y + y0, x + x1, y + y1)
+
     return [
         "# bottom plate: metal3 tongue, via2, metal2 pad",
-        rect_cmd(xb - 0.3, y - h - 1.2, xb + 0.3, y - h - 0.1), "paint metal3",
-        rect_cmd(xb - 0.14, y - h - 0.99, xb + 0.14, y - h - 0.71), "paint via2",
-        rect_cmd(xb - 0.2, y - h - 1.05, xb + 0.2, y - h - 0.65), "paint metal2",
-        "# top plate: metal4 south, via3 to a metal3 island, via2, metal2 pad",
-        rect_cmd(xt - 0.4, y - h - 2.75, xt + 0.4, y - h + 0.3), "paint metal4",
-        rect_cmd(xt - 0.4, y - h - 2.8, xt + 0.4, y - h - 1.4), "paint metal3",
-        rect_cmd(xt - 0.16, y - h - 2.56, xt + 0.16, y - h - 2.24), "paint via3",
-        rect_cmd(xt - 0.14, y - h - 1.89, xt + 0.14, y - h - 1.61), "paint via2",
-        rect_cmd(xt - 0.2, y - h - 1.95, xt + 0.2, y - h - 1.55), "paint metal2",
+        box(xb - 0.3, -h - 1.2, xb + 0.3, -h - 0.1), "paint metal3",
+        box(xb - 0.14, -h - 0.99, xb + 0.14, -h - 0.71), "paint via2",
+        box(xb - 0.2, -h - 1.05, xb + 0.2, -h - 0.65), "paint metal2",
+        "# top plate: metal4 to the edge, via3 to a metal3 island, via2, metal2 pad",
+        box(xt - 0.4, -h - 2.75, xt + 0.4, -h + 0.3), "paint metal4",
+        box(xt - 0.4, -h - 2.8, xt + 0.4, -h - 1.4), "paint metal3",
+        box(xt - 0.16, -h - 2.56, xt + 0.16, -h - 2.24), "paint via3",
+        box(xt - 0.14, -h - 1.89, xt + 0.14, -h - 1.61), "paint via2",
+        box(xt - 0.2, -h - 1.95, xt + 0.2, -h - 1.55), "paint metal2",
     ]
 
 
