@@ -113,3 +113,40 @@ def test_garbled_floor_plan_fails_naming_its_row(garble, message):
 def test_empty_floor_plan_fails():
     with pytest.raises(ValueError, match="no list of rows"):
         route.place_rows([])
+
+
+# TURNED UNITS
+
+@pytest.mark.parametrize("turn, sides", [(0, ["down", "down"]), (90, ["up", "down"]), (270, ["down", "up"])])
+def test_turned_resistor_keeps_its_pads_at_one_end(turn, sides):
+    flat = devices.res_unit(0.35, 19.38, 4)
+    unit = devices.res_unit(0.35, 19.38, 4, turn)
+    assert (unit["half_x"], unit["half_y"]) == ((flat["half_x"], flat["half_y"]) if not turn
+                                                else (flat["half_y"], flat["half_x"]))
+    (xa, ya), (xb, yb) = unit["pads"]
+    if turn:
+        assert xa == xb and abs(xa) == pytest.approx(abs(flat["pads"][0][1]))
+        assert (xa < 0) == (turn == 90)
+    row = {"name": "r", "ring": "p", "ring_net": "vss",
+           "units": [{"name": "R", "role": None, "geom": unit, "nets": {"p": "a", "n": "b"}, "x": 0.0}]}
+    assert [t[3] for t in route.terminals(row)] == sides
+
+
+@pytest.mark.parametrize("turn", [45, 180])
+def test_resistor_turned_another_way_fails(turn):
+    with pytest.raises(ValueError, match=f"turned by {turn}: only 0, 90 and 270"):
+        devices.res_unit(0.35, 19.38, 4, turn)
+
+
+def test_mim_turned_half_a_turn_leaves_north():
+    flat, turned = devices.mim_unit(10, 10), devices.mim_unit(10, 10, 180)
+    for plate in ("top", "bottom"):
+        assert turned[plate] == (-flat[plate][0], -flat[plate][1]) and turned[plate][1] > 0
+    with pytest.raises(ValueError, match="MiM turned by 90: only 0 and 180"):
+        devices.mim_unit(10, 10, 90)
+    unit = {"name": "C", "role": None, "geom": turned, "nets": {"top": "t", "bottom": "b"}, "x": 0.0, "y": 0.0}
+    row = {"name": "cap", "ring": None, "ring_net": None, "units": [unit]}
+    assert {t[0]: t[3] for t in route.terminals(row)} == {"t": "up", "b": "up"}
+    # every stub box lies north of the unit's centre
+    boxes = [line.split()[2:6] for line in route.mim_stubs(unit) if line.startswith("box values")]
+    assert boxes and all(float(y0[:-2]) > 0 for _x0, y0, _x1, _y1 in boxes)
