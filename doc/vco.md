@@ -770,26 +770,70 @@ vco_bias, vco_vi, vco_ota and vco_cmp are drawn from Python as Magic Tcl (`make 
 are in designs/vco/layout.py; gibsize/layout holds the parts that any block needs (device units, rows,
 common-centroid orders, dummies, guard rings, bent resistors, MiM and pnp arrays, channel routing and
 ports). A plan is a stack of rows. Each row of mosfets or resistors sits in its own guard ring (p+ for
-nfets and resistors, n+ in an n-well for pfets), with metal1 tracks in the channels above and below it
-and metal2 columns from every terminal. The pnp array and the MiM capacitors take no ring.
+nfets and resistors, n+ in an n-well for pfets), and a row may hold nfets beside resistors, which share
+the p+ ring. The pnp array and the MiM capacitors take no ring. Mosfet units stand 0.35 µm apart.
+
+Every terminal rises (drain, source, resistor pad, pnp column) or falls (gate, resistor pad, MiM plate)
+in a metal2 column to a metal1 trunk in the channel above or below its row. A trunk runs only from the
+first to the last pin of its net in that channel, and trunks are put on tracks by the left-edge rule,
+so nets whose spans do not overlap share a track. The track next to the ring carries the ring's net
+and is tied to the ring at its left corner, so every row has its supply rail. A net with trunks in
+two channels is joined by a metal2 jumper between them, at the x within its span that stretches the
+trunks least and that no other net's column uses; jumpers stay off the MiM and pnp arrays, and no net
+runs to the cell's edge. Resistors may be turned by 90° or 270° (segments along x, both pads at one
+end) and a MiM by 180° (plates leaving north), so that their pads face the rows they feed.
 
 | cell | rows, bottom to top | area |
 |---|---|---|
-| vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it; R_1A and R_1B between dummies; R_0, R_T and R_PCB between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid); M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 13 917 µm² |
-| vco_vi | R_VI; M_SINK, M_TAIL and M_REF common-centroid between dummies (DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK DUM_R), the amplifier's mirror; M_EATAIL, the pair M_EAP/M_EAN ABBA between dummies; C_C | 5 122.4 µm² |
-| vco_ota | the down switches M_DNON and M_DNOFF; the up mirror ABBA between dummies, the up switches | 1 853.2 µm² |
-| vco_cmp | R_HYS1 and R_HYS2; the nfets with the lvt pair between the halves of the tail; the pfets | 5 951.6 µm² |
+| vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it turned 180°; R_1A and R_1B between dummies; R_0, R_T and R_PCB (segments of 11.67, 12.41 and 11.58 µm) between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid); M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 9 780.7 µm² |
+| vco_vi | R_VI turned 270° (12 segments of 23.31 µm) beside the amplifier's mirror M_EAL1/M_EAL2; M_SINK, M_TAIL and M_REF common-centroid between dummies (DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK DUM_R); M_EATAIL, the pair M_EAP/M_EAN ABBA between dummies; C_C | 2 938.0 µm² |
+| vco_ota | the down switches M_DNON and M_DNOFF; the up mirror ABBA between dummies, the up switches | 1 553.8 µm² |
+| vco_cmp | R_HYS1 turned 270° (8 segments of 18.26 µm) and R_HYS2 turned 90°, their x pads side by side and up; M_BLP, the tail's first half, the lvt pair, the second half mirrored, M_BLN; the pfets M_LDP M_OUTA M_LDN M_OUTB M_I2P M_DLP M_I3P M_SWLP M_SWHP; the nfets M_FBS M_DLS M_DLN M_MRA M_FB2 M_FB M_MRB M_I2NT M_I2N M_I2NF M_SWLN M_SWHN M_I3N | 1 612.2 µm² |
 
-The areas are signoff's CELL.area_um2 from `signoff run signoff/vco.toml --only drc,lvs` on the cells of
-647a9cd, where DRC and LVS pass on all four cells. The four add up to 26 844 µm². Against the CI run of
-dc11dcd (vco_vi 4 088 µm², vco_ota 2 073 µm²), vco_vi, which now holds M_REF, is 1 034 µm² larger and
-vco_ota 220 µm² smaller. vco_bias and vco_cmp kept their areas. vco_bias is more than twice the
-6 000 µm² of the plan's budget, and vco_vi is 28 % over its 4 000 µm². The bias core's rows are as wide
-as the pair of 1 046 µm resistors (42 segments each), and the long pfets (L = 8 … 20 µm) fill four rows.
-The four cells already exceed the plan's 20 000 µm² for the whole oscillator, though not the
-specification's 40 000 µm², and the sizer's estimate of their area (device area × 1.33, 5 754 µm² on the
-cells of 647a9cd as on those of dc11dcd) is 4.7 times too small (signoff/pending,
-gibsize:miss:area_estimate). We leave the compaction to the assembly of the top cell.
+The areas are signoff's CELL.area_um2 from `signoff run signoff/vco.toml --only drc,lvs,pex` on the cells
+drawn at 7e2741e, where DRC (Magic and KLayout) and LVS pass on all four cells. The four add up to
+15 884.7 µm², within the plan's 20 000 µm² for the whole oscillator less C_T and the buffer. The pair
+of 1 046 µm resistors sets vco_bias's width (42 segments each), and the pnp array, C_C and those
+resistors fill half its height. vco_ota is one 104 µm row of the mirror's L = 15.7 µm units, because
+the mirror keeps its one-row common centroid between dummies. The sizer's estimate of the area (device
+area × 1.33) is still too small (signoff/pending, gibsize:miss:area_estimate).
+
+The table compares the cells of fdce5e4, where every net ran to a channel at the cell's right edge, with
+those of 7e2741e. Wiring is signoff's CELL.wiring_fF from the same command, and each comparator node's
+wiring is the sum of the capacitors on that node in `signoff extract signoff/vco.toml vco_cmp`.
+
+| cell | area, before (µm²) | area, after (µm²) | wiring, before (fF) | wiring, after (fF) |
+|---|---|---|---|---|
+| vco_bias | 13 916.7 | 9 780.7 | 819.6 | 569.1 |
+| vco_vi | 5 122.4 | 2 938.0 | 178.1 | 150.5 |
+| vco_ota | 1 853.2 | 1 553.8 | 169.5 | 149.4 |
+| vco_cmp | 5 951.6 | 1 612.2 | 292.0 | 124.4 |
+| all four | 26 843.9 | 15 884.7 | 1 459.2 | 993.4 |
+
+| comparator node | before (fF) | after (fF) |
+|---|---|---|
+| dp | 48.17 | 9.21 |
+| q | 44.28 | 18.43 |
+| dn | 41.61 | 9.36 |
+| o2 | 37.96 | 8.09 |
+| na | 35.85 | 7.36 |
+| vsw | 29.65 | 13.17 |
+| qdb | 27.49 | 6.56 |
+| qb | 26.15 | 7.88 |
+| x | 25.45 | 2.97 |
+| vhi | 15.88 | 5.86 |
+| vlo | 13.20 | 6.51 |
+| ctail | 11.50 | 10.44 |
+| fb | 4.96 | 4.87 |
+| sn | 3.90 | 3.39 |
+| dls | 3.41 | 1.09 |
+| fb2 | 3.24 | 1.18 |
+| vcap | 1.41 | 1.30 |
+| vmid | 0.85 | 0.66 |
+
+Every comparator node carries less wiring than before. o2 still holds 8.1 fF against the about 3 fF
+that the transition loss allows, because its seven terminals lie in two rows and four channels; the
+comparator's own change is the next repair. q keeps the most (18.4 fF), with ten terminals on both rows.
 
 Each res_xhigh_po is one device bent by the generator (`snake 1`). Magic extracts it with
 l = N·s + 0.13·(N − 1) + 1.20 µm for N segments of s, and the segment is kept on a 0.01 µm grid,
@@ -809,9 +853,10 @@ because the kit's models give a narrow finger less current per µm.
 The pnp array is the generator's own 5 × 5 array of the kit's cell at its 6.44 µm pitch, where the
 collector rings are shared. A via1 on each emitter's metal1 joins it to a metal2 column of its net, so
 the centre column carries e2 and a side by side, and a metal1 bus over each row's base and collector
-rings ties them to vss. The MiM's plates leave on the south side (the top plate on metal4, then via3
-to a metal3 island 1.4 µm off the capm), because a metal4 wire leaving east merges with the bottom
-plate's own metal4 strip and shorts the plates without a DRC error.
+rings ties them to vss. The MiM's plates leave on the south side of the unit (the top plate on metal4,
+then via3 to a metal3 island 1.4 µm off the capm), because a metal4 wire leaving east merges with the
+bottom plate's own metal4 strip and shorts the plates without a DRC error. A MiM turned 180° keeps that
+drawing, turned with it, so its plates leave north.
 
 M_TAIL and M_REF, the copies of I_VI that set the down and the up current, sit in vco_vi with M_SINK,
 so the three share one centroid between dummies. vco_ota takes the two currents through its ports
