@@ -150,3 +150,19 @@ def test_mim_turned_half_a_turn_leaves_north():
     # every stub box lies north of the unit's centre
     boxes = [line.split()[2:6] for line in route.mim_stubs(unit) if line.startswith("box values")]
     assert boxes and all(float(y0[:-2]) > 0 for _x0, y0, _x1, _y1 in boxes)
+
+
+def test_mosfet_turned_a_quarter_puts_its_channel_along_y():
+    flat = devices.mos_unit(NFET, 1.72, 15.7)
+    unit = devices.mos_unit(NFET, 1.72, 15.7, 90)
+    assert (unit["half_x"], unit["half_y"]) == (flat["half_y"], flat["half_x"])
+    assert unit["left"] == (0.0, -flat["left"][0]) and unit["right"] == (0.0, -flat["right"][0])
+    assert unit["gate"] == (flat["gate"][1], 0.0) and unit["gate"][0] < 0
+    x0, y0, x1, y1 = unit["gate_pad"]
+    assert x0 < x1 and y0 < y1 and x0 <= unit["gate"][0] <= x1
+    row = {"name": "m", "ring": "p", "ring_net": "vss",
+           "units": [{"name": "M", "role": None, "geom": unit, "nets": {"left": "s", "right": "d", "gate": "g"},
+                      "x": 0.0}]}
+    assert {t[0]: t[3] for t in route.terminals(row)} == {"s": "up", "d": "down", "g": "down"}
+    with pytest.raises(ValueError, match="mosfet turned by 270: only 0 and 90"):
+        devices.mos_unit(NFET, 1.0, 1.0, 270)

@@ -6,7 +6,7 @@ from gibsize.layout.cells import dummies, flipped, mim_units, mos_units, pair_un
 def plan_vco_ota(sub):
     """The down switches in a p+ ring; the up mirror ABBA between dummies, then the up switches, in an
     n+ ring."""
-    mirror = dummies(pair_units(sub, "M_LD1", "M_LD2"))
+    mirror = dummies(pair_units(sub, "M_LD1", "M_LD2", turn=90))
     return [
         row("nfet", mos_units(sub, "M_DNON") + mos_units(sub, "M_DNOFF")),
         row("pfet", mirror + mos_units(sub, "M_UPON") + mos_units(sub, "M_UPOFF")),

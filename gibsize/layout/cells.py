@@ -51,12 +51,12 @@ def _kind(sub, role, want):
     return dev
 
 
-def mos_units(sub, role):
-    """The m units of a mosfet, each a one-finger W x L, source on the left strip."""
+def mos_units(sub, role, turn=0):
+    """The m units of a mosfet, each a one-finger W x L, source on the left strip, turned by TURN."""
     dev = _kind(sub, role, ("nfet", "pfet"))
     nets = dev["nets"]
     return [{"name": f"{role}_{k + 1}", "role": role,
-             "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"]),
+             "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"], turn),
              "nets": {"left": nets["s"], "right": nets["d"], "gate": nets["g"]}}
             for k in range(dev["m"])]
 
@@ -164,10 +164,11 @@ def row(name, units):
     return {"name": name, "ring": ring, "ring_net": net, "units": units}
 
 
-def pair_units(sub, *roles):
+def pair_units(sub, *roles, turn=0):
     """Units of matched devices, common-centroid in one row (A B B A ..., or A B C C B A ... for
-    three).  Every device must have the same model, W, L and an even m: a device is never split
-    into narrower fingers, because the kit's models give a narrow finger less current per um."""
+    three), turned by TURN.  Every device must have the same model, W, L and an even m: a device is
+    never split into narrower fingers, because the kit's models give a narrow finger less current
+    per um."""
     devs = [_kind(sub, role, ("nfet", "pfet")) for role in roles]
     first = devs[0]
     for role, dev in zip(roles[1:], devs[1:]):
@@ -187,7 +188,7 @@ def pair_units(sub, *roles):
         # the right half of the row mirrored, so that the row is symmetric about its centre
         left, right = ("d", "s") if k >= len(order) / 2 else ("s", "d")
         out.append({"name": f"{role}_{seen[role]}", "role": role,
-                    "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"]),
+                    "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"], turn),
                     "nets": {"left": nets[left], "right": nets[right], "gate": nets["g"]}})
     return out
 

@@ -59,13 +59,16 @@ def check_size(model, w, l):
         raise ValueError(f"{model} W={w:g} L={l:g} is under the kit's minimum {MIN_W:g} x {least:g}")
 
 
-def mos_unit(model, w, l):
+def mos_unit(model, w, l, turn=0):
     """Outline and terminal offsets of a one-finger mosfet unit of MODEL, relative to its centre.
 
     half_x: half the diffusion width; half_y: half the height with gate contacts and the
     gate's via; left/right: (x, y) of the via1 on each diffusion strip; gate: (x, y) of the
     via1 under the bottom gate contact; gate_pad: the metal1 patch joining that via to the
-    generator's gate contact (x0, y0, x1, y1)."""
+    generator's gate contact (x0, y0, x1, y1).  TURN 90 places the unit turned clockwise, its
+    channel along y: the left strip on top, the right strip below, the gate's via on the left."""
+    if turn not in (0, 90):
+        raise ValueError(f"mosfet turned by {turn}: only 0 and 90 are drawn")
     if model not in MOSFETS:
         raise ValueError(f"{model}: no mosfet generator (mosfets: {', '.join(MOSFETS)})")
     check_size(model, w, l)
@@ -74,8 +77,8 @@ def mos_unit(model, w, l):
     pad_y = w / 2 + gap + 0.085            # centre of the bottom gate contact, below the centre
     via_y = pad_y + 0.1                    # the gate via sits 0.1 further out, clear of the strips
     strip_x = l / 2 + 0.145
-    return {
-        "kind": kind, "model": model, "w": w, "l": l,
+    unit = {
+        "kind": kind, "model": model, "w": w, "l": l, "turn": turn,
         "half_x": snap(l / 2 + 0.29),
         "half_y": snap(via_y + VIA / 2 + VIA_EXT),
         "left": (snap(-strip_x), 0.0),
@@ -86,6 +89,16 @@ def mos_unit(model, w, l):
         # (0.29 x 0.23 um at L = 0.15) is under metal1's minimum area of 0.083 um2 (met1.6)
         "top_pad": (-0.145, snap(pad_y - 0.115), 0.145, snap(pad_y + 0.215)),
     }
+    if turn:
+        # clockwise: (x, y) -> (y, -x)
+        unit["half_x"], unit["half_y"] = unit["half_y"], unit["half_x"]
+        for name in ("left", "right", "gate"):
+            x, y = unit[name]
+            unit[name] = (snap(y), snap(-x))
+        for name in ("gate_pad", "top_pad"):
+            x0, y0, x1, y1 = unit[name]
+            unit[name] = (snap(y0), snap(-x1), snap(y1), snap(-x0))
+    return unit
 
 
 def junction(model, w, l):

@@ -247,7 +247,7 @@ def terminals(row):
         else:
             for side in ("left", "right"):
                 x, y = g[side]
-                out.append((u["nets"][side], x, y, "up", u["name"], u["x"], "via1"))
+                out.append((u["nets"][side], x, y, "down" if y < 0 else "up", u["name"], u["x"], "via1"))
             x, y = g["gate"]
             out.append((u["nets"]["gate"], x, y, "down", u["name"], u["x"], "via1"))
     return out
@@ -381,6 +381,9 @@ def unit_blocks(rows):
                         f"{u['nets']['p']} .. {u['nets']['n']}" + (f", turned {g['turn']}" if g["turn"] else ""))
             elif g["kind"] == "mim":
                 what = f"MiM {g['w']:g} x {g['l']:g} um, top plate {u['nets']['top']}, bottom {u['nets']['bottom']}"
+            elif g["turn"]:
+                what = (f"{g['kind']} W={g['w']:g} L={g['l']:g}, turned {g['turn']}, top strip {u['nets']['left']}, "
+                        f"bottom strip {u['nets']['right']}, gate {u['nets']['gate']}")
             else:
                 what = (f"{g['kind']} W={g['w']:g} L={g['l']:g}, left strip {u['nets']['left']}, "
                         f"right strip {u['nets']['right']}, gate {u['nets']['gate']}")
