@@ -126,6 +126,15 @@ def test_ota_mirror_shares_a_centroid_between_dummies(tmp_path, m):
         assert dummy["geom"] == pfets["units"][1]["geom"]
 
 
+def test_turned_mirror_keeps_every_drain_below(tmp_path):
+    _, pfets = placed(rendered(tmp_path, "vco_ota"), "vco_ota")
+    mirror = [u for u in pfets["units"] if u["role"] in ("M_LD1", "M_LD2")]
+    assert {u["geom"]["turn"] for u in mirror} == {90}
+    assert {u["nets"]["left"] for u in mirror} == {"vdd"}
+    drains = {t[0]: t[3] for t in pfets["terms"] if t[0] in ("iref", "up")}
+    assert drains == {"iref": "down", "up": "down"}
+
+
 @pytest.mark.parametrize("m", [1, 3])
 def test_odd_mirror_is_refused_not_split(tmp_path, m):
     # two fingers of W/2 carry less than one of W, so the layout never draws a device split

@@ -5,11 +5,11 @@ from gibsize.layout.cells import dummies, flipped, mim_units, mos_units, pair_un
 
 def plan_vco_ota(sub):
     """The down switches in a p+ ring; the up mirror ABBA between dummies, then the up switches, in an
-    n+ ring."""
+    n+ ring, all turned a quarter so that the long mirror stands upright and up stays below the row."""
     mirror = dummies(pair_units(sub, "M_LD1", "M_LD2", turn=90))
     return [
         row("nfet", mos_units(sub, "M_DNON") + mos_units(sub, "M_DNOFF")),
-        row("pfet", mirror + mos_units(sub, "M_UPON") + mos_units(sub, "M_UPOFF")),
+        row("pfet", mirror + flipped(mos_units(sub, "M_UPON", turn=90) + mos_units(sub, "M_UPOFF", turn=90))),
     ]
 
 
@@ -66,8 +66,8 @@ def plan_vco_vi(sub):
     C_C on top."""
     return [
         row("res", res_units(sub, "R_VI", 24, turn=270) + units(sub, "M_EAL1", "M_EAL2")),
-        row("nfet", dummies(pair_units(sub, "M_SINK", "M_TAIL", "M_REF"))),
-        row("pfet", units(sub, "M_EATAIL") + dummies(pair_units(sub, "M_EAP", "M_EAN"))),
+        row("nfet", dummies(pair_units(sub, "M_SINK", "M_TAIL", "M_REF", turn=90))),
+        row("pfet", units(sub, "M_EATAIL") + dummies(pair_units(sub, "M_EAP", "M_EAN", turn=90))),
         row("cap", mim_units(sub, "C_C")),
     ]
 

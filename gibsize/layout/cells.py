@@ -185,8 +185,9 @@ def pair_units(sub, *roles, turn=0):
         seen[role] = seen.get(role, 0) + 1
         dev = devs[roles.index(role)]
         nets = dev["nets"]
-        # the right half of the row mirrored, so that the row is symmetric about its centre
-        left, right = ("d", "s") if k >= len(order) / 2 else ("s", "d")
+        # the right half of the row mirrored, so that the row is symmetric about its centre; turned
+        # units keep every drain on the lower strip instead
+        left, right = ("d", "s") if k >= len(order) / 2 and not turn else ("s", "d")
         out.append({"name": f"{role}_{seen[role]}", "role": role,
                     "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"], turn),
                     "nets": {"left": nets[left], "right": nets[right], "gate": nets["g"]}})

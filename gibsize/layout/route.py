@@ -139,7 +139,7 @@ def check_rows(rows):
 def unit_gap(left, right):
     if left["kind"] != right["kind"]:
         return MIXED_GAP
-    if left.get("turn") or right.get("turn"):
+    if left["kind"] == "res" and (left["turn"] or right["turn"]):
         return END_GAP
     return UNIT_GAP[left["kind"]]
 
