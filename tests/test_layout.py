@@ -497,13 +497,16 @@ def test_layout_command_without_a_design_or_plan_fails(tmp_path, capsys):
 
 def test_bias_sources_share_a_centroid_between_dummies(tmp_path):
     rows = {r["name"]: r for r in placed(rendered(tmp_path, "vco_bias"), "vco_bias")}
-    assert roles(rows["psrc"]) == ["DUM_L", "M_PL", "M_PA", "M_PL", "M_PL", "M_PB", "M_PL", "DUM_R"]
-    units = rows["psrc"]["units"]
+    assert roles(rows["psrc"]) == ["DUM_L", "M_PL", "M_PA", "M_PL", "M_PL", "M_PB", "M_PL", "DUM_R",
+                                   "DUM_L", "M_PN", "DUM_R", "M_PCB"]
+    units = rows["psrc"]["units"][:8]
     mean = {role: sum(u["x"] for u in units if u["role"] == role) / sum(1 for u in units if u["role"] == role)
             for role in ("M_PA", "M_PB", "M_PL")}
     assert (mean["M_PA"] + mean["M_PB"]) / 2 == pytest.approx(mean["M_PL"], abs=1e-9)
     assert len({repr(u["geom"]) for u in units}) == 1
-    assert roles(rows["pcopy"])[:3] == ["DUM_L", "M_PN", "DUM_R"]
+    # turned a quarter, every drain on the upper strip, toward the cascodes above
+    assert {u["geom"]["turn"] for u in rows["psrc"]["units"]} == {90}
+    assert {t[3] for t in rows["psrc"]["terms"] if t[0] in ("pa", "pb", "pl", "pn")} == {"up"}
     nfets = rows["nfet"]["units"]
     pair = {role: [u["x"] for u in nfets if u["role"] == role] for role in ("M_OA", "M_OB")}
     assert sum(pair["M_OA"]) == pytest.approx(sum(pair["M_OB"]), abs=1e-9)

@@ -32,8 +32,8 @@ def plan_vco_cmp(sub):
     ]
 
 
-def units(sub, *roles):
-    return [unit for role in roles for unit in mos_units(sub, role)]
+def units(sub, *roles, turn=0):
+    return [unit for role in roles for unit in mos_units(sub, role, turn)]
 
 
 def plan_vco_bias(sub):
@@ -41,11 +41,14 @@ def plan_vco_bias(sub):
     dummies; R_0, R_T and R_PCB between dummies, then the ladder (5 : 5 : 4 : 7 segments of one
     length) between dummies; the nfets with the core amplifier's lvt pair ABBA between dummies; the
     pfet sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies, so that M_PA, M_PB and the four
-    units of M_PL share a centroid; M_PN between dummies and M_PCB; the cascodes and start-up; the
-    core amplifier's loads between dummies."""
+    units of M_PL share a centroid, then M_PN between dummies and M_PCB, all turned a quarter with
+    their drains up toward the cascodes; the cascodes and start-up; the core amplifier's loads between
+    dummies."""
     ladder = res_matched(sub, {"R_L1": 5, "R_L2": 5, "R_L3": 4, "R_L4": 7})
-    ladder_copy = units(sub, "M_PL")
-    sources = [ladder_copy[0]] + units(sub, "M_PA") + ladder_copy[1:3] + units(sub, "M_PB") + [ladder_copy[3]]
+    ladder_copy = units(sub, "M_PL", turn=90)
+    sources = ([ladder_copy[0]] + units(sub, "M_PA", turn=90) + ladder_copy[1:3] + units(sub, "M_PB", turn=90)
+               + [ladder_copy[3]])
+    copies = dummies(sources) + dummies(units(sub, "M_PN", turn=90)) + units(sub, "M_PCB", turn=90)
     return [
         row("pnp", pnp_units(sub, "Q_1", "Q_2", 5) + mim_units(sub, "C_C", turn=180)),
         row("rcore", dummies(res_units(sub, "R_1A") + res_units(sub, "R_1B"))),
@@ -53,8 +56,7 @@ def plan_vco_bias(sub):
             + dummies(ladder)),
         row("nfet", units(sub, "M_ND", "M_NCB") + dummies(pair_units(sub, "M_OA", "M_OB"))
             + units(sub, "M_SUD", "M_SUI", "M_SUI2")),
-        row("psrc", dummies(sources)),
-        row("pcopy", dummies(units(sub, "M_PN")) + units(sub, "M_PCB")),
+        row("psrc", flipped(copies)),
         row("pcas", units(sub, "M_PAC", "M_PBC", "M_PLC", "M_PNC", "M_SUP")),
         row("pload", dummies(units(sub, "M_OL1", "M_OL2"))),
     ]
