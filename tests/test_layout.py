@@ -152,13 +152,16 @@ def test_ota_switches_and_rings(tmp_path):
 @pytest.mark.parametrize("tail_m", [2, 3, 4, 5, 6])
 @pytest.mark.parametrize("out_m", [1, 2, 3])
 def test_cmp_tail_split_around_the_pair(tmp_path, tail_m, out_m):
-    hys, pair, pfets, nfets = placed(rendered(tmp_path, "vco_cmp", cmp_tail_m=tail_m, cmp_out_m=out_m), "vco_cmp")
-    assert [r["ring"] for r in (hys, pair, pfets, nfets)] == ["p", "p", "n", "p"]
-    assert roles(hys) == ["R_HYS1", "R_HYS2"]
+    hys1, hys2, pair, pfets, nfets = placed(rendered(tmp_path, "vco_cmp", cmp_tail_m=tail_m, cmp_out_m=out_m),
+                                            "vco_cmp")
+    assert [r["ring"] for r in (hys1, hys2, pair, pfets, nfets)] == ["p", "p", "p", "n", "p"]
+    assert roles(hys1) + roles(hys2) == ["R_HYS1", "R_HYS2"]
     left, right = tail_m // 2, tail_m - tail_m // 2
     assert roles(pair) == ["M_BLP"] + ["M_CTAIL"] * left + ["M_INP", "M_INN"] + ["M_CTAIL"] * right + ["M_BLN"]
-    # the right half mirrored: every tail drain faces the pair
-    assert {u["nets"]["right" if u["x"] < 0 else "left"] for u in pair["units"] if u["role"] == "M_CTAIL"} == {"ctail"}
+    # the tail's units turned a quarter, every drain up beside the pair's sources
+    sides = {(t[0], t[3]) for t in pair["terms"] if t[4].startswith(("M_CTAIL", "M_INP", "M_INN"))}
+    assert ("ctail", "up") in sides and ("ctail", "down") not in sides
+    assert {u["geom"]["turn"] for u in pair["units"] if u["role"] == "M_CTAIL"} == {90}
     assert roles(nfets) == ["M_FBS", "M_FBS", "M_DLS", "M_DLN", "M_MRA", "M_FB2", "M_FB", "M_MRB", "M_I2NT", "M_I2N",
                             "M_I2NF", "M_SWLN", "M_SWHN", "M_I3N"]
     assert roles(pfets) == (["M_LDP"] + ["M_OUTA"] * out_m + ["M_LDN"] + ["M_OUTB"] * out_m
@@ -166,18 +169,19 @@ def test_cmp_tail_split_around_the_pair(tmp_path, tail_m, out_m):
 
 
 def test_cmp_resistors_turned_with_x_below_the_pair(tmp_path):
-    hys, pair, *_ = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
-    assert [u["geom"]["turn"] for u in hys["units"]] == [270, 90]
-    sides = {net: side for net, _x, _y, side, *_rest in hys["terms"]}
+    hys1, hys2, pair, *_ = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
+    assert [u["geom"]["turn"] for u in hys1["units"] + hys2["units"]] == [270, 90]
+    sides = {net: side for row in (hys1, hys2) for net, _x, _y, side, *_rest in row["terms"]}
     assert sides == {"vmid": "down", "x": "up", "vsw": "down"}
     gate = next(t for t in pair["terms"] if t[4] == "M_INP_1" and t[0] == "x")
     assert gate[3] == "down"
-    # x crosses no row: one jumper between the two halves of the channel under the pair
-    assert [j[2:] for j in hys["jumpers"] + pair["jumpers"] if j[0] == "x"] == [((0, "up"), (1, "down"))]
+    # x: one jumper across the thin R_HYS2 row, one between the halves of the channel under the pair
+    assert [j[2:] for row in (hys1, hys2, pair) for j in row["jumpers"] if j[0] == "x"] == [
+        ((0, "up"), (1, "up")), ((1, "up"), (2, "down"))]
 
 
 def test_cmp_lvt_devices_side_by_side_with_their_own_generator(tmp_path):
-    _, pair, pfets, nfets = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
+    *_, pair, pfets, nfets = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
     lvt = {"M_INP": "sky130_fd_pr__nfet_01v8_lvt", "M_INN": "sky130_fd_pr__nfet_01v8_lvt",
            "M_SWHP": "sky130_fd_pr__pfet_01v8_lvt", "M_SWLP": "sky130_fd_pr__pfet_01v8_lvt"}
     for row in (pair, pfets):
@@ -190,7 +194,7 @@ def test_cmp_lvt_devices_side_by_side_with_their_own_generator(tmp_path):
     switch = next(u for u in pfets["units"] if u["role"] == "M_SWHP")
     assert (switch["geom"]["w"], switch["geom"]["l"]) == (0.5, 0.35)
     sink = next(u for u in nfets["units"] if u["role"] == "M_FBS")
-    assert sink["nets"] == {"left": "vss", "right": "fb", "gate": "vbn"}
+    assert sink["nets"] == {"left": "fb", "right": "vss", "gate": "vbn"}
 
     text = cells.tcl("vco_cmp", HAND, PLANS)
     assert "gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 2 l 1 " in text

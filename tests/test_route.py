@@ -45,6 +45,13 @@ def test_ring_net_takes_the_track_next_to_the_ring():
     assert tracks["vss"] == 0 and tracks["a"] == 1 and tracks["b"] == 0
 
 
+@pytest.mark.parametrize("order", [("long", "pad"), ("pad", "long")])
+def test_one_pin_pad_sits_nearest_the_ring(order):
+    spans = {"vss": [-10.0, 10.0], "long": [-8.0, 8.0], "pad": [1.0, 1.0]}
+    tracks = route.left_edge({net: spans[net] for net in ("vss",) + order}, first="vss")
+    assert tracks == {"vss": 0, "pad": 1, "long": 2}
+
+
 def test_backward_span_fails():
     with pytest.raises(ValueError, match="trunk of a ends at 1 before it starts at 2"):
         route.left_edge({"a": [2.0, 1.0]})

@@ -14,21 +14,23 @@ def plan_vco_ota(sub):
 
 
 def plan_vco_cmp(sub):
-    """From the bottom: the regeneration hold, output mirror, bleed sinks, delay, inverters and
-    threshold switches in a p+ ring, under the pfets whose gates they drive; the pfets (output
-    sources, diode loads in the middle, inverters, the lvt transmission gates) in an n+ ring; the lvt
-    pair between the halves of the tail, drains up, under the loads; on top the hysteresis resistors,
-    turned so that both reach x from below."""
-    ctail = mos_units(sub, "M_CTAIL")
+    """From the bottom: R_HYS1 and R_HYS2 turned in rows of their own, both with x up; the lvt pair
+    between the halves of the tail with a bleed sink at each end, the long units turned a quarter
+    with every drain up; the pfets (diode loads, output sources, inverters, the lvt transmission
+    gates) in an n+ ring; the nfets whose gates they drive (regeneration hold, output mirror, delay,
+    inverters, threshold switches), the long sinks turned a quarter with their drains up."""
+    ctail = flipped(mos_units(sub, "M_CTAIL", turn=90))
     half = len(ctail) // 2
-    input_stage = (units(sub, "M_BLP") + ctail[:half] + units(sub, "M_INP")
-                   + flipped(units(sub, "M_INN") + ctail[half:] + units(sub, "M_BLN")))
+    input_stage = (flipped(units(sub, "M_BLP", turn=90)) + ctail[:half] + units(sub, "M_INP")
+                   + flipped(units(sub, "M_INN")) + ctail[half:] + flipped(units(sub, "M_BLN", turn=90)))
     return [
-        row("hys", res_units(sub, "R_HYS1", 19, turn=270) + res_units(sub, "R_HYS2", turn=90)),
+        row("hys1", res_units(sub, "R_HYS1", 19, turn=270)),
+        row("hys2", res_units(sub, "R_HYS2", turn=90)),
         row("input", input_stage),
         row("pcore", units(sub, "M_LDP", "M_OUTA", "M_LDN", "M_OUTB", "M_I2P", "M_DLP", "M_I3P", "M_SWLP", "M_SWHP")),
-        row("ncore", units(sub, "M_FBS", "M_DLS", "M_DLN", "M_MRA", "M_FB2", "M_FB", "M_MRB", "M_I2NT", "M_I2N",
-                           "M_I2NF", "M_SWLN", "M_SWHN", "M_I3N")),
+        row("ncore", flipped(units(sub, "M_FBS", "M_DLS", turn=90)) + units(sub, "M_DLN", "M_MRA", "M_FB2", "M_FB", "M_MRB",
+                                                                          "M_I2NT", "M_I2N")
+            + flipped(units(sub, "M_I2NF", turn=90)) + units(sub, "M_SWLN", "M_SWHN", "M_I3N")),
     ]
 
 

@@ -151,8 +151,9 @@ def count(tracks):
 def left_edge(spans, first=None):
     """{net: track index} for trunks SPANS {net: [x_min, x_max]} of one channel, index 0 nearest the
     ring: leftmost trunk first, each on the lowest track whose last trunk ends TRUNK_GAP before it
-    starts.  FIRST (the ring's net) takes track 0 ahead of the others."""
-    order = sorted(spans, key=lambda net: (net != first, spans[net][0], spans[net][1], net))
+    starts.  FIRST (the ring's net) takes track 0 ahead of the others, and the pads of one-pin nets
+    come next, so that their columns stay short and no trunk runs past them."""
+    order = sorted(spans, key=lambda net: (net != first, spans[net][1] > spans[net][0], spans[net][0], spans[net][1], net))
     ends = []
     out = {}
     for net in order:
