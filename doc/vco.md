@@ -777,63 +777,68 @@ Every terminal rises (drain, source, resistor pad, pnp column) or falls (gate, r
 in a metal2 column to a metal1 trunk in the channel above or below its row. A trunk runs only from the
 first to the last pin of its net in that channel, and trunks are put on tracks by the left-edge rule,
 so nets whose spans do not overlap share a track. The track next to the ring carries the ring's net
-and is tied to the ring at its left corner, so every row has its supply rail. A net with trunks in
-two channels is joined by a metal2 jumper between them, at the x within its span that stretches the
-trunks least and that no other net's column uses; jumpers stay off the MiM and pnp arrays, and no net
-runs to the cell's edge. Resistors may be turned by 90° or 270° (segments along x, both pads at one
-end) and a MiM by 180° (plates leaving north), so that their pads face the rows they feed.
+and is tied to the ring at its left corner, so every row has its supply rail; the pads of one-pin nets
+come next. A net with trunks in two channels is joined by a metal2 jumper between them, at the x
+within its span that stretches the trunks least and that no other net's column uses. Jumpers stay off
+the MiM and pnp arrays, and no net runs to the cell's edge.
 
-| cell | rows, bottom to top | area |
-|---|---|---|
-| vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it turned 180°; R_1A and R_1B between dummies; R_0, R_T and R_PCB (segments of 11.67, 12.41 and 11.58 µm) between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid); M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 9 780.7 µm² |
-| vco_vi | R_VI turned 270° (12 segments of 23.31 µm) beside the amplifier's mirror M_EAL1/M_EAL2; M_SINK, M_TAIL and M_REF common-centroid between dummies (DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK DUM_R); M_EATAIL, the pair M_EAP/M_EAN ABBA between dummies; C_C | 2 938.0 µm² |
-| vco_ota | the down switches M_DNON and M_DNOFF; the up mirror ABBA between dummies, the up switches | 1 553.8 µm² |
-| vco_cmp | R_HYS1 turned 270° (8 segments of 18.26 µm) and R_HYS2 turned 90°, their x pads side by side and up; M_BLP, the tail's first half, the lvt pair, the second half mirrored, M_BLN; the pfets M_LDP M_OUTA M_LDN M_OUTB M_I2P M_DLP M_I3P M_SWLP M_SWHP; the nfets M_FBS M_DLS M_DLN M_MRA M_FB2 M_FB M_MRB M_I2NT M_I2N M_I2NF M_SWLN M_SWHN M_I3N | 1 612.2 µm² |
+Units may be turned. A mosfet turned 90° has its channel along y, its left strip on top, its right strip
+below and its gate's via on the left, so a long-channel device stands upright and a row of them is
+short. Turned units of a common-centroid row keep every drain on the lower strip rather than mirroring
+the right half. A resistor turned 90° or 270° has its segments along x and both pads at one end, and a
+MiM turned 180° has its plates leaving north.
+
+| cell | rows, bottom to top | box | area |
+|---|---|---|---|
+| vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it turned 180°; R_1A and R_1B between dummies; R_0, R_T and R_PCB (segments of 11.67, 12.41 and 11.58 µm) between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; turned, drains up: the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid), M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 74.5 × 128.0 µm | 9 532.0 µm² |
+| vco_vi | R_VI turned 270° (12 segments of 23.31 µm) beside the amplifier's mirror M_EAL1/M_EAL2; turned: M_SINK, M_TAIL and M_REF common-centroid between dummies (DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK DUM_R); M_EATAIL, then turned, the pair M_EAP/M_EAN ABBA between dummies; C_C | 38.4 × 59.7 µm | 2 292.1 µm² |
+| vco_ota | the down switches M_DNON and M_DNOFF; turned: the up mirror ABBA between dummies, the up switches | 26.2 × 28.3 µm | 742.1 µm² |
+| vco_cmp | R_HYS1 turned 270° (8 segments of 18.26 µm); R_HYS2 turned 90°, both with x up; M_BLP, the tail's first half, the lvt pair, the second half, M_BLN, the L = 4 µm units turned with drains up; the pfets M_LDP M_OUTA M_LDN M_OUTB M_I2P M_DLP M_I3P M_SWLP M_SWHP; the nfets M_FBS M_DLS (turned) M_DLN M_MRA M_FB2 M_FB M_MRB M_I2NT M_I2N M_I2NF (turned) M_SWLN M_SWHN M_I3N | 27.7 × 42.2 µm | 1 169.0 µm² |
 
 The areas are signoff's CELL.area_um2 from `signoff run signoff/vco.toml --only drc,lvs,pex` on the cells
-drawn at 7e2741e, where DRC (Magic and KLayout) and LVS pass on all four cells. The four add up to
-15 884.7 µm², within the plan's 20 000 µm² for the whole oscillator less C_T and the buffer. The pair
+drawn at 8c02025, where DRC (Magic and KLayout) and LVS pass on all four cells. The four add up to
+13 735.2 µm², within the plan's 20 000 µm² for the whole oscillator less C_T and the buffer. The pair
 of 1 046 µm resistors sets vco_bias's width (42 segments each), and the pnp array, C_C and those
-resistors fill half its height. vco_ota is one 104 µm row of the mirror's L = 15.7 µm units, because
-the mirror keeps its one-row common centroid between dummies. The sizer's estimate of the area (device
-area × 1.33) is still too small (signoff/pending, gibsize:miss:area_estimate).
+resistors fill half its height. The sizer's estimate of the area (device area × 1.33) is still too
+small (signoff/pending, gibsize:miss:area_estimate).
 
 The table compares the cells of fdce5e4, where every net ran to a channel at the cell's right edge, with
-those of 7e2741e. Wiring is signoff's CELL.wiring_fF from the same command, and each comparator node's
+those of 8c02025. Wiring is signoff's CELL.wiring_fF from the same command, and each comparator node's
 wiring is the sum of the capacitors on that node in `signoff extract signoff/vco.toml vco_cmp`.
 
 | cell | area, before (µm²) | area, after (µm²) | wiring, before (fF) | wiring, after (fF) |
 |---|---|---|---|---|
-| vco_bias | 13 916.7 | 9 780.7 | 819.6 | 569.1 |
-| vco_vi | 5 122.4 | 2 938.0 | 178.1 | 150.5 |
-| vco_ota | 1 853.2 | 1 553.8 | 169.5 | 149.4 |
-| vco_cmp | 5 951.6 | 1 612.2 | 292.0 | 124.4 |
-| all four | 26 843.9 | 15 884.7 | 1 459.2 | 993.4 |
+| vco_bias | 13 916.7 | 9 532.0 | 819.6 | 521.3 |
+| vco_vi | 5 122.4 | 2 292.1 | 178.1 | 142.0 |
+| vco_ota | 1 853.2 | 742.1 | 169.5 | 104.6 |
+| vco_cmp | 5 951.6 | 1 169.0 | 292.0 | 114.4 |
+| all four | 26 843.9 | 13 735.2 | 1 459.2 | 882.3 |
 
 | comparator node | before (fF) | after (fF) |
 |---|---|---|
-| dp | 48.17 | 9.21 |
-| q | 44.28 | 18.43 |
-| dn | 41.61 | 9.36 |
-| o2 | 37.96 | 8.09 |
-| na | 35.85 | 7.36 |
-| vsw | 29.65 | 13.17 |
-| qdb | 27.49 | 6.56 |
-| qb | 26.15 | 7.88 |
-| x | 25.45 | 2.97 |
-| vhi | 15.88 | 5.86 |
-| vlo | 13.20 | 6.51 |
-| ctail | 11.50 | 10.44 |
-| fb | 4.96 | 4.87 |
-| sn | 3.90 | 3.39 |
-| dls | 3.41 | 1.09 |
-| fb2 | 3.24 | 1.18 |
-| vcap | 1.41 | 1.30 |
+| dp | 48.17 | 7.31 |
+| q | 44.28 | 15.26 |
+| dn | 41.61 | 7.24 |
+| o2 | 37.96 | 8.17 |
+| na | 35.85 | 7.21 |
+| vsw | 29.65 | 15.67 |
+| qdb | 27.49 | 7.59 |
+| qb | 26.15 | 8.71 |
+| x | 25.45 | 5.76 |
+| vhi | 15.88 | 5.79 |
+| vlo | 13.20 | 6.57 |
+| ctail | 11.50 | 7.53 |
+| fb | 4.96 | 3.36 |
+| sn | 3.90 | 2.45 |
+| dls | 3.41 | 1.50 |
+| fb2 | 3.24 | 1.25 |
+| vcap | 1.41 | 1.37 |
 | vmid | 0.85 | 0.66 |
 
-Every comparator node carries less wiring than before. o2 still holds 8.1 fF against the about 3 fF
+Every comparator node carries less wiring than before. o2 still holds 8.2 fF against the about 3 fF
 that the transition loss allows, because its seven terminals lie in two rows and four channels; the
-comparator's own change is the next repair. q keeps the most (18.4 fF), with ten terminals on both rows.
+comparator's own change is the next repair. vsw (15.7 fF) and q (15.3 fF) keep the most, because vsw
+runs from R_HYS2 near the bottom to the switches in the two top rows and q has ten terminals on both.
 
 Each res_xhigh_po is one device bent by the generator (`snake 1`). Magic extracts it with
 l = N·s + 0.13·(N − 1) + 1.20 µm for N segments of s, and the segment is kept on a 0.01 µm grid,
