@@ -173,3 +173,28 @@ def test_mosfet_turned_a_quarter_puts_its_channel_along_y():
     assert {t[0]: t[3] for t in route.terminals(row)} == {"s": "up", "d": "down", "g": "down"}
     with pytest.raises(ValueError, match="mosfet turned by 270: only 0 and 90"):
         devices.mos_unit(NFET, 1.0, 1.0, 270)
+
+
+def boxes(lines, layer):
+    """(x0, y0, x1, y1) of every box that LINES paint on LAYER."""
+    out = []
+    for k, line in enumerate(lines):
+        if line.startswith("box values") and (line.endswith(f"paint {layer}")
+                                              or lines[k + 1:k + 2] == [f"paint {layer}"]
+                                              or lines[k + 1:k + 3][-1:] == [f"paint {layer}"]):
+            out.append(tuple(float(v[:-2]) for v in line.split(";")[0].split()[2:6]))
+    return out
+
+
+def test_turned_short_unit_keeps_its_strips_metal_apart():
+    unit = {"name": "M_S", "role": None, "geom": devices.mos_unit(NFET, 0.42, 0.15, 90),
+            "nets": {"left": "s", "right": "d", "gate": "g"}}
+    rows = route.place_rows([nrow("short", [unit])])
+    blocks, _ = route.route(rows)
+    nets = {comment.split()[1]: lines for comment, lines in blocks if comment.startswith("net ")}
+    for layer in ("metal1", "metal2"):
+        top = [b for b in boxes(nets["s"], layer) if b[1] < rows[0]["y"] + 0.5 and b[3] > rows[0]["y"]]
+        low = [b for b in boxes(nets["d"], layer) if b[3] > rows[0]["y"] - 0.5 and b[1] < rows[0]["y"]]
+        assert top and low
+        gap = min(a[1] for a in top) - max(b[3] for b in low)
+        assert gap >= 0.14 - 1e-9, (layer, gap)

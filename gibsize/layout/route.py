@@ -248,7 +248,8 @@ def terminals(row):
         else:
             for side in ("left", "right"):
                 x, y = g[side]
-                out.append((u["nets"][side], x, y, "down" if y < 0 else "up", u["name"], u["x"], "via1"))
+                out.append((u["nets"][side], x, y, "down" if y < 0 else "up", u["name"], u["x"],
+                            "via1x" if g["turn"] else "via1"))
             x, y = g["gate"]
             out.append((u["nets"]["gate"], x, y, "down", u["name"], u["x"], "via1"))
     return out
@@ -265,11 +266,19 @@ def route(rows):
     for row in rows:
         for net, x, y, side, unit, via in row["terms"]:
             y_t = (row["above_y"] if side == "up" else row["below_y"])[net]
-            lo, hi = min(y, y_t), max(y, y_t)
+            # a turned unit's strips lie 0.44 um apart at L = 0.15, so their vias take their metal
+            # along x, and the column stops flush with the via
+            end = VIA / 2 + (0 if via == "via1x" else VIA_EXT)
+            lo = y - end if y <= y_t else y_t - VIA / 2 - VIA_EXT
+            hi = y + end if y > y_t else y_t + VIA / 2 + VIA_EXT
             lines = columns.setdefault(net, [])
             lines += [f"# {unit}: metal2 column from ({x:g}, {y:g}) to the track at y = {y_t:g}",
-                      rect_cmd(x - TRACK / 2, lo - VIA / 2 - VIA_EXT, x + TRACK / 2, hi + VIA / 2 + VIA_EXT),
-                      "paint metal2"]
+                      rect_cmd(x - TRACK / 2, lo, x + TRACK / 2, hi), "paint metal2"]
+            if via == "via1x":
+                lines += ["# metal1 and metal2 0.03 um past the via along x (via.5a, m2.5)",
+                          rect_cmd(x - VIA / 2 - VIA_EXT, y - VIA / 2, x + VIA / 2 + VIA_EXT, y + VIA / 2),
+                          "paint metal1", "paint metal2"]
+                vias.setdefault(net, []).append((x, y))
             if via == "li":
                 lines += ["# mcon on the li1 end, metal1 0.26 x 0.6 around it",
                           rect_cmd(x - 0.085, y - 0.085, x + 0.085, y + 0.085), "paint mcon",
