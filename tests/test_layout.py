@@ -162,8 +162,10 @@ def test_cmp_tail_split_around_the_pair(tmp_path, tail_m, out_m):
     sides = {(t[0], t[3]) for t in pair["terms"] if t[4].startswith(("M_CTAIL", "M_INP", "M_INN"))}
     assert ("ctail", "up") in sides and ("ctail", "down") not in sides
     assert {u["geom"]["turn"] for u in pair["units"] if u["role"] == "M_CTAIL"} == {90}
-    assert roles(nfets) == ["M_FBS", "M_FBS", "M_DLS", "M_DLN", "M_MRA", "M_FB2", "M_FB", "M_MRB", "M_I2NT", "M_I2N",
-                            "M_I2NF", "M_SWLN", "M_SWHN", "M_I3N"]
+    assert roles(nfets) == ["M_FBS", "M_FBS", "M_DLS", "M_DLN", "M_FB2", "M_MRA", "M_I2NF", "M_MRB", "M_FB", "M_I2NT",
+                            "M_I2N", "M_I3N", "M_SWHN", "M_SWLN"]
+    # o2, q and qb leave the nfets downwards only, toward the pfets' drains and gates
+    assert {t[3] for t in nfets["terms"] if t[0] in ("o2", "q", "qb")} == {"down"}
     assert roles(pfets) == (["M_LDP"] + ["M_OUTA"] * out_m + ["M_LDN"] + ["M_OUTB"] * out_m
                             + ["M_I2P", "M_DLP", "M_I3P", "M_SWLP", "M_SWHP"])
 
@@ -247,8 +249,8 @@ def test_sizes_off_the_grid_place_on_the_grid(tmp_path):
       "M_BLP_1", "M_CTAIL_1", "M_CTAIL_2", "M_INP_1", "M_INN_1", "M_CTAIL_3", "M_CTAIL_4", "M_BLN_1",
       "M_LDP_1", "M_OUTA_1", "M_OUTA_2", "M_LDN_1", "M_OUTB_1", "M_OUTB_2",
       "M_I2P_1", "M_DLP_1", "M_I3P_1", "M_SWLP_1", "M_SWHP_1",
-      "M_FBS_1", "M_FBS_2", "M_DLS_1", "M_DLN_1", "M_MRA_1", "M_FB2_1", "M_FB_1", "M_MRB_1", "M_I2NT_1", "M_I2N_1",
-      "M_I2NF_1", "M_SWLN_1", "M_SWHN_1", "M_I3N_1"]),
+      "M_FBS_1", "M_FBS_2", "M_DLS_1", "M_DLN_1", "M_FB2_1", "M_MRA_1", "M_I2NF_1", "M_MRB_1", "M_FB_1", "M_I2NT_1",
+      "M_I2N_1", "M_I3N_1", "M_SWHN_1", "M_SWLN_1"]),
 ])
 def test_tcl_labels_ports_in_order_and_draws_every_unit(cell, ports, units):
     # the fixture's cells, not cells/, which gibsize size rewrites

@@ -18,7 +18,8 @@ def plan_vco_cmp(sub):
     between the halves of the tail with a bleed sink at each end, the long units turned a quarter
     with every drain up; the pfets (diode loads, output sources, inverters, the lvt transmission
     gates) in an n+ ring; the nfets whose gates they drive (regeneration hold, output mirror, delay,
-    inverters, threshold switches), the long sinks turned a quarter with their drains up."""
+    inverters, threshold switches), the long sinks turned a quarter with their drains up, and the units
+    with a drain on o2, q or qb turned with their drains down, toward the pfets."""
     ctail = flipped(mos_units(sub, "M_CTAIL", turn=90))
     half = len(ctail) // 2
     input_stage = (flipped(units(sub, "M_BLP", turn=90)) + ctail[:half] + units(sub, "M_INP")
@@ -28,9 +29,9 @@ def plan_vco_cmp(sub):
         row("hys2", res_units(sub, "R_HYS2", turn=90)),
         row("input", input_stage),
         row("pcore", units(sub, "M_LDP", "M_OUTA", "M_LDN", "M_OUTB", "M_I2P", "M_DLP", "M_I3P", "M_SWLP", "M_SWHP")),
-        row("ncore", flipped(units(sub, "M_FBS", "M_DLS", turn=90)) + units(sub, "M_DLN", "M_MRA", "M_FB2", "M_FB", "M_MRB",
-                                                                          "M_I2NT", "M_I2N")
-            + flipped(units(sub, "M_I2NF", turn=90)) + units(sub, "M_SWLN", "M_SWHN", "M_I3N")),
+        row("ncore", flipped(units(sub, "M_FBS", "M_DLS", turn=90)) + units(sub, "M_DLN", "M_FB2", "M_MRA")
+            + flipped(units(sub, "M_I2NF", turn=90)) + units(sub, "M_MRB", "M_FB", turn=90) + units(sub, "M_I2NT")
+            + units(sub, "M_I2N", "M_I3N", turn=90) + units(sub, "M_SWHN", "M_SWLN")),
     ]
 
 
