@@ -793,52 +793,53 @@ MiM turned 180° has its plates leaving north.
 | vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it turned 180°; R_1A and R_1B between dummies; R_0, R_T and R_PCB (segments of 11.67, 12.41 and 11.58 µm) between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; turned, drains up: the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid), M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 74.5 × 128.0 µm | 9 532.0 µm² |
 | vco_vi | R_VI turned 270° (12 segments of 23.31 µm) beside the amplifier's mirror M_EAL1/M_EAL2; turned: M_SINK, M_TAIL and M_REF common-centroid between dummies (DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK DUM_R); M_EATAIL, then turned, the pair M_EAP/M_EAN ABBA between dummies; C_C | 38.4 × 59.7 µm | 2 292.1 µm² |
 | vco_ota | the down switches M_DNON and M_DNOFF; turned: the up mirror ABBA between dummies, the up switches | 26.2 × 28.3 µm | 742.1 µm² |
-| vco_cmp | R_HYS1 turned 270° (8 segments of 18.26 µm); R_HYS2 turned 90°, both with x up; M_BLP, the tail's first half, the lvt pair, the second half, M_BLN, the L = 4 µm units turned with drains up; the pfets M_LDP M_OUTA M_LDN M_OUTB M_I2P M_DLP M_I3P M_SWLP M_SWHP; the nfets M_FBS M_DLS (turned) M_DLN M_MRA M_FB2 M_FB M_MRB M_I2NT M_I2N M_I2NF (turned) M_SWLN M_SWHN M_I3N | 27.7 × 42.2 µm | 1 169.0 µm² |
+| vco_cmp | R_HYS1 turned 270° (8 segments of 18.26 µm); R_HYS2 turned 90°, both with x up; M_BLP, the tail's first half, the lvt pair, the second half, M_BLN, the L = 4 µm units turned with drains up; the pfets M_LDP M_OUTA M_LDN M_OUTB M_I2P M_DLP M_I3P M_SWLP M_SWHP; the nfets M_FBS M_DLS (turned, drains up) M_DLN M_FB2 M_MRA M_I2NF (turned, drain up) M_MRB M_FB (turned, drains down) M_I2NT M_I2N M_I3N (turned, drains down) M_SWHN M_SWLN | 28.8 × 41.7 µm | 1 202.7 µm² |
 
 The areas are signoff's CELL.area_um2 from `signoff run signoff/vco.toml --only drc,lvs,pex` on the cells
-drawn at 8c02025, where DRC (Magic and KLayout) and LVS pass on all four cells. The four add up to
-13 735.2 µm², within the plan's 20 000 µm² for the whole oscillator less C_T and the buffer. The pair
+drawn at 112a364, where DRC (Magic and KLayout) and LVS pass on all four cells. The four add up to
+13 768.9 µm², within the plan's 20 000 µm² for the whole oscillator less C_T and the buffer. The pair
 of 1 046 µm resistors sets vco_bias's width (42 segments each), and the pnp array, C_C and those
 resistors fill half its height. The sizer's estimate of the area (device area × 1.33) is still too
 small (signoff/pending, gibsize:miss:area_estimate).
 
 The table compares the cells of fdce5e4, where every net ran to a channel at the cell's right edge, with
-those of 8c02025. Wiring is signoff's CELL.wiring_fF from the same command, and each comparator node's
+those of 112a364. Wiring is signoff's CELL.wiring_fF from the same command, and each comparator node's
 wiring is the sum of the capacitors on that node in `signoff extract signoff/vco.toml vco_cmp`.
 
 | cell | area, before (µm²) | area, after (µm²) | wiring, before (fF) | wiring, after (fF) |
 |---|---|---|---|---|
-| vco_bias | 13 916.7 | 9 532.0 | 819.6 | 521.3 |
+| vco_bias | 13 916.7 | 9 532.0 | 819.6 | 521.4 |
 | vco_vi | 5 122.4 | 2 292.1 | 178.1 | 142.0 |
-| vco_ota | 1 853.2 | 742.1 | 169.5 | 104.6 |
-| vco_cmp | 5 951.6 | 1 169.0 | 292.0 | 114.4 |
-| all four | 26 843.9 | 13 735.2 | 1 459.2 | 882.3 |
+| vco_ota | 1 853.2 | 742.1 | 169.5 | 104.7 |
+| vco_cmp | 5 951.6 | 1 202.7 | 292.0 | 108.9 |
+| all four | 26 843.9 | 13 768.9 | 1 459.2 | 877.1 |
 
 | comparator node | before (fF) | after (fF) |
 |---|---|---|
-| dp | 48.17 | 7.31 |
-| q | 44.28 | 15.26 |
-| dn | 41.61 | 7.24 |
-| o2 | 37.96 | 8.17 |
-| na | 35.85 | 7.21 |
-| vsw | 29.65 | 15.67 |
-| qdb | 27.49 | 7.59 |
-| qb | 26.15 | 8.71 |
+| dp | 48.17 | 7.20 |
+| q | 44.28 | 14.50 |
+| dn | 41.61 | 7.22 |
+| o2 | 37.96 | 7.02 |
+| na | 35.85 | 7.19 |
+| vsw | 29.65 | 13.48 |
+| qdb | 27.49 | 5.76 |
+| qb | 26.15 | 6.09 |
 | x | 25.45 | 5.76 |
-| vhi | 15.88 | 5.79 |
-| vlo | 13.20 | 6.57 |
-| ctail | 11.50 | 7.53 |
-| fb | 4.96 | 3.36 |
-| sn | 3.90 | 2.45 |
+| vhi | 15.88 | 4.89 |
+| vlo | 13.20 | 5.30 |
+| ctail | 11.50 | 7.52 |
+| fb | 4.96 | 3.12 |
+| sn | 3.90 | 3.06 |
 | dls | 3.41 | 1.50 |
-| fb2 | 3.24 | 1.25 |
+| fb2 | 3.24 | 2.72 |
 | vcap | 1.41 | 1.37 |
 | vmid | 0.85 | 0.66 |
 
-Every comparator node carries less wiring than before. o2 still holds 8.2 fF against the about 3 fF
-that the transition loss allows, because its seven terminals lie in two rows and four channels; the
-comparator's own change is the next repair. vsw (15.7 fF) and q (15.3 fF) keep the most, because vsw
-runs from R_HYS2 near the bottom to the switches in the two top rows and q has ten terminals on both.
+Every comparator node carries less wiring than before. o2 still holds 7.0 fF against the about 3 fF
+that the transition loss allows: its terminals now meet in the channel between the pfets and the nfets,
+but M_I2P's gate reaches it across the pfet row. The comparator's own change is the next repair. q
+(14.5 fF) and vsw (13.5 fF) keep the most, because q has ten terminals on both rows and vsw runs from
+R_HYS2 near the bottom to the switches in the two top rows.
 
 Each res_xhigh_po is one device bent by the generator (`snake 1`). Magic extracts it with
 l = N·s + 0.13·(N − 1) + 1.20 µm for N segments of s, and the segment is kept on a 0.01 µm grid,
