@@ -11,8 +11,9 @@ arrays), and has two channels of horizontal metal1 tracks, one below its ring an
     ---- ring of row i+1 ----
     above-tracks of row i+1 ...
 
-A unit's terminal rises (drain, source, a resistor's top pad, a pnp array's columns) or falls
-(gate, bottom pad, a MiM's plates) in a metal2 column to a via1 on its net's trunk in that channel.
+A unit's terminal rises (drain, source, a resistor's upper pad, a pnp array's columns) or falls
+(gate, lower pad, a MiM's plates) in a metal2 column to a via1 on its net's trunk in that channel;
+a mosfet turned a quarter has one strip on each side.
 A trunk runs only from the first to the last pin of its net in the channel, and nets whose trunks
 do not overlap share a track.  The track nearest the ring carries the ring's net and joins the ring
 at its left corner (mcon on the ring's li).  A net with trunks in more than one channel joins
