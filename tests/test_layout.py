@@ -164,8 +164,10 @@ def test_cmp_tail_split_around_the_pair(tmp_path, tail_m, out_m):
     assert {u["geom"]["turn"] for u in pair["units"] if u["role"] == "M_CTAIL"} == {90}
     assert roles(nfets) == ["M_FBS", "M_FBS", "M_DLS", "M_DLN", "M_FB2", "M_MRA", "M_I2NF", "M_MRB", "M_FB", "M_I2NT",
                             "M_I2N", "M_I3N", "M_SWHN", "M_SWLN"]
-    # o2, q and qb leave the nfets downwards only, toward the pfets' drains and gates
+    # o2, q and qb leave the nfets downwards only, toward the pfets' drains and gates, and o2 leaves
+    # the pfets upwards only
     assert {t[3] for t in nfets["terms"] if t[0] in ("o2", "q", "qb")} == {"down"}
+    assert {t[3] for t in pfets["terms"] if t[0] == "o2"} == {"up"}
     assert roles(pfets) == (["M_LDP"] + ["M_OUTA"] * out_m + ["M_LDN"] + ["M_OUTB"] * out_m
                             + ["M_I2P", "M_DLP", "M_I3P", "M_SWLP", "M_SWHP"])
 

@@ -109,6 +109,8 @@ def good_rows():
     (lambda rows: rows[1]["units"][0].pop("geom"), "row second: unit 'M_B' has no geometry or nets"),
     (lambda rows: rows[1]["units"][0]["geom"].update(kind="bjt"), "row second: unit 'M_B' has no geometry or nets"),
     (lambda rows: rows[0]["units"].append("M_C"), "row first: unit 'M_C' has no geometry or nets"),
+    (lambda rows: rows[1]["units"][0].update(gate_side="up"), "row second: unit 'M_B' takes its gate up"),
+    (lambda rows: rows[1]["units"][0].update(gate_side="left"), "row second: unit 'M_B' takes its gate left"),
 ])
 def test_garbled_floor_plan_fails_naming_its_row(garble, message):
     rows = copy.deepcopy(good_rows())
@@ -198,3 +200,12 @@ def test_turned_short_unit_keeps_its_strips_metal_apart():
         assert top and low
         gap = min(a[1] for a in top) - max(b[3] for b in low)
         assert gap >= 0.14 - 1e-9, (layer, gap)
+
+
+def test_turned_gate_taken_up_rises_beside_the_unit():
+    unit = {"name": "M_U", "role": None, "geom": devices.mos_unit(NFET, 1.0, 0.15, 90),
+            "nets": {"left": "s", "right": "d", "gate": "g"}, "gate_side": "up"}
+    rows = route.place_rows([nrow("up", [unit])])
+    sides = {t[0]: t[3] for t in rows[0]["terms"]}
+    assert sides == {"s": "up", "d": "down", "g": "up"}
+    assert "g" in rows[0]["above_y"] and "g" not in rows[0]["below_y"]

@@ -1,6 +1,7 @@
 """Floor plans of the oscillator's cells, read by gibsize.layout (python -m gibsize.layout --design vco)."""
 
-from gibsize.layout.cells import dummies, flipped, mim_units, mos_units, pair_units, pnp_units, res_matched, res_units, row
+from gibsize.layout.cells import (dummies, flipped, gate_up, mim_units, mos_units, pair_units, pnp_units, res_matched,
+                                  res_units, row)
 
 
 def plan_vco_ota(sub):
@@ -19,7 +20,8 @@ def plan_vco_cmp(sub):
     with every drain up; the pfets (diode loads, output sources, inverters, the lvt transmission
     gates) in an n+ ring; the nfets whose gates they drive (regeneration hold, output mirror, delay,
     inverters, threshold switches), the long sinks turned a quarter with their drains up, and the units
-    with a drain on o2, q or qb turned with their drains down, toward the pfets."""
+    with a drain on o2, q or qb turned with their drains down, toward the pfets.  M_I2P is turned with
+    its gate up, so that every terminal of o2 lies between the pfets and the nfets."""
     ctail = flipped(mos_units(sub, "M_CTAIL", turn=90))
     half = len(ctail) // 2
     input_stage = (flipped(units(sub, "M_BLP", turn=90)) + ctail[:half] + units(sub, "M_INP")
@@ -28,7 +30,8 @@ def plan_vco_cmp(sub):
         row("hys1", res_units(sub, "R_HYS1", 19, turn=270)),
         row("hys2", res_units(sub, "R_HYS2", turn=90)),
         row("input", input_stage),
-        row("pcore", units(sub, "M_LDP", "M_OUTA", "M_LDN", "M_OUTB", "M_I2P", "M_DLP", "M_I3P", "M_SWLP", "M_SWHP")),
+        row("pcore", units(sub, "M_LDP", "M_OUTA", "M_LDN", "M_OUTB") + gate_up(units(sub, "M_I2P", turn=90))
+            + units(sub, "M_DLP", "M_I3P", "M_SWLP", "M_SWHP")),
         row("ncore", flipped(units(sub, "M_FBS", "M_DLS", turn=90)) + units(sub, "M_DLN", "M_FB2", "M_MRA")
             + flipped(units(sub, "M_I2NF", turn=90)) + units(sub, "M_MRB", "M_FB", turn=90) + units(sub, "M_I2NT")
             + units(sub, "M_I2N", "M_I3N", turn=90) + units(sub, "M_SWHN", "M_SWLN")),

@@ -66,6 +66,11 @@ def flipped(units):
     return [dict(u, nets=dict(u["nets"], left=u["nets"]["right"], right=u["nets"]["left"])) for u in units]
 
 
+def gate_up(units):
+    """Turned mosfet UNITS with the gate's column rising to the channel above the row."""
+    return [dict(u, gate_side="up") for u in units]
+
+
 def _resistor(sub, role):
     dev = _kind(sub, role, ("res",))
     if dev["m"] != 1:

@@ -135,6 +135,9 @@ def check_rows(rows):
             if not isinstance(geom, dict) or geom.get("kind") not in UNIT_GAP or not isinstance(unit.get("nets"), dict):
                 raise ValueError(f"{where}: unit {unit.get('name') if isinstance(unit, dict) else unit!r} "
                                  "has no geometry or nets")
+            if unit.get("gate_side", "down") != "down" and not (unit.get("gate_side") == "up" and geom.get("turn")):
+                raise ValueError(f"{where}: unit {unit['name']!r} takes its gate {unit['gate_side']}, which only "
+                                 "a turned mosfet's gate can")
 
 
 def unit_gap(left, right):
@@ -252,7 +255,7 @@ def terminals(row):
                 out.append((u["nets"][side], x, y, "down" if y < 0 else "up", u["name"], u["x"],
                             "via1x" if g["turn"] else "via1"))
             x, y = g["gate"]
-            out.append((u["nets"]["gate"], x, y, "down", u["name"], u["x"], "via1"))
+            out.append((u["nets"]["gate"], x, y, u.get("gate_side", "down"), u["name"], u["x"], "via1"))
     return out
 
 
