@@ -839,7 +839,8 @@ Every comparator node carries less wiring than before. o2 still holds 6.5 fF aga
 that the transition loss allows, although all seven of its terminals now meet in the channel between
 the pfets and the nfets; the comparator's own change is the next repair. q (13.8 fF) and vsw (13.3 fF)
 keep the most, because q has ten terminals on both rows and vsw runs from R_HYS2 near the bottom to
-the switches in the two top rows. vcap (1.37 against 1.41 fF) and fb2 (3.19 against 3.24 fF) gained least.
+the switches in the two top rows. vcap (1.37 against 1.41 fF) and fb2 (3.19 against 3.24 fF) gained
+least.
 
 Each res_xhigh_po is one device bent by the generator (`snake 1`). Magic extracts it with
 l = N·s + 0.13·(N − 1) + 1.20 µm for N segments of s, and the segment is kept on a 0.01 µm grid,
