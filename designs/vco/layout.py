@@ -43,7 +43,8 @@ def units(sub, *roles, turn=0):
 
 
 def plan_vco_bias(sub):
-    """Q_1 at the centre of a 5 x 5 pnp array, C_C beside it; R_1A and R_1B side by side between
+    """Q_1 at the centre of a 5 x 5 pnp array, C_C beside it turned so that its plates leave north,
+    toward the rows that they feed; R_1A and R_1B side by side between
     dummies; R_0, R_T and R_PCB between dummies, then the ladder (5 : 5 : 4 : 7 segments of one
     length) between dummies; the nfets with the core amplifier's lvt pair ABBA between dummies; the
     pfet sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies, so that M_PA, M_PB and the four
@@ -71,7 +72,7 @@ def plan_vco_bias(sub):
 def plan_vco_vi(sub):
     """R_VI turned, its vx end up, beside the error amplifier's mirror; M_SINK, M_TAIL and M_REF
     common-centroid between dummies; the error amplifier's tail, then its pair ABBA between dummies;
-    C_C on top."""
+    C_C on top.  The copies and the pair are turned a quarter, every drain down."""
     return [
         row("res", res_units(sub, "R_VI", 24, turn=270) + units(sub, "M_EAL1", "M_EAL2")),
         row("nfet", dummies(pair_units(sub, "M_SINK", "M_TAIL", "M_REF", turn=90))),
