@@ -126,6 +126,15 @@ def test_ota_mirror_shares_a_centroid_between_dummies(tmp_path, m):
         assert dummy["geom"] == pfets["units"][1]["geom"]
 
 
+def test_turned_mirror_keeps_every_drain_below(tmp_path):
+    _, pfets = placed(rendered(tmp_path, "vco_ota"), "vco_ota")
+    mirror = [u for u in pfets["units"] if u["role"] in ("M_LD1", "M_LD2")]
+    assert {u["geom"]["turn"] for u in mirror} == {90}
+    assert {u["nets"]["left"] for u in mirror} == {"vdd"}
+    drains = {t[0]: t[3] for t in pfets["terms"] if t[0] in ("iref", "up")}
+    assert drains == {"iref": "down", "up": "down"}
+
+
 @pytest.mark.parametrize("m", [1, 3])
 def test_odd_mirror_is_refused_not_split(tmp_path, m):
     # two fingers of W/2 carry less than one of W, so the layout never draws a device split
@@ -143,31 +152,53 @@ def test_ota_switches_and_rings(tmp_path):
 @pytest.mark.parametrize("tail_m", [2, 3, 4, 5, 6])
 @pytest.mark.parametrize("out_m", [1, 2, 3])
 def test_cmp_tail_split_around_the_pair(tmp_path, tail_m, out_m):
-    hys, nfets, pfets = placed(rendered(tmp_path, "vco_cmp", cmp_tail_m=tail_m, cmp_out_m=out_m), "vco_cmp")
-    assert [r["ring"] for r in (hys, nfets, pfets)] == ["p", "p", "n"]
-    assert roles(hys) == ["R_HYS1", "R_HYS2"]
+    hys1, hys2, pair, pfets, nfets = placed(rendered(tmp_path, "vco_cmp", cmp_tail_m=tail_m, cmp_out_m=out_m),
+                                            "vco_cmp")
+    assert [r["ring"] for r in (hys1, hys2, pair, pfets, nfets)] == ["p", "p", "p", "n", "p"]
+    assert roles(hys1) + roles(hys2) == ["R_HYS1", "R_HYS2"]
     left, right = tail_m // 2, tail_m - tail_m // 2
-    assert roles(nfets) == (["M_BLP"] + ["M_CTAIL"] * left + ["M_INP", "M_INN"] + ["M_CTAIL"] * right
-                            + ["M_BLN", "M_MRA", "M_MRB", "M_FB", "M_FB2", "M_FBS", "M_FBS", "M_DLN", "M_DLS"]
-                            + ["M_I2NF", "M_I2NT", "M_I2N", "M_I3N", "M_SWHN", "M_SWLN"])
-    assert roles(pfets) == (["M_LDP", "M_LDN"] + ["M_OUTA"] * out_m + ["M_OUTB"] * out_m
-                            + ["M_DLP", "M_I2P", "M_I3P", "M_SWHP", "M_SWLP"])
+    assert roles(pair) == ["M_BLP"] + ["M_CTAIL"] * left + ["M_INP", "M_INN"] + ["M_CTAIL"] * right + ["M_BLN"]
+    # the tail's units turned a quarter, every drain up beside the pair's sources
+    sides = {(t[0], t[3]) for t in pair["terms"] if t[4].startswith(("M_CTAIL", "M_INP", "M_INN"))}
+    assert ("ctail", "up") in sides and ("ctail", "down") not in sides
+    assert {u["geom"]["turn"] for u in pair["units"] if u["role"] == "M_CTAIL"} == {90}
+    assert roles(nfets) == ["M_FBS", "M_FBS", "M_DLS", "M_DLN", "M_FB2", "M_MRA", "M_I2NF", "M_MRB", "M_FB", "M_I2NT",
+                            "M_I2N", "M_I3N", "M_SWHN", "M_SWLN"]
+    # o2, q and qb leave the nfets downwards only, toward the pfets' drains and gates, and o2 leaves
+    # the pfets upwards only
+    assert {t[3] for t in nfets["terms"] if t[0] in ("o2", "q", "qb")} == {"down"}
+    assert {t[3] for t in pfets["terms"] if t[0] == "o2"} == {"up"}
+    assert roles(pfets) == (["M_LDP"] + ["M_OUTA"] * out_m + ["M_LDN"] + ["M_OUTB"] * out_m
+                            + ["M_I2P", "M_DLP", "M_I3P", "M_SWLP", "M_SWHP"])
+
+
+def test_cmp_resistors_turned_with_x_below_the_pair(tmp_path):
+    hys1, hys2, pair, *_ = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
+    assert [u["geom"]["turn"] for u in hys1["units"] + hys2["units"]] == [270, 90]
+    sides = {net: side for row in (hys1, hys2) for net, _x, _y, side, *_rest in row["terms"]}
+    assert sides == {"vmid": "down", "x": "up", "vsw": "down"}
+    gate = next(t for t in pair["terms"] if t[4] == "M_INP_1" and t[0] == "x")
+    assert gate[3] == "down"
+    # x: one jumper across the thin R_HYS2 row, one between the halves of the channel under the pair
+    assert [j[2:] for row in (hys1, hys2, pair) for j in row["jumpers"] if j[0] == "x"] == [
+        ((0, "up"), (1, "up")), ((1, "up"), (2, "down"))]
 
 
 def test_cmp_lvt_devices_side_by_side_with_their_own_generator(tmp_path):
-    _, nfets, pfets = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
+    *_, pair, pfets, nfets = placed(rendered(tmp_path, "vco_cmp"), "vco_cmp")
     lvt = {"M_INP": "sky130_fd_pr__nfet_01v8_lvt", "M_INN": "sky130_fd_pr__nfet_01v8_lvt",
            "M_SWHP": "sky130_fd_pr__pfet_01v8_lvt", "M_SWLP": "sky130_fd_pr__pfet_01v8_lvt"}
-    for row in (nfets, pfets):
+    for row in (pair, pfets):
         models = [u["geom"]["model"] for u in row["units"]]
         where = [k for k, model in enumerate(models) if model.endswith("_lvt")]
         assert where == [where[0], where[0] + 1]
+    for row in (pair, pfets, nfets):
         for u in row["units"]:
             assert u["geom"]["model"] == lvt.get(u["role"], f"sky130_fd_pr__{u['geom']['kind']}_01v8")
     switch = next(u for u in pfets["units"] if u["role"] == "M_SWHP")
     assert (switch["geom"]["w"], switch["geom"]["l"]) == (0.5, 0.35)
     sink = next(u for u in nfets["units"] if u["role"] == "M_FBS")
-    assert sink["nets"] == {"left": "vss", "right": "fb", "gate": "vbn"}
+    assert sink["nets"] == {"left": "fb", "right": "vss", "gate": "vbn"}
 
     text = cells.tcl("vco_cmp", HAND, PLANS)
     assert "gencell_makecell sky130::sky130_fd_pr__nfet_01v8_lvt w 2 l 1 " in text
@@ -218,9 +249,10 @@ def test_sizes_off_the_grid_place_on_the_grid(tmp_path):
     ("vco_cmp", ["vdd", "vss", "vcap", "vmid", "vhi", "vlo", "vbn", "q", "qb"],
      ["R_HYS1", "R_HYS2",
       "M_BLP_1", "M_CTAIL_1", "M_CTAIL_2", "M_INP_1", "M_INN_1", "M_CTAIL_3", "M_CTAIL_4", "M_BLN_1",
-      "M_MRA_1", "M_MRB_1", "M_FB_1", "M_FB2_1", "M_FBS_1", "M_FBS_2", "M_DLN_1", "M_DLS_1", "M_I2NF_1", "M_I2NT_1", "M_I2N_1", "M_I3N_1", "M_SWHN_1", "M_SWLN_1",
-      "M_LDP_1", "M_LDN_1", "M_OUTA_1", "M_OUTA_2", "M_OUTB_1", "M_OUTB_2",
-      "M_DLP_1", "M_I2P_1", "M_I3P_1", "M_SWHP_1", "M_SWLP_1"]),
+      "M_LDP_1", "M_OUTA_1", "M_OUTA_2", "M_LDN_1", "M_OUTB_1", "M_OUTB_2",
+      "M_I2P_1", "M_DLP_1", "M_I3P_1", "M_SWLP_1", "M_SWHP_1",
+      "M_FBS_1", "M_FBS_2", "M_DLS_1", "M_DLN_1", "M_FB2_1", "M_MRA_1", "M_I2NF_1", "M_MRB_1", "M_FB_1", "M_I2NT_1",
+      "M_I2N_1", "M_I3N_1", "M_SWHN_1", "M_SWLN_1"]),
 ])
 def test_tcl_labels_ports_in_order_and_draws_every_unit(cell, ports, units):
     # the fixture's cells, not cells/, which gibsize size rewrites
@@ -473,13 +505,16 @@ def test_layout_command_without_a_design_or_plan_fails(tmp_path, capsys):
 
 def test_bias_sources_share_a_centroid_between_dummies(tmp_path):
     rows = {r["name"]: r for r in placed(rendered(tmp_path, "vco_bias"), "vco_bias")}
-    assert roles(rows["psrc"]) == ["DUM_L", "M_PL", "M_PA", "M_PL", "M_PL", "M_PB", "M_PL", "DUM_R"]
-    units = rows["psrc"]["units"]
+    assert roles(rows["psrc"]) == ["DUM_L", "M_PL", "M_PA", "M_PL", "M_PL", "M_PB", "M_PL", "DUM_R",
+                                   "DUM_L", "M_PN", "DUM_R", "M_PCB"]
+    units = rows["psrc"]["units"][:8]
     mean = {role: sum(u["x"] for u in units if u["role"] == role) / sum(1 for u in units if u["role"] == role)
             for role in ("M_PA", "M_PB", "M_PL")}
     assert (mean["M_PA"] + mean["M_PB"]) / 2 == pytest.approx(mean["M_PL"], abs=1e-9)
     assert len({repr(u["geom"]) for u in units}) == 1
-    assert roles(rows["pcopy"])[:3] == ["DUM_L", "M_PN", "DUM_R"]
+    # turned a quarter, every drain on the upper strip, toward the cascodes above
+    assert {u["geom"]["turn"] for u in rows["psrc"]["units"]} == {90}
+    assert {t[3] for t in rows["psrc"]["terms"] if t[0] in ("pa", "pb", "pl", "pn")} == {"up"}
     nfets = rows["nfet"]["units"]
     pair = {role: [u["x"] for u in nfets if u["role"] == role] for role in ("M_OA", "M_OB")}
     assert sum(pair["M_OA"]) == pytest.approx(sum(pair["M_OB"]), abs=1e-9)

@@ -51,14 +51,24 @@ def _kind(sub, role, want):
     return dev
 
 
-def mos_units(sub, role):
-    """The m units of a mosfet, each a one-finger W x L, source on the left strip."""
+def mos_units(sub, role, turn=0):
+    """The m units of a mosfet, each a one-finger W x L, source on the left strip, turned by TURN."""
     dev = _kind(sub, role, ("nfet", "pfet"))
     nets = dev["nets"]
     return [{"name": f"{role}_{k + 1}", "role": role,
-             "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"]),
+             "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"], turn),
              "nets": {"left": nets["s"], "right": nets["d"], "gate": nets["g"]}}
             for k in range(dev["m"])]
+
+
+def flipped(units):
+    """UNITS with source and drain strips swapped, so that a row's right half can face its left."""
+    return [dict(u, nets=dict(u["nets"], left=u["nets"]["right"], right=u["nets"]["left"])) for u in units]
+
+
+def gate_up(units):
+    """Turned mosfet UNITS with the gate's column rising to the channel above the row."""
+    return [dict(u, gate_side="up") for u in units]
 
 
 def _resistor(sub, role):
@@ -68,19 +78,20 @@ def _resistor(sub, role):
     return dev
 
 
-def _res_unit(role, dev, n, s):
-    return {"name": role, "role": role, "geom": devices.res_unit(dev["w"], s, n),
+def _res_unit(role, dev, n, s, turn=0):
+    return {"name": role, "role": role, "geom": devices.res_unit(dev["w"], s, n, turn),
             "nets": {"p": dev["nets"]["p"], "n": dev["nets"]["n"]}}
 
 
-def res_units(sub, role):
-    """A resistor as one bent device whose extracted l is the netlist's L."""
+def res_units(sub, role, longest=devices.MOST_SEGMENT, turn=0):
+    """A resistor as one bent device whose extracted l is the netlist's L, turned clockwise by TURN;
+    its segments at most LONGEST where some such device extracts L, else the fewest that do."""
     dev = _resistor(sub, role)
-    found = devices.bent_segments(dev["l"])
+    found = devices.bent_segments(dev["l"], longest) or devices.bent_segments(dev["l"])
     if not found:
         raise NetlistError(f"{_where(sub, dev)}: X{role} L={dev['l']:g} is no length the bent generator draws "
                            f"(nearest {devices.drawn_length(dev['l']):g})")
-    return [_res_unit(role, dev, *found)]
+    return [_res_unit(role, dev, *found, turn)]
 
 
 def res_matched(sub, counts):
@@ -93,10 +104,11 @@ def res_matched(sub, counts):
     return [_res_unit(role, _resistor(sub, role), counts[role], segment) for role in counts]
 
 
-def mim_units(sub, role):
-    """The m square units of a MiM capacitor, top plate (the netlist's first terminal) and bottom plate."""
+def mim_units(sub, role, turn=0):
+    """The m square units of a MiM capacitor, top plate (the netlist's first terminal) and bottom plate,
+    turned by TURN."""
     dev = _kind(sub, role, ("mim",))
-    return [{"name": f"{role}_{k + 1}", "role": role, "geom": devices.mim_unit(dev["w"], dev["l"]),
+    return [{"name": f"{role}_{k + 1}", "role": role, "geom": devices.mim_unit(dev["w"], dev["l"], turn),
              "nets": {"top": dev["nets"]["c0"], "bottom": dev["nets"]["c1"]}}
             for k in range(dev["m"])]
 
@@ -157,10 +169,11 @@ def row(name, units):
     return {"name": name, "ring": ring, "ring_net": net, "units": units}
 
 
-def pair_units(sub, *roles):
+def pair_units(sub, *roles, turn=0):
     """Units of matched devices, common-centroid in one row (A B B A ..., or A B C C B A ... for
-    three).  Every device must have the same model, W, L and an even m: a device is never split
-    into narrower fingers, because the kit's models give a narrow finger less current per um."""
+    three), turned by TURN.  Every device must have the same model, W, L and an even m: a device is
+    never split into narrower fingers, because the kit's models give a narrow finger less current
+    per um."""
     devs = [_kind(sub, role, ("nfet", "pfet")) for role in roles]
     first = devs[0]
     for role, dev in zip(roles[1:], devs[1:]):
@@ -177,10 +190,11 @@ def pair_units(sub, *roles):
         seen[role] = seen.get(role, 0) + 1
         dev = devs[roles.index(role)]
         nets = dev["nets"]
-        # the right half of the row mirrored, so that the row is symmetric about its centre
-        left, right = ("d", "s") if k >= len(order) / 2 else ("s", "d")
+        # the right half of the row mirrored, so that the row is symmetric about its centre; turned
+        # units keep every drain on the lower strip instead
+        left, right = ("d", "s") if k >= len(order) / 2 and not turn else ("s", "d")
         out.append({"name": f"{role}_{seen[role]}", "role": role,
-                    "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"]),
+                    "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"], turn),
                     "nets": {"left": nets[left], "right": nets[right], "gate": nets["g"]}})
     return out
 

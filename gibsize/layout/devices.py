@@ -59,13 +59,16 @@ def check_size(model, w, l):
         raise ValueError(f"{model} W={w:g} L={l:g} is under the kit's minimum {MIN_W:g} x {least:g}")
 
 
-def mos_unit(model, w, l):
+def mos_unit(model, w, l, turn=0):
     """Outline and terminal offsets of a one-finger mosfet unit of MODEL, relative to its centre.
 
     half_x: half the diffusion width; half_y: half the height with gate contacts and the
     gate's via; left/right: (x, y) of the via1 on each diffusion strip; gate: (x, y) of the
     via1 under the bottom gate contact; gate_pad: the metal1 patch joining that via to the
-    generator's gate contact (x0, y0, x1, y1)."""
+    generator's gate contact (x0, y0, x1, y1).  TURN 90 places the unit turned clockwise, its
+    channel along y: the left strip on top, the right strip below, the gate's via on the left."""
+    if turn not in (0, 90):
+        raise ValueError(f"mosfet turned by {turn}: only 0 and 90 are drawn")
     if model not in MOSFETS:
         raise ValueError(f"{model}: no mosfet generator (mosfets: {', '.join(MOSFETS)})")
     check_size(model, w, l)
@@ -74,8 +77,8 @@ def mos_unit(model, w, l):
     pad_y = w / 2 + gap + 0.085            # centre of the bottom gate contact, below the centre
     via_y = pad_y + 0.1                    # the gate via sits 0.1 further out, clear of the strips
     strip_x = l / 2 + 0.145
-    return {
-        "kind": kind, "model": model, "w": w, "l": l,
+    unit = {
+        "kind": kind, "model": model, "w": w, "l": l, "turn": turn,
         "half_x": snap(l / 2 + 0.29),
         "half_y": snap(via_y + VIA / 2 + VIA_EXT),
         "left": (snap(-strip_x), 0.0),
@@ -86,6 +89,16 @@ def mos_unit(model, w, l):
         # (0.29 x 0.23 um at L = 0.15) is under metal1's minimum area of 0.083 um2 (met1.6)
         "top_pad": (-0.145, snap(pad_y - 0.115), 0.145, snap(pad_y + 0.215)),
     }
+    if turn:
+        # clockwise: (x, y) -> (y, -x)
+        unit["half_x"], unit["half_y"] = unit["half_y"], unit["half_x"]
+        for name in ("left", "right", "gate"):
+            x, y = unit[name]
+            unit[name] = (snap(y), snap(-x))
+        for name in ("gate_pad", "top_pad"):
+            x0, y0, x1, y1 = unit[name]
+            unit[name] = (snap(y0), snap(-x1), snap(y1), snap(-x0))
+    return unit
 
 
 def junction(model, w, l):
@@ -129,15 +142,16 @@ def fewest_segments(length):
     return max(2, math.ceil((length - ENDS + BEND) / (MOST_SEGMENT + BEND) - 1e-9))
 
 
-def bent_segments(length):
+def bent_segments(length, longest=MOST_SEGMENT):
     """(N, s) of the bent device whose extracted l is exactly LENGTH, with the fewest segments that
-    give s on the size grid and at least LEAST_SEGMENT; None when no such device exists."""
+    give s on the size grid, at least LEAST_SEGMENT and at most LONGEST; None when no such device
+    exists."""
     n = fewest_segments(length)
     while True:
         s = (length - ENDS - BEND * (n - 1)) / n
         if s < LEAST_SEGMENT - 1e-9:
             return None
-        if on_size_grid(s) and s <= MOST_SEGMENT + 1e-9:
+        if on_size_grid(s) and s <= longest + 1e-9:
             return n, snap_size(s)
         n += 1
 
@@ -153,12 +167,15 @@ def drawn_length(length):
     return bent_length(n, snap_size((length - ENDS - BEND * (n - 1)) / n))
 
 
-def res_unit(w, s, n):
+def res_unit(w, s, n, turn=0):
     """Outline and terminal pads of a bent xhigh_po of N segments of S um, centred on its origin.
 
     pads: [(x, y)] of the li1 contact strips' centres, first segment then last; each gets an mcon
     and metal1 from the layout.  With an odd N the ends land bottom left and top right, with an
-    even N both at the bottom."""
+    even N both at the bottom.  TURN 90 or 270 places the device turned clockwise by that angle
+    (Magic's getcell orientation), its segments along x."""
+    if turn not in (0, 90, 270):
+        raise ValueError(f"bent resistor turned by {turn}: only 0, 90 and 270 are drawn")
     if abs(w - 0.35) > 1e-9:
         raise ValueError(f"res_xhigh_po width {w}: only the 0p35 generator is drawn")
     if n < 2:
@@ -169,9 +186,14 @@ def res_unit(w, s, n):
         pads, half_y = [(-edge, -(h + 1.6)), (edge, h + 1.6)], h + 2.68
     else:
         pads, half_y = [(-edge, -(h + 0.26)), (edge, -(h + 0.26))], h + 1.34
+    half_x = edge + 0.175
+    if turn == 90:
+        pads, half_x, half_y = [(y, -x) for x, y in pads], half_y, half_x
+    elif turn == 270:
+        pads, half_x, half_y = [(-y, x) for x, y in pads], half_y, half_x
     return {
-        "kind": "res", "w": w, "l": s, "nseg": n, "length": bent_length(n, s),
-        "half_x": snap(edge + 0.175), "half_y": snap(half_y),
+        "kind": "res", "w": w, "l": s, "nseg": n, "length": bent_length(n, s), "turn": turn,
+        "half_x": snap(half_x), "half_y": snap(half_y),
         "pads": [(snap(x), snap(y)) for x, y in pads],
     }
 
@@ -201,17 +223,21 @@ def pnp_array(grid):
 
 # cap_mim_m3_1 of W = L = S: metal3 bottom plate, capm and its metal4 top plate centred on the
 # origin; the bottom plate's own metal4 strip lies east, so every wire leaves west or south
-def mim_unit(w, l):
+def mim_unit(w, l, turn=0):
+    """TURN 180 places the unit turned half a turn, its terminals to the north."""
+    if turn not in (0, 180):
+        raise ValueError(f"MiM turned by {turn}: only 0 and 180 are drawn")
     if abs(w - l) > 1e-9:
         raise ValueError(f"MiM of {w:g} x {l:g} um: only square units are drawn")
     if w < MIM_LEAST or w > MIM_MOST:
         raise ValueError(f"MiM of {w:g} um: a unit is {MIM_LEAST:g} ... {MIM_MOST:g} um on a side")
     h = w / 2
+    sign = -1 if turn else 1
     return {
-        "kind": "mim", "w": w, "l": l,
+        "kind": "mim", "w": w, "l": l, "turn": turn,
         "half_x": snap(h + 0.93), "half_y": snap(h + 2.9),
-        "top": (snap(h / 2), snap(-(h + 1.75))),       # via2 under a metal3 island, via3 to the top plate
-        "bottom": (snap(-h / 2), snap(-(h + 0.85))),   # via2 on a metal3 tongue of the bottom plate
+        "top": (snap(sign * h / 2), snap(-sign * (h + 1.75))),       # via2 under a metal3 island, via3 to the top plate
+        "bottom": (snap(-sign * h / 2), snap(-sign * (h + 0.85))),   # via2 on a metal3 tongue of the bottom plate
     }
 
 

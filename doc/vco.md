@@ -770,26 +770,77 @@ vco_bias, vco_vi, vco_ota and vco_cmp are drawn from Python as Magic Tcl (`make 
 are in designs/vco/layout.py; gibsize/layout holds the parts that any block needs (device units, rows,
 common-centroid orders, dummies, guard rings, bent resistors, MiM and pnp arrays, channel routing and
 ports). A plan is a stack of rows. Each row of mosfets or resistors sits in its own guard ring (p+ for
-nfets and resistors, n+ in an n-well for pfets), with metal1 tracks in the channels above and below it
-and metal2 columns from every terminal. The pnp array and the MiM capacitors take no ring.
+nfets and resistors, n+ in an n-well for pfets), and a row may hold nfets beside resistors, which share
+the p+ ring. The pnp array and the MiM capacitors take no ring. Mosfet units stand 0.35 µm apart.
 
-| cell | rows, bottom to top | area |
+Every terminal rises (drain, source, resistor pad, pnp column) or falls (gate, resistor pad, MiM plate)
+in a metal2 column to a metal1 trunk in the channel above or below its row. A trunk runs only from the
+first to the last pin of its net in that channel, and trunks are put on tracks by the left-edge rule,
+so nets whose spans do not overlap share a track. The track next to the ring carries the ring's net
+and is tied to the ring at its left corner, so every row has its supply rail; the pads of one-pin nets
+come next. A net with trunks in two channels is joined by a metal2 jumper between them, at the x
+within its span that stretches the trunks least and that no other net's column uses. Jumpers stay off
+the MiM and pnp arrays, and no net runs to the cell's edge.
+
+Units may be turned. A mosfet turned 90° has its channel along y, its left strip on top, its right strip
+below and its gate's via on the left, whose column may fall or rise, so a long-channel device stands
+upright and a row of them is short. Turned units of a common-centroid row keep every drain on the lower strip rather than mirroring
+the right half. A resistor turned 90° or 270° has its segments along x and both pads at one end, and a
+MiM turned 180° has its plates leaving north.
+
+| cell | rows, bottom to top | box | area |
+|---|---|---|---|
+| vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it turned 180°; R_1A and R_1B between dummies; R_0, R_T and R_PCB (segments of 11.67, 12.41 and 11.58 µm) between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; turned, drains up: the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid), M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 74.5 × 128.0 µm | 9 532.0 µm² |
+| vco_vi | R_VI turned 270° (12 segments of 23.31 µm) beside the amplifier's mirror M_EAL1/M_EAL2; turned: M_SINK, M_TAIL and M_REF common-centroid between dummies (DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK DUM_R); M_EATAIL, then turned, the pair M_EAP/M_EAN ABBA between dummies; C_C | 38.4 × 59.7 µm | 2 292.1 µm² |
+| vco_ota | the down switches M_DNON and M_DNOFF; turned: the up mirror ABBA between dummies, the up switches | 26.2 × 28.3 µm | 742.1 µm² |
+| vco_cmp | R_HYS1 turned 270° (8 segments of 18.26 µm); R_HYS2 turned 90°, both with x up; M_BLP, the tail's first half, the lvt pair, the second half, M_BLN, the L = 4 µm units turned with drains up; the pfets M_LDP M_OUTA M_LDN M_OUTB M_I2P (turned, gate up) M_DLP M_I3P M_SWLP M_SWHP; the nfets M_FBS M_DLS (turned, drains up) M_DLN M_FB2 M_MRA M_I2NF (turned, drain up) M_MRB M_FB (turned, drains down) M_I2NT M_I2N M_I3N (turned, drains down) M_SWHN M_SWLN | 28.8 × 40.7 µm | 1 174.5 µm² |
+
+The areas are signoff's CELL.area_um2 from `signoff run signoff/vco.toml --only drc,lvs,pex` on the cells
+drawn at a323038, where DRC (Magic and KLayout) and LVS pass on all four cells. The four add up to
+13 740.7 µm², within the plan's 20 000 µm² for the whole oscillator less C_T and the buffer. The pair
+of 1 046 µm resistors sets vco_bias's width (42 segments each), and the pnp array, C_C and those
+resistors fill half its height. The sizer's estimate of the area (device area × 1.33) is still too
+small (signoff/pending, gibsize:miss:area_estimate).
+
+The table compares the cells of fdce5e4, where every net ran to a channel at the cell's right edge, with
+those of a323038. Wiring is signoff's CELL.wiring_fF from the same command, and each comparator node's
+wiring is the sum of the capacitors on that node in `signoff extract signoff/vco.toml vco_cmp`.
+
+| cell | area, before (µm²) | area, after (µm²) | wiring, before (fF) | wiring, after (fF) |
+|---|---|---|---|---|
+| vco_bias | 13 916.7 | 9 532.0 | 819.6 | 521.4 |
+| vco_vi | 5 122.4 | 2 292.1 | 178.1 | 142.0 |
+| vco_ota | 1 853.2 | 742.1 | 169.5 | 104.7 |
+| vco_cmp | 5 951.6 | 1 174.5 | 292.0 | 109.5 |
+| all four | 26 843.9 | 13 740.7 | 1 459.2 | 877.6 |
+
+| comparator node | before (fF) | after (fF) |
 |---|---|---|
-| vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it; R_1A and R_1B between dummies; R_0, R_T and R_PCB between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid); M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 13 917 µm² |
-| vco_vi | R_VI; M_SINK, M_TAIL and M_REF common-centroid between dummies (DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK DUM_R), the amplifier's mirror; M_EATAIL, the pair M_EAP/M_EAN ABBA between dummies; C_C | 5 122.4 µm² |
-| vco_ota | the down switches M_DNON and M_DNOFF; the up mirror ABBA between dummies, the up switches | 1 853.2 µm² |
-| vco_cmp | R_HYS1 and R_HYS2; the nfets with the lvt pair between the halves of the tail; the pfets | 5 951.6 µm² |
+| dp | 48.17 | 6.95 |
+| q | 44.28 | 13.80 |
+| dn | 41.61 | 7.11 |
+| o2 | 37.96 | 6.46 |
+| na | 35.85 | 6.91 |
+| vsw | 29.65 | 13.29 |
+| qdb | 27.49 | 6.06 |
+| qb | 26.15 | 5.89 |
+| x | 25.45 | 5.79 |
+| vhi | 15.88 | 4.71 |
+| vlo | 13.20 | 5.15 |
+| ctail | 11.50 | 7.80 |
+| fb | 4.96 | 3.73 |
+| sn | 3.90 | 2.75 |
+| dls | 3.41 | 1.44 |
+| fb2 | 3.24 | 3.19 |
+| vcap | 1.41 | 1.37 |
+| vmid | 0.85 | 0.66 |
 
-The areas are signoff's CELL.area_um2 from `signoff run signoff/vco.toml --only drc,lvs` on the cells of
-647a9cd, where DRC and LVS pass on all four cells. The four add up to 26 844 µm². Against the CI run of
-dc11dcd (vco_vi 4 088 µm², vco_ota 2 073 µm²), vco_vi, which now holds M_REF, is 1 034 µm² larger and
-vco_ota 220 µm² smaller. vco_bias and vco_cmp kept their areas. vco_bias is more than twice the
-6 000 µm² of the plan's budget, and vco_vi is 28 % over its 4 000 µm². The bias core's rows are as wide
-as the pair of 1 046 µm resistors (42 segments each), and the long pfets (L = 8 … 20 µm) fill four rows.
-The four cells already exceed the plan's 20 000 µm² for the whole oscillator, though not the
-specification's 40 000 µm², and the sizer's estimate of their area (device area × 1.33, 5 754 µm² on the
-cells of 647a9cd as on those of dc11dcd) is 4.7 times too small (signoff/pending,
-gibsize:miss:area_estimate). We leave the compaction to the assembly of the top cell.
+Every comparator node carries less wiring than before. o2 still holds 6.5 fF against the about 3 fF
+that the transition loss allows, although all seven of its terminals now meet in the channel between
+the pfets and the nfets; the comparator's own change is the next repair. q (13.8 fF) and vsw (13.3 fF)
+keep the most, because q has ten terminals on both rows and vsw runs from R_HYS2 near the bottom to
+the switches in the two top rows. vcap (1.37 against 1.41 fF) and fb2 (3.19 against 3.24 fF) gained
+least.
 
 Each res_xhigh_po is one device bent by the generator (`snake 1`). Magic extracts it with
 l = N·s + 0.13·(N − 1) + 1.20 µm for N segments of s, and the segment is kept on a 0.01 µm grid,
@@ -809,9 +860,10 @@ because the kit's models give a narrow finger less current per µm.
 The pnp array is the generator's own 5 × 5 array of the kit's cell at its 6.44 µm pitch, where the
 collector rings are shared. A via1 on each emitter's metal1 joins it to a metal2 column of its net, so
 the centre column carries e2 and a side by side, and a metal1 bus over each row's base and collector
-rings ties them to vss. The MiM's plates leave on the south side (the top plate on metal4, then via3
-to a metal3 island 1.4 µm off the capm), because a metal4 wire leaving east merges with the bottom
-plate's own metal4 strip and shorts the plates without a DRC error.
+rings ties them to vss. The MiM's plates leave on the south side of the unit (the top plate on metal4,
+then via3 to a metal3 island 1.4 µm off the capm), because a metal4 wire leaving east merges with the
+bottom plate's own metal4 strip and shorts the plates without a DRC error. A MiM turned 180° keeps that
+drawing, turned with it, so its plates leave north.
 
 M_TAIL and M_REF, the copies of I_VI that set the down and the up current, sit in vco_vi with M_SINK,
 so the three share one centroid between dummies. vco_ota takes the two currents through its ports
