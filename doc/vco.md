@@ -784,8 +784,8 @@ the MiM and pnp arrays, and no net runs to the cell's edge.
 
 Units may be turned. A mosfet turned 90° has its channel along y, its left strip on top, its right strip
 below and its gate's via on the left, whose column may fall or rise, so a long-channel device stands
-upright and a row of them is short. Turned units of a common-centroid row keep every drain on the lower strip rather than mirroring
-the right half. A resistor turned 90° or 270° has its segments along x and both pads at one end, and a
+upright and a row of them is short. Turned units of a common-centroid row keep every drain on the
+lower strip rather than mirroring the right half. A resistor turned 90° or 270° has its segments along x and both pads at one end, and a
 MiM turned 180° has its plates leaving north.
 
 | cell | rows, bottom to top | box | area |
