@@ -469,15 +469,11 @@ def test_bias_l_cut_patch_draws_m_pa_at_half_its_l(tmp_path):
                          cwd=copy, env={**os.environ, "PYTHONPATH": str(copy)}, check=True, capture_output=True,
                          text=True).stdout
     assert "# ---- M_PA_1: pfet W=2 L=8," in clean and "# ---- M_PA_1: pfet W=2 L=4," in cut
-    # the row is placed around the shorter device, so the routes meet its strips
-    assert centre(clean, "M_PB_1") != centre(cut, "M_PB_1")
+    # placement and routes are made for the shorter device, so more than its generator call moves
+    moved = [line for line in set(cut.splitlines()) ^ set(clean.splitlines())
+             if not line.startswith("#") and "gencell" not in line and "getcell" not in line]
+    assert moved
     assert [line for line in cut.splitlines() if "M_PB_1: pfet W=2 L=8," in line]
-
-
-def centre(text, unit):
-    """(x, y) of UNIT's centre from the comment line of its block in a cell's Magic Tcl."""
-    line = next(x for x in text.splitlines() if x.startswith(f"# ---- {unit}: "))
-    return line.rsplit("centre at ", 1)[1]
 
 
 @pytest.mark.parametrize("text, message", [

@@ -209,3 +209,58 @@ def test_turned_gate_taken_up_rises_beside_the_unit():
     sides = {t[0]: t[3] for t in rows[0]["terms"]}
     assert sides == {"s": "up", "d": "down", "g": "up"}
     assert "g" in rows[0]["above_y"] and "g" not in rows[0]["below_y"]
+
+
+# JUMPERS: ON BOTH TRUNKS, APART, ROUND ARRAYS AND MATCHED GROUPS
+
+def jumpers_of(rows):
+    return [(net, x, low, high) for row in rows for net, x, low, high in row["jumpers"]]
+
+
+def test_jumper_lies_on_both_trunks_when_the_spans_do_not_meet():
+    # n leaves the low row at its left end and enters the high row at its right end
+    rows = route.place_rows([
+        nrow("low", [nfet("M_A", "vss", "g", "n"), nfet("M_B", "vss", "g", "p"), nfet("M_C", "vss", "g", "p")]),
+        nrow("high", [nfet("M_D", "vss", "q", "z"), nfet("M_E", "vss", "q", "z"), nfet("M_F", "vss", "n", "z")])])
+    (net, x, low, high), = [j for j in jumpers_of(rows) if j[0] == "n"]
+    for index, side in (low, high):
+        x0, x1 = rows[index]["spans"][side]["n"]
+        assert x0 - 1e-9 <= x <= x1 + 1e-9
+
+
+def symmetric_rows(middle=None):
+    """Two nets whose pins stand mirrored about x = 0 in both rows, so that both would jump at 0."""
+    low = nrow("low", [nfet("M_A", "vss", "g", "n1"), nfet("M_B", "vss", "g", "n2"),
+                       nfet("M_C", "n2", "g", "vss"), nfet("M_D", "n1", "g", "vss")])
+    high = nrow("high", [nfet("M_E", "vss", "n1", "z"), nfet("M_F", "vss", "n2", "z"),
+                         nfet("M_G", "z", "n2", "vss"), nfet("M_H", "z", "n1", "vss")])
+    return [low] + ([middle] if middle else []) + [high]
+
+
+@pytest.mark.parametrize("first", ["a", "b"])
+def test_jumpers_of_two_nets_keep_clear_of_each_other(first):
+    # two nets with the same spans both want x = 0; whichever is placed first takes it
+    empty = [{"terms": [], "units": [], "x_lo": -10.0, "x_hi": 10.0} for _ in range(2)]
+    low, high = (0, "up"), (1, "down")
+    spans = {low: {"a": [-5.0, 5.0], "b": [-5.0, 5.0]}, high: {"a": [-5.0, 5.0], "b": [-5.0, 5.0]}}
+    other = "b" if first == "a" else "a"
+    x = route.jumper_x(empty, spans, [], first, low, high)
+    assert x == pytest.approx(0.0, abs=route.JUMP_STEP)
+    y = route.jumper_x(empty, spans, [(first, x, low, high)], other, low, high)
+    assert abs(y - x) >= route.CLEAR - 1e-9
+    assert route.jumper_x(empty, spans, [(other, x, low, high)], other, low, high) == x   # its own
+
+
+@pytest.mark.parametrize("kind", ["mim", "matched"])
+def test_jumper_goes_round_a_mim_or_a_matched_group(kind):
+    if kind == "mim":
+        units = [{"name": "C_A", "role": None, "geom": devices.mim_unit(12.0, 12.0), "nets": {"top": "t", "bottom": "u"}}]
+        middle = {"name": "cap", "ring": None, "ring_net": None, "units": units}
+    else:
+        units = [dict(nfet(f"M_M{k}", "vss", "h", "vss", l=4.0), matched=True) for k in range(6)]
+        middle = nrow("pair", units)
+    rows = route.place_rows(symmetric_rows(middle))
+    box = [(u["x"] - u["geom"]["half_x"], u["x"] + u["geom"]["half_x"]) for u in rows[1]["units"]]
+    for net, x, low, high in jumpers_of(rows):
+        if low[0] < 1 < high[0] or (low[0], high[0]) == (0, 2):
+            assert all(x <= x0 - route.CLEAR + 1e-9 or x >= x1 + route.CLEAR - 1e-9 for x0, x1 in box), (net, x)

@@ -1,7 +1,7 @@
 """Floor plans of the oscillator's cells, read by gibsize.layout (python -m gibsize.layout --design vco)."""
 
-from gibsize.layout.cells import (dummies, flipped, gate_up, mim_units, mos_units, pair_units, pnp_units, res_matched,
-                                  res_units, row)
+from gibsize.layout.cells import (dummies, flipped, gate_up, matched, mim_units, mos_units, pair_units, pnp_units,
+                                  res_matched, res_units, row)
 
 
 def plan_vco_ota(sub):
@@ -55,17 +55,17 @@ def plan_vco_bias(sub):
     ladder_copy = units(sub, "M_PL", turn=90)
     sources = ([ladder_copy[0]] + units(sub, "M_PA", turn=90) + ladder_copy[1:3] + units(sub, "M_PB", turn=90)
                + [ladder_copy[3]])
-    copies = dummies(sources) + dummies(units(sub, "M_PN", turn=90)) + units(sub, "M_PCB", turn=90)
+    copies = dummies(matched(sources)) + dummies(units(sub, "M_PN", turn=90)) + units(sub, "M_PCB", turn=90)
     return [
         row("pnp", pnp_units(sub, "Q_1", "Q_2", 5) + mim_units(sub, "C_C", turn=180)),
-        row("rcore", dummies(res_units(sub, "R_1A") + res_units(sub, "R_1B"))),
+        row("rcore", dummies(matched(res_units(sub, "R_1A") + res_units(sub, "R_1B")))),
         row("rbias", dummies(res_units(sub, "R_0", 12) + res_units(sub, "R_T", 12.5) + res_units(sub, "R_PCB", 12))
             + dummies(ladder)),
         row("nfet", units(sub, "M_ND", "M_NCB") + dummies(pair_units(sub, "M_OA", "M_OB"))
             + units(sub, "M_SUD", "M_SUI", "M_SUI2")),
         row("psrc", flipped(copies)),
         row("pcas", units(sub, "M_PAC", "M_PBC", "M_PLC", "M_PNC", "M_SUP")),
-        row("pload", dummies(units(sub, "M_OL1", "M_OL2"))),
+        row("pload", dummies(matched(units(sub, "M_OL1", "M_OL2")))),
     ]
 
 
@@ -74,7 +74,7 @@ def plan_vco_vi(sub):
     common-centroid between dummies; the error amplifier's tail, then its pair ABBA between dummies;
     C_C on top.  The copies and the pair are turned a quarter, every drain down."""
     return [
-        row("res", res_units(sub, "R_VI", 24, turn=270) + units(sub, "M_EAL1", "M_EAL2")),
+        row("res", res_units(sub, "R_VI", 24, turn=270) + matched(units(sub, "M_EAL1", "M_EAL2"))),
         row("nfet", dummies(pair_units(sub, "M_SINK", "M_TAIL", "M_REF", turn=90))),
         row("pfet", units(sub, "M_EATAIL") + dummies(pair_units(sub, "M_EAP", "M_EAN", turn=90))),
         row("cap", mim_units(sub, "C_C")),

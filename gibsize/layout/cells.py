@@ -66,6 +66,12 @@ def flipped(units):
     return [dict(u, nets=dict(u["nets"], left=u["nets"]["right"], right=u["nets"]["left"])) for u in units]
 
 
+def matched(units):
+    """UNITS marked as one matched group: no jumper between channels may cross them, so that wiring
+    over them cannot differ from one unit to the next."""
+    return [dict(u, matched=True) for u in units]
+
+
 def gate_up(units):
     """Turned mosfet UNITS with the gate's column rising to the channel above the row."""
     return [dict(u, gate_side="up") for u in units]
@@ -101,7 +107,7 @@ def res_matched(sub, counts):
     dev = _resistor(sub, first)
     n = counts[first]
     segment = devices.snap_size((dev["l"] - devices.ENDS - devices.BEND * (n - 1)) / n)
-    return [_res_unit(role, _resistor(sub, role), counts[role], segment) for role in counts]
+    return matched([_res_unit(role, _resistor(sub, role), counts[role], segment) for role in counts])
 
 
 def mim_units(sub, role, turn=0):
@@ -193,7 +199,7 @@ def pair_units(sub, *roles, turn=0):
         # the right half of the row mirrored, so that the row is symmetric about its centre; turned
         # units keep every drain on the lower strip instead
         left, right = ("d", "s") if k >= len(order) / 2 and not turn else ("s", "d")
-        out.append({"name": f"{role}_{seen[role]}", "role": role,
+        out.append({"name": f"{role}_{seen[role]}", "role": role, "matched": True,
                     "geom": devices.mos_unit(dev["model"], dev["w"], dev["l"], turn),
                     "nets": {"left": nets[left], "right": nets[right], "gate": nets["g"]}})
     return out

@@ -195,8 +195,8 @@ def plan_jumpers(rows, spans):
 
 def jumper_x(rows, spans, jumpers, net, low, high):
     """The x of NET's jumper from channel LOW to HIGH: clear of every metal2 column in the rows that
-    those channels belong to (or exactly on one of the net's own), of the MiM and pnp arrays that
-    it crosses and of other nets' jumpers beside it, and the one that stretches the two trunks least
+    those channels belong to (or exactly on one of the net's own), of the MiM and pnp arrays and the
+    matched groups that it crosses and of other nets' jumpers beside it, and the one that stretches the two trunks least
     (nearest the middle of their overlap)."""
     bottom, top = level(low), level(high)
     blocked = []
@@ -209,7 +209,7 @@ def jumper_x(rows, spans, jumpers, net, low, high):
             blocked.append((x - clear, x + clear, x if other == net and via != "m2" else None))
         if bottom < 3 * i + 1 < top:
             blocked += [(u["x"] - u["geom"]["half_x"] - CLEAR, u["x"] + u["geom"]["half_x"] + CLEAR, None)
-                        for u in rows[i]["units"] if u["geom"]["kind"] in ("mim", "pnp")]
+                        for u in rows[i]["units"] if u["geom"]["kind"] in ("mim", "pnp") or u.get("matched")]
     for other, x, a, b in jumpers:
         if level(a) <= top and level(b) >= bottom:
             blocked.append((x - CLEAR, x + CLEAR, x if other == net else None))
@@ -219,8 +219,11 @@ def jumper_x(rows, spans, jumpers, net, low, high):
     def stretch(x):
         return (round(max(0, a0 - x) + max(0, x - a1) + max(0, b0 - x) + max(0, x - b1), 3), abs(x - middle))
 
-    left = min(a0, b0) - 20
-    grid = [snap(left + k * JUMP_STEP) for k in range(int((max(a1, b1) + 20 - left) / JUMP_STEP) + 1)]
+    # the whole width of the rows between, so that a wide array or matched group can be gone round
+    edges = [x for i in range(low[0], high[0] + 1) for x in (rows[i]["x_lo"], rows[i]["x_hi"])]
+    left = min(a0, b0, *edges) - 2
+    right = max(a1, b1, *edges) + 2
+    grid = [snap(left + k * JUMP_STEP) for k in range(int((right - left) / JUMP_STEP) + 1)]
     grid += [same for *_, same in blocked if same is not None]
     free = [x for x in grid if not any(p < x < q and x != same for p, q, same in blocked)]
     if not free:
