@@ -818,3 +818,73 @@ of 51e365d. The extracted-cells runs are those of *The oscillator vco*, section 
      - medium
      - 91c0ff9: the bench loads M_REF with vco_ota's up-mirror diode and prints the lowest iref
      - benches/vi.sp at ss and ff outside CI (row R3)
+
+Repair of the compact cells
+===========================
+
+C1 is the finding of the repair issue, tried at review on the committed cells of 0fe062a. K1 … K6 are the
+findings of one reviewer who read the specification, *gibsize — architecture* and the change of branch
+i19 (merged as 3570596), and ran the layout writer on 36 sets of sizes within the spec's ranges through
+``signoff run signoff/vco.toml --only drc,lvs`` (all pass), ``signoff extract``, 700 random floor
+plans through the router with a spacing and connectivity check of its own, and the route tests with
+each of the router's guards removed in turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 8 22 26
+
+   * - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - **C1** every net ran to a channel at the cell's right edge and back
+     - vco_cmp of 0fe062a: a 94 × 63 µm box, 35 … 48 fF on each signal node (dp 48.17, q 44.28, o2
+       37.96 fF); transition loss 10.7 … 16.0 % at VCTRL = 1.3 V on the extracted cells
+     - high
+     - 83641d5 … 91eba1a: each trunk runs from the first to the last pin of its net, trunks share
+       tracks by the left-edge rule, nets between channels jump on metal2 within their span, long
+       units stand turned; vco_cmp 1 172.1 µm², the four cells 13 864.1 µm² at 514b2ab, every
+       comparator node below its earlier wiring (o2 6.46 fF)
+     - tests/test_route.py (overlapping spans never share a track in both orders, a one-pin net has
+       no trunk, a garbled floor plan names its row, jumpers); signoff's drc, lvs and pex in CI; the
+       extracted-cells runs of *The oscillator vco*, section "Compact cells"
+   * - **K1** jumpers crossed matched devices unevenly
+     - R_1A was crossed by three jumpers and R_1B by two, R_L1 by two and R_L4 by none, one unit of
+       M_OA/M_OB, of M_SINK/M_TAIL/M_REF and of M_LD1/M_LD2 each; iref to out coupling rose from 0.38
+       to 1.35 fF in vco_ota
+     - medium
+     - 514b2ab: units of a matched group (common-centroid rows, the ladder, R_1A/R_1B, the bias
+       sources, the amplifiers' loads) block jumpers like the MiM and pnp arrays
+     - tests/test_route.py (a jumper goes round a matched row and a MiM; fails with the block removed)
+   * - **K2** the router's guards could be removed without a test failing
+     - with the jumper spacing, the array block, the MiM pad clearance or the trunk stretch removed,
+       148 tests passed; signoff caught two of them on the drawn cells
+     - medium
+     - 514b2ab: tests of the trunk stretch, the spacing of two jumpers and the block of arrays and
+       matched groups, each seen to fail with its guard removed. The MiM pad's clearance (CLEAR_PAD)
+       still has no test that fails without it
+     - tests/test_route.py
+   * - **K3** the jumper search gave up 20 µm past the spans
+     - 9 of 400 random plans with a MiM row wider than the span between two channels raised "no free
+       x for a jumper"
+     - low
+     - 514b2ab: the search spans the whole width of the rows between
+     - tests/test_route.py (a jumper goes round a MiM)
+   * - **K4** vcap's jumper runs beside qb's in vco_ota
+     - out (vcap) at x = 2.93 µm and qb at 3.385 µm over 1.6 µm; out to qb 0.16 → 0.31 fF, about 0.6 fC
+       an edge into C_T
+     - low
+     - none: the charge is negligible against C_T; the plan's rule to keep vcap off q and qb wires is
+       the top cell's, where vcap's route is drawn
+     - the extracted-cells runs (vco_ota extracted)
+   * - **K5** bias_l_cut drew M_PA_1 unturned
+     - the patch called the generator without the unit's turn
+     - low
+     - 514b2ab: the turn is passed on; lvs of vco_bias still fails on L alone (run by hand on a copy)
+     - signoff's faults check in CI
+   * - **K6** the comparator now has five rings, and the plan's table of rings lists three
+     - rows hys1, hys2, input, pcore and ncore of vco_cmp each have their ring
+     - low
+     - none here: the guard-ring check and its table are a later issue, which must list all five
+     - open

@@ -36,6 +36,33 @@ because the circuit grows from 397 to 664 equations. At 1.67 × the benches' 147
 CI run of 60a7481 would become about 250 on extracted cells, which is the figure that the shorter
 segments of a later issue must bring down.
 
+We repeated the measurement on the compact cells of commit 3570596 (the four drawn cells 13 741 µm²,
+vco_cmp 1 174.5 µm²). The extracted cells are the ones that `gibsize.extract.bench_cells` writes for
+the benches, so the spec's route allowance of 50 fF is in the extracted deck (45 fF in the top cell on
+vcap, q, fout, tail and iref, 5 fF on vsw in vco_cmp) and not in the schematic one. Both decks were
+written by the same `signoff sim` command as above, in a worktree at 3570596 and in a copy of it with the
+extracted cells in cells/. They ran as `taskset -c 5 ngspice -b` in the order schematic, extracted,
+schematic, extracted, with no other simulation on the machine.
+
+| deck | analysis time, first pair | analysis time, second pair | f at 0.9 V (100 … 200 µs) |
+|---|---|---|---|
+| schematic cells | 26.6 s | 29.5 s | 129.82 kHz |
+| extracted cells | 43.5 s | 49.0 s | 126.88 kHz |
+| ratio | 1.64 | 1.66 | −2.26 % |
+
+The extracted cells hold 142 devices against the 76 device lines of the schematics. Of these, 20 are
+shorted dummies (10 pfet, 6 res_xhigh_po, 2 nfet, 2 nfet_lvt) and the other 122 are exactly the
+schematic devices with every m expanded. The 12 resistors keep their schematic lengths. The wiring is
+287 capacitors of 878 fF in all, 281 fF of it between vdd and vss, against 352 capacitors and 1 453 fF
+at 637e295. The circuit has 663 equations against 397, and the extracted deck takes fewer iterations
+(108 534 against 112 432), so each step again costs more. Most of that is device loading (30.4 s
+against 19.0 s in the first pair), which is why the compact layout's smaller wiring barely moves the
+ratio. The extracted oscillator now runs 2.3 % slow at 0.9 V, where at 637e295 it ran 0.7 % fast.
+
+Over both pairs the ratio is 1.65 (92.6 s against 56.1 s). At that rate the benches' 165.2
+core-minutes of the CI run of fdce5e4, taken on the schematic, would become about 273 on extracted
+cells, 2.7 times the plan's budget of 100 for the whole CI.
+
 ## Core-minutes of each bench in `signoff run`
 
 From signoff's run folders, `python -m gibsize.budget build/signoff/vco` (each run is one ngspice

@@ -790,44 +790,44 @@ MiM turned 180° has its plates leaving north.
 
 | cell | rows, bottom to top | box | area |
 |---|---|---|---|
-| vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it turned 180°; R_1A and R_1B between dummies; R_0, R_T and R_PCB (segments of 11.67, 12.41 and 11.58 µm) between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; turned, drains up: the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid), M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 74.5 × 128.0 µm | 9 532.0 µm² |
+| vco_bias | 5 × 5 pnp array with Q_1 at the centre, C_C beside it turned 180°; R_1A and R_1B between dummies; R_0, R_T and R_PCB (segments of 11.67, 12.41 and 11.58 µm) between dummies, the ladder between dummies; nfets with the lvt pair M_OA/M_OB ABBA between dummies; turned, drains up: the sources M_PL M_PA M_PL M_PL M_PB M_PL between dummies (one centroid), M_PN between dummies, M_PCB; cascodes and start-up; M_OL1 and M_OL2 between dummies | 75.0 × 129.0 µm | 9 670.9 µm² |
 | vco_vi | R_VI turned 270° (12 segments of 23.31 µm) beside the amplifier's mirror M_EAL1/M_EAL2; turned: M_SINK, M_TAIL and M_REF common-centroid between dummies (DUM_L M_SINK M_TAIL M_REF M_REF M_TAIL M_SINK DUM_R); M_EATAIL, then turned, the pair M_EAP/M_EAN ABBA between dummies; C_C | 38.4 × 59.7 µm | 2 292.1 µm² |
-| vco_ota | the down switches M_DNON and M_DNOFF; turned: the up mirror ABBA between dummies, the up switches | 26.2 × 28.3 µm | 742.1 µm² |
-| vco_cmp | R_HYS1 turned 270° (8 segments of 18.26 µm); R_HYS2 turned 90°, both with x up; M_BLP, the tail's first half, the lvt pair, the second half, M_BLN, the L = 4 µm units turned with drains up; the pfets M_LDP M_OUTA M_LDN M_OUTB M_I2P (turned, gate up) M_DLP M_I3P M_SWLP M_SWHP; the nfets M_FBS M_DLS (turned, drains up) M_DLN M_FB2 M_MRA M_I2NF (turned, drain up) M_MRB M_FB (turned, drains down) M_I2NT M_I2N M_I3N (turned, drains down) M_SWHN M_SWLN | 28.8 × 40.7 µm | 1 174.5 µm² |
+| vco_ota | the down switches M_DNON and M_DNOFF; turned: the up mirror ABBA between dummies, the up switches | 26.3 × 27.8 µm | 729.0 µm² |
+| vco_cmp | R_HYS1 turned 270° (8 segments of 18.26 µm); R_HYS2 turned 90°, both with x up; M_BLP, the tail's first half, the lvt pair, the second half, M_BLN, the L = 4 µm units turned with drains up; the pfets M_LDP M_OUTA M_LDN M_OUTB M_I2P (turned, gate up) M_DLP M_I3P M_SWLP M_SWHP; the nfets M_FBS M_DLS (turned, drains up) M_DLN M_FB2 M_MRA M_I2NF (turned, drain up) M_MRB M_FB (turned, drains down) M_I2NT M_I2N M_I3N (turned, drains down) M_SWHN M_SWLN | 28.8 × 40.7 µm | 1 172.1 µm² |
 
 The areas are signoff's CELL.area_um2 from `signoff run signoff/vco.toml --only drc,lvs,pex` on the cells
-drawn at a323038, where DRC (Magic and KLayout) and LVS pass on all four cells. The four add up to
-13 740.7 µm², within the plan's 20 000 µm² for the whole oscillator less C_T and the buffer. The pair
+drawn at 514b2ab, where DRC (Magic and KLayout) and LVS pass on all four cells. The four add up to
+13 864.1 µm², within the plan's 20 000 µm² for the whole oscillator less C_T and the buffer. The pair
 of 1 046 µm resistors sets vco_bias's width (42 segments each), and the pnp array, C_C and those
 resistors fill half its height. The sizer's estimate of the area (device area × 1.33) is still too
 small (signoff/pending, gibsize:miss:area_estimate).
 
 The table compares the cells of fdce5e4, where every net ran to a channel at the cell's right edge, with
-those of a323038. Wiring is signoff's CELL.wiring_fF from the same command, and each comparator node's
+those of 514b2ab. Wiring is signoff's CELL.wiring_fF from the same command, and each comparator node's
 wiring is the sum of the capacitors on that node in `signoff extract signoff/vco.toml vco_cmp`.
 
 | cell | area, before (µm²) | area, after (µm²) | wiring, before (fF) | wiring, after (fF) |
 |---|---|---|---|---|
-| vco_bias | 13 916.7 | 9 532.0 | 819.6 | 521.4 |
+| vco_bias | 13 916.7 | 9 670.9 | 819.6 | 556.2 |
 | vco_vi | 5 122.4 | 2 292.1 | 178.1 | 142.0 |
-| vco_ota | 1 853.2 | 742.1 | 169.5 | 104.7 |
-| vco_cmp | 5 951.6 | 1 174.5 | 292.0 | 109.5 |
-| all four | 26 843.9 | 13 740.7 | 1 459.2 | 877.6 |
+| vco_ota | 1 853.2 | 729.0 | 169.5 | 104.2 |
+| vco_cmp | 5 951.6 | 1 172.1 | 292.0 | 109.5 |
+| all four | 26 843.9 | 13 864.1 | 1 459.2 | 914.4 |
 
 | comparator node | before (fF) | after (fF) |
 |---|---|---|
 | dp | 48.17 | 6.95 |
-| q | 44.28 | 13.80 |
+| q | 44.28 | 13.81 |
 | dn | 41.61 | 7.11 |
 | o2 | 37.96 | 6.46 |
 | na | 35.85 | 6.91 |
-| vsw | 29.65 | 13.29 |
+| vsw | 29.65 | 13.30 |
 | qdb | 27.49 | 6.06 |
 | qb | 26.15 | 5.89 |
 | x | 25.45 | 5.79 |
-| vhi | 15.88 | 4.71 |
-| vlo | 13.20 | 5.15 |
-| ctail | 11.50 | 7.80 |
+| vhi | 15.88 | 4.75 |
+| vlo | 13.20 | 5.22 |
+| ctail | 11.50 | 7.79 |
 | fb | 4.96 | 3.73 |
 | sn | 3.90 | 2.75 |
 | dls | 3.41 | 1.44 |
