@@ -810,8 +810,9 @@ of 51e365d. The extracted-cells runs are those of *The oscillator vco*, section 
      - vco_vi 4 088 → 5 122 µm² with M_REF and its second finger in the nfet row, against the plan's
        4 000 µm²; the four cells 26 844 µm² against the plan's 20 000 µm² for the whole oscillator
      - low
-     - none here: compact cells are the next repair
-     - listed miss gibsize:miss:area_estimate (the areas of 647a9cd)
+     - the compact cells (row C1): vco_vi 2 292.1 µm² and the four cells 13 864.1 µm² at 514b2ab
+     - signoff's CELL.area_um2 in CI; the sizer's estimate stays a listed miss
+       (gibsize:miss:area_estimate)
    * - **F6** the vi bench held M_REF's drain at a fixed 0.55 V
      - with the pump's own diode on iref, iref is 0.30 V at ss −40 °C 1.62 V, VCTRL 1.3 V and 1.00 V
        at ff 85 °C 1.98 V, 0.5 V, where M_REF's copy is 4.7 % high; the bench printed 2.2 % at most
