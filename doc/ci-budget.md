@@ -107,3 +107,4 @@ b672ee1, on other cells, so the share of the options in the rise is not separate
 | wall time of `.ci/run`, 8 cores | 1569 s (install 3, setup 36, tests 156, views 2, lut 30, signoff 1342; benches 147.9 core-minutes: tune 33.5, supply 49.4, startup 8.0, mismatch 35.6, transition 21.4) | same, with two one-thread check-model runs on the machine for its first 8 minutes | 60a7481 |
 | wall time of `.ci/run`, 8 cores | 1529 s (install 3, setup 32, tests 124, views 2, lut 18, signoff 1350, of which faults 241; benches 144.6 core-minutes: tune 25.2, supply 49.4, startup 8.6, mismatch 39.5, transition 21.9) | same, with nothing else running | dc11dcd |
 | wall time of `.ci/run`, 8 cores | 1767 s (install 9, setup 40, tests 155, views 3, lut 23, signoff 1535, of which faults 265; benches 165.2 core-minutes: tune 28.3, supply 56.1, startup 10.1, mismatch 43.4, transition 27.3) | `CI=true HOME= bash .ci/run`, while Magic and signoff runs of the layout work used one or two cores | fdce5e4 |
+| wall time of `.ci/run`, 8 cores | 1485 s (install 3, setup 28, tests 144, views 3, lut 22, signoff 1284, of which faults 216; benches 140.1 core-minutes: tune 24.7, supply 46.3, startup 9.1, mismatch 36.1, transition 23.9) | `CI=true HOME= bash .ci/run` on a clean clone, with nothing else running after the first 4 minutes | 96a4a25 |
