@@ -960,7 +960,7 @@ of the table gives the schematic, then the extracted cells.
 
 On the compact cells every binding and crossing row holds. f at 1.3 V is 165.7 kHz at the lowest (ss
 −40 °C) against 156.3 kHz on the drawn cells of 647a9cd (section "Fingers as drawn"), linearity is at
-most 0.68 % against 1.09 %, and duty stays within 0.33 point of the schematic. The transition loss falls
+most 0.68 % against 1.09 %, and duty stays within 0.37 point of the schematic. The transition loss falls
 from 10.7 … 16.0 % on the cells of 0fe062a to 4.89 … 6.89 %, but 12 of the 15 corner-temperatures
 still lose more than the own row's 5 % (the worst is ss_lowrc 85 °C), with t_dr 23 … 49 ns and t_df 67 …
 125 ns against 8.7 … 19.5 and 44.5 … 86.5 ns on the schematic. o2 still carries 6.5 fF against the
