@@ -1,18 +1,5 @@
-"""Render a design's netlist template (designs/NAME/NAME.spice.j2, jinja2) into one SPICE file a cell.
-
-The template holds every cell of the design.  A cell is its header comment (the `*` lines right above
-`.subckt NAME`, no blank line between) through `.ends NAME`; any other non-blank text of the rendered
-template is refused, so that nothing is dropped on the way to cells/.  The template's first jinja
-comment carries a `defaults:` table, one line a variable, `NAME = VALUE  what it sizes`: the hand sizes,
-used for every variable the spec does not search.  Rendering needs a value for every variable of the
-template and refuses any other name; every error is a RenderError naming the template (and its line
-where there is one).  Jinja comments render as blank lines, so a line of the rendered text is the same
-line of a template that uses only {{ }} (block tags would shift them: "rendered line" says which).
-Every mosfet instance gets its W and L on the layout's grid and the ad, as, pd and ps of one layout
-unit of its W, so the template leaves them out, and every res_xhigh_po_0p35 the l of the bent device
-that the layout draws: the cells carry the sizes that are drawn.  A mosfet, pnp or MiM of m = N units
-also gets mult = N: the kit's combined models divide a device's mismatch by the square root of mult,
-never by m, so without it N drawn units would show the mismatch of one."""
+"""Render a design's netlist template (jinja2) into one SPICE file a cell, every size as the layout
+draws it."""
 
 import re
 from pathlib import Path

@@ -1,10 +1,4 @@
-"""Rows of device units for a design's floor plans, and the Magic Tcl that draws a planned cell.
-
-A design's layout.py holds PLANS, {cell: plan(sub) -> rows}.  Sizes and nets come from the
-cell's .subckt (netlist.read_subckt); a plan only says which device goes in which row and in
-what order.  Every device of the .subckt must be drawn exactly as it is written, m fingers of
-W x L each: LVS merges parallel fingers, but the kit's models give a narrow finger less current per
-um.  No plan may name a device that the .subckt lacks."""
+"""Rows of device units for a design's floor plans, and the Magic Tcl that draws a planned cell."""
 
 from pathlib import Path
 

@@ -1,27 +1,5 @@
-"""Place rows of units and route them: metal2 columns, metal1 trunks shared by the left-edge rule,
-and short metal2 jumpers between channels.
-
-The floor plan, bottom to top, is a stack of rows.  Each row of units sits inside a guard
-ring (p+ taps for nfets and resistors, n+ taps in an n-well for pfets; none for MiM and pnp
-arrays), and has two channels of horizontal metal1 tracks, one below its ring and one above it:
-
-    ... above-tracks of row i  |  below-tracks of row i+1 ...
-    ---- ring of row i+1 ----
-    row i+1: units side by side, centred on x = 0
-    ---- ring of row i+1 ----
-    above-tracks of row i+1 ...
-
-A unit's terminal rises (drain, source, a resistor's upper pad, a pnp array's columns) or falls
-(gate, lower pad, a MiM's plates) in a metal2 column to a via1 on its net's trunk in that channel;
-a mosfet turned a quarter has one strip on each side.
-A trunk runs only from the first to the last pin of its net in the channel, and nets whose trunks
-do not overlap share a track.  The track nearest the ring carries the ring's net and joins the ring
-at its left corner (mcon on the ring's li).  A net with trunks in more than one channel joins
-them by a metal2 jumper within its span, at an x that no other net's metal2 uses between them.
-Metal1 runs only along x and metal2 only along y outside the units, so wires of different nets
-cross but never touch.
-
-All numbers are um on the 0.005 um grid; Magic reads them with the 'um' suffix."""
+"""Place rows of units and route them: metal2 columns, metal1 trunks shared by the left-edge rule and
+metal2 jumpers between channels.  All numbers are um on the 0.005 um grid."""
 
 from .devices import PNP, PNP_BASE_Y, PNP_CENTRE, PNP_COLLECTOR_Y, PNP_PITCH, PNP_SIZE, VIA, VIA_EXT, gencell_call, snap
 
