@@ -216,9 +216,9 @@ def add_junctions(text, where):
         if given:
             raise RenderError(f"{what} already gives {', '.join(given)}; the renderer writes ad, as, pd "
                               "and ps from W, so leave them out of the template")
-        for name in ("w", "l"):
-            if name not in params:
-                raise RenderError(f"{what} has no {name.upper()}")
+        for key in ("w", "l"):
+            if key not in params:
+                raise RenderError(f"{what} has no {key.upper()}")
         if params.get("nf", "1") != "1":
             raise RenderError(f"{what}: nf={params['nf']}; the layout draws one finger a unit, use m")
         width = devices.snap_size(_length(params["w"], "W", what))

@@ -240,6 +240,11 @@ def terminals(row):
     return out
 
 
+def track_y(row, side, net):
+    """y of NET's trunk in ROW's channel above ('up') or below ('down')."""
+    return (row["above_y"] if side == "up" else row["below_y"])[net]
+
+
 def route(rows):
     """The wiring of placed rows: one block per net (its columns, trunks, jumpers and vias),
     then one block per ring (its taps to the ring net's track).
@@ -250,7 +255,7 @@ def route(rows):
     vias = {}       # net -> [(x, y)]
     for row in rows:
         for net, x, y, side, unit, via in row["terms"]:
-            y_t = (row["above_y"] if side == "up" else row["below_y"])[net]
+            y_t = track_y(row, side, net)
             # a turned unit's strips lie 0.44 um apart at L = 0.15, so their vias take their metal
             # along x, and the column stops flush with the via
             end = VIA / 2 + (0 if via == "via1x" else VIA_EXT)
@@ -278,8 +283,8 @@ def route(rows):
     jumps = {}      # net -> Tcl lines of its jumpers
     for row in rows:
         for net, x, low, high in row["jumpers"]:
-            y_low = (rows[low[0]]["above_y"] if low[1] == "up" else rows[low[0]]["below_y"])[net]
-            y_high = (rows[high[0]]["above_y"] if high[1] == "up" else rows[high[0]]["below_y"])[net]
+            y_low = track_y(rows[low[0]], low[1], net)
+            y_high = track_y(rows[high[0]], high[1], net)
             jumps.setdefault(net, []).extend([
                 f"# metal2 jumper at x = {x:g} from the track at y = {y_low:g} to y = {y_high:g}",
                 rect_cmd(x - TRACK / 2, y_low - VIA / 2 - VIA_EXT, x + TRACK / 2, y_high + VIA / 2 + VIA_EXT),
