@@ -1,34 +1,4 @@
-"""Sizing: `gibsize size SPEC [--engine optuna|pymoo]` (architecture, section 3, Optimiser).
-
-    stage 1  the design's equation model over the spec's variables: optuna (TPE, study in SQLite,
-             resumable) or pymoo (NSGA-II), the same variables, seed and count of trials; each trial is
-             judged by gibsize.worstcase on the rows the model can give (tune's frequencies, supply
-             current and linearity, the transition loss at 1.3 V, at every corner, temperature and
-             resistor reading; the area estimate)
-    stage 2  the best `candidates` distinct points of stage 1, rendered from the template and run at
-             transistor level with the project's benches (tune, supply, startup, transition) at every
-             corner and temperature of the locked limits file and of the signoff configuration's own
-             corners (the crossings), in every resistor reading of the spec
-    stage 3  the best of stage 2 under `mismatch_samples` fixed-seed mismatch samples (mismatch bench,
-             typical corner, seeds 1 .. n)
-
-Stage 2 is a short loop: each candidate is the best stage-1 point not yet run under the model whose
-frequency, supply-current and transition-loss figures are multiplied, at each corner, temperature and
-reading, by the .tran / model ratio that the candidates run before it showed there (the model's
-systematic error near these sizes: f up to 4 % high, most at 1.3 V, supply current 3 .. 7 % low in
-make check-model; the loss about 1.6 times low against the transition bench), so that the next
-candidate is placed by what the transistor level said where it said it.
-
-One ngspice process a (candidate, bench, corner, temperature, reading), not one process whose sizes
-change by alterparam and reset: loading the kit's models through gibsize's include header costs 0.75 ..
-0.80 s for the whole oscillator and a reset 0.10 .. 0.14 s (gibsize.ngspice's module notes), against
-30 .. 200 s for one run of a stage-2 bench, so the reload is about 1 % of a run.
-
-Candidates rank by gibsize.worstcase.verdict's rank_key: the binding margin first, then the worst
-normalised stretch margin (second review of the plan, case 1).  Each stage ranks on the rows that
-it obtains; the final table judges every row.  Every budget is a count (trials, candidates, samples);
-each ngspice run has its own folder and one thread.
-"""
+"""Sizing in three stages: the equation model, candidates at transistor level, mismatch samples."""
 
 import importlib.util
 import math

@@ -1,24 +1,4 @@
-"""Read a design's sizing spec (designs/NAME/spec.yaml) and the locked limits file it names.
-
-The spec says what sizing may change and how it obtains each row of the limits file; it never repeats
-a limit.  load() checks every key against the known set and returns a plain dict; any fault in the spec,
-in the limits file's corners, in the template or in the rows' mapping stops with one SpecError whose
-message names the file, the key and the line (architecture, section 8).  Paths in the spec are relative
-to the repository root (the directory gibsize runs from, or root=).
-
-A row of the limits file is obtained in one of three ways (rows:):
-    {bench: NAME}             benches/NAME.sp on the schematic; the row's figure must be NAME.<figure>
-    {estimate: device_area}   the device-area sum times area_allowance, for an <cell>.area_um2 row
-    {not_run: "reason"}       stretch rows only: printed as not run, with the reason
-Every row needs one: a binding row with none cannot be judged, a stretch row with none cannot be printed.
-
-With signoff: (the project's signoff configuration, which includes the limits file), the [[corner]] and
-[[spec]] entries that the configuration itself adds are read too: its own corners (the crossings) and
-its own rows.  Stage 2 runs at every corner, locked or own, because signoff holds a locked row with no
-corners key at the corners a configuration adds.  An own row is obtained by the stage-2 bench its
-figure names and counts in the worst-case margin like a locked row; an own row whose figure no
-stage-2 bench prints is refused.
-"""
+"""Read a design's sizing spec (designs/NAME/spec.yaml) and the locked limits file it names."""
 
 import re
 import tempfile

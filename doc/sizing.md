@@ -1,7 +1,7 @@
 # Sizing the oscillator
 
 `make size` (`gibsize size designs/vco/spec.yaml --write`) sizes the oscillator in three stages
-(gibsize/optimize.py's module notes): the equation model over the spec's 12 variables (300 trials) at
+(section "How the tool sizes" below): the equation model over the spec's 12 variables (300 trials) at
 the three locked corners and the two crossings, three candidates at transistor level over the
 corner-temperatures in both resistor readings (tune, supply, startup, transition: 120 ngspice runs
 each), and 30 fixed-seed mismatch samples on the best. Each candidate after the first is placed by the
@@ -10,6 +10,51 @@ supply current, transition loss). Its
 report, reports/size-vco.md, gives the chosen sizes, the worst value, margin and place of every row,
 and the runs and core-minutes of each stage; the cells it writes head themselves with the command and
 commit.
+
+## How the tool sizes
+
+The sizing spec (designs/vco/spec.yaml) says what sizing may change and how it obtains each row of
+the locked limits file. It never repeats a limit. gibsize.spec checks every key against the known set,
+and any fault in the spec, in the limits file's corners, in the template or in the rows' mapping stops
+with one error that names the file, the key and the line. Paths in the spec are relative to the
+repository's root. Each row of the limits file is obtained in one of three ways:
+
+| rows: entry | meaning |
+|---|---|
+| `{bench: NAME}` | benches/NAME.sp on the schematic; the row's figure must be NAME.<figure> |
+| `{estimate: device_area}` | the device-area sum times area_allowance, for a CELL.area_um2 row |
+| `{not_run: "reason"}` | stretch rows only, printed as not run with the reason |
+
+A binding row with no entry cannot be judged, so it is refused. With `signoff:` the spec also reads
+the corners and rows that the project's signoff configuration adds (the crossings). Stage 2 runs at
+every corner, locked or own, because signoff holds a locked row with no corners key at the corners a
+configuration adds. An own row counts in the worst-case margin like a locked row, and one whose figure
+no stage-2 bench prints is refused. An int variable may take a `step` (2 for a count of fingers in a
+common-centroid row), and a float variable names what it sizes (`draw`: w, l, mim or res), so that
+every value lands on what the layout draws.
+
+The stages:
+
+- Stage 1 evaluates the equation model over the spec's variables, with optuna (TPE, study in SQLite,
+  resumable) or pymoo (NSGA-II) on the same variables, seed and count of trials. gibsize.worstcase
+  judges each trial on the rows that the model gives (tune's frequencies, supply current and
+  linearity, the transition loss at 1.3 V, at every corner, temperature and resistor reading, and the
+  area estimate).
+- Stage 2 renders the best `candidates` distinct points of stage 1 and runs them at transistor level
+  with the tune, supply, startup and transition benches at every corner and temperature, locked and
+  own, in every resistor reading of the spec. Each candidate is the best stage-1 point not yet run
+  under the model multiplied, at each corner, temperature and reading, by the .tran / model ratio
+  that the candidates before it showed there, so that the next candidate is placed by what the
+  transistor level said where it said it.
+- Stage 3 runs the best of stage 2 under `mismatch_samples` fixed-seed mismatch samples (the mismatch
+  bench, typical corner, seeds 1 … n).
+
+Each run of a candidate, bench, corner, temperature and reading is one ngspice process with its own
+folder and one thread. Loading the kit's models through gibsize's header costs 0.75 … 0.80 s for the
+whole oscillator against 30 … 200 s for one stage-2 run, so we reload rather than change sizes by
+alterparam and reset. Candidates rank by the binding margin first, then the worst normalised stretch
+margin. Each stage ranks on the rows that it obtains, and the final table judges every row. Every
+budget is a count (trials, candidates, samples).
 
 ## Engines on the same budget (stage 1 alone)
 
